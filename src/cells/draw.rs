@@ -1,0 +1,133 @@
+// ============================================================================
+// cells/draw.rs -- floorplan of a cell struct into one flat layout
+// ============================================================================
+
+use super::{Cell, Row, Slot, Well};
+use crate::layout::block::{Block, Terminal, RING_CLEARANCE};
+use crate::layout::layers::PR_BOUNDARY;
+use crate::layout::mosrow::{mos_row, Island, MosKind, MosRow};
+use crate::layout::resrow::{res_row, ResRow};
+use crate::layout::ring::{tap_ring, TapKind};
+use crate::layout::route::{route, Routing};
+use crate::layout::{Layout, Rect};
+
+// Rows stacked in one ring keep the widest same-kind gap (rpm.2), and rings
+// keep the n-well spacing (nwell.2a), both with room to spare.
+const ROW_GAP: i64 = 1000;
+const RING_GAP: i64 = 1500;
+
+pub struct Drawn {
+    pub layout: Layout,
+    pub routing: Routing,
+    pub boundary: Rect,
+}
+
+// ----------------------------------------------------------------------------
+// Rows
+// ----------------------------------------------------------------------------
+
+fn island_nets(cell: &Cell, slots: &[Slot]) -> Result<Island, String> {
+    let mut diff_nets: Vec<String> = Vec::new();
+    let mut gate_nets: Vec<String> = Vec::new();
+    for slot in slots {
+        let device = cell.device(&slot.device).ok_or(format!("{}: unknown device {}", cell.name, slot.device))?;
+        let (source, drain) = (device.net("s").to_string(), device.net("d").to_string());
+        let (left, right) = if slot.flipped { (drain, source) } else { (source, drain) };
+        match diff_nets.last() {
+            Some(previous) if *previous != left => {
+                return Err(format!("{}: {} shares a diffusion of {} with {}", cell.name, device.name, left, previous))
+            }
+            Some(_) => {}
+            None => diff_nets.push(left),
+        }
+        gate_nets.push(device.net("g").to_string());
+        diff_nets.push(right);
+    }
+    if gate_nets.is_empty() {
+        return Err(format!("{}: an empty island", cell.name));
+    }
+    Ok(Island { diff_nets, gate_nets })
+}
+
+fn draw_row(cell: &Cell, row: &Row, well: Well) -> Result<Block, String> {
+    match row {
+        Row::Mos { w_nm, l_nm, islands } => {
+            let kind = match well {
+                Well::Substrate => MosKind::Nfet,
+                Well::Nwell => MosKind::Pfet,
+            };
+            let islands = islands.iter().map(|slots| island_nets(cell, slots)).collect::<Result<Vec<_>, _>>()?;
+            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands }))
+        }
+        Row::Res { w_nm, l_nm, segments } => {
+            let mut pairs = Vec::new();
+            for name in segments {
+                let device = cell.device(name).ok_or(format!("{}: unknown resistor {}", cell.name, name))?;
+                pairs.push((device.net("r0").to_string(), device.net("r1").to_string()));
+            }
+            Ok(res_row(&ResRow { w_nm: *w_nm, l_nm: *l_nm, segments: pairs }))
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Cell
+// ----------------------------------------------------------------------------
+
+pub fn draw(cell: &Cell) -> Result<Drawn, String> {
+    cell.check()?;
+    let mut layout = Layout::new(&cell.name);
+    let mut terminals: Vec<Terminal> = Vec::new();
+    let mut y = 0i64;
+    let mut outline: Option<Rect> = None;
+
+    for group in &cell.groups {
+        let mut blocks = Vec::new();
+        let (mut row_x, mut row_y) = (RING_CLEARANCE, y + RING_CLEARANCE);
+        for row in &group.rows {
+            let block = draw_row(cell, row, group.well)?;
+            let placed = block.moved(row_x - block.outline.x0, row_y - block.outline.y0);
+            if group.side_by_side {
+                row_x = placed.outline.x1 + ROW_GAP;
+            } else {
+                row_y = placed.outline.y1 + ROW_GAP;
+            }
+            blocks.push(placed);
+        }
+        let inner = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).ok_or(format!("group {} is empty", group.name))?;
+        let inner = inner.grown(RING_CLEARANCE);
+        let ring = match group.well {
+            Well::Substrate => tap_ring(TapKind::Ptap, inner, "vss"),
+            Well::Nwell => tap_ring(TapKind::Ntap, inner, "vdd"),
+        };
+        // the ring may stand out below the group's first row
+        let shift = y - ring.outline.y0;
+        let ring = ring.moved(0, shift);
+        blocks = blocks.into_iter().map(|b| b.moved(0, shift)).collect();
+        blocks.push(ring);
+        for block in &blocks {
+            layout.append(&block.layout, 0, 0);
+            terminals.extend(block.terminals.iter().cloned());
+            outline = Some(match outline {
+                Some(o) => o.union(&block.outline),
+                None => block.outline,
+            });
+        }
+        y = outline.unwrap().y1 + RING_GAP;
+    }
+
+    let outline = outline.ok_or(format!("{}: no groups", cell.name))?;
+    let ports: Vec<String> = cell.ports.iter().map(|p| p.name.clone()).collect();
+    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP)?;
+    layout.append(&routing.layout, 0, 0);
+
+    let boundary = outline.union(&routing.channel);
+    let (dx, dy) = (-boundary.x0, -boundary.y0);
+    let mut moved = Layout::new(&cell.name);
+    moved.append(&layout, dx, dy);
+    let boundary = boundary.moved(dx, dy);
+    moved.rect(PR_BOUNDARY, boundary);
+    let mut routing = routing;
+    routing.tracks = routing.tracks.into_iter().map(|(net, r)| (net, r.moved(dx, dy))).collect();
+    Ok(Drawn { layout: moved, routing, boundary })
+}

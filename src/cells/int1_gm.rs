@@ -1,0 +1,198 @@
+// ============================================================================
+// cells/int1_gm.rs -- transconductor of integrator 1 with its CMFB
+// ============================================================================
+
+use super::{Cell, Device, DeviceKind, Direction, Group, Port, Row, Slot, Well};
+
+// ----------------------------------------------------------------------------
+// Sizes in nm
+// ----------------------------------------------------------------------------
+
+const W_N: i64      = 5000;
+const W_P: i64      = 4000;
+const W_RES: i64    = 1410;
+const L_PAIR: i64   = 2000;
+const L_CASC: i64   = 500;
+const L_TAIL: i64   = 1000;
+const L_STACK: i64  = 3000;
+const L_LOAD: i64   = 4000;
+const L_RDEG: i64   = 5300;
+const L_RLOAD: i64  = 2140;
+const L_RBIAS: i64  = 20550;
+
+// ----------------------------------------------------------------------------
+// Device builders
+// ----------------------------------------------------------------------------
+
+fn fet(kind: DeviceKind, group: &str, name: &str, nets: [&str; 3], w_nm: i64, l_nm: i64, fingers: u32) -> Device {
+    let bulk = if kind == DeviceKind::Pfet { "vdd" } else { "vss" };
+    Device {
+        name: name.to_string(),
+        group: group.to_string(),
+        kind,
+        nets: vec![nets[0].to_string(), nets[1].to_string(), nets[2].to_string(), bulk.to_string()],
+        w_nm,
+        l_nm,
+        fingers,
+        dummy: false,
+    }
+}
+
+fn nfet(group: &str, name: &str, nets: [&str; 3], l_nm: i64, fingers: u32) -> Device {
+    fet(DeviceKind::Nfet, group, name, nets, W_N, l_nm, fingers)
+}
+
+fn pfet(group: &str, name: &str, nets: [&str; 3], l_nm: i64, fingers: u32) -> Device {
+    fet(DeviceKind::Pfet, group, name, nets, W_P, l_nm, fingers)
+}
+
+fn dummy(kind: DeviceKind, name: &str, net: &str, w_nm: i64, l_nm: i64, fingers: u32) -> Device {
+    let bulk = if kind == DeviceKind::Pfet { "vdd" } else { "vss" };
+    let mut device = fet(kind, "Dummies", name, [net, bulk, net], w_nm, l_nm, fingers);
+    device.dummy = true;
+    device
+}
+
+fn res(group: &str, name: &str, nets: [&str; 2], l_nm: i64) -> Device {
+    Device {
+        name: name.to_string(),
+        group: group.to_string(),
+        kind: DeviceKind::ResHighPo,
+        nets: vec![nets[0].to_string(), nets[1].to_string(), "vss".to_string()],
+        w_nm: W_RES,
+        l_nm,
+        fingers: 1,
+        dummy: false,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Floorplan builders
+// ----------------------------------------------------------------------------
+
+// Fingers alternate drain-source and source-drain, so an even island starts
+// and ends on the drain and shares every source.
+fn island(device: &str, fingers: usize) -> Vec<Slot> {
+    (0..fingers).map(|k| Slot { device: device.to_string(), flipped: k % 2 == 0 }).collect()
+}
+
+// One dummy finger before the first island and one after the last
+fn with_ends(dummy_name: &str, mut islands: Vec<Vec<Slot>>) -> Vec<Vec<Slot>> {
+    let end = Slot { device: dummy_name.to_string(), flipped: false };
+    if let Some(first) = islands.first_mut() {
+        first.insert(0, end.clone());
+    }
+    if let Some(last) = islands.last_mut() {
+        last.push(end);
+    }
+    islands
+}
+
+// ----------------------------------------------------------------------------
+// Cell
+// ----------------------------------------------------------------------------
+
+pub fn cell() -> Cell {
+    let ports = [
+        ("inp", Direction::Input),
+        ("inn", Direction::Input),
+        ("outp", Direction::Output),
+        ("outn", Direction::Output),
+        ("vcm", Direction::Input),
+        ("iref", Direction::Input),
+        ("vdd", Direction::Power),
+        ("vss", Direction::Ground),
+    ]
+    .iter()
+    .map(|(name, direction)| Port { name: name.to_string(), direction: *direction })
+    .collect();
+
+    let pair = "Input pair, cascodes and degeneration";
+    let load = "Degenerated pfet loads and their bias";
+    let bias = "Reference, cascode stack and CMFB";
+    let devices = vec![
+        nfet(pair, "M1", ["nd1", "inp", "ns1"], L_PAIR, 12),
+        nfet(pair, "M2", ["nd2", "inn", "ns2"], L_PAIR, 12),
+        nfet(pair, "M1c", ["outp", "ncas", "nd1"], L_CASC, 10),
+        nfet(pair, "M2c", ["outn", "ncas", "nd2"], L_CASC, 10),
+        res(pair, "RD1", ["ns1", "ntail"], L_RDEG),
+        res(pair, "RD2", ["ns2", "ntail"], L_RDEG),
+        nfet(pair, "M5", ["ntail", "ny", "vss"], L_TAIL, 26),
+        pfet(load, "M3", ["outp", "ngp", "np1"], L_LOAD, 104),
+        pfet(load, "M4", ["outn", "ngp", "np2"], L_LOAD, 104),
+        res(load, "RL1", ["vdd", "np1"], L_RLOAD),
+        res(load, "RL2", ["vdd", "np2"], L_RLOAD),
+        pfet(load, "M6", ["ngp", "ngp", "npb"], L_LOAD, 8),
+        res(load, "RB1", ["vdd", "nrb"], L_RBIAS),
+        res(load, "RB2", ["nrb", "npb"], L_RBIAS),
+        nfet(load, "M7", ["ngp", "iref", "vss"], L_PAIR, 4),
+        nfet(bias, "M8", ["iref", "iref", "vss"], L_PAIR, 4),
+        res(bias, "RC1", ["vdd", "nrc1"], L_RBIAS),
+        res(bias, "RC2", ["nrc1", "ncas"], L_RBIAS),
+        nfet(bias, "M17", ["ncas", "ncas", "nstk"], L_CASC, 1),
+        nfet(bias, "M18", ["nstk", "nstk", "vss"], L_STACK, 1),
+        nfet(bias, "M9", ["vdd", "outp", "nc1"], L_TAIL, 2),
+        nfet(bias, "M10", ["ny", "vcm", "nc1"], L_TAIL, 2),
+        nfet(bias, "M11", ["nc1", "iref", "vss"], L_PAIR, 4),
+        nfet(bias, "M12", ["vdd", "outn", "nc2"], L_TAIL, 2),
+        nfet(bias, "M13", ["ny", "vcm", "nc2"], L_TAIL, 2),
+        nfet(bias, "M14", ["nc2", "iref", "vss"], L_PAIR, 4),
+        pfet(bias, "M15", ["ny", "ngp", "nyp"], L_LOAD, 16),
+        res(bias, "RY", ["vdd", "nyp"], L_RBIAS),
+        nfet(bias, "M16", ["ny", "ny", "vss"], L_TAIL, 1),
+        dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, L_PAIR, 2),
+    ];
+
+    // Each transistor row has a ring of its own, which keeps every diffusion
+    // within the latch-up distance of a tap (LU.2, LU.3).
+    let nfet_row = |l_nm: i64, islands: Vec<Vec<Slot>>| Row::Mos { w_nm: W_N, l_nm, islands };
+    let pfet_row = |islands: Vec<Vec<Slot>>| Row::Mos { w_nm: W_P, l_nm: L_LOAD, islands };
+    let nfet_rows = vec![
+        nfet_row(L_STACK, vec![island("M18", 1)]),
+        nfet_row(
+            L_TAIL,
+            vec![island("M5", 26), island("M9", 2), island("M10", 2), island("M12", 2), island("M13", 2), island("M16", 1)],
+        ),
+        nfet_row(L_PAIR, vec![island("M8", 4), island("M7", 4), island("M11", 4), island("M14", 4)]),
+        nfet_row(L_PAIR, with_ends("MD1", vec![island("M1", 6), island("M2", 6), island("M2", 6), island("M1", 6)])),
+        nfet_row(L_CASC, vec![island("M1c", 10), island("M2c", 10), island("M17", 1)]),
+    ];
+    let pfet_rows = vec![
+        pfet_row(vec![island("M3", 26), island("M4", 26)]),
+        pfet_row(vec![island("M4", 26), island("M3", 26)]),
+        pfet_row(vec![island("M3", 26), island("M4", 26)]),
+        pfet_row(vec![island("M4", 26), island("M3", 26)]),
+        pfet_row(vec![island("M6", 8), island("M15", 16)]),
+    ];
+    let mut groups: Vec<Group> = Vec::new();
+    for (k, row) in nfet_rows.into_iter().enumerate() {
+        groups.push(Group { name: format!("nfets{}", k + 1), well: Well::Substrate, side_by_side: false, rows: vec![row] });
+    }
+    let resistors = Group {
+        name: "resistors".to_string(),
+        well: Well::Substrate,
+        side_by_side: true,
+        rows: vec![
+            Row::Res { w_nm: W_RES, l_nm: L_RDEG, segments: vec!["RD1".to_string(), "RD2".to_string()] },
+            Row::Res { w_nm: W_RES, l_nm: L_RLOAD, segments: vec!["RL1".to_string(), "RL2".to_string()] },
+            Row::Res {
+                w_nm: W_RES,
+                l_nm: L_RBIAS,
+                segments: ["RB1", "RB2", "RC1", "RC2", "RY"].iter().map(|s| s.to_string()).collect(),
+            },
+        ],
+    };
+
+    groups.push(resistors);
+    for (k, row) in pfet_rows.into_iter().enumerate() {
+        groups.push(Group { name: format!("pfets{}", k + 1), well: Well::Nwell, side_by_side: false, rows: vec![row] });
+    }
+
+    Cell {
+        name: "int1_gm".to_string(),
+        description: "transconductor of integrator 1 with its CMFB".to_string(),
+        ports,
+        devices,
+        groups,
+    }
+}

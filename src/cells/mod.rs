@@ -1,0 +1,208 @@
+// ============================================================================
+// cells/mod.rs -- typed cell description shared by every writer
+// ============================================================================
+
+pub mod draw;
+pub mod int1_gm;
+pub mod lef;
+
+use std::collections::BTreeSet;
+
+// ----------------------------------------------------------------------------
+// Devices
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DeviceKind {
+    Nfet,
+    Pfet,
+    ResHighPo,
+}
+
+impl DeviceKind {
+    // The kit names res_high_po by its fixed width, and Magic extracts that name.
+    pub fn model(&self, w_nm: i64) -> &'static str {
+        match self {
+            DeviceKind::Nfet => "sky130_fd_pr__nfet_01v8",
+            DeviceKind::Pfet => "sky130_fd_pr__pfet_01v8",
+            DeviceKind::ResHighPo => crate::layout::resrow::device_name(w_nm),
+        }
+    }
+
+    pub fn terminals(&self) -> &'static [&'static str] {
+        match self {
+            DeviceKind::Nfet | DeviceKind::Pfet => &["d", "g", "s", "b"],
+            DeviceKind::ResHighPo => &["r0", "r1", "b"],
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub group: String,
+    pub kind: DeviceKind,
+    pub nets: Vec<String>,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub fingers: u32,
+    pub dummy: bool,
+}
+
+impl Device {
+    pub fn model(&self) -> &'static str {
+        self.kind.model(self.w_nm)
+    }
+
+    pub fn net(&self, terminal: &str) -> &str {
+        let index = self.kind.terminals().iter().position(|t| *t == terminal).expect("terminal name");
+        &self.nets[index]
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Ports
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+}
+
+// ----------------------------------------------------------------------------
+// Floorplan
+// ----------------------------------------------------------------------------
+
+// A finger runs source to drain from left to right unless it is flipped.
+// Dummies are devices of their own, since LVS keeps a dummy whose gate is on
+// the bulk and whose two sides share a net.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Slot {
+    pub device: String,
+    pub flipped: bool,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Row {
+    Mos { w_nm: i64, l_nm: i64, islands: Vec<Vec<Slot>> },
+    Res { w_nm: i64, l_nm: i64, segments: Vec<String> },
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Well {
+    Substrate,
+    Nwell,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub name: String,
+    pub well: Well,
+    pub rows: Vec<Row>,
+    pub side_by_side: bool,
+}
+
+// ----------------------------------------------------------------------------
+// Cell
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub description: String,
+    pub ports: Vec<Port>,
+    pub devices: Vec<Device>,
+    pub groups: Vec<Group>,
+}
+
+impl Cell {
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.devices.iter().find(|d| d.name == name)
+    }
+
+    pub fn nets(&self) -> BTreeSet<String> {
+        self.devices.iter().flat_map(|d| d.nets.iter().cloned()).collect()
+    }
+
+    // Every device drawn exactly as often as it has fingers, on rows of its
+    // own kind, size and well, and every port used.
+    pub fn check(&self) -> Result<(), String> {
+        let mut problems = Vec::new();
+        for device in &self.devices {
+            if device.nets.len() != device.kind.terminals().len() {
+                problems.push(format!("{}: {} nets for {} terminals", device.name, device.nets.len(), device.kind.terminals().len()));
+            }
+            if device.fingers == 0 {
+                problems.push(format!("{}: no fingers", device.name));
+            }
+            let bulk = device.nets.last().map(String::as_str).unwrap_or("");
+            let expected = if device.kind == DeviceKind::Pfet { "vdd" } else { "vss" };
+            if bulk != expected {
+                problems.push(format!("{}: bulk on {} instead of {}", device.name, bulk, expected));
+            }
+            let mut drawn = 0u32;
+            for group in &self.groups {
+                for row in &group.rows {
+                    let (kind_ok, size_ok, count) = match row {
+                        Row::Mos { w_nm, l_nm, islands } => {
+                            let count = islands
+                                .iter()
+                                .flatten()
+                                .filter(|s| s.device == device.name)
+                                .count() as u32;
+                            let kind = match group.well {
+                                Well::Substrate => DeviceKind::Nfet,
+                                Well::Nwell => DeviceKind::Pfet,
+                            };
+                            (device.kind == kind, *w_nm == device.w_nm && *l_nm == device.l_nm, count)
+                        }
+                        Row::Res { w_nm, l_nm, segments } => {
+                            let count = segments.iter().filter(|s| **s == device.name).count() as u32;
+                            (device.kind == DeviceKind::ResHighPo, *w_nm == device.w_nm && *l_nm == device.l_nm, count)
+                        }
+                    };
+                    if count > 0 && !(kind_ok && size_ok) {
+                        problems.push(format!("{}: drawn in group {} on a row of another kind or size", device.name, group.name));
+                    }
+                    drawn += count;
+                }
+            }
+            if drawn != device.fingers {
+                problems.push(format!("{}: {} fingers in the netlist, {} drawn", device.name, device.fingers, drawn));
+            }
+        }
+        for group in &self.groups {
+            for row in &group.rows {
+                let names: Vec<&String> = match row {
+                    Row::Mos { islands, .. } => islands.iter().flatten().map(|s| &s.device).collect(),
+                    Row::Res { segments, .. } => segments.iter().collect(),
+                };
+                for name in names {
+                    if self.device(name).is_none() {
+                        problems.push(format!("group {}: unknown device {}", group.name, name));
+                    }
+                }
+            }
+        }
+        let nets = self.nets();
+        for port in &self.ports {
+            if !nets.contains(&port.name) {
+                problems.push(format!("port {} is not connected", port.name));
+            }
+        }
+        if problems.is_empty() {
+            Ok(())
+        } else {
+            Err(format!("cell {}: {}", self.name, problems.join("; ")))
+        }
+    }
+}

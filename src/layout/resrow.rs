@@ -1,0 +1,122 @@
+// ============================================================================
+// layout/resrow.rs -- rows of res_high_po segments with met1 straps
+// ============================================================================
+
+use super::block::{distinct, strap, Block, Terminal, STRAP_CLEARANCE, STRAP_HEIGHT, STRAP_PITCH};
+use super::contact::mcon_array;
+use super::layers::{LI1, LICON1, NPC, POLY, POLY_RES, PSDM, RPM};
+use super::rules::*;
+use super::{Layout, Rect};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ResRow {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub segments: Vec<(String, String)>,
+}
+
+pub const MIN_L: i64 = 2000;
+pub const MAX_L: i64 = 25_000;
+pub const SEGMENT_PITCH: i64 = RES_WIDTH + RES_SPACE;
+
+impl ResRow {
+    pub fn new(l_nm: i64, segments: &[(&str, &str)]) -> ResRow {
+        ResRow {
+            w_nm: RES_WIDTH,
+            l_nm,
+            segments: segments.iter().map(|(t, b)| (t.to_string(), b.to_string())).collect(),
+        }
+    }
+}
+
+pub fn device_name(w_nm: i64) -> &'static str {
+    assert_eq!(w_nm, RES_WIDTH);
+    "sky130_fd_pr__res_high_po_1p41"
+}
+
+// Segment body runs from y = 0 to y = l_nm, the licon slots start at the body
+// ends, as the kit generator draws them, so Magic reports l = l_nm.
+pub fn res_row(row: &ResRow) -> Block {
+    assert_eq!(row.w_nm, RES_WIDTH, "res_high_po width must be 1.41 um");
+    assert!((MIN_L..=MAX_L).contains(&row.l_nm), "length {} nm outside 2 to 25 um", row.l_nm);
+    assert!(row.l_nm % GRID == 0, "length must lie on the 5 nm grid");
+    assert!(!row.segments.is_empty(), "a ResRow needs at least one segment");
+
+    let mut layout = Layout::new("res_row");
+    let l = row.l_nm;
+    let count = row.segments.len() as i64;
+    let row_width = count * RES_WIDTH + (count - 1) * RES_SPACE;
+
+    let top_order = distinct(row.segments.iter().map(|s| s.0.clone()));
+    let bottom_order = distinct(row.segments.iter().map(|s| s.1.clone()));
+    let top_strap = |k: usize| {
+        let y0 = l + RES_HEAD + STRAP_CLEARANCE + k as i64 * STRAP_PITCH;
+        Rect::new(0, y0, row_width, y0 + STRAP_HEIGHT)
+    };
+    let bottom_strap = |k: usize| {
+        let y1 = -RES_HEAD - STRAP_CLEARANCE - k as i64 * STRAP_PITCH;
+        Rect::new(0, y1 - STRAP_HEIGHT, row_width, y1)
+    };
+
+    for (index, (top, bottom)) in row.segments.iter().enumerate() {
+        let x0 = index as i64 * SEGMENT_PITCH;
+        let x1 = x0 + RES_WIDTH;
+        let centre = x0 + RES_WIDTH / 2;
+        layout.rect(POLY, Rect::new(x0, -RES_HEAD, x1, l + RES_HEAD));
+        layout.rect(POLY_RES, Rect::new(x0, 0, x1, l));
+
+        // Two licon slots per head
+        for (y0, y1) in [(l, l + RES_SLOT_LENGTH), (-RES_SLOT_LENGTH, 0)] {
+            layout.rect(LICON1, Rect::new(centre - RES_SLOT_OFFSET - RES_SLOT_WIDTH, y0, centre - RES_SLOT_OFFSET, y1));
+            layout.rect(LICON1, Rect::new(centre + RES_SLOT_OFFSET, y0, centre + RES_SLOT_OFFSET + RES_SLOT_WIDTH, y1));
+        }
+
+        let target = top_strap(top_order.iter().position(|n| n == top).unwrap());
+        layout.rect(LI1, Rect::new(x0, l - LI_ENCLOSE_LICON_DIR, x1, target.y1));
+        mcon_array(&mut layout, Rect::new(x0, target.y0, x1, target.y1));
+
+        let target = bottom_strap(bottom_order.iter().position(|n| n == bottom).unwrap());
+        layout.rect(LI1, Rect::new(x0, target.y0, x1, LI_ENCLOSE_LICON_DIR));
+        mcon_array(&mut layout, Rect::new(x0, target.y0, x1, target.y1));
+    }
+
+    // Markers and implants over the whole row
+    let poly = Rect::new(0, -RES_HEAD, row_width, l + RES_HEAD);
+    layout.rect(RPM, poly.grown(RPM_ENCLOSE_POLY));
+    layout.rect(PSDM, poly.grown(RES_PSDM_ENCLOSE_POLY));
+    layout.rect(NPC, poly.grown(RES_NPC_ENCLOSE_POLY));
+
+    let mut terminals: Vec<Terminal> = Vec::new();
+    for (k, net) in top_order.iter().enumerate() {
+        terminals.push(strap(&mut layout, net, top_strap(k)));
+    }
+    for (k, net) in bottom_order.iter().enumerate() {
+        terminals.push(strap(&mut layout, net, bottom_strap(k)));
+    }
+    Block::new(layout, terminals)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn straps_and_outline() {
+        let row = ResRow::new(10_000, &[("vss", "vss"), ("ra", "rm"), ("rb", "rm"), ("rc", "rd"), ("vss", "vss")]);
+        let block = res_row(&row);
+        let nets: Vec<&str> = block.terminals.iter().map(|t| t.net.as_str()).collect();
+        assert_eq!(nets, vec!["vss", "ra", "rb", "rc", "vss", "rm", "rd"]);
+        assert_eq!(Some(block.outline), block.layout.bbox());
+        assert_eq!(block.outline.width(), 5 * RES_WIDTH + 4 * RES_SPACE + 2 * RPM_ENCLOSE_POLY);
+        let rpm = block.layout.bbox_of(RPM).unwrap();
+        assert!(rpm.width() >= RPM_WIDTH);
+    }
+
+    #[test]
+    #[should_panic]
+    fn other_width_is_refused() {
+        let mut row = ResRow::new(5000, &[("a", "b")]);
+        row.w_nm = 1000;
+        res_row(&row);
+    }
+}

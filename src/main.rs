@@ -1,0 +1,97 @@
+// ============================================================================
+// main.rs -- cirquil command line
+// ============================================================================
+
+use cirquil::cells::{draw, int1_gm, lef};
+use cirquil::layout::gds;
+use cirquil::{kit, spice};
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+const USAGE: &str = "usage:
+  cirquil build [--kit NAME] [--out DIR]   write SPICE, GDS and LEF of every cell into DIR (build)
+  cirquil help                             this text";
+
+// ----------------------------------------------------------------------------
+// Output files
+// ----------------------------------------------------------------------------
+
+// Each view goes to a temporary name first, so a failed run leaves the views
+// of the last good run in place.
+fn publish(staged: &[(PathBuf, PathBuf)]) -> Result<(), String> {
+    for (temporary, final_path) in staged {
+        std::fs::rename(temporary, final_path).map_err(|e| format!("{}: {}", final_path.display(), e))?;
+    }
+    Ok(())
+}
+
+fn build(kit_name: &str, out: &Path) -> Result<(), String> {
+    let kit = kit::open(kit_name, None)?;
+    let cell = int1_gm::cell();
+    cell.check()?;
+    let drawn = draw::draw(&cell)?;
+
+    let folder = out.join(&cell.name);
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+    let spice_path = folder.join(format!("{}.spice", cell.name));
+    let gds_path = folder.join(format!("{}.gds", cell.name));
+    let lef_path = folder.join(format!("{}.lef", cell.name));
+    let staged: Vec<(PathBuf, PathBuf)> =
+        [&spice_path, &gds_path, &lef_path].iter().map(|p| (PathBuf::from(format!("{}.partial", p.display())), p.to_path_buf())).collect();
+
+    std::fs::write(&staged[0].0, spice::subcircuit(&cell, "src/cells/int1_gm.rs")).map_err(|e| format!("{}: {}", spice_path.display(), e))?;
+    gds::write(&drawn.layout, &staged[1].0)?;
+    lef::write(&cell, &drawn, &staged[2].0)?;
+    publish(&staged)?;
+
+    println!(
+        "{}: {} devices, {} ports, {:.1} x {:.1} um, kit {} -> {}",
+        cell.name,
+        cell.devices.len(),
+        cell.ports.len(),
+        drawn.boundary.width() as f64 / 1000.0,
+        drawn.boundary.height() as f64 / 1000.0,
+        kit.name,
+        folder.display()
+    );
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Arguments
+// ----------------------------------------------------------------------------
+
+fn run(args: &[String]) -> Result<(), String> {
+    match args.first().map(String::as_str) {
+        Some("build") => {
+            let mut kit_name = "sky130A".to_string();
+            let mut out = PathBuf::from("build");
+            let mut rest = args[1..].iter();
+            while let Some(arg) = rest.next() {
+                match arg.as_str() {
+                    "--kit" => kit_name = rest.next().ok_or("--kit needs a name")?.clone(),
+                    "--out" => out = PathBuf::from(rest.next().ok_or("--out needs a folder")?),
+                    other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+                }
+            }
+            build(&kit_name, &out)
+        }
+        Some("help") | Some("--help") | Some("-h") => {
+            println!("{}", USAGE);
+            Ok(())
+        }
+        Some(other) => Err(format!("unknown command '{}'\n{}", other, USAGE)),
+        None => Err(USAGE.to_string()),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("cirquil: {}", message);
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,52 @@
+# Cirquil
+
+Cirquil turns a continuous-time sigma-delta loop specification into a sized, drawn and signed-off gm-C integrator
+front end on SKY130 1.8 V devices (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po). It is a Rust crate, library and
+binary, that writes each cell's SPICE subcircuit, GDS (through gds21) and LEF (through lef21) from one typed cell
+description, and runs ngspice, Magic, netgen and KLayout as subprocesses.
+
+## 1 Set-up
+
+The project is built and tested with two commands from the repository root.
+
+    make          # builds the tool and every view of the reference design into build/
+    make test     # the test command: the crate's tests on the built views
+
+The following tools must be on the machine.
+
+| tool | use |
+|---|---|
+| Rust (cargo) | builds the tool; crates gds21 0.2.0, lef21 0.2.0, toml and serde from crates.io |
+| ngspice 45 | the tool's own simulations and the benches |
+| Magic, netgen, KLayout | extraction, LVS and DRC, run by the sign-off command |
+| sky130A under $PDK_ROOT | models and technology files; layer numbers and rules are read from it |
+| `signoff` | the project's sign-off command |
+
+The crates gds21 and lef21 are used at the versions named above, which crates.io serves.
+
+## 2 Sign-off
+
+`signoff run signoff/int1.toml` judges what `make` has built: DRC, LVS, extraction, the LEF abstract, the committed
+views and the specification rows on the extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, step, cell and
+fault of the specification that is not met or not built yet. The specification itself is the locked file
+signoff/int1.limits.toml.
+
+While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`.
+
+## 3 Tree
+
+The repository is laid out as in the following table.
+
+| path | holds |
+|---|---|
+| src/cells/ | the typed cell descriptions and their floorplans, the LEF writer |
+| src/layout/ | sky130 layers and rules, device drawers, guard rings, the router, the GDS writer |
+| src/checks/ | the project's own checks |
+| benches/ | ngspice decks run by the sign-off command |
+| signoff/ | int1.toml, the locked int1.limits.toml, pending |
+| views/ | committed small views (SPICE, LEF), equal to the built ones |
+| doc/ | datasheet and design review table |
+| tests/ | own test inputs (cases), files from elsewhere (fixtures), deliberate test bugs (faults) |
+
+Continuous integration runs `bash .ci/run`.
