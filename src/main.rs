@@ -4,12 +4,16 @@
 
 use cirquil::cells::{draw, int1_gm, lef};
 use cirquil::layout::gds;
-use cirquil::{kit, spice};
+use cirquil::checks::saturation;
+use cirquil::{corners, kit, spice};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   cirquil build [--kit NAME] [--out DIR]   write SPICE, GDS and LEF of every cell into DIR (build)
+  cirquil saturation --corner NAME         check that every transistor of int1_gm is saturated
+         [--netlist FILE] [--bench FILE]   at the op bench's operating point (build/int1_gm/int1_gm.spice,
+                                           benches/op.sp); corners from signoff/int1.limits.toml
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -57,6 +61,25 @@ fn build(kit_name: &str, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path) -> Result<(), String> {
+    let kit = kit::open("sky130A", None)?;
+    let corners = corners::load(Path::new("signoff/int1.limits.toml"))?;
+    let corner = corners::find(&corners, corner_name)?;
+    let cell = int1_gm::cell();
+    let folder = PathBuf::from("build/saturation").join(&corner.name);
+    let biases = saturation::run(&cell, &kit, corner, bench, netlist, &folder)?;
+    print!("{}", saturation::table(corner, &biases));
+    let failing: Vec<&str> = biases.iter().filter(|b| !b.saturated()).map(|b| b.device.as_str()).collect();
+    let worst = saturation::worst(&biases).expect("at least one transistor");
+    println!("worst margin {:.3} V at {}", worst.margin, worst.device);
+    if failing.is_empty() {
+        println!("saturation {}: all {} transistors saturated", corner.name, biases.len());
+        Ok(())
+    } else {
+        Err(format!("saturation {}: not saturated: {}", corner.name, failing.join(" ")))
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Arguments
 // ----------------------------------------------------------------------------
@@ -75,6 +98,21 @@ fn run(args: &[String]) -> Result<(), String> {
                 }
             }
             build(&kit_name, &out)
+        }
+        Some("saturation") => {
+            let mut corner = None;
+            let mut netlist = PathBuf::from("build/int1_gm/int1_gm.spice");
+            let mut bench = PathBuf::from("benches/op.sp");
+            let mut rest = args[1..].iter();
+            while let Some(arg) = rest.next() {
+                match arg.as_str() {
+                    "--corner" => corner = Some(rest.next().ok_or("--corner needs a name")?.clone()),
+                    "--netlist" => netlist = PathBuf::from(rest.next().ok_or("--netlist needs a file")?),
+                    "--bench" => bench = PathBuf::from(rest.next().ok_or("--bench needs a file")?),
+                    other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+                }
+            }
+            check_saturation(&corner.ok_or("saturation needs --corner")?, &netlist, &bench)
         }
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);

@@ -34,6 +34,11 @@ pub fn header(kit: &Kit, corner: &Corner) -> String {
     ] {
         text.push_str(&format!(".include \"{}\"\n", folder.join(file).display()));
     }
+    // fixed-width res_high_po names, which the layout extracts to
+    text.push_str(&format!(
+        ".include \"{}\"\n",
+        kit.root.join("libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice").display()
+    ));
     text.push_str(&format!(".temp {}\n", corner.temp));
     text
 }

@@ -16,6 +16,7 @@ use crate::layout::{Layout, Rect};
 const ROW_GAP: i64 = 1000;
 const RING_GAP: i64 = 1500;
 
+#[derive(Debug)]
 pub struct Drawn {
     pub layout: Layout,
     pub routing: Routing,
