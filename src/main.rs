@@ -12,8 +12,9 @@ use std::process::ExitCode;
 const USAGE: &str = "usage:
   cirquil build [--kit NAME] [--out DIR]   write SPICE, GDS and LEF of every cell into DIR (build)
   cirquil saturation --corner NAME         check that every transistor of int1_gm is saturated
-         [--netlist FILE] [--bench FILE]   at the op bench's operating point (build/int1_gm/int1_gm.spice,
-                                           benches/op.sp); corners from signoff/int1.limits.toml
+         [--netlist FILE] [--bench FILE]   at a bench's operating point (build/int1_gm/int1_gm.spice,
+         [--alter 'SOURCE VALUE']          benches/op.sp), a source altered first; corners from
+                                           signoff/int1.limits.toml
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -61,13 +62,13 @@ fn build(kit_name: &str, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path) -> Result<(), String> {
+fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path, alters: &[String]) -> Result<(), String> {
     let kit = kit::open("sky130A", None)?;
     let corners = corners::load(Path::new("signoff/int1.limits.toml"))?;
     let corner = corners::find(&corners, corner_name)?;
     let cell = int1_gm::cell();
     let folder = PathBuf::from("build/saturation").join(&corner.name);
-    let biases = saturation::run(&cell, &kit, corner, bench, netlist, &folder)?;
+    let biases = saturation::run(&cell, &kit, corner, bench, netlist, alters, &folder)?;
     print!("{}", saturation::table(corner, &biases));
     let failing: Vec<&str> = biases.iter().filter(|b| !b.saturated()).map(|b| b.device.as_str()).collect();
     let worst = saturation::worst(&biases).expect("at least one transistor");
@@ -103,16 +104,18 @@ fn run(args: &[String]) -> Result<(), String> {
             let mut corner = None;
             let mut netlist = PathBuf::from("build/int1_gm/int1_gm.spice");
             let mut bench = PathBuf::from("benches/op.sp");
+            let mut alters = Vec::new();
             let mut rest = args[1..].iter();
             while let Some(arg) = rest.next() {
                 match arg.as_str() {
                     "--corner" => corner = Some(rest.next().ok_or("--corner needs a name")?.clone()),
                     "--netlist" => netlist = PathBuf::from(rest.next().ok_or("--netlist needs a file")?),
                     "--bench" => bench = PathBuf::from(rest.next().ok_or("--bench needs a file")?),
+                    "--alter" => alters.push(rest.next().ok_or("--alter needs a source and value")?.clone()),
                     other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
                 }
             }
-            check_saturation(&corner.ok_or("saturation needs --corner")?, &netlist, &bench)
+            check_saturation(&corner.ok_or("saturation needs --corner")?, &netlist, &bench, &alters)
         }
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);

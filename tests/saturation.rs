@@ -18,6 +18,7 @@ fn run(corner_name: &str) -> Vec<Bias> {
         corner,
         Path::new("benches/op.sp"),
         Path::new("build/int1_gm/int1_gm.spice"),
+        &[],
         &folder,
     )
     .expect("saturation run on the built netlist (run make first)")

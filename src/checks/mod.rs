@@ -2,4 +2,5 @@
 // checks/mod.rs -- the project's own checks
 // ============================================================================
 
+pub mod misses;
 pub mod saturation;

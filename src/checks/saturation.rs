@@ -56,7 +56,7 @@ fn probe(cell: &Cell, device: &str) -> Option<String> {
 
 // The check runs at the op bench's own operating point: the bench is taken
 // whole, its control block replaced by one that prints every device's bias.
-pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path) -> Result<String, String> {
+pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path, alters: &[String]) -> Result<String, String> {
     let mut lines = bench.lines();
     let title = lines.next().ok_or("op bench is empty")?;
     let mut body = String::new();
@@ -81,7 +81,11 @@ pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path
     deck.push_str(&ngspice::header(kit, corner));
     deck.push_str(&format!(".include \"{}\"\n", netlist.display()));
     deck.push_str(&body);
-    deck.push_str(".control\nset num_threads=1\nop\n");
+    deck.push_str(".control\nset num_threads=1\n");
+    for alter in alters {
+        deck.push_str(&format!("alter {}\n", alter));
+    }
+    deck.push_str("op\n");
     for device in cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy) {
         let probe = probe(cell, &device.name).unwrap();
         for quantity in ["vgs", "vth", "vds", "vdsat"] {
@@ -108,10 +112,18 @@ pub fn read(cell: &Cell, printed: &BTreeMap<String, f64>) -> Result<Vec<Bias>, S
     Ok(biases)
 }
 
-pub fn run(cell: &Cell, kit: &Kit, corner: &Corner, bench: &Path, netlist: &Path, folder: &Path) -> Result<Vec<Bias>, String> {
+pub fn run(
+    cell: &Cell,
+    kit: &Kit,
+    corner: &Corner,
+    bench: &Path,
+    netlist: &Path,
+    alters: &[String],
+    folder: &Path,
+) -> Result<Vec<Bias>, String> {
     let text = std::fs::read_to_string(bench).map_err(|e| format!("{}: {}", bench.display(), e))?;
     let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
-    let deck = deck(cell, kit, corner, &text, &netlist)?;
+    let deck = deck(cell, kit, corner, &text, &netlist, alters)?;
     let printed = ngspice::values(&ngspice::run(&deck, folder)?)?;
     read(cell, &printed)
 }
@@ -186,7 +198,7 @@ mod tests {
         let cell = crate::cells::int1_gm::cell();
         let kit = Kit { name: "sky130A".to_string(), root: std::path::PathBuf::from("/nonexistent") };
         let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temp: 27.0, res: "typical".into(), cap: "typical".into() };
-        let error = deck(&cell, &kit, &corner, "title\nv1 a 0 1\n.end\n", Path::new("x.spice")).unwrap_err();
+        let error = deck(&cell, &kit, &corner, "title\nv1 a 0 1\n.end\n", Path::new("x.spice"), &[]).unwrap_err();
         assert!(error.contains("int1_gm"), "{}", error);
     }
 }

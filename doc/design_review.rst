@@ -1,0 +1,206 @@
+.. ============================================================================
+.. design_review.rst -- review findings and what covers them
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1 Findings of the design review
+===============================
+
+The design review of the architecture, section 1, lists the failing cases found in the plan before any design
+work. Each finding is given below with its failing case, its severity, the fix now in the plan and the test or run
+that covers it in this repository. Where the covering test comes with a later step, the step is named and the test
+is not built yet. Rows are named as in the locked limits (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield, idd,
+ugf_tuned), and section numbers in the fix column refer to the architecture.
+
+The findings and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 9 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1, B1, C2
+     - The pfet loads held r_out to 117 to 336 kOhm (L of 1 to 4 um), so the DC gain at tt and at ss, -40 C,
+       1.62 V was 26 to 38.5 dB against the 40 dB of row dc_gain.
+     - blocking
+     - pfet loads at L of 4 um or more with res_high_po source degeneration, DAC1 units degenerated behind
+       saturated switches and no common-mode correction on the outputs. r_out is budgeted at 312 kOhm per side at
+       ss_hot, and a small cross-coupled nfet pair is held in reserve (sections 3.2 and 3.4).
+     - int1_gm (src/cells/int1_gm.rs) has the pfet loads M3, M4 at L = 4 um with res_high_po source degeneration.
+       The sizing check of r_out comes with step 3 sizing. The ac bench (row dc_gain) at every corner comes with
+       the top cell int1 and its ac bench. Neither is built yet.
+   * - A2, C1
+     - Split tails, common-mode sinks and a kit noise factor of about 2 (not 0.75) put the noise at tt at 50 to
+       71 nV/rtHz against the 40 nV/rtHz of row noise.
+     - blocking
+     - One tail at the centre tap of R_deg, so its noise is common mode, paid for by an input common mode of 1.25 V.
+       The CMFB acts on the tail, Gm1 is about 200 uS, each pair device has about 100 um2 of gate, and the budget
+       uses the kit's noise factors and flicker (sections 3.2 and 3.4).
+     - int1_gm has the single tail M5 at the centre tap of R_deg. The saturation check of A11 covers its headroom
+       at tt and ss_cold. The .noise prediction at each corner comes with step 3 sizing, and the noise bench
+       (row noise) at every corner with the top cell int1 and its noise bench. Neither is built yet.
+   * - A3
+     - The Gm1 formula left out the body effect (gmb 143 uS against gm 739 uS at tt), so it gave 125 uS where
+       the circuit gives 111 uS and f_u came out 9 % low before trim.
+     - serious
+     - Gm1 = 1/(2/gm + R_deg (1 + gmb/gm)) with gmb from the gm/ID tables. Nominal C is centred on the extracted
+       Gm1 and output parasitics, and the prediction tolerance is 15 % (sections 3.2, 3.5 and 6.2).
+     - The prediction check against ngspice at each corner (pending row cirquil:proof:prediction). It comes with
+       step 3 sizing, not built yet.
+   * - A4
+     - A bench IREF taken as (1.0 V - V_iref)/R_ref reached only 36 % of its target and moved 30 % over corners,
+       because the iref pin sits at 0.59 to 0.69 V.
+     - serious
+     - An ideal amplifier forces VREF across the bench's res_high_po R_ref, and an ideal CCCS copies that current
+       into iref (section 3.2).
+     - The op bench (benches/op.sp) draws IREF from this reference and prints iref_ua. .ci/run runs it on the
+       extracted netlist at all eight corners with ``signoff sim signoff/int1.toml op --corner NAME``.
+   * - A5
+     - sympy sampled the direct-branch step at t = 1 and 2 with H(0) = 1/2, which splits LF3 into
+       (a3/2)(z^-1 + z^-2).
+     - minor
+     - The right-continuous step Heaviside(t, 1), or LF3 taken as the digital path a3 z^-1. LF3 is tested on its
+       own (section 2.3).
+     - The Python coefficient check (pending row cirquil:proof:coefficients). It comes with step 1 loop
+       coefficients and its Python check, not built yet.
+   * - B2
+     - At DAC1 words +1 and -1 both units hang on one output, so noise on their shared gate line becomes
+       differential (51 to 119 nV/rtHz in ngspice).
+     - blocking
+     - The DAC1 gate line is RC-filtered below 50 kHz. The noise bench runs at words +1, 0 and -1 and reports the
+       worst (sections 3.2 and 6.1).
+     - The noise bench (row noise) at words +1, 0 and -1. It comes with DAC1, the top cell int1 and its noise
+       bench, not built yet.
+   * - B3
+     - At ss, -40 C, 1.62 V steering inputs crossing at 0.81 V left both DAC1 switches nearly off, and the
+       discharged unit drain gave a data-dependent error of 2 % per period.
+     - serious
+     - The steering pair is driven between fixed levels with a high crossing point, so one side stays on and the on
+       switch stays saturated (section 3.2).
+     - The DAC1 switching bench, which reports the charge error per period. It comes with DAC1, not built yet.
+   * - B4, C3
+     - At ss_hot and ff_cold the capacitance factors needed (0.74 and 1.43) fell outside the 4-bit trim range of
+       0.77 to 1.37, and its step of 0.04 left up to +-2.6 %.
+     - minor (stretch row ugf_tuned)
+     - A 5-bit trim over 0.70 to 1.47 with a step of at most 0.025. The search ends on the nearer bracketing code
+       (section 3.5).
+     - The ac bench (rows ugf and ugf_tuned) at every corner. It comes with the capacitor bank of step 3 sizing,
+       the top cell int1 and its ac bench, not built yet.
+   * - B5
+     - Three error paths failed. idd printed as i(vdd) was negative and failed its maximum. An mc sample that lost
+       its f_u measure voided the run instead of counting as 0. The no-loop-delay patch set a3 = 0, which a later
+       beta/a3 would divide by.
+     - serious
+     - idd is printed as -i(vdd). The search measures are listed under may_fail and abe_pass is 0 when one is
+       missing. The patched coefficient chain stays finite (sections 2.3 and 6.1).
+     - The op bench prints idd_ua as -i(vdd) in uA, and .ci/run runs it at all eight corners. The mc part comes
+       with the mc bench, and the no-loop-delay fault (pending row cirquil:fault:no_loop_delay) with step 1 loop
+       coefficients. Neither is built yet.
+   * - C4
+     - With c1 = 0.5 the integrator 1 state peaked at 1.32 to 1.68 of full scale at -3 to 0 dBFS, which is
+       +-0.25 V per side against a budget of +-0.20 V.
+     - serious
+     - c1 = 0.35 (d2 = 1.857, a2 = 0.875), V_FS = 0.25 V and a swing of +-0.15 V per side (sections 2.2 and 3.1).
+     - The behavioural swing check comes with step 1 loop coefficients. The ac bench at the swing ends comes with
+       the top cell int1 and its ac bench. Neither is built yet.
+   * - A6
+     - An mc bench that prints abe_pass alone is refused by signoff when all 40 samples pass, because a 0/1 figure
+       needs an analog figure beside it.
+     - serious
+     - The mc bench prints its ugf error, DC gain, unit error and trim code beside abe_pass (section 6.1).
+     - The mc bench (row mc_yield). It comes with the mc bench, not built yet.
+   * - A7
+     - signoff judges every value printed under a figure's name, so a trim search printing ugf_error_pct at each
+       step was judged at -37.5 % although it ended at -2.3 %.
+     - serious
+     - Intermediate measures get other names, and each figure is printed once at the end (section 6.1).
+     - The ac and mc benches. They come with the ac and mc benches, not built yet.
+   * - A8
+     - The kit scales mismatch by mult and not by m, so a DAC1 Monte Carlo with m = 4 read a sigma of 0.98 %
+       where mult = 4 gives 0.49 % and four separate devices 0.40 %.
+     - serious
+     - Devices are written with m for current and mult for mismatch. The Monte Carlo models each finger as drawn
+       (section 5).
+     - The SPICE writer writes every multi-finger device with m and mult both equal to the finger count, and test
+       ``subcircuit_has_ports_and_devices`` in tests/views.rs checks it. The DAC1 Monte Carlo (row dac_mismatch)
+       comes with DAC1, not built yet.
+   * - A9
+     - The kit's models are binned by finger width (a pfet_01v8 at L = 8 um has an Early voltage of 171 V with
+       5 um fingers and 29 V with 10 um fingers), so a table taken at one width mis-sizes another.
+     - serious
+     - gm/ID tables per finger width, and the generator draws the width that the tables assumed (section 3.4).
+     - The generator draws each device of int1_gm at the finger width of the netlist, and ``Cell::check`` refuses
+       a row of another size. The gm/ID tables per finger width come with step 2 gm/ID tables, and the ac bench
+       (row dc_gain) with the top cell int1 and its ac bench. Neither is built yet.
+   * - A10
+     - With gmb ignored, I_u was 37.5 uA against a Gm1 V_FS of 33.7 uA, so a1/b1 was 1.11, and trimming Gm1/C1
+       does not correct I_FS/Gm1.
+     - serious
+     - I_u is sized from the simulated Gm1, and an own check holds I_FS/(Gm1 V_FS) within 3 % at each corner
+       (sections 3.5 and 6.2).
+     - The own DAC1 full-scale check. It comes with the DAC1 sizing of step 3 and with DAC1, not built yet.
+   * - A11
+     - In the first revision the uncascoded pair at L = 2 um (V_A about 15 V) set the output conductance, and a
+       schematic check gave 38 to 39.6 dB at 1.62 V, 85 C.
+     - blocking
+     - nfet cascodes on the pair (gate near 1.5 V), an input common mode of 1.25 V and an output common mode of
+       1.10 V with weak-inversion CMFB pairs. The same check then gave 47 to 61 dB (sections 3.1, 3.2 and 3.4).
+     - int1_gm has the cascodes M1c, M2c on the input pair. ``cirquil saturation --corner NAME`` and
+       tests/saturation.rs check every transistor of int1_gm saturated at the op bench's operating point at tt and
+       ss_cold. The ac bench (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not
+       built yet.
+   * - C5
+     - signoff loads the whole model library in about 9 s for each of about 130 ngspice runs, and the fault copies
+       rebuilt the tables, so CI took about 55 min against its 60.
+     - serious
+     - The tables are committed and reused by input, the tool's own runs load only the continuous models (0.2 s),
+       and the budget is 44 min. Each CI run prints its stage times (sections 5 and 7).
+     - .ci/run prints the time of every stage. The committed gm/ID tables come with step 2 gm/ID tables, not
+       built yet.
+
+2 Second review of the plan
+===========================
+
+A second review of the plan found four further cases. Each is given below with what was found, its status and the
+rule or fix that closes it. The pending rows named in the last column hold each case open until it is built.
+
+The cases of the second review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 22 38
+
+   * - case
+     - what was found
+     - status
+     - rule or fix
+   * - 1
+     - The CMFB pairs saturate within the output swing, so the common mode is no longer controlled at full swing.
+     - under study: a simulation of the CMFB at ss_cold over the full differential swing is being run; the result
+       is entered when it is done
+     - Set by the result of the simulation.
+   * - 2
+     - At trim code 0 only the floating capacitors remain, so the CMFB loop has no dominant pole and no bench tests
+       its stability.
+     - not built yet
+     - Part of the fixed integrating capacitance goes from each output to vss, sized for common-mode phase margin
+       at code 0. A common-mode step transient with the CMFB closed runs at codes 0 and 31 at every corner
+       (pending rows cirquil:step:sizing:cm_capacitance and cirquil:step:benches:cm_step).
+   * - 3
+     - A fresh trim search in every run absorbs the drift with supply and temperature that a part trimmed once
+       would show, so the benches hide it.
+     - not built yet
+     - The ac bench searches the code at 1.80 V and 27 C with the run's process and passives and holds it. It then
+       sets the run's supply and temperature and reports f_u there (pending row cirquil:step:benches:ac_trim_hold).
+   * - 4
+     - The polarity of the DAC1 inputs is not defined, so the sign of the feedback is left open.
+     - not built yet
+     - The DAC1 level table gives the logic levels of dac_a and dac_b (1 sinks from outn). The DAC1 full-scale check
+       drives the ports and tests the sign of the change in x1 (pending row cirquil:step:generator:dac1_polarity).
