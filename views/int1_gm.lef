@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO int1_gm ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 226.160 BY 163.670 ;
+    SIZE 125.590 BY 159.125 ;
     PIN inp 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 143.870 226.160 144.270 ; 
+                RECT 0.000 139.325 125.590 139.725 ; 
         END 
     END inp 
     PIN inn 
@@ -16,7 +16,7 @@ MACRO int1_gm ;
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 144.670 226.160 145.070 ; 
+                RECT 0.000 140.125 125.590 140.525 ; 
         END 
     END inn 
     PIN outp 
@@ -24,7 +24,7 @@ MACRO int1_gm ;
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 145.470 226.160 145.870 ; 
+                RECT 0.000 140.925 125.590 141.325 ; 
         END 
     END outp 
     PIN outn 
@@ -32,7 +32,7 @@ MACRO int1_gm ;
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 146.270 226.160 146.670 ; 
+                RECT 0.000 141.725 125.590 142.125 ; 
         END 
     END outn 
     PIN vcm 
@@ -40,7 +40,7 @@ MACRO int1_gm ;
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 147.070 226.160 147.470 ; 
+                RECT 0.000 142.525 125.590 142.925 ; 
         END 
     END vcm 
     PIN iref 
@@ -48,7 +48,7 @@ MACRO int1_gm ;
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 147.870 226.160 148.270 ; 
+                RECT 0.000 143.325 125.590 143.725 ; 
         END 
     END iref 
     PIN vdd 
@@ -56,7 +56,7 @@ MACRO int1_gm ;
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 148.670 226.160 149.070 ; 
+                RECT 0.000 144.125 125.590 144.525 ; 
         END 
     END vdd 
     PIN vss 
@@ -64,34 +64,34 @@ MACRO int1_gm ;
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 149.470 226.160 149.870 ; 
+                RECT 0.000 144.925 125.590 145.325 ; 
         END 
     END vss 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 226.160 163.670 ; 
+            RECT 0.000 0.000 125.590 159.125 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 226.160 163.670 ; 
+            RECT 0.000 0.000 125.590 159.125 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 226.160 163.670 ; 
+            RECT 0.000 0.000 125.590 159.125 ; 
         LAYER met3 ;
-            RECT 21.300 150.270 27.200 150.670 ; 
-            RECT 18.800 151.070 27.700 151.470 ; 
-            RECT 9.800 151.870 15.700 152.270 ; 
-            RECT 9.300 152.670 31.200 153.070 ; 
-            RECT 8.800 153.470 30.700 153.870 ; 
-            RECT 19.300 154.270 117.200 154.670 ; 
-            RECT 6.800 155.070 118.200 155.470 ; 
-            RECT 7.300 155.870 117.700 156.270 ; 
-            RECT 15.800 156.670 52.700 157.070 ; 
-            RECT 13.300 157.470 14.200 157.870 ; 
-            RECT 14.300 158.270 17.200 158.670 ; 
-            RECT 3.800 159.070 33.200 159.470 ; 
-            RECT 1.300 159.870 33.700 160.270 ; 
-            RECT 2.300 160.670 8.700 161.070 ; 
-            RECT 1.800 161.470 24.200 161.870 ; 
-            RECT 22.800 162.270 54.200 162.670 ; 
-            RECT 14.800 163.070 52.200 163.470 ; 
+            RECT 20.800 145.725 93.700 146.125 ; 
+            RECT 21.300 146.525 93.200 146.925 ; 
+            RECT 55.300 147.325 76.700 147.725 ; 
+            RECT 30.800 148.125 74.700 148.525 ; 
+            RECT 30.300 148.925 74.200 149.325 ; 
+            RECT 20.300 149.725 72.200 150.125 ; 
+            RECT 44.800 150.525 73.200 150.925 ; 
+            RECT 45.300 151.325 72.700 151.725 ; 
+            RECT 52.300 152.125 55.200 152.525 ; 
+            RECT 56.800 152.925 57.700 153.325 ; 
+            RECT 53.800 153.725 56.700 154.125 ; 
+            RECT 32.800 154.525 44.200 154.925 ; 
+            RECT 33.300 155.325 43.200 155.725 ; 
+            RECT 2.300 156.125 73.700 156.525 ; 
+            RECT 43.300 156.925 96.700 157.325 ; 
+            RECT 51.800 157.725 97.700 158.125 ; 
+            RECT 50.300 158.525 56.200 158.925 ; 
     END 
 END int1_gm 
 END LIBRARY 

@@ -2,7 +2,7 @@
 // cells/draw.rs -- floorplan of a cell struct into one flat layout
 // ============================================================================
 
-use super::{Cell, Row, Slot, Well};
+use super::{Cell, Group, Row, Slot, Well};
 use crate::layout::block::{Block, Terminal, RING_CLEARANCE};
 use crate::layout::layers::PR_BOUNDARY;
 use crate::layout::mosrow::{mos_row, Island, MosKind, MosRow};
@@ -75,49 +75,67 @@ fn draw_row(cell: &Cell, row: &Row, well: Well) -> Result<Block, String> {
 // Cell
 // ----------------------------------------------------------------------------
 
+// A group's rows with their ring, the ring's outline starting at the origin
+fn draw_group(cell: &Cell, group: &Group) -> Result<Vec<Block>, String> {
+    let mut blocks = Vec::new();
+    let (mut row_x, mut row_y) = (0, 0);
+    for row in &group.rows {
+        let block = draw_row(cell, row, group.well)?;
+        let placed = block.moved(row_x - block.outline.x0, row_y - block.outline.y0);
+        if group.side_by_side {
+            row_x = placed.outline.x1 + ROW_GAP;
+        } else {
+            row_y = placed.outline.y1 + ROW_GAP;
+        }
+        blocks.push(placed);
+    }
+    let inner = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).ok_or(format!("group {} is empty", group.name))?;
+    let ring = match group.well {
+        Well::Substrate => tap_ring(TapKind::Ptap, inner.grown(RING_CLEARANCE), "vss"),
+        Well::Nwell => tap_ring(TapKind::Ntap, inner.grown(RING_CLEARANCE), "vdd"),
+    };
+    let (dx, dy) = (-ring.outline.x0, -ring.outline.y0);
+    blocks.push(ring);
+    Ok(blocks.into_iter().map(|b| b.moved(dx, dy)).collect())
+}
+
+fn outline_of(blocks: &[Block]) -> Rect {
+    blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).unwrap_or_default()
+}
+
+// Shelves are stacked from the bottom up, and the groups of a shelf stand
+// side by side from the left.
 pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     cell.check()?;
     let mut layout = Layout::new(&cell.name);
     let mut terminals: Vec<Terminal> = Vec::new();
+    let mut placed: Vec<Block> = Vec::new();
     let mut y = 0i64;
-    let mut outline: Option<Rect> = None;
 
-    for group in &cell.groups {
-        let mut blocks = Vec::new();
-        let (mut row_x, mut row_y) = (RING_CLEARANCE, y + RING_CLEARANCE);
-        for row in &group.rows {
-            let block = draw_row(cell, row, group.well)?;
-            let placed = block.moved(row_x - block.outline.x0, row_y - block.outline.y0);
-            if group.side_by_side {
-                row_x = placed.outline.x1 + ROW_GAP;
-            } else {
-                row_y = placed.outline.y1 + ROW_GAP;
+    for shelf in &cell.shelves {
+        let mut x = 0i64;
+        let mut top = y;
+        for group in shelf {
+            let blocks = draw_group(cell, group)?;
+            let width = outline_of(&blocks).width();
+            for block in blocks {
+                let block = block.moved(x, y);
+                top = top.max(block.outline.y1);
+                placed.push(block);
             }
-            blocks.push(placed);
+            x += width + RING_GAP;
         }
-        let inner = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).ok_or(format!("group {} is empty", group.name))?;
-        let inner = inner.grown(RING_CLEARANCE);
-        let ring = match group.well {
-            Well::Substrate => tap_ring(TapKind::Ptap, inner, "vss"),
-            Well::Nwell => tap_ring(TapKind::Ntap, inner, "vdd"),
-        };
-        // the ring may stand out below the group's first row
-        let shift = y - ring.outline.y0;
-        let ring = ring.moved(0, shift);
-        blocks = blocks.into_iter().map(|b| b.moved(0, shift)).collect();
-        blocks.push(ring);
-        for block in &blocks {
-            layout.append(&block.layout, 0, 0);
-            terminals.extend(block.terminals.iter().cloned());
-            outline = Some(match outline {
-                Some(o) => o.union(&block.outline),
-                None => block.outline,
-            });
-        }
-        y = outline.unwrap().y1 + RING_GAP;
+        y = top + RING_GAP;
     }
+    if placed.is_empty() {
+        return Err(format!("{}: no groups", cell.name));
+    }
+    for block in &placed {
+        layout.append(&block.layout, 0, 0);
+        terminals.extend(block.terminals.iter().cloned());
+    }
+    let outline = outline_of(&placed);
 
-    let outline = outline.ok_or(format!("{}: no groups", cell.name))?;
     let ports: Vec<String> = cell.ports.iter().map(|p| p.name.clone()).collect();
     let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP)?;
     layout.append(&routing.layout, 0, 0);

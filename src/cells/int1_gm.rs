@@ -143,31 +143,23 @@ pub fn cell() -> Cell {
         dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, L_PAIR, 2),
     ];
 
-    // Each transistor row has a ring of its own, which keeps every diffusion
-    // within the latch-up distance of a tap (LU.2, LU.3).
+    // Rows share a ring in twos, so every diffusion stays within the
+    // latch-up distance of a tap (LU.2, LU.3).
     let nfet_row = |l_nm: i64, islands: Vec<Vec<Slot>>| Row::Mos { w_nm: W_N, l_nm, islands };
     let pfet_row = |islands: Vec<Vec<Slot>>| Row::Mos { w_nm: W_P, l_nm: L_LOAD, islands };
-    let nfet_rows = vec![
-        nfet_row(L_STACK, vec![island("M18", 1)]),
-        nfet_row(
-            L_TAIL,
-            vec![island("M5", 26), island("M9", 4), island("M10", 4), island("M12", 4), island("M13", 4), island("M16", 1)],
-        ),
-        nfet_row(L_PAIR, vec![island("M8", 8), island("M7", 8), island("M11", 8), island("M14", 8)]),
-        nfet_row(L_PAIR, with_ends("MD1", vec![island("M1", 6), island("M2", 6), island("M2", 6), island("M1", 6)])),
-        nfet_row(L_CASC, vec![island("M1c", 10), island("M2c", 10), island("M17", 1)]),
-    ];
-    let pfet_rows = vec![
-        pfet_row(vec![island("M3", 26), island("M4", 26)]),
-        pfet_row(vec![island("M4", 26), island("M3", 26)]),
-        pfet_row(vec![island("M3", 26), island("M4", 26)]),
-        pfet_row(vec![island("M4", 26), island("M3", 26)]),
-        pfet_row(vec![island("M6", 8), island("M15", 16)]),
-    ];
-    let mut groups: Vec<Group> = Vec::new();
-    for (k, row) in nfet_rows.into_iter().enumerate() {
-        groups.push(Group { name: format!("nfets{}", k + 1), well: Well::Substrate, side_by_side: false, rows: vec![row] });
-    }
+    let group = |name: &str, well: Well, rows: Vec<Row>| Group { name: name.to_string(), well, side_by_side: false, rows };
+    let n = Well::Substrate;
+    let p = Well::Nwell;
+
+    let pair = nfet_row(L_PAIR, with_ends("MD1", vec![island("M1", 6), island("M2", 6), island("M2", 6), island("M1", 6)]));
+    let reference = nfet_row(L_PAIR, vec![island("M8", 8), island("M7", 8)]);
+    let cmfb_tails = nfet_row(L_PAIR, vec![island("M11", 8), island("M14", 8)]);
+    let tail = nfet_row(
+        L_TAIL,
+        vec![island("M5", 26), island("M9", 4), island("M10", 4), island("M12", 4), island("M13", 4), island("M16", 1)],
+    );
+    let cascodes = nfet_row(L_CASC, vec![island("M1c", 10), island("M2c", 10), island("M17", 1)]);
+    let stack = nfet_row(L_STACK, vec![island("M18", 1)]);
     let resistors = Group {
         name: "resistors".to_string(),
         well: Well::Substrate,
@@ -182,17 +174,23 @@ pub fn cell() -> Cell {
             },
         ],
     };
+    let loads = |first: &str, second: &str| pfet_row(vec![island(first, 13), island(second, 13)]);
 
-    groups.push(resistors);
-    for (k, row) in pfet_rows.into_iter().enumerate() {
-        groups.push(Group { name: format!("pfets{}", k + 1), well: Well::Nwell, side_by_side: false, rows: vec![row] });
-    }
+    let shelves = vec![
+        vec![group("pair", n, vec![pair, reference]), group("tail", n, vec![tail, cascodes])],
+        vec![group("cmfb", n, vec![cmfb_tails, stack]), resistors],
+        vec![group("loads1", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
+        vec![group("loads2", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
+        vec![group("loads3", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
+        vec![group("loads4", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
+        vec![group("pbias", p, vec![pfet_row(vec![island("M6", 8), island("M15", 16)])])],
+    ];
 
     Cell {
         name: "int1_gm".to_string(),
         description: "transconductor of integrator 1 with its CMFB".to_string(),
         ports,
         devices,
-        groups,
+        shelves,
     }
 }

@@ -121,7 +121,7 @@ pub struct Cell {
     pub description: String,
     pub ports: Vec<Port>,
     pub devices: Vec<Device>,
-    pub groups: Vec<Group>,
+    pub shelves: Vec<Vec<Group>>,
 }
 
 impl Cell {
@@ -150,7 +150,7 @@ impl Cell {
                 problems.push(format!("{}: bulk on {} instead of {}", device.name, bulk, expected));
             }
             let mut drawn = 0u32;
-            for group in &self.groups {
+            for group in self.shelves.iter().flatten() {
                 for row in &group.rows {
                     let (kind_ok, size_ok, count) = match row {
                         Row::Mos { w_nm, l_nm, islands } => {
@@ -180,7 +180,7 @@ impl Cell {
                 problems.push(format!("{}: {} fingers in the netlist, {} drawn", device.name, device.fingers, drawn));
             }
         }
-        for group in &self.groups {
+        for group in self.shelves.iter().flatten() {
             for row in &group.rows {
                 let names: Vec<&String> = match row {
                     Row::Mos { islands, .. } => islands.iter().flatten().map(|s| &s.device).collect(),
