@@ -2,7 +2,8 @@
 // layout/route.rs -- column and track router on met2 and met3
 // ============================================================================
 
-use super::block::Terminal;
+use super::block::{Terminal, VIA_MARGIN};
+use super::rules::{MET2_SPACE, MET2_WIDTH, MET3_SPACE, MET3_WIDTH, VIA1_ENCLOSE, VIA1_SIZE, VIA2_ENCLOSE, VIA2_M2_ENCLOSE, VIA2_M3_ENCLOSE, VIA2_SIZE};
 use super::layers::{MET2, MET3, MET3_LABEL, MET3_PIN, VIA1, VIA2};
 use super::{Layout, Rect};
 use std::collections::BTreeMap;
@@ -11,20 +12,18 @@ use std::collections::BTreeMap;
 // Geometry of wires and vias
 // ----------------------------------------------------------------------------
 
-// via.1a 0.15 square cut, via.4a/via.5a 0.085 enclosure taken on every side
-const VIA1_CUT: i64 = 150;
-const VIA1_LAND: i64 = 320;
-// via2.1a 0.20 square cut, via2.4a 0.085 met2 end enclosure, via2.5 0.065 met3
-const VIA2_CUT: i64 = 200;
-const VIA2_M2_END: i64 = 100;
-// m2.1 0.14 width and m2.2 0.14 spacing, kept wide for the via1 landing
-pub const COLUMN_WIDTH: i64 = 320;
+// Wires are drawn wide enough for a via's enclosure on every side, and the
+// pitches keep the metal spacing between neighbours with room to spare.
+const VIA1_LAND: i64 = VIA1_SIZE + 2 * VIA1_ENCLOSE;
+pub const COLUMN_WIDTH: i64 = VIA1_LAND;
 pub const COLUMN_PITCH: i64 = 500;
-// m3.1 0.30 width and m3.2 0.30 spacing, kept wide for the via2 enclosure
 pub const TRACK_WIDTH: i64 = 400;
 pub const TRACK_PITCH: i64 = 800;
+const _: () = assert!(COLUMN_WIDTH >= MET2_WIDTH && COLUMN_PITCH - COLUMN_WIDTH >= MET2_SPACE);
+const _: () = assert!(TRACK_WIDTH >= MET3_WIDTH && TRACK_PITCH - TRACK_WIDTH >= MET3_SPACE);
+const _: () = assert!(TRACK_WIDTH >= VIA2_SIZE + 2 * VIA2_M3_ENCLOSE && COLUMN_WIDTH >= VIA2_SIZE + 2 * VIA2_M2_ENCLOSE);
 // a via1 keeps this far from either end of its strap
-const STRAP_MARGIN: i64 = 250;
+const STRAP_MARGIN: i64 = VIA_MARGIN;
 
 // ----------------------------------------------------------------------------
 // Results
@@ -138,12 +137,12 @@ pub fn route(terminals: &[Terminal], ports: &[String], area: Rect, channel_y0: i
         for drop in drops.iter().filter(|d| &d.net == net) {
             let (_, strap_y) = drop.strap.centre();
             let x = drop.column;
-            routing.layout.rect(VIA1, Rect::centred(x, strap_y, VIA1_CUT, VIA1_CUT));
+            routing.layout.rect(VIA1, Rect::centred(x, strap_y, VIA1_SIZE, VIA1_SIZE));
             routing.layout.rect(
                 MET2,
-                Rect::new(x - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, x + COLUMN_WIDTH / 2, y + VIA2_CUT / 2 + VIA2_M2_END),
+                Rect::new(x - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, x + COLUMN_WIDTH / 2, y + VIA2_SIZE / 2 + VIA2_ENCLOSE),
             );
-            routing.layout.rect(VIA2, Rect::centred(x, y, VIA2_CUT, VIA2_CUT));
+            routing.layout.rect(VIA2, Rect::centred(x, y, VIA2_SIZE, VIA2_SIZE));
         }
     }
 

@@ -56,6 +56,12 @@ pub const VIA1_SIZE: i64                = 150;   // via.1a, sky130A_mr.drc
 pub const VIA1_ENCLOSE: i64             = 85;    // via.5a for met1 and m2.5 for met2, sky130A_mr.drc
 pub const VIA2_SIZE: i64                = 200;   // via2.1a, sky130A_mr.drc
 pub const VIA2_ENCLOSE: i64             = 85;    // via2.4a for met2 and via2.5 for met3, sky130A_mr.drc
+pub const VIA2_M2_ENCLOSE: i64          = 40;    // via2.4, sky130A_mr.drc
+pub const VIA2_M3_ENCLOSE: i64          = 65;    // via2.5, sky130A_mr.drc
+pub const MET2_WIDTH: i64               = 140;   // m2.1, sky130A_mr.drc
+pub const MET2_SPACE: i64               = 140;   // m2.2, sky130A_mr.drc
+pub const MET3_WIDTH: i64               = 300;   // m3.1, sky130A_mr.drc
+pub const MET3_SPACE: i64               = 300;   // m3.2, sky130A_mr.drc
 
 // ----------------------------------------------------------------------------
 // High-resistance poly (res_high_po)
