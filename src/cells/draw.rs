@@ -9,12 +9,16 @@ use crate::layout::mosrow::{mos_row, Island, MosKind, MosRow};
 use crate::layout::resrow::{res_row, ResRow};
 use crate::layout::ring::{tap_ring, TapKind};
 use crate::layout::route::{route, Routing};
+use crate::layout::rules::{IMPLANT_ENCLOSE_DIFF, IMPLANT_SPACE};
 use crate::layout::{Layout, Rect};
 
 // Rows stacked in one ring keep the widest same-kind gap (rpm.2), and rings
 // keep the n-well spacing (nwell.2a), both with room to spare.
 const ROW_GAP: i64 = 1000;
 const RING_GAP: i64 = 1500;
+// The ring round the whole cell draws its implant inside its tap, so it keeps
+// psdm.1 from the implants of the rings within.
+const OUTER_CLEARANCE: i64 = IMPLANT_SPACE + IMPLANT_ENCLOSE_DIFF;
 
 #[derive(Debug)]
 pub struct Drawn {
@@ -130,6 +134,8 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     if placed.is_empty() {
         return Err(format!("{}: no groups", cell.name));
     }
+    let outer = tap_ring(TapKind::Ptap, outline_of(&placed).grown(OUTER_CLEARANCE), "vss");
+    placed.push(outer);
     for block in &placed {
         layout.append(&block.layout, 0, 0);
         terminals.extend(block.terminals.iter().cloned());
