@@ -40,15 +40,9 @@ pub fn subcircuit(cell: &Cell, generator: &str) -> String {
                 device.fingers,
                 device.fingers
             ),
-            DeviceKind::ResHighPo => format!(
-                "X{} {} {} L={} m={} mult={}",
-                device.name,
-                nets,
-                device.model(),
-                um(device.l_nm),
-                device.fingers,
-                device.fingers
-            ),
+            // The kit's fixed-width wrapper ignores m, so a resistor is one
+            // segment and parallel segments are devices of their own.
+            DeviceKind::ResHighPo => format!("X{} {} {} L={} mult=1", device.name, nets, device.model(), um(device.l_nm)),
         };
         out.push_str(&line);
         out.push('\n');

@@ -59,7 +59,11 @@ fn subcircuit_has_ports_and_devices() {
     for device in &cell.devices {
         let line = instances.iter().find(|l| l.starts_with(&format!("X{} ", device.name))).unwrap();
         assert!(line.contains(device.model()), "{}", line);
-        assert!(line.contains(&format!(" m={} mult={}", device.fingers, device.fingers)), "{}", line);
+        if device.kind == DeviceKind::ResHighPo {
+            assert!(line.ends_with(" mult=1") && !line.contains(" m="), "{}", line);
+        } else {
+            assert!(line.contains(&format!(" m={} mult={}", device.fingers, device.fingers)), "{}", line);
+        }
     }
     let pair = instances.iter().find(|l| l.starts_with("XM1 ")).unwrap();
     assert!(pair.starts_with("XM1 nd1 inp ns1 vss sky130_fd_pr__nfet_01v8 "), "{}", pair);

@@ -14,11 +14,12 @@ const W_RES: i64    = 1410;
 const L_PAIR: i64   = 2000;
 const L_CASC: i64   = 500;
 const L_TAIL: i64   = 1000;
-const L_STACK: i64  = 3000;
 const L_LOAD: i64   = 4000;
 const L_RDEG: i64   = 5300;
 const L_RLOAD: i64  = 2140;
 const L_RBIAS: i64  = 20550;
+const L_RCMFB: i64  = 21400;
+const L_RY: i64     = 13350;
 
 // ----------------------------------------------------------------------------
 // Device builders
@@ -109,12 +110,13 @@ pub fn cell() -> Cell {
 
     let pair = "Input pair, cascodes and degeneration";
     let load = "Degenerated pfet loads and their bias";
-    let bias = "Reference, cascode stack and CMFB";
+    let bias = "Reference and cascode gate stack";
+    let cmfb = "CMFB with degenerated pairs, node Y and its source";
     let devices = vec![
         nfet(pair, "M1", ["nd1", "inp", "ns1"], L_PAIR, 12),
         nfet(pair, "M2", ["nd2", "inn", "ns2"], L_PAIR, 12),
-        nfet(pair, "M1c", ["outp", "ncas", "nd1"], L_CASC, 10),
-        nfet(pair, "M2c", ["outn", "ncas", "nd2"], L_CASC, 10),
+        nfet(pair, "M1c", ["outp", "ncas", "nd1"], L_CASC, 30),
+        nfet(pair, "M2c", ["outn", "ncas", "nd2"], L_CASC, 30),
         res(pair, "RD1", ["ns1", "ntail"], L_RDEG),
         res(pair, "RD2", ["ns2", "ntail"], L_RDEG),
         nfet(pair, "M5", ["ntail", "ny", "vss"], L_TAIL, 26),
@@ -128,18 +130,32 @@ pub fn cell() -> Cell {
         nfet(load, "M7", ["ngp", "iref", "vss"], L_PAIR, 8),
         nfet(bias, "M8", ["iref", "iref", "vss"], L_PAIR, 8),
         res(bias, "RC1", ["vdd", "nrc1"], L_RBIAS),
-        res(bias, "RC2", ["nrc1", "ncas"], L_RBIAS),
-        nfet(bias, "M17", ["ncas", "ncas", "nstk"], L_CASC, 1),
-        nfet(bias, "M18", ["nstk", "nstk", "vss"], L_STACK, 1),
-        nfet(bias, "M9", ["vdd", "outp", "nc1"], L_TAIL, 4),
-        nfet(bias, "M10", ["ny", "vcm", "nc1"], L_TAIL, 4),
-        nfet(bias, "M11", ["nc1", "iref", "vss"], L_PAIR, 8),
-        nfet(bias, "M12", ["vdd", "outn", "nc2"], L_TAIL, 4),
-        nfet(bias, "M13", ["ny", "vcm", "nc2"], L_TAIL, 4),
-        nfet(bias, "M14", ["nc2", "iref", "vss"], L_PAIR, 8),
-        pfet(bias, "M15", ["ny", "ngp", "nyp"], L_LOAD, 16),
-        res(bias, "RY", ["vdd", "nyp"], L_RBIAS),
-        nfet(bias, "M16", ["ny", "ny", "vss"], L_TAIL, 1),
+        res(bias, "RC2", ["nrc1", "nrc2"], L_RBIAS),
+        res(bias, "RC3", ["nrc2", "nrc3"], L_RBIAS),
+        res(bias, "RC4", ["nrc3", "ncas"], L_RBIAS),
+        nfet(bias, "M17", ["ncas", "ncas", "nstk"], L_CASC, 4),
+        nfet(bias, "M18", ["nstk", "nstk", "ntail"], L_CASC, 32),
+        pfet(cmfb, "M19", ["nbt", "ngp", "npt"], L_LOAD, 8),
+        res(cmfb, "RT1", ["vdd", "nrt1"], L_RBIAS),
+        res(cmfb, "RT2", ["nrt1", "npt"], L_RBIAS),
+        nfet(cmfb, "M20", ["nbt", "nbt", "vss"], L_PAIR, 8),
+        nfet(cmfb, "M9", ["vdd", "outp", "nc1a"], L_TAIL, 8),
+        nfet(cmfb, "M10", ["ny", "vcm", "nc1b"], L_TAIL, 8),
+        nfet(cmfb, "M11a", ["nc1a", "nbt", "vss"], L_PAIR, 8),
+        nfet(cmfb, "M11b", ["nc1b", "nbt", "vss"], L_PAIR, 8),
+        res(cmfb, "RS11", ["nc1a", "nrs11"], L_RCMFB),
+        res(cmfb, "RS12", ["nrs11", "nrs12"], L_RCMFB),
+        res(cmfb, "RS13", ["nrs12", "nc1b"], L_RCMFB),
+        nfet(cmfb, "M12", ["vdd", "outn", "nc2a"], L_TAIL, 8),
+        nfet(cmfb, "M13", ["ny", "vcm", "nc2b"], L_TAIL, 8),
+        nfet(cmfb, "M14a", ["nc2a", "nbt", "vss"], L_PAIR, 8),
+        nfet(cmfb, "M14b", ["nc2b", "nbt", "vss"], L_PAIR, 8),
+        res(cmfb, "RS21", ["nc2a", "nrs21"], L_RCMFB),
+        res(cmfb, "RS22", ["nrs21", "nrs22"], L_RCMFB),
+        res(cmfb, "RS23", ["nrs22", "nc2b"], L_RCMFB),
+        pfet(cmfb, "M15", ["ny", "ngp", "nyp"], L_LOAD, 24),
+        res(cmfb, "RY", ["vdd", "nyp"], L_RY),
+        nfet(cmfb, "M16", ["ny", "ny", "vss"], L_TAIL, 1),
         dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, L_PAIR, 2),
     ];
 
@@ -152,38 +168,40 @@ pub fn cell() -> Cell {
     let p = Well::Nwell;
 
     let pair = nfet_row(L_PAIR, with_ends("MD1", vec![island("M1", 6), island("M2", 6), island("M2", 6), island("M1", 6)]));
-    let reference = nfet_row(L_PAIR, vec![island("M8", 8), island("M7", 8)]);
-    let cmfb_tails = nfet_row(L_PAIR, vec![island("M11", 8), island("M14", 8)]);
-    let tail = nfet_row(
-        L_TAIL,
-        vec![island("M5", 26), island("M9", 4), island("M10", 4), island("M12", 4), island("M13", 4), island("M16", 1)],
-    );
-    let cascodes = nfet_row(L_CASC, vec![island("M1c", 10), island("M2c", 10), island("M17", 1)]);
-    let stack = nfet_row(L_STACK, vec![island("M18", 1)]);
+    let reference = nfet_row(L_PAIR, vec![island("M8", 8), island("M7", 8), island("M20", 8)]);
+    let cmfb_tails = nfet_row(L_PAIR, vec![island("M11a", 8), island("M11b", 8), island("M14b", 8), island("M14a", 8)]);
+    let tail = nfet_row(L_TAIL, vec![island("M5", 26), island("M16", 1)]);
+    let cmfb_pairs = nfet_row(L_TAIL, vec![island("M9", 8), island("M10", 8), island("M13", 8), island("M12", 8)]);
+    let cascodes = nfet_row(L_CASC, vec![island("M1c", 30), island("M2c", 30)]);
+    let stack = nfet_row(L_CASC, vec![island("M17", 4), island("M18", 32)]);
+    let segments = |names: &[&str]| names.iter().map(|s| s.to_string()).collect::<Vec<String>>();
     let resistors = Group {
         name: "resistors".to_string(),
         well: Well::Substrate,
         side_by_side: true,
         rows: vec![
-            Row::Res { w_nm: W_RES, l_nm: L_RDEG, segments: vec!["RD1".to_string(), "RD2".to_string()] },
-            Row::Res { w_nm: W_RES, l_nm: L_RLOAD, segments: vec!["RL1".to_string(), "RL2".to_string()] },
+            Row::Res { w_nm: W_RES, l_nm: L_RLOAD, segments: segments(&["RL1", "RL2"]) },
+            Row::Res { w_nm: W_RES, l_nm: L_RDEG, segments: segments(&["RD1", "RD2"]) },
+            Row::Res { w_nm: W_RES, l_nm: L_RY, segments: segments(&["RY"]) },
             Row::Res {
                 w_nm: W_RES,
                 l_nm: L_RBIAS,
-                segments: ["RB1", "RB2", "RC1", "RC2", "RY"].iter().map(|s| s.to_string()).collect(),
+                segments: segments(&["RB1", "RB2", "RC1", "RC2", "RC3", "RC4", "RT1", "RT2"]),
             },
+            Row::Res { w_nm: W_RES, l_nm: L_RCMFB, segments: segments(&["RS11", "RS12", "RS13", "RS23", "RS22", "RS21"]) },
         ],
     };
     let loads = |first: &str, second: &str| pfet_row(vec![island(first, 13), island(second, 13)]);
 
     let shelves = vec![
-        vec![group("pair", n, vec![pair, reference]), group("tail", n, vec![tail, cascodes])],
-        vec![group("cmfb", n, vec![cmfb_tails, stack]), resistors],
+        vec![group("pair", n, vec![pair, reference]), group("cascodes", n, vec![cascodes, stack])],
+        vec![group("cmfb_tails", n, vec![cmfb_tails, tail]), group("cmfb_pairs", n, vec![cmfb_pairs])],
+        vec![resistors, group("pbias", p, vec![pfet_row(vec![island("M6", 8), island("M19", 8)])])],
         vec![group("loads1", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
         vec![group("loads2", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
         vec![group("loads3", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
         vec![group("loads4", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
-        vec![group("pbias", p, vec![pfet_row(vec![island("M6", 8), island("M15", 16)])])],
+        vec![group("ysource", p, vec![pfet_row(vec![island("M15", 24)])])],
     ];
 
     Cell {

@@ -144,6 +144,9 @@ impl Cell {
             if device.fingers == 0 {
                 problems.push(format!("{}: no fingers", device.name));
             }
+            if device.kind == DeviceKind::ResHighPo && device.fingers != 1 {
+                problems.push(format!("{}: a resistor is one segment", device.name));
+            }
             let bulk = device.nets.last().map(String::as_str).unwrap_or("");
             let expected = if device.kind == DeviceKind::Pfet { "vdd" } else { "vss" };
             if bulk != expected {

@@ -1,0 +1,46 @@
+// ============================================================================
+// tests/swing.rs -- saturation at the output swing ends, every corner
+// ============================================================================
+
+use cirquil::cells::int1_gm;
+use cirquil::checks::misses::{self, Verdict};
+use cirquil::checks::saturation;
+use cirquil::{corners, kit};
+use std::path::{Path, PathBuf};
+
+// x1 = v(outn) - v(outp) swings +-0.30 V differential, +-0.15 V per side,
+// with the common mode left to the CMFB.
+const SWINGS: [(&str, &str); 2] = [("plus", "Vdiff dc = 0.3"), ("minus", "Vdiff dc = -0.3")];
+
+#[test]
+fn every_transistor_saturated_at_the_swing_ends() {
+    let kit = kit::open("sky130A", None).expect("sky130A under PDK_ROOT");
+    let corners = corners::load(Path::new("signoff/int1.limits.toml")).unwrap();
+    let listed = misses::load(Path::new("signoff/pending")).unwrap();
+    let cell = int1_gm::cell();
+    let mut errors = Vec::new();
+    for corner in &corners {
+        for (sign, alter) in SWINGS {
+            let folder = PathBuf::from("build/test/swing").join(format!("{}_{}", corner.name, sign));
+            let biases = saturation::run(
+                &cell,
+                &kit,
+                corner,
+                Path::new("benches/swing.sp"),
+                Path::new("build/int1_gm/int1_gm.spice"),
+                &[alter.to_string()],
+                &folder,
+            )
+            .expect("swing run on the built netlist (run make first)");
+            let failing: Vec<String> =
+                biases.iter().filter(|b| !b.saturated()).map(|b| format!("{} {:.3} V", b.device, b.margin)).collect();
+            let case = format!("swing_{}_{}", corner.name, sign);
+            match misses::judge(&listed, &case, failing.is_empty(), &failing.join(", ")) {
+                Ok(Verdict::KnownMiss) => println!("known miss {}: {}", case, failing.join(", ")),
+                Ok(Verdict::Passed) => {}
+                Err(error) => errors.push(error),
+            }
+        }
+    }
+    assert!(errors.is_empty(), "{}", errors.join("\n"));
+}
