@@ -168,8 +168,10 @@ The findings and their coverage are given in the following table.
 2 Second review of the plan
 ===========================
 
-A second review of the plan found four further cases. Each is given below with what was found, its status and the
-rule or fix that closes it. The pending rows named in the last column hold each case open until it is built.
+A second review of the plan, filed as the issue "Cases from a second review of the plan", found four further cases
+by reading the plan and the specification. Each is given below with what was found, its status and the rule or fix
+that closes it. Case 1 was simulated on the built cell. Cases 2 to 4 concern parts that are not built yet, so they
+were judged by reading the plan, and the pending rows named in the last column hold each of them open.
 
 The cases of the second review are given in the following table.
 
@@ -183,9 +185,12 @@ The cases of the second review are given in the following table.
      - rule or fix
    * - 1
      - The CMFB pairs saturate within the output swing, so the common mode is no longer controlled at full swing.
-     - under study: a simulation of the CMFB at ss_cold over the full differential swing is being run; the result
-       is entered when it is done
-     - Set by the result of the simulation.
+     - Held for int1_gm as first drawn (commit c3ccb57). The swing bench (benches/swing.sp, outputs free at
+       +-0.15 V per side, 21 uA of common-mode disturbance per output) on its extracted netlist at ss_cold gave a
+       common-mode shift of 84.9 mV from rest and a high output of 1.352 V. Fixed in commit ee9a57c.
+     - Each CMFB pair has two tail devices whose sources are joined through 15.6 kOhm of res_high_po, so the pair
+       stays linear beyond +-0.15 V. The tails take their bias from a copy of the load bias. The swing bench runs
+       at every corner in .ci/run, and the datasheet gives its figures.
    * - 2
      - At trim code 0 only the floating capacitors remain, so the CMFB loop has no dominant pole and no bench tests
        its stability.
@@ -199,8 +204,10 @@ The cases of the second review are given in the following table.
      - not built yet
      - The ac bench searches the code at 1.80 V and 27 C with the run's process and passives and holds it. It then
        sets the run's supply and temperature and reports f_u there (pending row cirquil:step:benches:ac_trim_hold).
+       This replaces the search within every run of the architecture, section 3.5.
    * - 4
      - The polarity of the DAC1 inputs is not defined, so the sign of the feedback is left open.
      - not built yet
      - The DAC1 level table gives the logic levels of dac_a and dac_b (1 sinks from outn). The DAC1 full-scale check
-       drives the ports and tests the sign of the change in x1 (pending row cirquil:step:generator:dac1_polarity).
+       drives the ports and tests the sign of the change in x1 (pending rows cirquil:step:generator:dac1_polarity
+       and cirquil:step:benches:dac1_sign).

@@ -29,7 +29,7 @@ fn bias<'a>(biases: &'a [Bias], device: &str) -> &'a Bias {
 }
 
 // Diodes have vds equal to vgs. The CMFB device M9 has its gate on outp
-// (1.10 V) and its drain on vdd, so vds - vgs is vdd - 1.10 V by hand.
+// (1.10 V) and its drain on vdd, so vds - vgs is exactly vdd - 1.10 V.
 #[test]
 fn biases_match_hand_relations_at_tt() {
     let biases = run("tt");
