@@ -32,9 +32,24 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 fault of the specification that is not met or not built yet. The specification itself is the locked file
 signoff/int1.limits.toml.
 
-While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`.
+While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`. The benches are
+listed in the following table.
 
-## 3 Tree
+| bench | figures | use |
+|---|---|---|
+| op | idd_ua, iref_ua | supply current and reference current, outputs held at 1.10 V |
+| gm | gm1_us, rout_kohm, gain_est_db | transconductance, output resistance per side and 2 Gm1 r_out |
+| swing | cm_rest_mv, cm_shift_mv, out_high_v, out_low_v | output common mode with the outputs free at the swing ends |
+
+## 3 Own checks
+
+The project's own checks run in `make test`. `cirquil saturation --corner NAME` checks that every transistor of
+int1_gm keeps its drain-source voltage 50 mV above saturation (0.1 V in weak inversion) at a bench's operating
+point, with the corners read from the locked limits. A failing case of the own tests stays in the suite and is
+listed in signoff/pending under cirquil:miss:NAME with its reason. The suite fails when a listed case passes, so
+the row is dropped as soon as the case is met.
+
+## 4 Tree
 
 The repository is laid out as in the following table.
 
