@@ -19,7 +19,7 @@ const L_RDEG: i64   = 5300;
 const L_RLOAD: i64  = 2140;
 const L_RBIAS: i64  = 20550;
 const L_RCMFB: i64  = 21400;
-const L_RY: i64     = 13350;
+const L_RY: i64     = 14620;
 
 // ----------------------------------------------------------------------------
 // Device builders
@@ -115,11 +115,11 @@ pub fn cell() -> Cell {
     let devices = vec![
         nfet(pair, "M1", ["nd1", "inp", "ns1"], L_PAIR, 12),
         nfet(pair, "M2", ["nd2", "inn", "ns2"], L_PAIR, 12),
-        nfet(pair, "M1c", ["outp", "ncas", "nd1"], L_CASC, 30),
-        nfet(pair, "M2c", ["outn", "ncas", "nd2"], L_CASC, 30),
+        nfet(pair, "M1c", ["outp", "ncas", "nd1"], L_CASC, 60),
+        nfet(pair, "M2c", ["outn", "ncas", "nd2"], L_CASC, 60),
         res(pair, "RD1", ["ns1", "ntail"], L_RDEG),
         res(pair, "RD2", ["ns2", "ntail"], L_RDEG),
-        nfet(pair, "M5", ["ntail", "ny", "vss"], L_TAIL, 26),
+        nfet(pair, "M5", ["ntail", "ny", "vss"], L_CASC, 34),
         pfet(load, "M3", ["outp", "ngp", "np1"], L_LOAD, 104),
         pfet(load, "M4", ["outn", "ngp", "np2"], L_LOAD, 104),
         res(load, "RL1", ["vdd", "np1"], L_RLOAD),
@@ -133,8 +133,8 @@ pub fn cell() -> Cell {
         res(bias, "RC2", ["nrc1", "nrc2"], L_RBIAS),
         res(bias, "RC3", ["nrc2", "nrc3"], L_RBIAS),
         res(bias, "RC4", ["nrc3", "ncas"], L_RBIAS),
-        nfet(bias, "M17", ["ncas", "ncas", "nstk"], L_CASC, 4),
-        nfet(bias, "M18", ["nstk", "nstk", "ntail"], L_CASC, 32),
+        nfet(bias, "M17", ["ncas", "ncas", "nstk"], L_TAIL, 8),
+        nfet(bias, "M18", ["nstk", "nstk", "ntail"], L_TAIL, 28),
         pfet(cmfb, "M19", ["nbt", "ngp", "npt"], L_LOAD, 8),
         res(cmfb, "RT1", ["vdd", "nrt1"], L_RBIAS),
         res(cmfb, "RT2", ["nrt1", "npt"], L_RBIAS),
@@ -153,9 +153,9 @@ pub fn cell() -> Cell {
         res(cmfb, "RS21", ["nc2a", "nrs21"], L_RCMFB),
         res(cmfb, "RS22", ["nrs21", "nrs22"], L_RCMFB),
         res(cmfb, "RS23", ["nrs22", "nc2b"], L_RCMFB),
-        pfet(cmfb, "M15", ["ny", "ngp", "nyp"], L_LOAD, 24),
+        pfet(cmfb, "M15", ["ny", "ngp", "nyp"], L_LOAD, 22),
         res(cmfb, "RY", ["vdd", "nyp"], L_RY),
-        nfet(cmfb, "M16", ["ny", "ny", "vss"], L_TAIL, 1),
+        nfet(cmfb, "M16", ["ny", "ny", "vss"], L_CASC, 1),
         dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, L_PAIR, 2),
     ];
 
@@ -170,10 +170,11 @@ pub fn cell() -> Cell {
     let pair = nfet_row(L_PAIR, with_ends("MD1", vec![island("M1", 6), island("M2", 6), island("M2", 6), island("M1", 6)]));
     let reference = nfet_row(L_PAIR, vec![island("M8", 8), island("M7", 8), island("M20", 8)]);
     let cmfb_tails = nfet_row(L_PAIR, vec![island("M11a", 8), island("M11b", 8), island("M14b", 8), island("M14a", 8)]);
-    let tail = nfet_row(L_TAIL, vec![island("M5", 26), island("M16", 1)]);
+    let tail = nfet_row(L_CASC, vec![island("M5", 34), island("M16", 1)]);
     let cmfb_pairs = nfet_row(L_TAIL, vec![island("M9", 8), island("M10", 8), island("M13", 8), island("M12", 8)]);
     let cascodes = nfet_row(L_CASC, vec![island("M1c", 30), island("M2c", 30)]);
-    let stack = nfet_row(L_CASC, vec![island("M17", 4), island("M18", 32)]);
+    let cascodes_mirrored = nfet_row(L_CASC, vec![island("M2c", 30), island("M1c", 30)]);
+    let stack = nfet_row(L_TAIL, vec![island("M17", 8), island("M18", 28)]);
     let segments = |names: &[&str]| names.iter().map(|s| s.to_string()).collect::<Vec<String>>();
     let resistors = Group {
         name: "resistors".to_string(),
@@ -194,14 +195,14 @@ pub fn cell() -> Cell {
     let loads = |first: &str, second: &str| pfet_row(vec![island(first, 13), island(second, 13)]);
 
     let shelves = vec![
-        vec![group("pair", n, vec![pair, reference]), group("cascodes", n, vec![cascodes, stack])],
-        vec![group("cmfb_tails", n, vec![cmfb_tails, tail]), group("cmfb_pairs", n, vec![cmfb_pairs])],
+        vec![group("pair", n, vec![pair, reference]), group("cascodes", n, vec![cascodes, cascodes_mirrored])],
+        vec![group("cmfb_tails", n, vec![cmfb_tails, tail]), group("cmfb_pairs", n, vec![cmfb_pairs, stack])],
         vec![resistors, group("pbias", p, vec![pfet_row(vec![island("M6", 8), island("M19", 8)])])],
         vec![group("loads1", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
         vec![group("loads2", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
         vec![group("loads3", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
         vec![group("loads4", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
-        vec![group("ysource", p, vec![pfet_row(vec![island("M15", 24)])])],
+        vec![group("ysource", p, vec![pfet_row(vec![island("M15", 22)])])],
     ];
 
     Cell {
