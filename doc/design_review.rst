@@ -194,7 +194,8 @@ The cases of the second review are given in the following table.
    * - 2
      - At trim code 0 only the floating capacitors remain, so the CMFB loop has no dominant pole and no bench tests
        its stability.
-     - not built yet
+     - Not built yet. With a fixed 4.45 pF from each output to ground, the cmstep bench (benches/cmstep.sp) on the
+       extracted netlist of commit d7d54fb already shows 54 to 59 % overshoot at the eight corners.
      - Part of the fixed integrating capacitance goes from each output to vss, sized for common-mode phase margin
        at code 0. A common-mode step transient with the CMFB closed runs at codes 0 and 31 at every corner
        (pending rows cirquil:step:sizing:cm_capacitance and cirquil:step:benches:cm_step).
