@@ -5,7 +5,7 @@
 use crate::cells::{Cell, DeviceKind};
 use crate::corners::Corner;
 use crate::kit::Kit;
-use crate::ngspice;
+use crate::{bench, ngspice};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -54,46 +54,22 @@ fn probe(cell: &Cell, device: &str) -> Option<String> {
     Some(format!("@m.xdut.x{}.m{}", device.name.to_lowercase(), device.model()))
 }
 
-// The check runs at the op bench's own operating point: the bench is taken
-// whole, its control block replaced by one that prints every device's bias.
+// The check runs at a bench's own operating point: the bench is taken whole,
+// its control block replaced by one that prints every device's bias.
 pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path, alters: &[String]) -> Result<String, String> {
-    let mut lines = bench.lines();
-    let title = lines.next().ok_or("op bench is empty")?;
-    let mut body = String::new();
-    let mut in_control = false;
-    for line in lines {
-        let lower = line.trim().to_lowercase();
-        if lower.starts_with(".control") {
-            in_control = true;
-        } else if lower.starts_with(".endc") {
-            in_control = false;
-        } else if !in_control && lower != ".end" {
-            body.push_str(line);
-            body.push('\n');
-        }
-    }
-    if !body.contains("int1_gm") {
-        return Err("op bench does not instantiate int1_gm".to_string());
-    }
-    let body = body.replace("{vdd}", &format!("{}", corner.vdd));
-
-    let mut deck = format!("{} (saturation check at {})\n", title.trim_start_matches('*').trim(), corner.name);
-    deck.push_str(&ngspice::header(kit, corner));
-    deck.push_str(&format!(".include \"{}\"\n", netlist.display()));
-    deck.push_str(&body);
-    deck.push_str(".control\nset num_threads=1\n");
+    let mut control = String::from(".control\nset num_threads=1\n");
     for alter in alters {
-        deck.push_str(&format!("alter {}\n", alter));
+        control.push_str(&format!("alter {}\n", alter));
     }
-    deck.push_str("op\n");
+    control.push_str("op\n");
     for device in cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy) {
         let probe = probe(cell, &device.name).unwrap();
         for quantity in ["vgs", "vth", "vds", "vdsat"] {
-            deck.push_str(&format!("print {}[{}]\n", probe, quantity));
+            control.push_str(&format!("print {}[{}]\n", probe, quantity));
         }
     }
-    deck.push_str(".endc\n.end\n");
-    Ok(deck)
+    control.push_str(".endc\n");
+    bench::deck(bench, kit, corner, netlist, Some(&control))
 }
 
 pub fn read(cell: &Cell, printed: &BTreeMap<String, f64>) -> Result<Vec<Bias>, String> {

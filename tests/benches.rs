@@ -1,0 +1,77 @@
+// ============================================================================
+// tests/benches.rs -- bench arithmetic against stand-ins of known value
+// ============================================================================
+
+use cirquil::corners::{self, Corner};
+use cirquil::{bench, kit};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+fn tt() -> Corner {
+    let corners = corners::load(Path::new("signoff/int1.limits.toml")).unwrap();
+    corners::find(&corners, "tt").unwrap().clone()
+}
+
+fn run(deck: &str, stub: &str) -> Result<BTreeMap<String, f64>, String> {
+    let kit = kit::open("sky130A", None).expect("sky130A under PDK_ROOT");
+    let folder = PathBuf::from("build/test/benches").join(format!("{}_{}", deck, stub));
+    bench::run(
+        &Path::new("benches").join(format!("{}.sp", deck)),
+        &kit,
+        &tt(),
+        &Path::new("tests/cases").join(format!("{}.spice", stub)),
+        &folder,
+    )
+}
+
+fn near(figures: &BTreeMap<String, f64>, name: &str, expected: f64, tolerance: f64) {
+    let value = *figures.get(name).unwrap_or_else(|| panic!("{} was not printed: {:?}", name, figures));
+    assert!((value - expected).abs() <= tolerance, "{} = {} against {}", name, value, expected);
+}
+
+// 1.8 V over 6 kOhm is 300 uA out of the supply, and 1.0 V over the 433 um
+// R_ref (278 Ohm + 230.3 Ohm/um at tt) is 10.0 uA.
+#[test]
+fn op_reads_supply_and_reference_current() {
+    let figures = run("op", "stub_linear").unwrap();
+    near(&figures, "idd_ua", 300.0, 0.5);
+    near(&figures, "iref_ua", 10.0, 0.05);
+}
+
+// 200 uS per side, 1 MOhm per side, gain 2 Gm1 rout = 400 (52.04 dB).
+#[test]
+fn gm_reads_known_transconductance_and_resistance() {
+    let figures = run("gm", "stub_linear").unwrap();
+    near(&figures, "gm1_us", 200.0, 0.5);
+    near(&figures, "rout_kohm", 1000.0, 2.0);
+    near(&figures, "gain_est_db", 52.04, 0.05);
+}
+
+// 21 uA into each output over 10 kOhm lifts the rest by 210 mV. The larger
+// shift (0.1 V/V at 0.3 V) lies on the plus side in case a and on the minus
+// side in case b, and the picks must not depend on which.
+#[test]
+fn swing_picks_the_larger_shift_in_both_orders() {
+    for stub in ["stub_swing_a", "stub_swing_b"] {
+        let figures = run("swing", stub).unwrap();
+        near(&figures, "cm_rest_mv", 210.0, 0.5);
+        near(&figures, "cm_shift_mv", 30.0, 0.2);
+        near(&figures, "out_high_v", 1.49, 0.001);
+        near(&figures, "out_low_v", 1.175, 0.001);
+    }
+}
+
+// A damping factor of 0.5 overshoots by exp(-pi 0.5 / sqrt(0.75)) = 16.30 %.
+#[test]
+fn cmstep_reads_the_overshoot_of_a_known_loop() {
+    let figures = run("cmstep", "stub_second_order").unwrap();
+    near(&figures, "cm_step_mv", 10.0, 0.05);
+    near(&figures, "cm_overshoot_pct", 16.30, 0.3);
+}
+
+#[test]
+fn bench_without_the_cell_fails() {
+    for deck in ["op", "gm", "swing", "cmstep"] {
+        assert!(run(deck, "stub_missing").is_err(), "{} ran without int1_gm", deck);
+    }
+}

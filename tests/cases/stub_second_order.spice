@@ -1,0 +1,17 @@
+* ============================================================================
+* stub_second_order.spice -- int1_gm stand-in with a damped common mode
+* ============================================================================
+
+* Both outputs follow vcm through R, L and C with a natural frequency of
+* 1 MHz and a damping factor of 0.5, so a step overshoots by 16.3 %.
+.subckt int1_gm inp inn outp outn vcm iref vdd vss
+Ecopy  x     vss   vcm   vss   1
+Rdamp  x     y     159.15
+Lring  y     z     25.33u
+Cring  z     vss   1n
+Ep     outp  vss   z     vss   1
+En     outn  vss   z     vss   1
+Rsup   vdd   vss   6k
+Riref  iref  vss   60k
+Rin    inp   inn   1meg
+.ends int1_gm
