@@ -34,7 +34,9 @@ The findings and their coverage are given in the following table.
        saturated switches and no common-mode correction on the outputs. r_out is budgeted at 312 kOhm per side at
        ss_hot, and a small cross-coupled nfet pair is held in reserve (sections 3.2 and 3.4).
      - int1_gm (src/cells/int1_gm.rs) has the pfet loads M3, M4 at L = 4 um with res_high_po source degeneration.
-       The sizing check of r_out comes with step 3 sizing. The ac bench (row dc_gain) at every corner comes with
+       The gm bench prints rout per side at every corner in .ci/run (626.6 kOhm at least, at ss_cold, on the
+       extracted netlist of commit d7d54fb, against the 312 kOhm budget). The sizing check of r_out comes with
+       step 3 sizing. The ac bench (row dc_gain) at every corner comes with
        the top cell int1 and its ac bench. Neither is built yet.
    * - A2, C1
      - Split tails, common-mode sinks and a kit noise factor of about 2 (not 0.75) put the noise at tt at 50 to
@@ -154,8 +156,10 @@ The findings and their coverage are given in the following table.
        1.10 V with weak-inversion CMFB pairs. The same check then gave 47 to 61 dB (sections 3.1, 3.2 and 3.4).
      - int1_gm has the cascodes M1c, M2c on the input pair. ``cirquil saturation --corner NAME`` and
        tests/saturation.rs check every transistor of int1_gm saturated at the op bench's operating point at tt and
-       ss_cold. The ac bench (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not
-       built yet.
+       ss_cold, and tests/swing.rs at both swing ends at every corner. The gm bench (benches/gm.sp) prints the
+       estimate 2 Gm1 rout at every corner in .ci/run (46.9 to 57.5 dB on the extracted netlist of commit
+       d7d54fb), and tests/benches.rs checks its arithmetic on a stand-in of known Gm1 and rout. The ac bench
+       (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
    * - C5
      - signoff loads the whole model library in about 9 s for each of about 130 ngspice runs, and the fault copies
        rebuilt the tables, so CI took about 55 min against its 60.
