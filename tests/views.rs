@@ -105,3 +105,13 @@ fn misplaced_finger_fails() {
     let error = draw::draw(&cell).unwrap_err();
     assert!(error.contains("M1") && error.contains("drawn"), "{}", error);
 }
+
+#[test]
+fn undrawable_sizes_fail_with_a_message() {
+    let mut cell = int1_gm::cell();
+    cell.devices.iter_mut().find(|d| d.name == "M1").unwrap().w_nm = 6000;
+    cell.devices.iter_mut().find(|d| d.name == "RD1").unwrap().w_nm = 2850;
+    let error = cell.check().unwrap_err();
+    assert!(error.contains("M1: W 6000 nm"), "{}", error);
+    assert!(error.contains("RD1: res_high_po W 2850 nm"), "{}", error);
+}

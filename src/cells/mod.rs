@@ -60,6 +60,26 @@ impl Device {
     }
 }
 
+// Sizes the drawers can draw and the kit can model, checked here so that a
+// wrong size is a message rather than a failed assertion in a drawer.
+fn drawable(device: &Device) -> Result<(), String> {
+    use crate::layout::{mosrow, resrow, rules::GRID};
+    let on_grid = device.w_nm % GRID == 0 && device.l_nm % GRID == 0;
+    match device.kind {
+        DeviceKind::Nfet | DeviceKind::Pfet => {
+            if !(mosrow::MIN_W..=mosrow::MAX_W).contains(&device.w_nm) || device.l_nm < mosrow::MIN_L || !on_grid {
+                return Err(format!("W {} nm and L {} nm are outside 1 to 5 um, at least 0.5 um, on the 5 nm grid", device.w_nm, device.l_nm));
+            }
+        }
+        DeviceKind::ResHighPo => {
+            if device.w_nm != crate::layout::rules::RES_WIDTH || !(resrow::MIN_L..=resrow::MAX_L).contains(&device.l_nm) || !on_grid {
+                return Err(format!("res_high_po W {} nm and L {} nm: W must be 1.41 um and L 2 to 25 um", device.w_nm, device.l_nm));
+            }
+        }
+    }
+    Ok(())
+}
+
 // ----------------------------------------------------------------------------
 // Ports
 // ----------------------------------------------------------------------------
@@ -146,6 +166,9 @@ impl Cell {
             }
             if device.kind == DeviceKind::ResHighPo && device.fingers != 1 {
                 problems.push(format!("{}: a resistor is one segment", device.name));
+            }
+            if let Err(size) = drawable(device) {
+                problems.push(format!("{}: {}", device.name, size));
             }
             let bulk = device.nets.last().map(String::as_str).unwrap_or("");
             let expected = if device.kind == DeviceKind::Pfet { "vdd" } else { "vss" };
