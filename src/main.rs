@@ -44,9 +44,10 @@ fn build(kit_name: &str, out: &Path) -> Result<(), String> {
     let staged: Vec<(PathBuf, PathBuf)> =
         [&spice_path, &gds_path, &lef_path].iter().map(|p| (PathBuf::from(format!("{}.partial", p.display())), p.to_path_buf())).collect();
 
-    std::fs::write(&staged[0].0, spice::subcircuit(&cell, "src/cells/int1_gm.rs")).map_err(|e| format!("{}: {}", spice_path.display(), e))?;
+    let generator = "src/cells/int1_gm.rs";
+    std::fs::write(&staged[0].0, spice::subcircuit(&cell, generator)).map_err(|e| format!("{}: {}", spice_path.display(), e))?;
     gds::write(&drawn.layout, &staged[1].0)?;
-    lef::write(&cell, &drawn, &staged[2].0)?;
+    lef::write(&cell, &drawn, generator, &staged[2].0)?;
     publish(&staged)?;
 
     println!(

@@ -115,3 +115,16 @@ fn undrawable_sizes_fail_with_a_message() {
     assert!(error.contains("M1: W 6000 nm"), "{}", error);
     assert!(error.contains("RD1: res_high_po W 2850 nm"), "{}", error);
 }
+
+#[test]
+fn written_lef_reads_back_with_lef21() {
+    let cell = int1_gm::cell();
+    let drawn = draw::draw(&cell).unwrap();
+    let path = std::env::temp_dir().join(format!("cirquil_views_{}.lef", std::process::id()));
+    lef::write(&cell, &drawn, "src/cells/int1_gm.rs", &path).unwrap();
+    let library = lef21::LefLibrary::open(&path);
+    std::fs::remove_file(&path).ok();
+    let library = library.expect("lef21 reads the written LEF");
+    assert_eq!(library.macros.len(), 1);
+    assert_eq!(library.macros[0].pins.len(), 8);
+}
