@@ -75,10 +75,6 @@ impl Block {
             .collect();
         Block { layout, terminals, outline: self.outline.moved(dx, dy) }
     }
-
-    pub fn terminals_of(&self, net: &str) -> Vec<&Terminal> {
-        self.terminals.iter().filter(|t| t.net == net).collect()
-    }
 }
 
 // Horizontal met1 strap as a terminal

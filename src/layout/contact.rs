@@ -2,7 +2,7 @@
 // layout/contact.rs -- licon, mcon, via1 and via2 stacks and arrays
 // ============================================================================
 
-use super::layers::{LI1, LICON1, MCON, MET1, MET2, MET3, NPC, POLY, VIA1, VIA2};
+use super::layers::{LI1, LICON1, MCON, MET1, POLY};
 use super::rules::*;
 use super::{Layer, Layout, Rect};
 
@@ -61,9 +61,9 @@ pub fn licon_strip(layout: &mut Layout, area: Rect) -> Option<Rect> {
     Some(li)
 }
 
-// One licon on poly at (x0, y0) with its poly pad and li1; NPC is optional
+// One licon on poly at (x0, y0) with its poly pad and li1. It draws no NPC,
 // because rows draw one NPC strip over all their gate contacts.
-pub fn poly_contact(layout: &mut Layout, x0: i64, y0: i64, with_npc: bool) -> Rect {
+pub fn poly_contact(layout: &mut Layout, x0: i64, y0: i64) -> Rect {
     let cut = Rect::new(x0, y0, x0 + LICON_SIZE, y0 + LICON_SIZE);
     layout.rect(LICON1, cut);
     layout.rect(
@@ -75,16 +75,13 @@ pub fn poly_contact(layout: &mut Layout, x0: i64, y0: i64, with_npc: bool) -> Re
             cut.y1 + POLY_ENCLOSE_LICON,
         ),
     );
-    if with_npc {
-        layout.rect(NPC, cut.grown(NPC_ENCLOSE_LICON));
-    }
     let li = Rect::new(cut.x0, cut.y0 - LI_ENCLOSE_LICON_DIR, cut.x1, cut.y1 + LI_ENCLOSE_LICON_DIR);
     layout.rect(LI1, li);
     cut
 }
 
 // ----------------------------------------------------------------------------
-// Mcon and vias
+// Mcon
 // ----------------------------------------------------------------------------
 
 // Mcons inside area (on existing li1) with met1 over them
@@ -94,24 +91,6 @@ pub fn mcon_array(layout: &mut Layout, area: Rect) -> Option<Rect> {
     let metal = span.grown(MET1_ENCLOSE_MCON_DIR);
     layout.rect(MET1, metal);
     Some(metal)
-}
-
-// Via1 centred at (x, y) with met1 and met2 pads
-pub fn via1(layout: &mut Layout, x: i64, y: i64) -> Rect {
-    let cut = Rect::centred(x, y, VIA1_SIZE, VIA1_SIZE);
-    layout.rect(VIA1, cut);
-    layout.rect(MET1, cut.grown(VIA1_ENCLOSE));
-    layout.rect(MET2, cut.grown(VIA1_ENCLOSE));
-    cut
-}
-
-// Via2 centred at (x, y) with met2 and met3 pads
-pub fn via2(layout: &mut Layout, x: i64, y: i64) -> Rect {
-    let cut = Rect::centred(x, y, VIA2_SIZE, VIA2_SIZE);
-    layout.rect(VIA2, cut);
-    layout.rect(MET2, cut.grown(VIA2_ENCLOSE));
-    layout.rect(MET3, cut.grown(VIA2_ENCLOSE));
-    cut
 }
 
 #[cfg(test)]

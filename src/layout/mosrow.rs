@@ -41,23 +41,6 @@ impl Island {
     }
 }
 
-impl MosKind {
-    pub fn device(&self) -> &'static str {
-        match self {
-            MosKind::Nfet => "sky130_fd_pr__nfet_01v8",
-            MosKind::Pfet => "sky130_fd_pr__pfet_01v8",
-        }
-    }
-
-    // Gate net that marks a dummy finger
-    pub fn dummy_net(&self) -> &'static str {
-        match self {
-            MosKind::Nfet => "vss",
-            MosKind::Pfet => "vdd",
-        }
-    }
-}
-
 // ----------------------------------------------------------------------------
 // Geometry
 // ----------------------------------------------------------------------------
@@ -140,7 +123,7 @@ pub fn mos_row(row: &MosRow) -> Block {
             layout.rect(POLY, Rect::new(gate_x0, POLY_BOTTOM, gate_x0 + row.l_nm, w + POLY_OVERHANG_GATE));
 
             let licon_x0 = snap(gate_x0 + row.l_nm / 2 - LICON_SIZE / 2);
-            let cut = poly_contact(&mut layout, licon_x0, GATE_LICON_Y0, false);
+            let cut = poly_contact(&mut layout, licon_x0, GATE_LICON_Y0);
             gate_licons.push(cut);
 
             let target = bottom_strap(gate_order.iter().position(|n| n == net).unwrap());

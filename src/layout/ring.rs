@@ -81,11 +81,6 @@ pub fn tap_ring(kind: TapKind, inner: Rect, net: &str) -> Block {
     Block::new(layout, terminals)
 }
 
-// Inner rectangle of a ring around a block outline
-pub fn ring_inner(outline: Rect) -> Rect {
-    outline.grown(super::block::RING_CLEARANCE)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -12,8 +12,9 @@ use std::collections::BTreeMap;
 // Geometry of wires and vias
 // ----------------------------------------------------------------------------
 
-// Wires are drawn wide enough for a via's enclosure on every side, and the
-// pitches keep the metal spacing between neighbours with room to spare.
+// The met2 column and the met3 track are the landings of the vias, so they
+// are drawn wide enough for a via's enclosure on every side. A separate pad
+// would stand out of the column and break m2.2 with the next column.
 const VIA1_LAND: i64 = VIA1_SIZE + 2 * VIA1_ENCLOSE;
 pub const COLUMN_WIDTH: i64 = VIA1_LAND;
 pub const COLUMN_PITCH: i64 = 500;
