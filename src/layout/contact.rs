@@ -1,5 +1,5 @@
 // ============================================================================
-// layout/contact.rs -- licon, mcon, via1 and via2 stacks and arrays
+// layout/contact.rs -- licon and mcon cuts, strips and arrays
 // ============================================================================
 
 use super::layers::{LI1, LICON1, MCON, MET1, POLY};
@@ -115,14 +115,5 @@ mod tests {
         assert_eq!(li.y0, cuts.y0 - LI_ENCLOSE_LICON_DIR);
         assert_eq!(li.y1, cuts.y1 + LI_ENCLOSE_LICON_DIR);
         assert_eq!(layout.shapes.iter().filter(|s| s.layer == LICON1).count(), 6);
-    }
-
-    #[test]
-    fn via1_pad_meets_the_router_contract() {
-        let mut layout = Layout::new("via");
-        let cut = via1(&mut layout, 0, 0);
-        assert_eq!(cut.width(), 150);
-        let pad = layout.bbox_of(MET1).unwrap();
-        assert_eq!(pad.width(), 320);
     }
 }
