@@ -2,7 +2,7 @@
 // checks/saturation.rs -- every transistor saturated at the op point
 // ============================================================================
 
-use crate::cells::{Cell, DeviceKind};
+use crate::cells::{Cell, Device, DeviceKind};
 use crate::corners::Corner;
 use crate::kit::Kit;
 use crate::{bench, ngspice};
@@ -54,6 +54,11 @@ fn probe(cell: &Cell, device: &str) -> Option<String> {
     Some(format!("@m.xdut.x{}.m{}", device.name.to_lowercase(), device.model()))
 }
 
+// Dummies are off by design, so only working transistors are judged.
+fn transistors(cell: &Cell) -> impl Iterator<Item = &Device> {
+    cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy)
+}
+
 // The check runs at a bench's own operating point: the bench is taken whole,
 // its control block replaced by one that prints every device's bias.
 pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path, alters: &[String]) -> Result<String, String> {
@@ -62,7 +67,7 @@ pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path
         control.push_str(&format!("alter {}\n", alter));
     }
     control.push_str("op\n");
-    for device in cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy) {
+    for device in transistors(cell) {
         let probe = probe(cell, &device.name).unwrap();
         for quantity in ["vgs", "vth", "vds", "vdsat"] {
             control.push_str(&format!("print {}[{}]\n", probe, quantity));
@@ -74,7 +79,7 @@ pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path
 
 pub fn read(cell: &Cell, printed: &BTreeMap<String, f64>) -> Result<Vec<Bias>, String> {
     let mut biases = Vec::new();
-    for device in cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy) {
+    for device in transistors(cell) {
         let probe = probe(cell, &device.name).unwrap();
         let value = |quantity: &str| {
             let key = format!("{}[{}]", probe, quantity);

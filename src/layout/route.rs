@@ -2,7 +2,7 @@
 // layout/route.rs -- column and track router on met2 and met3
 // ============================================================================
 
-use super::block::{Terminal, VIA_MARGIN};
+use super::block::Terminal;
 use super::rules::{MET2_SPACE, MET2_WIDTH, MET3_SPACE, MET3_WIDTH, VIA1_ENCLOSE, VIA1_SIZE, VIA2_ENCLOSE, VIA2_M2_ENCLOSE, VIA2_M3_ENCLOSE, VIA2_SIZE};
 use super::layers::{MET2, MET3, MET3_LABEL, MET3_PIN, VIA1, VIA2};
 use super::{Layout, Rect};
@@ -23,8 +23,6 @@ pub const TRACK_PITCH: i64 = 800;
 const _: () = assert!(COLUMN_WIDTH >= MET2_WIDTH && COLUMN_PITCH - COLUMN_WIDTH >= MET2_SPACE);
 const _: () = assert!(TRACK_WIDTH >= MET3_WIDTH && TRACK_PITCH - TRACK_WIDTH >= MET3_SPACE);
 const _: () = assert!(TRACK_WIDTH >= VIA2_SIZE + 2 * VIA2_M3_ENCLOSE && COLUMN_WIDTH >= VIA2_SIZE + 2 * VIA2_M2_ENCLOSE);
-// a via1 keeps this far from either end of its strap
-const STRAP_MARGIN: i64 = VIA_MARGIN;
 
 // ----------------------------------------------------------------------------
 // Results
@@ -49,9 +47,8 @@ pub struct Routing {
 // Column choice
 // ----------------------------------------------------------------------------
 
-fn columns_on(strap: &Rect, origin: i64) -> Vec<i64> {
-    let low = strap.x0 + STRAP_MARGIN;
-    let high = strap.x1 - STRAP_MARGIN;
+fn columns_on(terminal: &Terminal, origin: i64) -> Vec<i64> {
+    let (low, high) = terminal.via_span();
     let first = (low - origin + COLUMN_PITCH - 1).div_euclid(COLUMN_PITCH);
     let last = (high - origin).div_euclid(COLUMN_PITCH);
     (first..=last).map(|k| origin + k * COLUMN_PITCH).collect()
@@ -61,13 +58,13 @@ fn columns_on(strap: &Rect, origin: i64) -> Vec<i64> {
 // column nearest its centre, so short straps are not crowded out.
 fn choose_columns(terminals: &[Terminal], origin: i64) -> Result<Vec<Drop>, String> {
     let mut order: Vec<usize> = (0..terminals.len()).collect();
-    order.sort_by_key(|&i| (columns_on(&terminals[i].rect, origin).len(), terminals[i].rect.x0, terminals[i].rect.y0));
+    order.sort_by_key(|&i| (columns_on(&terminals[i], origin).len(), terminals[i].rect.x0, terminals[i].rect.y0));
     let mut taken: std::collections::BTreeSet<i64> = std::collections::BTreeSet::new();
     let mut drops = Vec::new();
     for i in order {
         let terminal = &terminals[i];
         let (centre, _) = terminal.rect.centre();
-        let mut free: Vec<i64> = columns_on(&terminal.rect, origin).into_iter().filter(|c| !taken.contains(c)).collect();
+        let mut free: Vec<i64> = columns_on(terminal, origin).into_iter().filter(|c| !taken.contains(c)).collect();
         free.sort_by_key(|c| ((c - centre).abs(), *c));
         match free.first() {
             Some(&column) => {
@@ -154,10 +151,6 @@ pub fn route(terminals: &[Terminal], ports: &[String], area: Rect, channel_y0: i
     Ok(routing)
 }
 
-pub fn channel_height(track_count: usize) -> i64 {
-    track_count.max(1) as i64 * TRACK_PITCH
-}
-
 // ----------------------------------------------------------------------------
 // Tests
 // ----------------------------------------------------------------------------
@@ -176,7 +169,8 @@ mod tests {
         let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000).unwrap();
         let mut columns: Vec<i64> = routing.drops.iter().map(|d| d.column).collect();
         for drop in &routing.drops {
-            assert!(drop.column >= drop.strap.x0 + STRAP_MARGIN && drop.column <= drop.strap.x1 - STRAP_MARGIN);
+            let (low, high) = Terminal { net: drop.net.clone(), rect: drop.strap }.via_span();
+            assert!(drop.column >= low && drop.column <= high);
         }
         columns.sort();
         columns.dedup();
