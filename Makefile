@@ -4,10 +4,12 @@
 
 CARGO   ?= cargo
 BUILD   ?= build
+PYTHON  ?= python3
 CIRQUIL := target/release/cirquil
 CELLS   := int1_gm
+SPEC    := specs/reference.toml
 
-.PHONY: all tool views test signoff clean
+.PHONY: all tool views coefficients coefficient-check loop test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -27,11 +29,25 @@ views: all
 	done
 
 # ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+coefficients: tool
+	$(CIRQUIL) coefficients $(SPEC)
+
+coefficient-check: coefficients
+	$(PYTHON) tests/coefficients_check.py $(SPEC) $(BUILD)/reference/coefficients.toml
+
+loop: tool
+	$(CIRQUIL) loop $(SPEC)
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: all
+test: all coefficient-check loop
 	$(CARGO) test --release --locked
+	$(PYTHON) -m unittest -v tests/test_coefficients_check.py
 
 signoff: all
 	signoff run signoff/int1.toml

@@ -8,5 +8,7 @@ pub mod checks;
 pub mod corners;
 pub mod kit;
 pub mod layout;
+pub mod loopfilter;
 pub mod ngspice;
+pub mod spec;
 pub mod spice;

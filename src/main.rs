@@ -5,7 +5,8 @@
 use cirquil::cells::{draw, int1_gm, lef};
 use cirquil::layout::gds;
 use cirquil::checks::saturation;
-use cirquil::{corners, kit, spice};
+use cirquil::loopfilter::{behaviour, coefficients};
+use cirquil::{corners, kit, spec, spice};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -15,6 +16,10 @@ const USAGE: &str = "usage:
          [--netlist FILE] [--bench FILE]   at a bench's operating point (build/int1_gm/int1_gm.spice,
          [--alter 'SOURCE VALUE']          benches/op.sp), a source altered first; corners from
                                            signoff/int1.limits.toml
+  cirquil coefficients SPEC [--out DIR]    solve the loop coefficients of a loop specification and
+                                           write DIR/coefficients.toml (build/SPEC-NAME)
+  cirquil loop SPEC [--out DIR]            ideal discrete-time run of the loop at the spec's amplitudes,
+                                           integrator peaks and in-band SQNR into DIR/loop.toml
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -61,6 +66,38 @@ fn build(kit_name: &str, out: &Path) -> Result<(), String> {
         folder.display()
     );
     Ok(())
+}
+
+fn solve_coefficients(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
+    let spec = spec::load(spec_path)?;
+    let solved = coefficients::derive(&spec).map_err(|e| format!("{}: {}", spec.origin, e))?;
+    let folder = out.unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+    let path = folder.join("coefficients.toml");
+    let partial = PathBuf::from(format!("{}.partial", path.display()));
+    std::fs::write(&partial, coefficients::to_toml(&spec, &solved)).map_err(|e| format!("{}: {}", partial.display(), e))?;
+    publish(&[(partial, path.clone())])?;
+    print!("{}", coefficients::table(&spec, &solved));
+    println!("written {}", path.display());
+    Ok(())
+}
+
+fn run_loop(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
+    let spec = spec::load(spec_path)?;
+    let solved = coefficients::derive(&spec).map_err(|e| format!("{}: {}", spec.origin, e))?;
+    let mut outcomes = Vec::new();
+    for amplitude in &spec.behaviour.amplitudes_dbfs {
+        outcomes.push(behaviour::run(&spec, &solved, *amplitude)?);
+    }
+    let folder = out.unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+    let path = folder.join("loop.toml");
+    let partial = PathBuf::from(format!("{}.partial", path.display()));
+    std::fs::write(&partial, behaviour::to_toml(&spec, &outcomes)).map_err(|e| format!("{}: {}", partial.display(), e))?;
+    publish(&[(partial, path.clone())])?;
+    print!("{}", behaviour::table(&spec, &outcomes));
+    println!("written {}", path.display());
+    behaviour::swing_verdict(&spec, &outcomes)
 }
 
 fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path, alters: &[String]) -> Result<(), String> {
@@ -117,6 +154,34 @@ fn run(args: &[String]) -> Result<(), String> {
                 }
             }
             check_saturation(&corner.ok_or("saturation needs --corner")?, &netlist, &bench, &alters)
+        }
+        Some("coefficients") => {
+            let mut spec_path = None;
+            let mut out = None;
+            let mut rest = args[1..].iter();
+            while let Some(arg) = rest.next() {
+                match arg.as_str() {
+                    "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
+                    other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+                    other if spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
+                    other => return Err(format!("one specification only, not also '{}'", other)),
+                }
+            }
+            solve_coefficients(&spec_path.ok_or("coefficients needs a specification file")?, out)
+        }
+        Some("loop") => {
+            let mut spec_path = None;
+            let mut out = None;
+            let mut rest = args[1..].iter();
+            while let Some(arg) = rest.next() {
+                match arg.as_str() {
+                    "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
+                    other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+                    other if spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
+                    other => return Err(format!("one specification only, not also '{}'", other)),
+                }
+            }
+            run_loop(&spec_path.ok_or("loop needs a specification file")?, out)
         }
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);

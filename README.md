@@ -10,7 +10,7 @@ description, and runs ngspice, Magic, netgen and KLayout as subprocesses.
 The project is built and tested with two commands from the repository root.
 
     make          # builds the tool and every view of the reference design into build/
-    make test     # the test command: the crate's tests on the built views
+    make test     # the test command: loop coefficients, their Python check, the loop run and the crate's tests
 
 The following tools must be on the machine.
 
@@ -21,6 +21,7 @@ The following tools must be on the machine.
 | Magic, netgen, KLayout | extraction, LVS and DRC, run by the sign-off command |
 | sky130A under $PDK_ROOT | models and technology files; layer numbers and rules are read from it |
 | `signoff` | the project's sign-off command |
+| Python 3.11 | the coefficient check, with scipy and sympy at the versions of tests/requirements.txt |
 
 The crates gds21 and lef21 are used at the versions named above, which crates.io serves.
 
@@ -40,8 +41,24 @@ listed in the following table.
 | op | idd_ua, iref_ua | supply current and reference current, outputs held at 1.10 V |
 | gm | gm1_us, rout_kohm, gain_est_db | transconductance, output resistance per side and 2 Gm1 r_out |
 | swing | cm_rest_mv, cm_shift_mv, out_high_v, out_low_v | output common mode with the outputs free at the swing ends |
+| cmstep | cm_step_mv, cm_overshoot_pct | common-mode loop step response with 4.45 pF per output |
 
-## 3 Own checks
+## 3 Loop coefficients
+
+Step 1 of the flow reads a loop specification (specs/reference.toml is the reference modulator) and is run with
+two commands.
+
+    cirquil coefficients specs/reference.toml   # a2, a3, d2, HTC1, HTC3 and f_u into build/reference/coefficients.toml
+    cirquil loop specs/reference.toml           # ideal discrete-time loop run into build/reference/loop.toml
+
+`cirquil coefficients` discretises each branch by impulse invariance, solves the coefficients against the
+specification's NTF and fails unless the numerators of NTF_ET1 and NTF_ET3 vanish within 1e-12. `cirquil loop`
+prints the integrator state peaks and the in-band SQNR at the specification's amplitudes, and fails when
+integrator 1 leaves the per-side swing. `make coefficient-check` compares the written coefficients with
+tests/coefficients_check.py, which recomputes them with scipy and sympy, within 1e-9. The figures are given in
+the loop datasheet, section 3.
+
+## 4 Own checks
 
 The project's own checks run in `make test`. `cirquil saturation --corner NAME` checks that every transistor of
 int1_gm keeps its drain-source voltage 50 mV above saturation (0.1 V in weak inversion) at a bench's operating
@@ -49,19 +66,21 @@ point, with the corners read from the locked limits. A failing case of the own t
 listed in signoff/pending under cirquil:miss:NAME with its reason. The suite fails when a listed case passes, so
 the row is dropped as soon as the case is met.
 
-## 4 Tree
+## 5 Tree
 
 The repository is laid out as in the following table.
 
 | path | holds |
 |---|---|
+| specs/ | loop specifications, the reference one first |
+| src/spec.rs, src/loopfilter/ | the specification reader, impulse invariance, the coefficient solver, the behavioural loop |
 | src/cells/ | the typed cell descriptions and their floorplans, the LEF writer |
 | src/layout/ | sky130 layers and rules, device drawers, guard rings, the router, the GDS writer |
 | src/checks/ | the project's own checks |
 | benches/ | ngspice decks run by the sign-off command |
 | signoff/ | int1.toml, the locked int1.limits.toml, pending |
 | views/ | committed small views (SPICE, LEF), equal to the built ones |
-| doc/ | datasheet and design review table |
+| doc/ | datasheets of the transconductor and the loop, design review table |
 | tests/ | own test inputs (cases), files from elsewhere (fixtures), deliberate test bugs (faults) |
 
 Continuous integration runs `bash .ci/run`.
