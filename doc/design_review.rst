@@ -70,8 +70,11 @@ The findings and their coverage are given in the following table.
      - minor
      - The right-continuous step Heaviside(t, 1), or LF3 taken as the digital path a3 z^-1. LF3 is tested on its
        own (section 2.3).
-     - The Python coefficient check (pending row cirquil:proof:coefficients). It comes with step 1 loop
-       coefficients and its Python check, not built yet.
+     - tests/coefficients_check.py samples the sympy inverse Laplace transform with Heaviside(t, 1) and fails
+       unless LF3 is exactly a3 z^-1 in both its sympy and its scipy path. tests/test_coefficients_check.py tests
+       LF3 on its own and shows that the default H(0) = 1/2 splits it into halves at z^-1 and z^-2. The tool's
+       own discretisation reads the direct branch once, at the pulse's start (unit test
+       direct_branch_reads_the_word_once in src/loopfilter/invariance.rs). ``make test`` runs all three.
    * - B2
      - At DAC1 words +1 and -1 both units hang on one output, so noise on their shared gate line becomes
        differential (51 to 119 nV/rtHz in ngspice).
@@ -102,16 +105,22 @@ The findings and their coverage are given in the following table.
      - serious
      - idd is printed as -i(vdd). The search measures are listed under may_fail and abe_pass is 0 when one is
        missing. The patched coefficient chain stays finite (sections 2.3 and 6.1).
-     - The op bench prints idd_ua as -i(vdd) in uA, and .ci/run runs it at all eight corners. The mc part comes
-       with the mc bench, and the no-loop-delay fault (pending row cirquil:fault:no_loop_delay) with step 1 loop
-       coefficients. Neither is built yet.
+     - The op bench prints idd_ua as -i(vdd) in uA, and .ci/run runs it at all eight corners. The fault
+       no_loop_delay (tests/faults/no_loop_delay.patch) is a [[fault]] of signoff/int1.toml. Under it the tool
+       solves a3 = 0 and still writes finite coefficients, because nothing in the coefficient chain divides by
+       a3, and the Python check then fails on a3. The behavioural run, which needs HTC2 = beta / a3, refuses
+       a3 = 0 with a message (unit test run_refuses_no_delay_and_zero_a3). The mc part comes with the mc bench,
+       not built yet.
    * - C4
      - With c1 = 0.5 the integrator 1 state peaked at 1.32 to 1.68 of full scale at -3 to 0 dBFS, which is
        +-0.25 V per side against a budget of +-0.20 V.
      - serious
      - c1 = 0.35 (d2 = 1.857, a2 = 0.875), V_FS = 0.25 V and a swing of +-0.15 V per side (sections 2.2 and 3.1).
-     - The behavioural swing check comes with step 1 loop coefficients. The ac bench at the swing ends comes with
-       the top cell int1 and its ac bench. Neither is built yet.
+     - ``cirquil loop specs/reference.toml`` (run in ``make test``) gives an x1 peak of 1.188 of full scale at
+       0 dBFS, 0.1485 V per side, at commit 11f2ad1, and fails above 0.15 V. tests/loop_swing.rs moves the tone
+       across the band. At 5 % of the band and 0 dBFS the peak is 0.1506 V, which is listed as the miss
+       loop_swing_5pct_0dbfs. The ac bench at the swing ends comes with the top cell int1 and its ac bench,
+       not built yet.
    * - A6
      - An mc bench that prints abe_pass alone is refused by signoff when all 40 samples pass, because a 0/1 figure
        needs an analog figure beside it.

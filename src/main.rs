@@ -68,15 +68,22 @@ fn build(kit_name: &str, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+// Writes one output of a loop command next to the spec's name, through a
+// temporary name like the views.
+fn write_output(spec: &spec::Spec, out: Option<PathBuf>, name: &str, text: &str) -> Result<PathBuf, String> {
+    let folder = out.unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+    let path = folder.join(name);
+    let partial = PathBuf::from(format!("{}.partial", path.display()));
+    std::fs::write(&partial, text).map_err(|e| format!("{}: {}", partial.display(), e))?;
+    publish(&[(partial, path.clone())])?;
+    Ok(path)
+}
+
 fn solve_coefficients(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
     let spec = spec::load(spec_path)?;
     let solved = coefficients::derive(&spec).map_err(|e| format!("{}: {}", spec.origin, e))?;
-    let folder = out.unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
-    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-    let path = folder.join("coefficients.toml");
-    let partial = PathBuf::from(format!("{}.partial", path.display()));
-    std::fs::write(&partial, coefficients::to_toml(&spec, &solved)).map_err(|e| format!("{}: {}", partial.display(), e))?;
-    publish(&[(partial, path.clone())])?;
+    let path = write_output(&spec, out, "coefficients.toml", &coefficients::to_toml(&spec, &solved))?;
     print!("{}", coefficients::table(&spec, &solved));
     println!("written {}", path.display());
     Ok(())
@@ -89,15 +96,26 @@ fn run_loop(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
     for amplitude in &spec.behaviour.amplitudes_dbfs {
         outcomes.push(behaviour::run(&spec, &solved, *amplitude)?);
     }
-    let folder = out.unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
-    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-    let path = folder.join("loop.toml");
-    let partial = PathBuf::from(format!("{}.partial", path.display()));
-    std::fs::write(&partial, behaviour::to_toml(&spec, &outcomes)).map_err(|e| format!("{}: {}", partial.display(), e))?;
-    publish(&[(partial, path.clone())])?;
+    let path = write_output(&spec, out, "loop.toml", &behaviour::to_toml(&spec, &outcomes))?;
     print!("{}", behaviour::table(&spec, &outcomes));
     println!("written {}", path.display());
     behaviour::swing_verdict(&spec, &outcomes)
+}
+
+// SPEC [--out DIR]
+fn spec_arguments(command: &str, args: &[String]) -> Result<(PathBuf, Option<PathBuf>), String> {
+    let mut spec_path = None;
+    let mut out = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
+            other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+            other if spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
+            other => return Err(format!("one specification only, not also '{}'", other)),
+        }
+    }
+    Ok((spec_path.ok_or(format!("{} needs a specification file", command))?, out))
 }
 
 fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path, alters: &[String]) -> Result<(), String> {
@@ -156,32 +174,12 @@ fn run(args: &[String]) -> Result<(), String> {
             check_saturation(&corner.ok_or("saturation needs --corner")?, &netlist, &bench, &alters)
         }
         Some("coefficients") => {
-            let mut spec_path = None;
-            let mut out = None;
-            let mut rest = args[1..].iter();
-            while let Some(arg) = rest.next() {
-                match arg.as_str() {
-                    "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
-                    other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
-                    other if spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
-                    other => return Err(format!("one specification only, not also '{}'", other)),
-                }
-            }
-            solve_coefficients(&spec_path.ok_or("coefficients needs a specification file")?, out)
+            let (spec_path, out) = spec_arguments("coefficients", &args[1..])?;
+            solve_coefficients(&spec_path, out)
         }
         Some("loop") => {
-            let mut spec_path = None;
-            let mut out = None;
-            let mut rest = args[1..].iter();
-            while let Some(arg) = rest.next() {
-                match arg.as_str() {
-                    "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
-                    other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
-                    other if spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
-                    other => return Err(format!("one specification only, not also '{}'", other)),
-                }
-            }
-            run_loop(&spec_path.ok_or("loop needs a specification file")?, out)
+            let (spec_path, out) = spec_arguments("loop", &args[1..])?;
+            run_loop(&spec_path, out)
         }
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);
