@@ -2,6 +2,7 @@
 // lib.rs -- cirquil library root
 // ============================================================================
 
+pub mod banner;
 pub mod bench;
 pub mod cells;
 pub mod checks;

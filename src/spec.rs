@@ -162,8 +162,10 @@ impl Checker<'_> {
 
 pub fn parse(text: &str, origin: &str) -> Result<Spec, String> {
     let file: File = toml::from_str(text).map_err(|e| {
-        let line = e.span().map(|s| line_of(text, s.start)).unwrap_or(0);
-        format!("{}:{}: {}", origin, line, e.message())
+        match e.span() {
+            Some(span) => format!("{}:{}: {}", origin, line_of(text, span.start), e.message()),
+            None => format!("{}: {}", origin, e.message()),
+        }
     })?;
     let check = Checker { text, origin };
     let l = &file.loop_;

@@ -83,7 +83,7 @@ impl Matrix {
         (0..self.rows).map(|i| self.get(i, j)).collect()
     }
 
-    // Top-left block of the given size.
+    // Block of rows x cols whose top-left element is (row, col).
     pub fn block(&self, row: usize, col: usize, rows: usize, cols: usize) -> Matrix {
         let mut m = Matrix::zeros(rows, cols);
         for i in 0..rows {

@@ -2,7 +2,7 @@
 // poly.rs -- polynomials and rational functions in z^-1
 // ============================================================================
 
-use std::ops::{Add, Mul, Neg, Sub};
+use std::ops::{Add, Mul, Sub};
 
 // ----------------------------------------------------------------------------
 // Polynomial in z^-1, z^0 first
@@ -18,13 +18,6 @@ impl Poly {
 
     pub fn constant(value: f64) -> Poly {
         Poly(vec![value])
-    }
-
-    // z^-k
-    pub fn delay(k: usize) -> Poly {
-        let mut c = vec![0.0; k + 1];
-        c[k] = 1.0;
-        Poly(c)
     }
 
     // (1 - z^-1)^k
@@ -84,13 +77,6 @@ impl Sub for &Poly {
     fn sub(self, other: &Poly) -> Poly {
         let n = self.0.len().max(other.0.len());
         Poly((0..n).map(|k| self.coefficient(k) - other.coefficient(k)).collect())
-    }
-}
-
-impl Neg for &Poly {
-    type Output = Poly;
-    fn neg(self) -> Poly {
-        self.scale(-1.0)
     }
 }
 
@@ -162,8 +148,7 @@ mod tests {
     fn product_and_difference() {
         assert_eq!(Poly::difference(2), Poly::new(&[1.0, -2.0, 1.0]));
         assert_eq!(&Poly::new(&[1.0, 1.0]) * &Poly::new(&[1.0, -1.0]), Poly::new(&[1.0, 0.0, -1.0]));
-        assert_eq!(Poly::delay(2), Poly::new(&[0.0, 0.0, 1.0]));
-        assert_eq!(Poly::new(&[1.0]).shift(1), Poly::delay(1));
+        assert_eq!(Poly::new(&[1.0]).shift(2), Poly::new(&[0.0, 0.0, 1.0]));
     }
 
     #[test]
@@ -176,7 +161,7 @@ mod tests {
 
     #[test]
     fn accumulator_impulse_is_a_step() {
-        let r = Rational::new(Poly::delay(1), Poly::difference(1));
+        let r = Rational::new(Poly::new(&[0.0, 1.0]), Poly::difference(1));
         assert_eq!(r.impulse(5), vec![0.0, 1.0, 1.0, 1.0, 1.0]);
     }
 
