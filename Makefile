@@ -9,7 +9,7 @@ CIRQUIL := target/release/cirquil
 CELLS   := int1_gm
 SPEC    := specs/reference.toml
 
-.PHONY: all tool views coefficients coefficient-check loop test signoff clean
+.PHONY: all tool views coefficients coefficient-check loop gmid gmid-check test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -42,12 +42,26 @@ loop: tool
 	$(CIRQUIL) loop $(SPEC)
 
 # ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+
+# Rewrites the committed tables.
+gmid: tool
+	$(CIRQUIL) gmid
+
+# Regenerates every batch into build/gmid and compares it with the committed
+# tables, then recomputes four table values a second way.
+gmid-check: tool
+	$(CIRQUIL) gmid --check
+	$(PYTHON) tests/gmid_check.py tables/sky130A
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: all coefficient-check loop
+test: all coefficient-check loop gmid-check
 	$(CARGO) test --release --locked
-	$(PYTHON) -m unittest -v tests/test_coefficients_check.py
+	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py
 
 signoff: all
 	signoff run signoff/int1.toml

@@ -7,6 +7,7 @@ pub mod bench;
 pub mod cells;
 pub mod checks;
 pub mod corners;
+pub mod gmid;
 pub mod kit;
 pub mod layout;
 pub mod loopfilter;

@@ -6,6 +6,7 @@ use cirquil::cells::{draw, int1_gm, lef};
 use cirquil::layout::gds;
 use cirquil::checks::saturation;
 use cirquil::loopfilter::{behaviour, coefficients};
+use cirquil::gmid::{self, grid};
 use cirquil::{corners, kit, spec, spice};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -20,6 +21,11 @@ const USAGE: &str = "usage:
                                            write DIR/coefficients.toml (build/SPEC-NAME)
   cirquil loop SPEC [--out DIR]            ideal discrete-time run of the loop at the spec's amplitudes,
                                            integrator peaks and in-band SQNR into DIR/loop.toml
+  cirquil gmid [--kit NAME] [--tables DIR] sweep nfet_01v8 and pfet_01v8 at every process, supply and
+         [--only BATCH]... [-j N]          temperature into DIR/KIT (tables, sky130A); BATCH is a name
+                                           such as tt_1v80_27c, N defaults to the core count
+  cirquil gmid --check [same options]      regenerate the batches into build/gmid and compare them with
+                                           the committed tables within 1e-6 relative
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -137,6 +143,70 @@ fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path, alters: &[S
     }
 }
 
+struct GmidArguments {
+    kit: String,
+    tables: PathBuf,
+    only: Vec<String>,
+    jobs: usize,
+    check: bool,
+}
+
+fn gmid_arguments(args: &[String]) -> Result<GmidArguments, String> {
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let mut parsed = GmidArguments { kit: "sky130A".to_string(), tables: PathBuf::from("tables"), only: Vec::new(), jobs: cores, check: false };
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--kit" => parsed.kit = rest.next().ok_or("--kit needs a name")?.clone(),
+            "--tables" => parsed.tables = PathBuf::from(rest.next().ok_or("--tables needs a folder")?),
+            "--only" => parsed.only.push(rest.next().ok_or("--only needs a batch name")?.clone()),
+            "-j" => {
+                let text = rest.next().ok_or("-j needs a count")?;
+                parsed.jobs = text.parse().ok().filter(|n| *n > 0).ok_or(format!("-j needs a positive count, not '{}'", text))?;
+            }
+            "--check" => parsed.check = true,
+            other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+        }
+    }
+    Ok(parsed)
+}
+
+fn run_gmid(args: &[String]) -> Result<(), String> {
+    let parsed = gmid_arguments(args)?;
+    let kit = kit::open(&parsed.kit, None)?;
+    let batches = if parsed.only.is_empty() {
+        grid::all()
+    } else {
+        parsed.only.iter().map(|name| grid::Batch::parse(name)).collect::<Result<Vec<_>, _>>()?
+    };
+    let started = std::time::Instant::now();
+    if parsed.check {
+        let tables = gmid::Tables::open(&parsed.tables, &kit.name)?;
+        for (batch, count) in gmid::check(&kit, &tables, &batches, Path::new("build/gmid/check"), parsed.jobs)? {
+            println!("gmid check {}: {} values within {:e} relative of {}", batch.name(), count, gmid::TOLERANCE, tables.path(&batch).display());
+        }
+        return Ok(());
+    }
+    let mut command = format!("cirquil gmid --kit {} --tables {}", kit.name, parsed.tables.display());
+    for name in &parsed.only {
+        command.push_str(&format!(" --only {}", name));
+    }
+    let summaries = gmid::generate(&kit, &batches, &parsed.tables, Path::new("build/gmid/runs"), parsed.jobs, &command)?;
+    println!(
+        "gmid: {} batches, {} ngspice runs, {} dc sweeps, {} noise points, {} blocks, {} rows, {:.2} MB written in {:.1} s with {} jobs",
+        summaries.len(),
+        summaries.iter().map(|s| s.decks).sum::<usize>(),
+        summaries.iter().map(|s| s.dc_sweeps).sum::<usize>(),
+        summaries.iter().map(|s| s.noise_points).sum::<usize>(),
+        summaries.iter().map(|s| s.blocks).sum::<usize>(),
+        summaries.iter().map(|s| s.rows).sum::<usize>(),
+        summaries.iter().map(|s| s.bytes).sum::<usize>() as f64 / 1e6,
+        started.elapsed().as_secs_f64(),
+        parsed.jobs.min(batches.len())
+    );
+    Ok(())
+}
+
 // ----------------------------------------------------------------------------
 // Arguments
 // ----------------------------------------------------------------------------
@@ -181,6 +251,7 @@ fn run(args: &[String]) -> Result<(), String> {
             let (spec_path, out) = spec_arguments("loop", &args[1..])?;
             run_loop(&spec_path, out)
         }
+        Some("gmid") => run_gmid(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);
             Ok(())

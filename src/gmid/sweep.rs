@@ -1,0 +1,382 @@
+// ============================================================================
+// gmid/sweep.rs -- sweep decks, runs and resampling to gm/ID rows
+// ============================================================================
+
+use super::grid::{self, Batch, Device, DEVICES, GM_ID_ROWS, NOISE_FREQUENCY, NOISE_GM_ID, NOISE_VDS, NOISE_VSB, VGS_STEP};
+use super::table::{Bias, Block, NoiseBlock, NoiseRow, Row, Table};
+use super::wrdata;
+use crate::kit::Kit;
+use crate::ngspice;
+use std::path::Path;
+
+const BOLTZMANN: f64 = 1.380649e-23;
+const QUANTITIES: [&str; 7] = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg"];
+
+// ----------------------------------------------------------------------------
+// Instances
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+struct Instance {
+    name: String,
+    device: Device,
+    w_um: f64,
+    l_um: f64,
+    vsb: f64,
+}
+
+fn instances() -> Vec<Instance> {
+    let mut list = Vec::new();
+    for grid in &DEVICES {
+        let letter = if grid.device == Device::Nfet { "n" } else { "p" };
+        for (i, l_um) in grid.lengths_um.iter().enumerate() {
+            for (j, vsb) in grid.vsb.iter().enumerate() {
+                list.push(Instance {
+                    name: format!("x{}{}{}", letter, i, j),
+                    device: grid.device,
+                    w_um: grid.w_um,
+                    l_um: *l_um,
+                    vsb: *vsb,
+                });
+            }
+        }
+    }
+    list
+}
+
+fn vector(instance: &Instance, quantity: &str) -> String {
+    format!("{}[{}]", instance.device.instance(&instance.name), quantity)
+}
+
+// ----------------------------------------------------------------------------
+// DC sweep deck
+// ----------------------------------------------------------------------------
+
+// The nfets sit between d and g with their sources grounded. The pfets see
+// the same sweep mirrored below ground, so one VGS by VDS sweep serves both.
+// Each VSB value has its own body source.
+pub fn dc_deck(kit: &Kit, batch: &Batch) -> String {
+    let mut deck = format!("* gm/ID sweep, {} {}\n", kit.name, batch.describe());
+    deck.push_str(&ngspice::header(kit, &batch.corner()));
+    deck.push_str("\n* sweep sources\nvg g 0 0\nvd d 0 0\neg gp 0 g 0 -1\ned dp 0 d 0 -1\n");
+    let list = instances();
+    deck.push_str("\n* devices\n");
+    for instance in &list {
+        let (drain, gate, body_sign) = match instance.device {
+            Device::Nfet => ("d", "g", -1.0),
+            Device::Pfet => ("dp", "gp", 1.0),
+        };
+        let body = format!("b{}", &instance.name[1..]);
+        deck.push_str(&format!("v{} {} 0 {}\n", body, body, body_sign * instance.vsb));
+        deck.push_str(&format!(
+            "{} {} {} 0 {} {} w={} l={} nf=1\n",
+            instance.name,
+            drain,
+            gate,
+            body,
+            instance.device.model(),
+            instance.w_um,
+            instance.l_um
+        ));
+    }
+    deck.push_str("\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n");
+    for instance in &list {
+        let vectors: Vec<String> = QUANTITIES.iter().map(|q| vector(instance, q)).collect();
+        deck.push_str(&format!("save {}\n", vectors.join(" ")));
+    }
+    for (k, vds) in batch.vds_points().iter().enumerate() {
+        deck.push_str(&format!("alter vd {}\ndc vg 0 {} {}\n", vds, batch.vdd, VGS_STEP));
+        for instance in &list {
+            let vectors: Vec<String> = QUANTITIES.iter().map(|q| vector(instance, q)).collect();
+            deck.push_str(&format!("wrdata dc_{}_{}.txt {}\n", k, instance.name, vectors.join(" ")));
+        }
+        deck.push_str("destroy all\n");
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+// ----------------------------------------------------------------------------
+// Resampling
+// ----------------------------------------------------------------------------
+
+// One swept point in the device's own sense
+#[derive(Clone, Copy, Debug)]
+pub struct Sample {
+    pub vgs: f64,
+    pub id: f64,
+    pub gm: f64,
+    pub gds: f64,
+    pub gmb: f64,
+    pub vth: f64,
+    pub vdsat: f64,
+    pub cgg: f64,
+}
+
+fn mix(a: f64, b: f64, t: f64) -> f64 {
+    a + (b - a) * t
+}
+
+fn mix_log(a: f64, b: f64, t: f64) -> f64 {
+    if a > 0.0 && b > 0.0 {
+        (a.ln() + (b.ln() - a.ln()) * t).exp()
+    } else {
+        mix(a, b, t)
+    }
+}
+
+fn row_at(a: &Sample, b: &Sample, t: f64, gm_id: f64, w_um: f64) -> Row {
+    Row {
+        gm_id,
+        vgs: mix(a.vgs, b.vgs, t),
+        id_w: mix_log(a.id, b.id, t) / w_um,
+        gds_w: mix_log(a.gds, b.gds, t) / w_um,
+        gmb_w: mix_log(a.gmb, b.gmb, t) / w_um,
+        vth: mix(a.vth, b.vth, t),
+        vdsat: mix(a.vdsat, b.vdsat, t),
+        cgg_w: mix_log(a.cgg, b.cgg, t) / w_um,
+    }
+}
+
+// Rows at the peak of gm/ID, at each grid value below it and at the top of
+// the sweep. The kit's pfet_01v8 shows a shallow dip of gm/ID in moderate
+// inversion (17.47 to 17.51 /V at tt, L = 2 um), so each grid value is
+// placed at its last crossing, which keeps the rows monotonic.
+pub fn resample(samples: &[Sample], w_um: f64, what: &str) -> Result<Vec<Row>, String> {
+    let usable: Vec<&Sample> = samples.iter().filter(|s| s.id > 0.0 && s.gm > 0.0).collect();
+    if usable.len() < 3 {
+        return Err(format!("{}: fewer than three points conduct", what));
+    }
+    let gm_id: Vec<f64> = usable.iter().map(|s| s.gm / s.id).collect();
+    let peak = (0..gm_id.len()).fold(0, |best, k| if gm_id[k] > gm_id[best] { k } else { best });
+    let end = gm_id.len() - 1;
+    if end == peak {
+        return Err(format!("{}: gm/ID does not fall above its peak", what));
+    }
+    let exact = |k: usize| row_at(usable[k], usable[k], 0.0, gm_id[k], w_um);
+    let mut rows = vec![exact(peak)];
+    for target in GM_ID_ROWS.iter().rev().copied() {
+        if !(target < gm_id[peak] && target > gm_id[end]) {
+            continue;
+        }
+        let k = (peak..end).rev().find(|&k| gm_id[k] >= target).expect("the peak lies above the target");
+        let t = (gm_id[k] - target) / (gm_id[k] - gm_id[k + 1]);
+        rows.push(row_at(usable[k], usable[k + 1], t, target, w_um));
+    }
+    rows.push(exact(end));
+    for pair in rows.windows(2) {
+        if !(pair[1].vgs > pair[0].vgs && pair[1].gm_id < pair[0].gm_id) {
+            return Err(format!("{}: rows at gm/ID {} and {} are not in order", what, pair[0].gm_id, pair[1].gm_id));
+        }
+    }
+    Ok(rows)
+}
+
+fn samples(columns: &wrdata::Columns, instance: &Instance) -> Result<Vec<Sample>, String> {
+    let vgs = columns.column(&columns.names[0])?;
+    let mut values = Vec::new();
+    for quantity in QUANTITIES {
+        values.push(columns.column(&vector(instance, quantity))?);
+    }
+    // The mirrored pfet reports negative current, vth and vdsat.
+    let magnitude = |x: f64| if instance.device == Device::Pfet { x.abs() } else { x };
+    Ok((0..columns.len())
+        .map(|k| Sample {
+            vgs: vgs[k],
+            id: magnitude(values[0][k]),
+            gm: values[1][k],
+            gds: values[2][k],
+            gmb: values[3][k],
+            vth: magnitude(values[4][k]),
+            vdsat: magnitude(values[5][k]),
+            cgg: values[6][k],
+        })
+        .collect())
+}
+
+// ----------------------------------------------------------------------------
+// Noise deck
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+struct NoisePoint {
+    instance: Instance,
+    gm_id: f64,
+    vgs: f64,
+}
+
+fn noise_points(blocks: &[Block]) -> Vec<NoisePoint> {
+    let mut points = Vec::new();
+    for instance in instances().into_iter().filter(|i| i.vsb == NOISE_VSB) {
+        let Some(block) = blocks.iter().find(|b| {
+            b.bias.device == instance.device && b.bias.l_um == instance.l_um && b.bias.vsb == NOISE_VSB && b.bias.vds == NOISE_VDS
+        }) else {
+            continue;
+        };
+        for target in NOISE_GM_ID {
+            if let Some(row) = block.rows.iter().find(|r| r.gm_id == target) {
+                points.push(NoisePoint { instance: instance.clone(), gm_id: target, vgs: row.vgs });
+            }
+        }
+    }
+    points
+}
+
+// Each device's drain current flows through a zero-volt source into a
+// current-controlled source of 1 ohm, so its noise reads in A/rtHz. The
+// kit's noise generators are read one by one: .id is the channel's thermal
+// noise and .1overf its flicker noise.
+fn noise_deck(kit: &Kit, batch: &Batch, points: &[NoisePoint]) -> String {
+    let mut deck = format!("* gm/ID noise, {} {}\n", kit.name, batch.describe());
+    deck.push_str(&ngspice::header(kit, &batch.corner()));
+    let mut seen: Vec<String> = Vec::new();
+    deck.push_str("\n* devices\n");
+    for point in points {
+        let instance = &point.instance;
+        if seen.contains(&instance.name) {
+            continue;
+        }
+        seen.push(instance.name.clone());
+        let tag = &instance.name[1..];
+        let sign = if instance.device == Device::Pfet { -1.0 } else { 1.0 };
+        deck.push_str(&format!("vg{t} g{t} 0 0 ac 1\nvd{t} d{t} 0 {}\nvm{t} d{t} m{t} 0\nh{t} o{t} 0 vm{t} 1\n", sign * NOISE_VDS, t = tag));
+        deck.push_str(&format!(
+            "{} m{t} g{t} 0 0 {} w={} l={} nf=1\n",
+            instance.name,
+            instance.device.model(),
+            instance.w_um,
+            instance.l_um,
+            t = tag
+        ));
+    }
+    deck.push_str("\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n");
+    for (k, point) in points.iter().enumerate() {
+        let instance = &point.instance;
+        let tag = &instance.name[1..];
+        let sign = if instance.device == Device::Pfet { -1.0 } else { 1.0 };
+        let model = instance.device.instance(&instance.name);
+        let generator = format!("onoise.{}", &model[1..]);
+        deck.push_str(&format!("alter vg{} {}\nop\n", tag, sign * point.vgs));
+        deck.push_str(&format!("wrdata op_{}.txt {}[gm] {}[id]\n", k, model, model));
+        deck.push_str(&format!("noise v(o{t}) vg{t} dec 1 {f} {f} 1\n", t = tag, f = NOISE_FREQUENCY));
+        deck.push_str(&format!("wrdata noise_{}.txt {}.id {}.1overf\n", k, generator, generator));
+        deck.push_str("destroy all\n");
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+fn noise_blocks(points: &[NoisePoint], folder: &Path, temp: f64) -> Result<Vec<NoiseBlock>, String> {
+    let mut blocks: Vec<NoiseBlock> = Vec::new();
+    for (k, point) in points.iter().enumerate() {
+        let instance = &point.instance;
+        let model = instance.device.instance(&instance.name);
+        let op = wrdata::load(&folder.join(format!("op_{}.txt", k)))?;
+        let gm = op.column(&format!("{}[gm]", model))?[0];
+        let noise = wrdata::load(&folder.join(format!("noise_{}.txt", k)))?;
+        let generator = format!("onoise.{}", &model[1..]);
+        let thermal = noise.column(&format!("{}.id", generator))?[0];
+        let flicker = noise.column(&format!("{}.1overf", generator))?[0];
+        if !(gm > 0.0 && thermal > 0.0 && flicker > 0.0) {
+            return Err(format!("{}: gm or a noise density of {} is not positive", folder.display(), instance.name));
+        }
+        let kt4 = 4.0 * BOLTZMANN * (temp + 273.15);
+        let row = NoiseRow {
+            gm_id: point.gm_id,
+            vgs: point.vgs,
+            gamma: thermal * thermal / (kt4 * gm),
+            vnf_um: flicker / gm * (instance.w_um * instance.l_um).sqrt(),
+        };
+        let bias = Bias { device: instance.device, w_um: instance.w_um, l_um: instance.l_um, vds: NOISE_VDS, vsb: NOISE_VSB };
+        match blocks.iter_mut().find(|b| b.bias == bias) {
+            Some(block) => block.rows.push(row),
+            None => blocks.push(NoiseBlock { bias, rows: vec![row] }),
+        }
+    }
+    Ok(blocks)
+}
+
+// ----------------------------------------------------------------------------
+// One batch
+// ----------------------------------------------------------------------------
+
+pub struct Made {
+    pub table: Table,
+    pub decks: usize,
+    pub dc_sweeps: usize,
+    pub noise_points: usize,
+}
+
+pub fn make(kit: &Kit, batch: &Batch, folder: &Path) -> Result<Made, String> {
+    let dc_folder = folder.join("dc");
+    let _ = std::fs::remove_dir_all(&dc_folder);
+    ngspice::run(&dc_deck(kit, batch), &dc_folder)?;
+    let mut blocks = Vec::new();
+    for instance in instances() {
+        for (k, vds) in batch.vds_points().iter().enumerate() {
+            let path = dc_folder.join(format!("dc_{}_{}.txt", k, instance.name));
+            let columns = wrdata::load(&path)?;
+            let bias = Bias { device: instance.device, w_um: instance.w_um, l_um: instance.l_um, vds: *vds, vsb: instance.vsb };
+            let what = format!("{} {}", batch.name(), bias.describe());
+            let rows = resample(&samples(&columns, &instance)?, instance.w_um, &what)?;
+            blocks.push(Block { bias, rows });
+        }
+    }
+
+    let points = noise_points(&blocks);
+    let noise_folder = folder.join("noise");
+    let _ = std::fs::remove_dir_all(&noise_folder);
+    ngspice::run(&noise_deck(kit, batch, &points), &noise_folder)?;
+    let noise = noise_blocks(&points, &noise_folder, batch.temp)?;
+
+    let table = Table {
+        origin: batch.name(),
+        kit: kit.name.clone(),
+        batch: batch.clone(),
+        sweep: grid::signature(batch),
+        blocks,
+        noise,
+    };
+    Ok(Made { table, decks: 2, dc_sweeps: instances().len() * batch.vds_points().len(), noise_points: points.len() })
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // Square law above a threshold of 0.4 V with an exponential tail
+    fn sweep() -> Vec<Sample> {
+        (0..=900)
+            .map(|k| {
+                let vgs = k as f64 * 0.002;
+                let id = 1e-6 * (((vgs - 0.4) / 0.07).exp() + 1.0).ln().powi(2);
+                let gm = 2e-6 * (((vgs - 0.4) / 0.07).exp() + 1.0).ln() / (1.0 + (-(vgs - 0.4) / 0.07).exp()) / 0.07;
+                Sample { vgs, id, gm, gds: id * 0.05, gmb: gm * 0.2, vth: 0.4, vdsat: 0.1, cgg: 1e-14 }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn rows_fall_in_gm_id_and_rise_in_vgs() {
+        let rows = resample(&sweep(), 5.0, "case").unwrap();
+        assert!(rows.len() > 10);
+        for pair in rows.windows(2) {
+            assert!(pair[1].vgs > pair[0].vgs && pair[1].gm_id < pair[0].gm_id);
+        }
+        assert_eq!(rows.last().unwrap().vgs, 1.8);
+        let ten = rows.iter().find(|r| r.gm_id == 10.0).unwrap();
+        assert!(ten.id_w > 0.0 && (ten.gds_w / ten.id_w - 0.05).abs() < 1e-3);
+    }
+
+    #[test]
+    fn dead_or_flat_sweep_fails() {
+        let dead: Vec<Sample> = sweep().into_iter().map(|s| Sample { id: 0.0, ..s }).collect();
+        assert!(resample(&dead, 5.0, "case").unwrap_err().contains("conduct"));
+        let rising: Vec<Sample> = sweep().into_iter().map(|s| Sample { gm: s.id * (1.0 + s.vgs), ..s }).collect();
+        assert!(resample(&rising, 5.0, "case").unwrap_err().contains("does not fall"));
+    }
+}
