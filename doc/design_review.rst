@@ -55,7 +55,8 @@ The findings and their coverage are given in the following table.
      - Gm1 = 1/(2/gm + R_deg (1 + gmb/gm)) with gmb from the gm/ID tables. Nominal C is centred on the extracted
        Gm1 and output parasitics, and the prediction tolerance is 15 % (sections 3.2, 3.5 and 6.2).
      - The prediction check against ngspice at each corner (pending row cirquil:proof:prediction). It comes with
-       step 3 sizing, not built yet.
+       step 3 sizing, not built yet. The gm/ID tables of step 2 already hold gmb of nfet_01v8 at VSB of 0, 0.4 and
+       0.8 V, and tests/gmid_check.py compares gmb at one point with a separate ngspice .op within 1 %.
    * - A4
      - A bench IREF taken as (1.0 V - V_iref)/R_ref reached only 36 % of its target and moved 30 % over corners,
        because the iref pin sits at 0.59 to 0.69 V.
@@ -148,8 +149,10 @@ The findings and their coverage are given in the following table.
      - serious
      - gm/ID tables per finger width, and the generator draws the width that the tables assumed (section 3.4).
      - The generator draws each device of int1_gm at the finger width of the netlist, and ``Cell::check`` refuses
-       a row of another size. The gm/ID tables per finger width come with step 2 gm/ID tables, and the ac bench
-       (row dc_gain) with the top cell int1 and its ac bench. Neither is built yet.
+       a row of another size. The gm/ID tables of step 2 (tables/sky130A/) are swept at the finger widths that
+       int1_gm draws (nfet_01v8 at 5 um, pfet_01v8 at 4 um), and a lookup at another width fails (test
+       ``untabled_width_or_device_fails`` in tests/gmid.rs). The ac bench (row dc_gain) comes with the top cell
+       int1 and its ac bench, not built yet.
    * - A10
      - With gmb ignored, I_u was 37.5 uA against a Gm1 V_FS of 33.7 uA, so a1/b1 was 1.11, and trimming Gm1/C1
        does not correct I_FS/Gm1.
@@ -175,8 +178,10 @@ The findings and their coverage are given in the following table.
      - serious
      - The tables are committed and reused by input, the tool's own runs load only the continuous models (0.2 s),
        and the budget is 44 min. Each CI run prints its stage times (sections 5 and 7).
-     - .ci/run prints the time of every stage. The committed gm/ID tables come with step 2 gm/ID tables, not
-       built yet.
+     - .ci/run prints the time of every stage. The gm/ID tables are committed under tables/, their sweeps load
+       only the continuous models, and a table made with another sweep is refused (test
+       ``table_of_another_sweep_kit_or_batch_is_refused`` in tests/gmid.rs). No fault rebuilds them. `make test`
+       regenerates all 45 batches and compares them with the committed tables (gm/ID datasheet, section 4).
 
 2 Second review of the plan
 ===========================

@@ -26,6 +26,8 @@ const USAGE: &str = "usage:
                                            such as tt_1v80_27c, N defaults to the core count
   cirquil gmid --check [same options]      regenerate the batches into build/gmid and compare them with
                                            the committed tables within 1e-6 relative
+  cirquil gmid-at 'QUERY' [--tables DIR]   interpolate the tables, one line per batch; QUERY reads
+         [--only BATCH]...                 'nfet_01v8 w=5 l=2 vds=0.5 vsb=0 gm_id=10' (or vgs=V)
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -207,6 +209,30 @@ fn run_gmid(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn gmid_at(args: &[String]) -> Result<(), String> {
+    let mut query = None;
+    let mut tables_root = PathBuf::from("tables");
+    let mut only = Vec::new();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--tables" => tables_root = PathBuf::from(rest.next().ok_or("--tables needs a folder")?),
+            "--only" => only.push(grid::Batch::parse(rest.next().ok_or("--only needs a batch name")?)?),
+            other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+            other if query.is_none() => query = Some(gmid::lookup::parse_query(other)?),
+            other => return Err(format!("one query only, not also '{}'", other)),
+        }
+    }
+    let query = query.ok_or("gmid-at needs a query")?;
+    let tables = gmid::Tables::open(&tables_root, "sky130A")?;
+    let batches = if only.is_empty() { grid::all() } else { only };
+    for batch in batches {
+        let row = tables.load(&batch)?.lookup(&query)?;
+        println!("{} {}", batch.name(), gmid::lookup::describe_row(&row));
+    }
+    Ok(())
+}
+
 // ----------------------------------------------------------------------------
 // Arguments
 // ----------------------------------------------------------------------------
@@ -252,6 +278,7 @@ fn run(args: &[String]) -> Result<(), String> {
             run_loop(&spec_path, out)
         }
         Some("gmid") => run_gmid(&args[1..]),
+        Some("gmid-at") => gmid_at(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);
             Ok(())

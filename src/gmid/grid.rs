@@ -64,7 +64,7 @@ pub const VDS_BELOW_SUPPLY: [f64; 3] = [0.1, 0.25, 0.5];
 pub const VGS_STEP: f64 = 0.002;
 
 // Rows of every dc block, between the weak-inversion peak and the supply
-pub const GM_ID_ROWS: [f64; 18] = [3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 25.0, 28.0, 32.0];
+pub const GM_ID_ROWS: [f64; 16] = [3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 25.0, 28.0, 32.0];
 
 // Noise runs on a coarser grid
 pub const NOISE_VDS: f64 = 0.5;

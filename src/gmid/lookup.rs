@@ -233,3 +233,65 @@ pub fn worst(tables: &[Table], query: &Query, quantity: fn(&Row) -> f64, extreme
     }
     best.ok_or("no tables to pick a worst corner from".to_string())
 }
+
+// ----------------------------------------------------------------------------
+// Query text
+// ----------------------------------------------------------------------------
+
+// "nfet_01v8 w=5 l=2 vds=0.5 vsb=0 gm_id=10", or vgs=0.7 in place of gm_id
+pub fn parse_query(text: &str) -> Result<Query, String> {
+    let fields: Vec<&str> = text.split_whitespace().collect();
+    let usage = "a query reads 'DEVICE w=W l=L vds=V vsb=V gm_id=X' (or vgs=X in place of gm_id)";
+    if fields.len() != 6 {
+        return Err(format!("'{}': {}", text, usage));
+    }
+    let device = Device::from_name(fields[0])?;
+    let mut values = Vec::new();
+    for (field, key) in fields[1..5].iter().zip(["w", "l", "vds", "vsb"]) {
+        let (name, value) = field.split_once('=').ok_or(format!("'{}': {}", text, usage))?;
+        if name != key {
+            return Err(format!("'{}': '{}' where {} was expected; {}", text, name, key, usage));
+        }
+        values.push(value.parse::<f64>().map_err(|_| format!("'{}': '{}' for {} is not a number", text, value, key))?);
+    }
+    let (name, value) = fields[5].split_once('=').ok_or(format!("'{}': {}", text, usage))?;
+    let number: f64 = value.parse().map_err(|_| format!("'{}': '{}' for {} is not a number", text, value, name))?;
+    let at = match name {
+        "gm_id" => At::GmId(number),
+        "vgs" => At::Vgs(number),
+        other => return Err(format!("'{}': '{}' where gm_id or vgs was expected", text, other)),
+    };
+    Ok(Query { device, w_um: values[0], l_um: values[1], vds: values[2], vsb: values[3], at })
+}
+
+pub fn describe_row(row: &Row) -> String {
+    format!(
+        "gm_id {:.3} vgs {:.4} id_w {:.4e} gds_w {:.4e} gmb_w {:.4e} vth {:.4} vdsat {:.4} cgg_w {:.4e}",
+        row.gm_id, row.vgs, row.id_w, row.gds_w, row.gmb_w, row.vth, row.vdsat, row.cgg_w
+    )
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn query_text_reads_both_forms() {
+        let q = parse_query("nfet_01v8 w=5 l=2 vds=0.5 vsb=0 gm_id=10").unwrap();
+        assert_eq!((q.device, q.w_um, q.l_um, q.vds, q.vsb, q.at), (Device::Nfet, 5.0, 2.0, 0.5, 0.0, At::GmId(10.0)));
+        assert_eq!(parse_query("pfet_01v8 w=4 l=4 vds=0.5 vsb=0.3 vgs=1.1").unwrap().at, At::Vgs(1.1));
+    }
+
+    #[test]
+    fn garbled_query_fails() {
+        assert!(parse_query("nfet_01v8 w=5 l=2 vds=0.5 vsb=0").unwrap_err().contains("a query reads"));
+        assert!(parse_query("nfet_01v8 w=5 l=x vds=0.5 vsb=0 gm_id=10").unwrap_err().contains("'x' for l is not a number"));
+        assert!(parse_query("nfet_01v8 w=5 vds=2 l=0.5 vsb=0 gm_id=10").unwrap_err().contains("where l was expected"));
+        assert!(parse_query("nfet_01v8 w=5 l=2 vds=0.5 vsb=0 id=10").unwrap_err().contains("gm_id or vgs"));
+        assert!(parse_query("nokit_nfet w=5 l=2 vds=0.5 vsb=0 gm_id=10").unwrap_err().contains("unknown device"));
+    }
+}

@@ -164,12 +164,41 @@ pub fn resample(samples: &[Sample], w_um: f64, what: &str) -> Result<Vec<Row>, S
         rows.push(row_at(usable[k], usable[k + 1], t, target, w_um));
     }
     rows.push(exact(end));
+    let rows = fill(rows, &usable, &gm_id, w_um);
     for pair in rows.windows(2) {
         if !(pair[1].vgs > pair[0].vgs && pair[1].gm_id < pair[0].gm_id) {
             return Err(format!("{}: rows at gm/ID {} and {} are not in order", what, pair[0].gm_id, pair[1].gm_id));
         }
     }
     Ok(rows)
+}
+
+// Between grid rows from FILL_BELOW down to the lowest grid value that lie
+// more than FILL_GAP apart in VGS, swept points are added about FILL_STEP
+// apart where gm/ID still falls. This holds the pfet_01v8 plateau near
+// 17.5 /V, which spans 0.2 V of VSG between the grid rows at 18 and 16 /V.
+const FILL_BELOW: f64 = 20.0;
+const FILL_GAP: f64 = 0.12;
+const FILL_STEP: f64 = 0.04;
+
+fn fill(rows: Vec<Row>, usable: &[&Sample], gm_id: &[f64], w_um: f64) -> Vec<Row> {
+    let mut filled = vec![rows[0]];
+    for pair in rows.windows(2) {
+        let (a, b) = (pair[0], pair[1]);
+        if a.gm_id <= FILL_BELOW && b.gm_id >= GM_ID_ROWS[0] && b.vgs - a.vgs > FILL_GAP {
+            let mut last = a;
+            for k in 0..usable.len() {
+                let sample = usable[k];
+                if sample.vgs - last.vgs >= FILL_STEP && b.vgs - sample.vgs >= FILL_STEP && gm_id[k] < last.gm_id && gm_id[k] > b.gm_id {
+                    let row = row_at(sample, sample, 0.0, gm_id[k], w_um);
+                    filled.push(row);
+                    last = row;
+                }
+            }
+        }
+        filled.push(b);
+    }
+    filled
 }
 
 fn samples(columns: &wrdata::Columns, instance: &Instance) -> Result<Vec<Sample>, String> {
@@ -370,6 +399,24 @@ mod tests {
         assert_eq!(rows.last().unwrap().vgs, 1.8);
         let ten = rows.iter().find(|r| r.gm_id == 10.0).unwrap();
         assert!(ten.id_w > 0.0 && (ten.gds_w / ten.id_w - 0.05).abs() < 1e-3);
+    }
+
+    #[test]
+    fn plateau_gets_swept_rows() {
+        // gm/ID held near 17.5 /V from 0.8 to 1.0 V
+        let plateau: Vec<Sample> = sweep()
+            .into_iter()
+            .map(|s| {
+                let held = if s.vgs > 0.8 && s.vgs < 1.0 { 17.5 - (s.vgs - 0.8) * 0.5 } else { s.gm / s.id };
+                Sample { gm: s.id * held, ..s }
+            })
+            .collect();
+        let rows = resample(&plateau, 5.0, "case").unwrap();
+        let inside = rows.iter().filter(|r| r.vgs > 0.8 && r.vgs < 1.0).count();
+        assert!(inside >= 3, "{:?}", rows);
+        for pair in rows.windows(2) {
+            assert!(pair[1].vgs > pair[0].vgs && pair[1].gm_id < pair[0].gm_id);
+        }
     }
 
     #[test]
