@@ -39,6 +39,7 @@ WEAK_BLOCKS   = (("nfet_01v8", 5, 1, 0.5, 0.0),
 OP_BATCH      = "tt_1v80_27c"
 OP_POINTS     = (("nfet_01v8", 5, 1, 0.5, 0.4, 8.0),
                  ("pfet_01v8", 4, 4, 0.5, 0.3, 8.0))
+OP_VECTORS    = ("gm", "id", "gds", "gmbs", "vth", "vdsat", "cgg")
 NOISE_BATCH   = "tt_1v80_27c"
 NOISE_POINT   = ("nfet_01v8", 5, 2, 0.5, 0.0, 12.0)
 
@@ -348,7 +349,7 @@ def op_deck(table, block, vgs):
               ".control",
               "set num_threads=1",
               "op"]
-    for quantity in ("gm", "gds", "gmbs"):
+    for quantity in OP_VECTORS:
         lines += [f"let {quantity} = {model_vector(device, quantity)}", f"print {quantity}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -430,11 +431,15 @@ def operating_point(tables, batch, point):
     w = block.bias["w"]
 
     label = f"{batch} {block.describe()} .op"
-    values = run_ngspice(label, op_deck(table, block, row["vgs"]), ("gm", "gds", "gmbs"))
+    values = run_ngspice(label, op_deck(table, block, row["vgs"]), OP_VECTORS)
 
-    pairs = (("gm",  row["gm_id"] * row["id_w"] * w, values["gm"]),
-             ("gds", row["gds_w"] * w,               values["gds"]),
-             ("gmb", row["gmb_w"] * w,               values["gmbs"]))
+    pairs = (("gm",    row["gm_id"] * row["id_w"] * w, values["gm"]),
+             ("id",    row["id_w"] * w,                values["id"]),
+             ("gds",   row["gds_w"] * w,               values["gds"]),
+             ("gmb",   row["gmb_w"] * w,               values["gmbs"]),
+             ("vth",   row["vth"],                     values["vth"]),
+             ("vdsat", row["vdsat"],                   values["vdsat"]),
+             ("cgg",   row["cgg_w"] * w,               values["cgg"]))
     results = []
     for quantity, table_value, op_value in pairs:
         label = point_label("op", batch, block, f"gm_id={gm_id:g}", quantity)

@@ -175,15 +175,20 @@ class DoubledValues(TableCopy):
                     self.assert_one_miss(f"weak {batch} {device} w={w} l={l}", "first gm_id differs by")
 
     def test_operating_point_doubled_fails(self):
-        # gm is gm_id * id_w * W, so id_w is doubled to keep the row at gm_id = 8
-        columns = {"gm": "id_w", "gds": "gds_w", "gmb": "gmb_w"}
+        # gm is gm_id * id_w * W, so id_w is doubled to keep the row at gm_id = 8,
+        # and both gm and id then miss
+        columns = {"id_w": ("gm", "id"), "gds_w": ("gds",), "gmb_w": ("gmb",), "vth": ("vth",),
+                   "vdsat": ("vdsat",), "cgg_w": ("cgg",)}
         for device, w, l, vds, vsb, gm_id in check.OP_POINTS:
-            for quantity, column in columns.items():
-                with self.subTest(device=device, quantity=quantity):
+            for column, quantities in columns.items():
+                with self.subTest(device=device, column=column):
                     self.copy_tables()
                     self.double(check.OP_BATCH, f"dc {device} w={w} l={l} vds={vds} vsb={vsb}", column, gm_id)
-                    self.assert_one_miss(f"op {check.OP_BATCH} {device} w={w} l={l}",
-                                         f"gm_id=8 {quantity} differs by")
+                    lines = self.assert_fails(f"op {check.OP_BATCH} {device} w={w} l={l}")
+                    missed = failure_lines(lines)
+                    self.assertEqual(len(missed), len(quantities), "\n".join(lines))
+                    for line, quantity in zip(missed, quantities):
+                        self.assertIn(f"gm_id=8 {quantity} differs by", line)
 
     def test_operating_point_row_gm_id_doubled_fails(self):
         self.double(check.OP_BATCH, "dc nfet_01v8 w=5 l=1 vds=0.5 vsb=0.4", "gm_id", 8.0)
@@ -322,7 +327,7 @@ class CommittedTables(unittest.TestCase):
         lines = result.stdout.splitlines()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(lines[-1], PASS_LINE)
-        self.assertEqual(len(lines), 14)
+        self.assertEqual(len(lines), 22)
         self.assertEqual(result.stderr, "")
 
 

@@ -64,9 +64,9 @@ pub struct Summary {
     pub bytes: usize,
 }
 
-// Batches go to `jobs` workers, each with its own run folder. A table is
-// written under a temporary name and renamed once whole, so a failed batch
-// leaves the last good table in place.
+// Batches go to `jobs` workers, each with its own run folder. A table must
+// read back before it is written under a temporary name and renamed, so a
+// failed batch leaves the last good table in place.
 pub fn generate(kit: &Kit, batches: &[Batch], out: &Path, work: &Path, jobs: usize, command: &str) -> Result<Vec<Summary>, String> {
     let folder = out.join(&kit.name);
     std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
@@ -86,6 +86,7 @@ pub fn generate(kit: &Kit, batches: &[Batch], out: &Path, work: &Path, jobs: usi
                 let outcome = sweep::make(kit, batch, &run_folder).and_then(|made| {
                     let text = table::to_text(&made.table, command);
                     let path = folder.join(table::file_name(batch));
+                    table::parse(&text, &path.display().to_string())?;
                     let partial = PathBuf::from(format!("{}.partial", path.display()));
                     std::fs::write(&partial, &text).map_err(|e| format!("{}: {}", partial.display(), e))?;
                     std::fs::rename(&partial, &path).map_err(|e| format!("{}: {}", path.display(), e))?;

@@ -136,15 +136,19 @@ rather than below ground. The figures are given in the following table.
 | gm, .op | nfet_01v8 L 1 um, VSB 0.4 V, gm/ID 8 | 281.467 uS | 281.468 uS | 0.0001 % | 1 % |
 | gds, .op | same point | 3.49323 uS | 3.49324 uS | 0.0002 % | 1 % |
 | gmb, .op | same point | 52.8772 uS | 52.8773 uS | 0.0003 % | 1 % |
+| ID, .op | same point | 35.1834 uA | 35.1836 uA | 0.0005 % | 1 % |
+| vth, vdsat, cgg, .op | same point | 0.68203 V, 0.20992 V, 27.620 fF | 0.68203 V, 0.20992 V, 27.620 fF | below 0.0001 % | 1 % |
 | gm, .op | pfet_01v8 L 4 um, VBS 0.3 V, gm/ID 8 | 15.1793 uS | 15.1794 uS | 0.0006 % | 1 % |
 | gds, .op | same point | 39.6998 nS | 39.7002 nS | 0.0009 % | 1 % |
 | gmb, .op | same point | 3.36897 uS | 3.36901 uS | 0.0012 % | 1 % |
+| ID, .op | same point | 1.89741 uA | 1.89745 uA | 0.0017 % | 1 % |
+| vth, vdsat, cgg, .op | same point | 1.10944 V, 0.21745 V, 82.246 fF | 1.10944 V, 0.21745 V, 82.246 fF | 0.0002 % or less | 1 % |
 | gamma, .noise | nfet_01v8 L 2 um, gm/ID 12, tt_1v80_27c | 2.2774 | 2.2796 | 0.09 % | 5 % |
 | flicker at 1 MHz, 48 um2 | nfet_01v8 L 2 um, gm/ID 12, tt_1v80_27c | 7.22 nV/rtHz | 7.7 nV/rtHz | 6.6 % | 20 % |
 
 The weak-inversion check sets the largest gm/ID of a block (VDS 0.5 V, VSB 0 V) against 1/(n UT), with n taken
 from the block's own subthreshold slope between its first two rows and UT = kT/q at the table's temperature. The
-.op check runs one device at the row's bias and compares gm, gds and gmb. The noise check reads the whole output
+.op check runs one device at the row's bias and compares every dc column (gm as gm_id times id_w). The noise check reads the whole output
 noise spectrum of one device at 100 MHz and 1 GHz and removes the flicker part by a fit of B + A/f, where the
 table reads the kit's channel noise generator alone. The flicker check divides the table's vnf_um by the square
 root of 48 and compares it with the architecture's planning figure (section 3.4), which it undershoots by 6.6 %.
