@@ -402,7 +402,7 @@ def thermal_voltage(table):
     return BOLTZMANN * (table.temp + KELVIN) / CHARGE
 
 
-def weak_inversion(tables, batch, point):
+def slope_factor(tables, batch, point):
     table = tables.get(batch)
     block = table.block("dc", *point)
     rows = block.rows
@@ -418,9 +418,23 @@ def weak_inversion(tables, batch, point):
 
     slope = math.log(second["id_w"] / first["id_w"]) / (second["vgs"] - first["vgs"])
     ut = thermal_voltage(table)
-    n = 1 / (ut * slope)
+    return block, peak, ut, 1 / (ut * slope)
+
+
+def weak_inversion(tables, batch, point):
+    block, peak, ut, n = slope_factor(tables, batch, point)
     label = point_label("weak", batch, block, "first", "gm_id")
     return [compare(label, peak, 1 / (n * ut), WEAK_LIMIT, note=f"n {n:.4f}")]
+
+
+# UT cancels out of the weak-inversion check, so a table swept at the wrong
+# temperature would still pass it. The slope factor n hardly moves with
+# temperature, and n taken with each table's own UT exposes such a table.
+def slope_factor_over_temperature(tables, batch, point):
+    block, _, _, n = slope_factor(tables, batch, point)
+    _, _, _, n_reference = slope_factor(tables, WEAK_BATCHES[0], point)
+    label = point_label("n", batch, block, "first", f"n/{WEAK_BATCHES[0]}")
+    return [compare(label, n, n_reference, WEAK_LIMIT)]
 
 
 def operating_point(tables, batch, point):
@@ -487,6 +501,9 @@ def all_checks():
     for batch in WEAK_BATCHES:
         for point in WEAK_BLOCKS:
             yield weak_inversion, batch, point
+    for batch in WEAK_BATCHES[1:]:
+        for point in WEAK_BLOCKS:
+            yield slope_factor_over_temperature, batch, point
     for point in OP_POINTS:
         yield operating_point, OP_BATCH, point
     yield thermal_noise, NOISE_BATCH, NOISE_POINT

@@ -174,6 +174,23 @@ class DoubledValues(TableCopy):
                     self.double(batch, f"dc {device} w={w} l={l} vds={vds} vsb={vsb:g}", "gm_id")
                     self.assert_one_miss(f"weak {batch} {device} w={w} l={l}", "first gm_id differs by")
 
+    def test_slope_factor_doubled_fails(self):
+        # The second row's VGS step is doubled, which doubles n of the cold table.
+        for device, w, l, vds, vsb in check.WEAK_BLOCKS:
+            with self.subTest(device=device):
+                self.copy_tables()
+                block_line = f"dc {device} w={w} l={l} vds={vds} vsb={vsb:g}"
+                lines = self.lines("tt_1v80_m40c")
+                k = row_index(lines, block_line)
+                first, second = lines[k].split(), lines[k + 1].split()
+                second[1] = f"{float(first[1]) + 2 * (float(second[1]) - float(first[1])):.7e}"
+                lines[k + 1] = " ".join(second)
+                self.write("tt_1v80_m40c", lines)
+                lines = self.assert_fails()
+                missed = failure_lines(lines)
+                self.assertTrue(any(f"n tt_1v80_m40c {device} w={w} l={l}" in line and "n/tt_1v80_27c differs by" in line
+                                    for line in missed), "\n".join(lines))
+
     def test_operating_point_doubled_fails(self):
         # gm is gm_id * id_w * W, so id_w is doubled to keep the row at gm_id = 8,
         # and both gm and id then miss
@@ -327,7 +344,7 @@ class CommittedTables(unittest.TestCase):
         lines = result.stdout.splitlines()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(lines[-1], PASS_LINE)
-        self.assertEqual(len(lines), 22)
+        self.assertEqual(len(lines), 24)
         self.assertEqual(result.stderr, "")
 
 

@@ -133,6 +133,8 @@ rather than below ground. The figures are given in the following table.
 | weak inversion, n = 1.273 | pfet_01v8 L 1 um, tt_1v80_27c | 30.69 /V | 30.37 /V | 1.0 % | 5 % |
 | weak inversion, n = 1.427 | nfet_01v8 L 1 um, tt_1v80_m40c | 35.32 /V | 34.88 /V | 1.3 % | 5 % |
 | weak inversion, n = 1.281 | pfet_01v8 L 1 um, tt_1v80_m40c | 39.50 /V | 38.86 /V | 1.7 % | 5 % |
+| n at -40 C against n at 27 C | nfet_01v8 L 1 um | 1.4269 | 1.4343 | 0.5 % | 5 % |
+| n at -40 C against n at 27 C | pfet_01v8 L 1 um | 1.2807 | 1.2730 | 0.6 % | 5 % |
 | gm, .op | nfet_01v8 L 1 um, VSB 0.4 V, gm/ID 8 | 281.467 uS | 281.468 uS | 0.0001 % | 1 % |
 | gds, .op | same point | 3.49323 uS | 3.49324 uS | 0.0002 % | 1 % |
 | gmb, .op | same point | 52.8772 uS | 52.8773 uS | 0.0003 % | 1 % |
@@ -147,12 +149,13 @@ rather than below ground. The figures are given in the following table.
 | flicker at 1 MHz, 48 um2 | nfet_01v8 L 2 um, gm/ID 12, tt_1v80_27c | 7.22 nV/rtHz | 7.7 nV/rtHz | 6.6 % | 20 % |
 
 The weak-inversion check sets the largest gm/ID of a block (VDS 0.5 V, VSB 0 V) against 1/(n UT), with n taken
-from the block's own subthreshold slope between its first two rows and UT = kT/q at the table's temperature. The
-.op check runs one device at the row's bias and compares every dc column (gm as gm_id times id_w). The noise check reads the whole output
+from the block's own subthreshold slope between its first two rows and UT = kT/q at the table's temperature. UT
+cancels out of that comparison, so n is also compared between -40 C and 27 C. n hardly moves with temperature, and
+a table swept at 27 C but labelled -40 C would give n 29 % high. The .op check runs one device at the row's bias and compares every dc column (gm as gm_id times id_w). The noise check reads the whole output
 noise spectrum of one device at 100 MHz and 1 GHz and removes the flicker part by a fit of B + A/f, where the
 table reads the kit's channel noise generator alone. The flicker check divides the table's vnf_um by the square
 root of 48 and compares it with the architecture's planning figure (section 3.4), which it undershoots by 6.6 %.
-The differences are taken relative to the smaller of the two figures. tests/test_gmid_check.py holds 25 cases,
+The differences are taken relative to the smaller of the two figures. tests/test_gmid_check.py holds 26 cases,
 among them each check failing when its compared table value is doubled, a case just past and just inside each
 limit in both orders, and a missing table, block, column, number or ngspice, each of which fails.
 
