@@ -50,7 +50,7 @@ gmid: tool
 	$(CIRQUIL) gmid
 
 # Regenerates every batch into build/gmid and compares it with the committed
-# tables, then recomputes four table values a second way.
+# tables, then recomputes table values a second way.
 gmid-check: tool
 	$(CIRQUIL) gmid --check
 	$(PYTHON) tests/gmid_check.py tables/sky130A

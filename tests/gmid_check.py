@@ -13,7 +13,6 @@ import tempfile
 from pathlib import Path
 
 DEFAULT_TABLES   = "tables/sky130A"
-DEFAULT_PDK_ROOT = "/opt/pdk"
 KIT              = "sky130A"
 
 BOLTZMANN = 1.380649e-23       # J/K
@@ -269,8 +268,12 @@ HEADER = (f"{'check':<8} {'batch':<13} {'device':<21} {'bias':<15} {'row':<11} {
 # ngspice
 # ----------------------------------------------------------------------------
 
+# Like the tool, the check takes the kit only from PDK_ROOT.
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckFailed("PDK_ROOT is not set: the check needs the kit's models")
+    return Path(root)
 
 
 def model_header(table):

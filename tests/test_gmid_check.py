@@ -324,6 +324,13 @@ class NgspiceRuns(unittest.TestCase):
         self.assertEqual(status, 1, "\n".join(lines))
         self.assertIn("parameters_fet_tt.spice: model file not found", lines[-1])
 
+    def test_unset_pdk_root_fails(self):
+        environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            status, lines = run_check(TABLES)
+        self.assertEqual(status, 1, "\n".join(lines))
+        self.assertIn("PDK_ROOT is not set", lines[-1])
+
     def test_decks_bias_the_pfet_from_the_supply(self):
         table = check.read_table(TABLES / f"{check.OP_BATCH}.txt")
         block = table.block("dc", "pfet_01v8", 4, 4, 0.5, 0.3)

@@ -74,39 +74,6 @@ fn bracket(grid: &[f64], x: f64, logarithmic: bool, quantity: &str, unit: &str, 
     Err(outside())
 }
 
-// ----------------------------------------------------------------------------
-// Blending
-// ----------------------------------------------------------------------------
-
-// Voltages and gm/ID blend linearly, currents, conductances and capacitances
-// in their logarithm.
-fn blend(rows: &[(Row, f64)]) -> Row {
-    let weighted: Vec<&(Row, f64)> = rows.iter().filter(|(_, w)| *w != 0.0).collect();
-    if let [(row, w)] = weighted.as_slice() {
-        if *w == 1.0 {
-            return *row;
-        }
-    }
-    let linear = |f: fn(&Row) -> f64| rows.iter().map(|(r, w)| w * f(r)).sum::<f64>();
-    let logarithmic = |f: fn(&Row) -> f64| {
-        if rows.iter().all(|(r, _)| f(r) > 0.0) {
-            rows.iter().map(|(r, w)| w * f(r).ln()).sum::<f64>().exp()
-        } else {
-            linear(f)
-        }
-    };
-    Row {
-        gm_id: linear(|r| r.gm_id),
-        vgs: linear(|r| r.vgs),
-        id_w: logarithmic(|r| r.id_w),
-        gds_w: logarithmic(|r| r.gds_w),
-        gmb_w: logarithmic(|r| r.gmb_w),
-        vth: linear(|r| r.vth),
-        vdsat: linear(|r| r.vdsat),
-        cgg_w: logarithmic(|r| r.cgg_w),
-    }
-}
-
 fn within_block(block: &Block, at: At, origin: &str) -> Result<Row, String> {
     let rows = &block.rows;
     let what = format!("{} in {}", block.bias.describe(), origin);
@@ -127,7 +94,7 @@ fn within_block(block: &Block, at: At, origin: &str) -> Result<Row, String> {
             (k, (x - rows[k].vgs) / (rows[k + 1].vgs - rows[k].vgs))
         }
     };
-    Ok(blend(&[(rows[k], 1.0 - t), (rows[k + 1], t)]))
+    Ok(Row::blend(&[(rows[k], 1.0 - t), (rows[k + 1], t)]))
 }
 
 // ----------------------------------------------------------------------------
@@ -177,7 +144,7 @@ impl Table {
                 }
             }
         }
-        Ok(blend(&corners))
+        Ok(Row::blend(&corners))
     }
 
     // Noise is tabled at one drain and body bias only.

@@ -80,15 +80,14 @@ pub fn dc_deck(kit: &Kit, batch: &Batch) -> String {
         ));
     }
     deck.push_str("\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n");
-    for instance in &list {
-        let vectors: Vec<String> = QUANTITIES.iter().map(|q| vector(instance, q)).collect();
-        deck.push_str(&format!("save {}\n", vectors.join(" ")));
+    let vectors: Vec<String> = list.iter().map(|i| QUANTITIES.iter().map(|q| vector(i, q)).collect::<Vec<_>>().join(" ")).collect();
+    for line in &vectors {
+        deck.push_str(&format!("save {}\n", line));
     }
     for (k, vds) in batch.vds_points().iter().enumerate() {
         deck.push_str(&format!("alter vd {}\ndc vg 0 {} {}\n", vds, batch.vdd, VGS_STEP));
-        for instance in &list {
-            let vectors: Vec<String> = QUANTITIES.iter().map(|q| vector(instance, q)).collect();
-            deck.push_str(&format!("wrdata dc_{}_{}.txt {}\n", k, instance.name, vectors.join(" ")));
+        for (instance, line) in list.iter().zip(&vectors) {
+            deck.push_str(&format!("wrdata dc_{}_{}.txt {}\n", k, instance.name, line));
         }
         deck.push_str("destroy all\n");
     }
@@ -113,28 +112,17 @@ pub struct Sample {
     pub cgg: f64,
 }
 
-fn mix(a: f64, b: f64, t: f64) -> f64 {
-    a + (b - a) * t
-}
-
-fn mix_log(a: f64, b: f64, t: f64) -> f64 {
-    if a > 0.0 && b > 0.0 {
-        (a.ln() + (b.ln() - a.ln()) * t).exp()
-    } else {
-        mix(a, b, t)
-    }
-}
-
-fn row_at(a: &Sample, b: &Sample, t: f64, gm_id: f64, w_um: f64) -> Row {
+// Per um of width, with gm/ID from the swept gm and current
+fn row_of(sample: &Sample, w_um: f64) -> Row {
     Row {
-        gm_id,
-        vgs: mix(a.vgs, b.vgs, t),
-        id_w: mix_log(a.id, b.id, t) / w_um,
-        gds_w: mix_log(a.gds, b.gds, t) / w_um,
-        gmb_w: mix_log(a.gmb, b.gmb, t) / w_um,
-        vth: mix(a.vth, b.vth, t),
-        vdsat: mix(a.vdsat, b.vdsat, t),
-        cgg_w: mix_log(a.cgg, b.cgg, t) / w_um,
+        gm_id: sample.gm / sample.id,
+        vgs: sample.vgs,
+        id_w: sample.id / w_um,
+        gds_w: sample.gds / w_um,
+        gmb_w: sample.gmb / w_um,
+        vth: sample.vth,
+        vdsat: sample.vdsat,
+        cgg_w: sample.cgg / w_um,
     }
 }
 
@@ -143,28 +131,26 @@ fn row_at(a: &Sample, b: &Sample, t: f64, gm_id: f64, w_um: f64) -> Row {
 // inversion (17.47 to 17.51 /V at tt, L = 2 um), so each grid value is
 // placed at its last crossing, which keeps the rows monotonic.
 pub fn resample(samples: &[Sample], w_um: f64, what: &str) -> Result<Vec<Row>, String> {
-    let usable: Vec<&Sample> = samples.iter().filter(|s| s.id > 0.0 && s.gm > 0.0).collect();
-    if usable.len() < 3 {
+    let swept: Vec<Row> = samples.iter().filter(|s| s.id > 0.0 && s.gm > 0.0).map(|s| row_of(s, w_um)).collect();
+    if swept.len() < 3 {
         return Err(format!("{}: fewer than three points conduct", what));
     }
-    let gm_id: Vec<f64> = usable.iter().map(|s| s.gm / s.id).collect();
-    let peak = (0..gm_id.len()).fold(0, |best, k| if gm_id[k] > gm_id[best] { k } else { best });
-    let end = gm_id.len() - 1;
+    let peak = (0..swept.len()).fold(0, |best, k| if swept[k].gm_id > swept[best].gm_id { k } else { best });
+    let end = swept.len() - 1;
     if end == peak {
         return Err(format!("{}: gm/ID does not fall above its peak", what));
     }
-    let exact = |k: usize| row_at(usable[k], usable[k], 0.0, gm_id[k], w_um);
-    let mut rows = vec![exact(peak)];
+    let mut rows = vec![swept[peak]];
     for target in GM_ID_ROWS.iter().rev().copied() {
-        if !(target < gm_id[peak] && target > gm_id[end]) {
+        if !(target < swept[peak].gm_id && target > swept[end].gm_id) {
             continue;
         }
-        let k = (peak..end).rev().find(|&k| gm_id[k] >= target).expect("the peak lies above the target");
-        let t = (gm_id[k] - target) / (gm_id[k] - gm_id[k + 1]);
-        rows.push(row_at(usable[k], usable[k + 1], t, target, w_um));
+        let k = (peak..end).rev().find(|&k| swept[k].gm_id >= target).expect("the peak lies above the target");
+        let t = (swept[k].gm_id - target) / (swept[k].gm_id - swept[k + 1].gm_id);
+        rows.push(Row { gm_id: target, ..Row::blend(&[(swept[k], 1.0 - t), (swept[k + 1], t)]) });
     }
-    rows.push(exact(end));
-    let rows = fill(rows, &usable, &gm_id, w_um);
+    rows.push(swept[end]);
+    let rows = fill(rows, &swept);
     for pair in rows.windows(2) {
         if !(pair[1].vgs > pair[0].vgs && pair[1].gm_id < pair[0].gm_id) {
             return Err(format!("{}: rows at gm/ID {} and {} are not in order", what, pair[0].gm_id, pair[1].gm_id));
@@ -181,18 +167,16 @@ const FILL_BELOW: f64 = 20.0;
 const FILL_GAP: f64 = 0.12;
 const FILL_STEP: f64 = 0.04;
 
-fn fill(rows: Vec<Row>, usable: &[&Sample], gm_id: &[f64], w_um: f64) -> Vec<Row> {
+fn fill(rows: Vec<Row>, swept: &[Row]) -> Vec<Row> {
     let mut filled = vec![rows[0]];
     for pair in rows.windows(2) {
         let (a, b) = (pair[0], pair[1]);
         if a.gm_id <= FILL_BELOW && b.gm_id >= GM_ID_ROWS[0] && b.vgs - a.vgs > FILL_GAP {
             let mut last = a;
-            for k in 0..usable.len() {
-                let sample = usable[k];
-                if sample.vgs - last.vgs >= FILL_STEP && b.vgs - sample.vgs >= FILL_STEP && gm_id[k] < last.gm_id && gm_id[k] > b.gm_id {
-                    let row = row_at(sample, sample, 0.0, gm_id[k], w_um);
-                    filled.push(row);
-                    last = row;
+            for row in swept {
+                if row.vgs - last.vgs >= FILL_STEP && b.vgs - row.vgs >= FILL_STEP && row.gm_id < last.gm_id && row.gm_id > b.gm_id {
+                    filled.push(*row);
+                    last = *row;
                 }
             }
         }

@@ -34,6 +34,36 @@ impl Row {
     pub fn from_values(v: &[f64]) -> Row {
         Row { gm_id: v[0], vgs: v[1], id_w: v[2], gds_w: v[3], gmb_w: v[4], vth: v[5], vdsat: v[6], cgg_w: v[7] }
     }
+
+    // Weighted mean of rows: voltages and gm/ID linearly, currents,
+    // conductances and capacitances in their logarithm. A single row of
+    // weight 1 comes back unchanged.
+    pub fn blend(rows: &[(Row, f64)]) -> Row {
+        let weighted: Vec<&(Row, f64)> = rows.iter().filter(|(_, w)| *w != 0.0).collect();
+        if let [(row, w)] = weighted.as_slice() {
+            if *w == 1.0 {
+                return *row;
+            }
+        }
+        let linear = |f: fn(&Row) -> f64| rows.iter().map(|(r, w)| w * f(r)).sum::<f64>();
+        let logarithmic = |f: fn(&Row) -> f64| {
+            if rows.iter().all(|(r, _)| f(r) > 0.0) {
+                rows.iter().map(|(r, w)| w * f(r).ln()).sum::<f64>().exp()
+            } else {
+                linear(f)
+            }
+        };
+        Row {
+            gm_id: linear(|r| r.gm_id),
+            vgs: linear(|r| r.vgs),
+            id_w: logarithmic(|r| r.id_w),
+            gds_w: logarithmic(|r| r.gds_w),
+            gmb_w: logarithmic(|r| r.gmb_w),
+            vth: linear(|r| r.vth),
+            vdsat: linear(|r| r.vdsat),
+            cgg_w: logarithmic(|r| r.cgg_w),
+        }
+    }
 }
 
 // Thermal noise factor against gm, and the flicker density at the noise

@@ -4,8 +4,9 @@ Step 2 of the flow characterises the two transistors that the cells draw, nfet_0
 every process corner, supply and temperature of the specification. `cirquil gmid` writes its own ngspice sweep
 decks, runs them, parses what ngspice writes with wrdata and commits the result as text tables under
 tables/sky130A/, one file per batch (tt_1v80_27c.txt, ss_1v62_m40c.txt and so on). The sizing step (step 3) will read
-device behaviour only from these tables, so that every size it writes traces back to a kit simulation. Every figure in
-this datasheet was made at commit b725d3a.
+device behaviour only from these tables, so that every size it writes traces back to a kit simulation. The figures of
+sections 1 to 4 were made by `cirquil gmid` and `cirquil gmid-at` at commit b725d3a, and those of section 5 by
+`python3 tests/gmid_check.py` at commit 31dd3f2.
 
 ## 1 Sweep
 
