@@ -156,9 +156,9 @@ a table swept at 27 C but labelled -40 C would give n 29 % high. The .op check r
 noise spectrum of one device at 100 MHz and 1 GHz and removes the flicker part by a fit of B + A/f, where the
 table reads the kit's channel noise generator alone. The flicker check divides the table's vnf_um by the square
 root of 48 and compares it with the architecture's planning figure (section 3.4), which it undershoots by 6.6 %.
-The differences are taken relative to the smaller of the two figures. tests/test_gmid_check.py holds 26 cases,
+The differences are taken relative to the smaller of the two figures. tests/test_gmid_check.py holds 27 cases,
 among them each check failing when its compared table value is doubled, a case just past and just inside each
-limit in both orders, and a missing table, block, column, number or ngspice, each of which fails.
+limit in both orders, and a missing table, block, column, number, ngspice or PDK_ROOT, each of which fails.
 
 ## 6 Curves
 
