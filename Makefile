@@ -9,13 +9,13 @@ CIRQUIL := target/release/cirquil
 CELLS   := int1_gm
 SPEC    := specs/reference.toml
 
-.PHONY: all tool views coefficients coefficient-check loop gmid gmid-check test signoff clean
+.PHONY: all tool views coefficients coefficient-check loop size gmid gmid-check test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
-all: tool
+all: size
 	$(CIRQUIL) build --out $(BUILD)
 
 tool:
@@ -42,6 +42,13 @@ loop: tool
 	$(CIRQUIL) loop $(SPEC)
 
 # ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+size: coefficients
+	$(CIRQUIL) size $(SPEC)
+
+# ----------------------------------------------------------------------------
 # gm/ID tables
 # ----------------------------------------------------------------------------
 
@@ -61,7 +68,8 @@ gmid-check: tool
 
 test: all coefficient-check loop gmid-check
 	$(CARGO) test --release --locked
-	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py
+	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py \
+	  tests/test_noise_check.py tests/test_hd3_check.py
 
 signoff: all
 	signoff run signoff/int1.toml

@@ -9,6 +9,7 @@ int1_gm output common mode over the differential swing
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
+.param iu_ratio = 3.9588
 .param idist   = 21u
 
 * ----------------------------------------------------------------------------
@@ -34,6 +35,14 @@ Eamp   namp  0     nvref nref 1e6
 Vsense namp  nref  0
 XRref  nref  0     0  sky130_fd_pr__res_high_po W=1.41 L=433 m=1 mult=1
 Fcopy  0     iref  Vsense 1
+
+* ----------------------------------------------------------------------------
+* DAC1 stand-in
+* ----------------------------------------------------------------------------
+* Until DAC1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
+* outputs, as DAC1's two units will at every word.
+Fiup   outp  0     Vsense {iu_ratio}
+Fiun   outn  0     Vsense {iu_ratio}
 
 * ----------------------------------------------------------------------------
 * Block

@@ -12,5 +12,6 @@ pub mod kit;
 pub mod layout;
 pub mod loopfilter;
 pub mod ngspice;
+pub mod sizing;
 pub mod spec;
 pub mod spice;

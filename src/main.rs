@@ -4,15 +4,17 @@
 
 use cirquil::cells::{draw, int1_gm, lef};
 use cirquil::layout::gds;
-use cirquil::checks::saturation;
+use cirquil::checks::{misses, prediction, saturation, targets};
 use cirquil::loopfilter::{behaviour, coefficients};
 use cirquil::gmid::{self, grid};
+use cirquil::sizing;
 use cirquil::{corners, kit, spec, spice};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   cirquil build [--kit NAME] [--out DIR]   write SPICE, GDS and LEF of every cell into DIR (build)
+         [--sizing FILE]                   from the sizes of FILE (build/reference/sizing.toml)
   cirquil saturation --corner NAME         check that every transistor of int1_gm is saturated
          [--netlist FILE] [--bench FILE]   at a bench's operating point (build/int1_gm/int1_gm.spice,
          [--alter 'SOURCE VALUE']          benches/op.sp), a source altered first; corners from
@@ -28,6 +30,14 @@ const USAGE: &str = "usage:
                                            the committed tables within 1e-6 relative
   cirquil gmid-at 'QUERY' [--tables DIR]   interpolate the tables, one line per batch; QUERY reads
          [--only BATCH]...                 'nfet_01v8 w=5 l=2 vds=0.5 vsb=0 gm_id=10' (or vgs=V)
+  cirquil size SPEC [--out DIR]            size int1_gm from DIR/coefficients.toml and the tables, print
+                                           the predictions at every corner and write DIR/sizing.toml
+                                           (build/SPEC-NAME)
+  cirquil prediction [--runs DIR]          compare sizing.toml's predictions with the gm and gm_noise
+         [--sizing FILE]                   runs in DIR (build/ci) within 15 % and 1.5 dB
+  cirquil targets [--runs DIR]             judge the sizing targets (noise, gain, HD3, CM step) at every
+                                           corner from the bench runs in DIR (build/ci), misses listed in
+                                           signoff/pending
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -43,9 +53,10 @@ fn publish(staged: &[(PathBuf, PathBuf)]) -> Result<(), String> {
     Ok(())
 }
 
-fn build(kit_name: &str, out: &Path) -> Result<(), String> {
+fn build(kit_name: &str, out: &Path, sizing_path: &Path) -> Result<(), String> {
     let kit = kit::open(kit_name, None)?;
-    let cell = int1_gm::cell();
+    let sizes = sizing::sizes::load(sizing_path)?;
+    let cell = int1_gm::cell(&sizes);
     cell.check()?;
     let drawn = draw::draw(&cell)?;
 
@@ -110,6 +121,75 @@ fn run_loop(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
     behaviour::swing_verdict(&spec, &outcomes)
 }
 
+fn run_size(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
+    let started = std::time::Instant::now();
+    let spec = spec::load(spec_path)?;
+    let kit = kit::open("sky130A", None)?;
+    let folder = out.clone().unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
+    let inputs = sizing::inputs(&spec, &kit, &folder.join("coefficients.toml"), Path::new("tables"), &folder.join("sizing_runs"))?;
+    let outcome = sizing::design::size(&inputs)?;
+    for line in &outcome.log {
+        println!("{}", line);
+    }
+    print!("{}", sizing::table(&outcome));
+    let caps = &outcome.sizes.capacitors;
+    println!(
+        "C_d {:.3} pF nominal, {:.3} pF to vss on each side, {:.3} pF floating, trim LSB {:.3} pF to vss, MiM plates {:.0} um2",
+        caps.nominal_pf, caps.fixed_to_vss_pf, caps.floating_pf, caps.trim_lsb_to_vss_pf, caps.mim_area_um2
+    );
+    let path = write_output(&spec, out, "sizing.toml", &sizing::to_text(&outcome.sizes)?)?;
+    println!("written {} in {:.2} s", path.display(), started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+fn check_prediction(args: &[String]) -> Result<(), String> {
+    let mut runs = PathBuf::from("build/ci");
+    let mut sizing_path = PathBuf::from(sizing::DEFAULT_PATH);
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--runs" => runs = PathBuf::from(rest.next().ok_or("--runs needs a folder")?),
+            "--sizing" => sizing_path = PathBuf::from(rest.next().ok_or("--sizing needs a file")?),
+            other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+        }
+    }
+    let corners = corners::load(Path::new(sizing::LIMITS))?;
+    let report = prediction::run(&sizing_path, &runs, &corners)?;
+    print!("{}", report.table());
+    let sizes = sizing::sizes::load(&sizing_path)?;
+    let extracted = prediction::measure(&runs, "tt")?.gm1_us;
+    let centring = prediction::centring(sizes.gm1_us, extracted);
+    if let Ok(deviation) = &centring {
+        println!(
+            "C_d centring PASS: sized on Gm1 {:.1} uS at tt, the extracted cell gives {:.1} uS, {:+.2} % within {} %",
+            sizes.gm1_us, extracted, deviation, prediction::CENTRING_TOLERANCE_PCT
+        );
+    }
+    match (report.passed(), centring) {
+        (true, Ok(_)) => Ok(()),
+        (true, Err(error)) => Err(error),
+        (false, Ok(_)) => Err(format!("prediction check failed: {} comparisons miss", report.misses())),
+        (false, Err(error)) => Err(format!("prediction check failed: {} comparisons miss; {}", report.misses(), error)),
+    }
+}
+
+fn check_targets(args: &[String]) -> Result<(), String> {
+    let mut runs = PathBuf::from("build/ci");
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--runs" => runs = PathBuf::from(rest.next().ok_or("--runs needs a folder")?),
+            other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+        }
+    }
+    let corners = corners::load(Path::new(sizing::LIMITS))?;
+    let listed = misses::load(Path::new("signoff/pending"))?;
+    let outcomes = targets::judge(&targets::read(&runs, &corners)?, &corners, &listed)?;
+    print!("{}", targets::table(&outcomes));
+    println!("targets PASS: {} cases, {} of them listed misses", outcomes.len(), outcomes.iter().filter(|o| o.verdict == misses::Verdict::KnownMiss).count());
+    Ok(())
+}
+
 // SPEC [--out DIR]
 fn spec_arguments(command: &str, args: &[String]) -> Result<(PathBuf, Option<PathBuf>), String> {
     let mut spec_path = None;
@@ -130,7 +210,7 @@ fn check_saturation(corner_name: &str, netlist: &Path, bench: &Path, alters: &[S
     let kit = kit::open("sky130A", None)?;
     let corners = corners::load(Path::new("signoff/int1.limits.toml"))?;
     let corner = corners::find(&corners, corner_name)?;
-    let cell = int1_gm::cell();
+    let cell = int1_gm::cell(&sizing::sizes::load(Path::new(sizing::DEFAULT_PATH))?);
     let folder = PathBuf::from("build/saturation").join(&corner.name);
     let biases = saturation::run(&cell, &kit, corner, bench, netlist, alters, &folder)?;
     print!("{}", saturation::table(corner, &biases));
@@ -242,15 +322,17 @@ fn run(args: &[String]) -> Result<(), String> {
         Some("build") => {
             let mut kit_name = "sky130A".to_string();
             let mut out = PathBuf::from("build");
+            let mut sizing_path = PathBuf::from(sizing::DEFAULT_PATH);
             let mut rest = args[1..].iter();
             while let Some(arg) = rest.next() {
                 match arg.as_str() {
                     "--kit" => kit_name = rest.next().ok_or("--kit needs a name")?.clone(),
                     "--out" => out = PathBuf::from(rest.next().ok_or("--out needs a folder")?),
+                    "--sizing" => sizing_path = PathBuf::from(rest.next().ok_or("--sizing needs a file")?),
                     other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
                 }
             }
-            build(&kit_name, &out)
+            build(&kit_name, &out, &sizing_path)
         }
         Some("saturation") => {
             let mut corner = None;
@@ -277,6 +359,12 @@ fn run(args: &[String]) -> Result<(), String> {
             let (spec_path, out) = spec_arguments("loop", &args[1..])?;
             run_loop(&spec_path, out)
         }
+        Some("size") => {
+            let (spec_path, out) = spec_arguments("size", &args[1..])?;
+            run_size(&spec_path, out)
+        }
+        Some("prediction") => check_prediction(&args[1..]),
+        Some("targets") => check_targets(&args[1..]),
         Some("gmid") => run_gmid(&args[1..]),
         Some("gmid-at") => gmid_at(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {

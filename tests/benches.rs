@@ -3,7 +3,7 @@
 // ============================================================================
 
 use cirquil::corners::{self, Corner};
-use cirquil::{bench, kit};
+use cirquil::{bench, kit, sizing};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -47,31 +47,62 @@ fn gm_reads_known_transconductance_and_resistance() {
     near(&figures, "gain_est_db", 52.04, 0.05);
 }
 
-// 21 uA into each output over 10 kOhm lifts the rest by 210 mV. The larger
+// 21 uA pushed into each output and I_u = 3.9605 IREF (39.6 uA) sunk from it
+// leave -18.6 uA over 10 kOhm, so the rest sits 186.1 mV low. The larger
 // shift (0.1 V/V at 0.3 V) lies on the plus side in case a and on the minus
 // side in case b, and the picks must not depend on which.
 #[test]
 fn swing_picks_the_larger_shift_in_both_orders() {
     for stub in ["stub_swing_a", "stub_swing_b"] {
         let figures = run("swing", stub).unwrap();
-        near(&figures, "cm_rest_mv", 210.0, 0.5);
+        near(&figures, "cm_rest_mv", -186.05, 0.5);
         near(&figures, "cm_shift_mv", 30.0, 0.2);
-        near(&figures, "out_high_v", 1.49, 0.001);
-        near(&figures, "out_low_v", 1.175, 0.001);
+        near(&figures, "out_high_v", 1.09395, 0.001);
+        near(&figures, "out_low_v", 0.77895, 0.001);
     }
 }
 
-// A damping factor of 0.5 overshoots by exp(-pi 0.5 / sqrt(0.75)) = 16.30 %.
+// A damping factor of 0.5 overshoots by exp(-pi 0.5 / sqrt(0.75)) = 16.30 %,
+// whatever the trim code, since the stand-in's outputs are driven.
 #[test]
 fn cmstep_reads_the_overshoot_of_a_known_loop() {
     let figures = run("cmstep", "stub_second_order").unwrap();
-    near(&figures, "cm_step_mv", 10.0, 0.05);
-    near(&figures, "cm_overshoot_pct", 16.30, 0.3);
+    for code in ["0", "31"] {
+        near(&figures, &format!("cm_step_code{}_mv", code), 10.0, 0.05);
+        near(&figures, &format!("cm_overshoot_code{}_pct", code), 16.30, 0.3);
+    }
+}
+
+// The benches carry the sizing's bench values as parameters, so they must
+// equal what `cirquil size` wrote.
+fn parameter(deck: &str, name: &str) -> f64 {
+    let text = std::fs::read_to_string(Path::new("benches").join(format!("{}.sp", deck))).unwrap();
+    let line = text
+        .lines()
+        .find(|l| l.split_whitespace().nth(1) == Some(name) && l.starts_with(".param"))
+        .unwrap_or_else(|| panic!("{}.sp has no .param {}", deck, name));
+    // capacitances are written in pF
+    let value = line.split('=').nth(1).unwrap().trim();
+    value.trim_end_matches('p').parse::<f64>().unwrap_or_else(|_| panic!("{}.sp: {} is not a number", deck, value))
+}
+
+#[test]
+fn bench_parameters_follow_the_sizing() {
+    let sizes = sizing::sizes::load(Path::new(sizing::DEFAULT_PATH)).expect("sizes (run make first)");
+    for deck in ["op", "gm", "swing", "cmstep", "gm_noise", "gm_hd3"] {
+        let value = parameter(deck, "iu_ratio");
+        assert!((value - sizes.bench.iu_per_iref).abs() < 1e-4, "{}.sp: iu_ratio {} against {}", deck, value, sizes.bench.iu_per_iref);
+    }
+    let caps = &sizes.capacitors;
+    for (name, wanted) in [("cfix", caps.fixed_to_vss_pf), ("cfloat", caps.floating_pf), ("clsb", caps.trim_lsb_to_vss_pf)] {
+        let value = parameter("cmstep", name);
+        assert!((value - wanted).abs() < 1e-3, "cmstep.sp: {} {} pF against {} pF", name, value, wanted);
+    }
 }
 
 #[test]
 fn bench_without_the_cell_fails() {
-    for deck in ["op", "gm", "swing", "cmstep"] {
+    for deck in ["op", "gm", "swing", "cmstep", "gm_noise", "gm_hd3"] {
         assert!(run(deck, "stub_missing").is_err(), "{} ran without int1_gm", deck);
     }
 }

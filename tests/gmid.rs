@@ -183,10 +183,10 @@ fn every_committed_table_loads_with_the_current_sweep() {
     let mut bytes = 0;
     for batch in grid::all() {
         let table = tables.load(&batch).unwrap();
-        assert_eq!(table.blocks.len(), 88, "{}", batch.name());
+        assert_eq!(table.blocks.len(), 176, "{}", batch.name());
         bytes += std::fs::metadata(tables.path(&batch)).unwrap().len();
     }
-    assert!(bytes < 8_000_000, "{} bytes of tables", bytes);
+    assert!(bytes < 16_000_000, "{} bytes of tables", bytes);
 }
 
 #[test]

@@ -5,7 +5,12 @@
 use cirquil::cells::int1_gm;
 use cirquil::checks::saturation::{self, Bias};
 use cirquil::{corners, kit};
+use cirquil::sizing;
 use std::path::{Path, PathBuf};
+
+fn sizes() -> sizing::sizes::Sizes {
+    sizing::sizes::load(Path::new(sizing::DEFAULT_PATH)).expect("sizes (run make first)")
+}
 
 fn run(corner_name: &str) -> Vec<Bias> {
     let kit = kit::open("sky130A", None).expect("sky130A under PDK_ROOT");
@@ -13,7 +18,7 @@ fn run(corner_name: &str) -> Vec<Bias> {
     let corner = corners::find(&corners, corner_name).unwrap();
     let folder = PathBuf::from("build/test/saturation").join(corner_name);
     saturation::run(
-        &int1_gm::cell(),
+        &int1_gm::cell(&sizes()),
         &kit,
         corner,
         Path::new("benches/op.sp"),
@@ -33,7 +38,7 @@ fn bias<'a>(biases: &'a [Bias], device: &str) -> &'a Bias {
 #[test]
 fn biases_match_hand_relations_at_tt() {
     let biases = run("tt");
-    for diode in ["M8", "M16", "M17", "M18", "M6"] {
+    for diode in ["M8", "M16", "M18", "M22", "M6", "M20"] {
         let b = bias(&biases, diode);
         assert!((b.vds - b.vgs).abs() < 1e-3, "{}: vds {} against vgs {}", diode, b.vds, b.vgs);
     }

@@ -6,20 +6,26 @@ use cirquil::cells::int1_gm;
 use cirquil::checks::misses::{self, Verdict};
 use cirquil::checks::saturation;
 use cirquil::{corners, kit};
+use cirquil::sizing;
 use std::path::{Path, PathBuf};
 
 // x1 = v(outn) - v(outp) swings +-0.30 V differential, +-0.15 V per side,
 // with the common mode left to the CMFB. The disturbance pushes 21 uA into
 // each output as the bench has it, none, or pulls 21 uA out.
+
 const SWINGS: [(&str, &str); 2] = [("plus", "Vdiff dc = 0.3"), ("minus", "Vdiff dc = -0.3")];
 const DISTURBANCES: [(&str, &str); 3] = [("push", "21u"), ("quiet", "0"), ("pull", "-21u")];
+
+fn sizes() -> sizing::sizes::Sizes {
+    sizing::sizes::load(Path::new(sizing::DEFAULT_PATH)).expect("sizes (run make first)")
+}
 
 #[test]
 fn every_transistor_saturated_at_the_swing_ends() {
     let kit = kit::open("sky130A", None).expect("sky130A under PDK_ROOT");
     let corners = corners::load(Path::new("signoff/int1.limits.toml")).unwrap();
     let listed = misses::load(Path::new("signoff/pending")).unwrap();
-    let cell = int1_gm::cell();
+    let cell = int1_gm::cell(&sizes());
     let mut errors = Vec::new();
     for (disturbance, current) in DISTURBANCES {
         for corner in &corners {
@@ -41,6 +47,8 @@ fn every_transistor_saturated_at_the_swing_ends() {
                     &folder,
                 )
                 .expect("swing run on the built netlist (run make first)");
+                let worst = saturation::worst(&biases).expect("transistors");
+                println!("{:<28} worst margin {:>7.3} V at {}", case, worst.margin, worst.device);
                 let failing: Vec<String> = biases
                     .iter()
                     .filter(|b| !b.saturated())

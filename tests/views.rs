@@ -4,16 +4,23 @@
 
 use cirquil::cells::{draw, int1_gm, lef, DeviceKind};
 use cirquil::layout::{gds, layers};
+use cirquil::sizing;
 use cirquil::spice;
 use gds21::GdsElement;
 use std::collections::BTreeSet;
+use std::path::Path;
 use std::process::Command;
+
+
+fn sizes() -> sizing::sizes::Sizes {
+    sizing::sizes::load(Path::new(sizing::DEFAULT_PATH)).expect("sizes (run make first)")
+}
 
 const PORTS: &str = "inp inn outp outn vcm iref vdd vss";
 
 #[test]
 fn gds_reads_back_with_cells_layers_and_labels() {
-    let cell = int1_gm::cell();
+    let cell = int1_gm::cell(&sizes());
     let drawn = draw::draw(&cell).unwrap();
     let path = std::env::temp_dir().join(format!("cirquil_views_{}.gds", std::process::id()));
     gds::write(&drawn.layout, &path).unwrap();
@@ -51,7 +58,7 @@ fn gds_reads_back_with_cells_layers_and_labels() {
 
 #[test]
 fn subcircuit_has_ports_and_devices() {
-    let cell = int1_gm::cell();
+    let cell = int1_gm::cell(&sizes());
     let text = spice::subcircuit(&cell, "src/cells/int1_gm.rs");
     assert!(text.contains(&format!(".subckt int1_gm {}\n", PORTS)), "{}", text);
     let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
@@ -72,7 +79,7 @@ fn subcircuit_has_ports_and_devices() {
 
 #[test]
 fn lef_pins_are_the_ports_on_met3() {
-    let cell = int1_gm::cell();
+    let cell = int1_gm::cell(&sizes());
     let drawn = draw::draw(&cell).unwrap();
     let library = lef::library(&cell, &drawn).unwrap();
     let abstract_ = &library.macros[0];
@@ -99,7 +106,7 @@ fn wrong_kit_name_fails_clearly() {
 
 #[test]
 fn misplaced_finger_fails() {
-    let mut cell = int1_gm::cell();
+    let mut cell = int1_gm::cell(&sizes());
     let m1 = cell.devices.iter_mut().find(|d| d.name == "M1").unwrap();
     m1.fingers += 1;
     let error = draw::draw(&cell).unwrap_err();
@@ -108,7 +115,7 @@ fn misplaced_finger_fails() {
 
 #[test]
 fn undrawable_sizes_fail_with_a_message() {
-    let mut cell = int1_gm::cell();
+    let mut cell = int1_gm::cell(&sizes());
     cell.devices.iter_mut().find(|d| d.name == "M1").unwrap().w_nm = 6000;
     cell.devices.iter_mut().find(|d| d.name == "RD1").unwrap().w_nm = 2850;
     let error = cell.check().unwrap_err();
@@ -118,7 +125,7 @@ fn undrawable_sizes_fail_with_a_message() {
 
 #[test]
 fn written_lef_reads_back_with_lef21() {
-    let cell = int1_gm::cell();
+    let cell = int1_gm::cell(&sizes());
     let drawn = draw::draw(&cell).unwrap();
     let path = std::env::temp_dir().join(format!("cirquil_views_{}.lef", std::process::id()));
     lef::write(&cell, &drawn, "src/cells/int1_gm.rs", &path).unwrap();

@@ -3,23 +3,37 @@
 // ============================================================================
 
 use super::{Cell, Device, DeviceKind, Direction, Group, Port, Row, Slot, Well};
+use crate::layout::block::RING_CLEARANCE;
+use crate::layout::mosrow::{ISLAND_GAP, SD_WIDTH};
+use crate::layout::resrow::SEGMENT_PITCH;
+use crate::layout::ring::RING_WIDTH;
+use crate::layout::rules::{NWELL_ENCLOSE_NTAP, RES_HEAD, RES_SPACE, RPM_ENCLOSE_POLY};
+use crate::sizing::sizes::{FetSize, ResSize, Sizes};
 
 // ----------------------------------------------------------------------------
-// Sizes in nm
+// Widths in nm
 // ----------------------------------------------------------------------------
 
-const W_N: i64      = 5000;
-const W_P: i64      = 4000;
-const W_RES: i64    = 1410;
-const L_PAIR: i64   = 2000;
-const L_CASC: i64   = 500;
-const L_TAIL: i64   = 1000;
-const L_LOAD: i64   = 4000;
-const L_RDEG: i64   = 5300;
-const L_RLOAD: i64  = 2140;
-const L_RBIAS: i64  = 20550;
-const L_RCMFB: i64  = 21400;
-const L_RY: i64     = 14620;
+// Finger widths of the gm/ID tables and the kit's fixed resistor width
+const W_N: i64   = 5000;
+const W_P: i64   = 4000;
+const W_RES: i64 = 1410;
+
+// ----------------------------------------------------------------------------
+// Floorplan allowances in nm
+// ----------------------------------------------------------------------------
+
+// Estimates only, for cutting rows and filling shelves. ROW_EXTRA is the
+// height a row adds to its finger width (straps, gate contacts, its share
+// of the ring); the gaps are those the drawer leaves between rows and rings.
+const ROW_EXTRA: i64      = 5000;
+const RES_ROW_GAP: i64    = 1000;
+const RING_GAP: i64       = 1500;
+const RING_EXTRA: i64     = 2 * (RING_CLEARANCE + RING_WIDTH + NWELL_ENCLOSE_NTAP) + RING_GAP;
+
+// Rows share a ring in twos, so every diffusion stays within the latch-up
+// distance of a tap (LU.2, LU.3).
+const ROWS_PER_RING: usize = 2;
 
 // ----------------------------------------------------------------------------
 // Device builders
@@ -39,12 +53,12 @@ fn fet(kind: DeviceKind, group: &str, name: &str, nets: [&str; 3], w_nm: i64, l_
     }
 }
 
-fn nfet(group: &str, name: &str, nets: [&str; 3], l_nm: i64, fingers: u32) -> Device {
-    fet(DeviceKind::Nfet, group, name, nets, W_N, l_nm, fingers)
+fn nfet(group: &str, name: &str, nets: [&str; 3], size: &FetSize) -> Device {
+    fet(DeviceKind::Nfet, group, name, nets, W_N, size.l_nm, size.fingers)
 }
 
-fn pfet(group: &str, name: &str, nets: [&str; 3], l_nm: i64, fingers: u32) -> Device {
-    fet(DeviceKind::Pfet, group, name, nets, W_P, l_nm, fingers)
+fn pfet(group: &str, name: &str, nets: [&str; 3], size: &FetSize) -> Device {
+    fet(DeviceKind::Pfet, group, name, nets, W_P, size.l_nm, size.fingers)
 }
 
 fn dummy(kind: DeviceKind, name: &str, net: &str, w_nm: i64, l_nm: i64, fingers: u32) -> Device {
@@ -68,13 +82,91 @@ fn res(group: &str, name: &str, nets: [&str; 2], l_nm: i64) -> Device {
 }
 
 // ----------------------------------------------------------------------------
-// Floorplan builders
+// Resistor pieces
+// ----------------------------------------------------------------------------
+
+fn string_letter(size: &ResSize, string: u32) -> String {
+    if size.parallel > 1 {
+        ((b'a' + string as u8) as char).to_string()
+    } else {
+        String::new()
+    }
+}
+
+fn piece_name(base: &str, size: &ResSize, string: u32, piece: u32) -> String {
+    let digit = if size.segments > 1 { (piece + 1).to_string() } else { String::new() };
+    format!("{}{}{}", base, string_letter(size, string), digit)
+}
+
+// Each device of a part runs from its first net to its second through its
+// pieces in series. Every other piece is turned, so two pieces in series
+// meet on one strap of the row.
+fn res_pieces(group: &str, size: &ResSize, ends: &[[&str; 2]]) -> Vec<Device> {
+    let bases: Vec<&str> = size.devices.split_whitespace().collect();
+    assert_eq!(bases.len(), ends.len(), "resistor part {} names {} devices, the cell {}", size.part, bases.len(), ends.len());
+    let mut pieces = Vec::new();
+    for (base, [from, to]) in bases.iter().zip(ends) {
+        for string in 0..size.parallel {
+            let node = |k: u32| match k {
+                0 => from.to_string(),
+                k if k == size.segments => to.to_string(),
+                k => format!("n{}{}_{}", base.to_lowercase(), string_letter(size, string), k),
+            };
+            for piece in 0..size.segments {
+                let (near, far) = (node(piece), node(piece + 1));
+                let nets = if piece % 2 == 0 { [near.as_str(), far.as_str()] } else { [far.as_str(), near.as_str()] };
+                pieces.push(res(group, &piece_name(base, size, string, piece), nets, size.l_nm));
+            }
+        }
+    }
+    pieces
+}
+
+// Pieces of the part's devices interleaved, so matched devices share the
+// row's gradient
+fn row_order(size: &ResSize) -> Vec<String> {
+    let bases: Vec<&str> = size.devices.split_whitespace().collect();
+    let mut names = Vec::new();
+    for string in 0..size.parallel {
+        for piece in 0..size.segments {
+            for base in &bases {
+                names.push(piece_name(base, size, string, piece));
+            }
+        }
+    }
+    names
+}
+
+// ----------------------------------------------------------------------------
+// Islands
 // ----------------------------------------------------------------------------
 
 // Fingers alternate drain-source and source-drain, so an even island starts
 // and ends on the drain and shares every source.
 fn island(device: &str, fingers: usize) -> Vec<Slot> {
     (0..fingers).map(|k| Slot { device: device.to_string(), flipped: k % 2 == 0 }).collect()
+}
+
+// The same island seen from the other side, so it ends on the drain
+fn mirrored(island: Vec<Slot>) -> Vec<Slot> {
+    island.into_iter().rev().map(|slot| Slot { flipped: !slot.flipped, ..slot }).collect()
+}
+
+// Each side device is halved into a left island and a mirrored right one,
+// outermost first, and the centre devices stand whole between the halves.
+fn symmetric(sides: &[(&str, usize)], centre: &[(&str, usize)]) -> Vec<Vec<Slot>> {
+    let mut islands: Vec<Vec<Slot>> = Vec::new();
+    for (device, fingers) in sides {
+        islands.push(island(device, fingers.div_ceil(2)));
+    }
+    for (device, fingers) in centre {
+        islands.push(island(device, *fingers));
+    }
+    for (device, fingers) in sides.iter().rev() {
+        islands.push(mirrored(island(device, fingers / 2)));
+    }
+    islands.retain(|island| !island.is_empty());
+    islands
 }
 
 // One dummy finger before the first island and one after the last
@@ -90,10 +182,139 @@ fn with_ends(dummy_name: &str, mut islands: Vec<Vec<Slot>>) -> Vec<Vec<Slot>> {
 }
 
 // ----------------------------------------------------------------------------
+// Rows
+// ----------------------------------------------------------------------------
+
+// Near-equal shares of n, the larger first
+fn shares(n: u32, parts: usize) -> Vec<usize> {
+    let n = n as usize;
+    (0..parts).map(|k| n / parts + usize::from(k < n % parts)).collect()
+}
+
+fn rows_needed(fingers: u32, l_nm: i64, span: i64) -> usize {
+    let length = fingers as i64 * (l_nm + SD_WIDTH);
+    ((length + span - 1) / span).max(1) as usize
+}
+
+// Parts that share a row must share their gate length.
+fn common_l(sizes: &Sizes, parts: &[&str]) -> i64 {
+    let l_nm = sizes.fet(parts[0]).l_nm;
+    for part in &parts[1..] {
+        let other = sizes.fet(part).l_nm;
+        assert!(
+            other == l_nm,
+            "int1_gm: {} shares a row with {}, but L is {} nm against {} nm",
+            part,
+            parts[0],
+            other,
+            l_nm
+        );
+    }
+    l_nm
+}
+
+fn mos_row(well: Well, l_nm: i64, islands: Vec<Vec<Slot>>) -> Row {
+    let w_nm = if well == Well::Nwell { W_P } else { W_N };
+    Row::Mos { w_nm, l_nm, islands }
+}
+
+fn row_width(row: &Row) -> i64 {
+    match row {
+        Row::Mos { l_nm, islands, .. } => {
+            let fingers: i64 = islands.iter().map(|island| island.len() as i64 * (l_nm + SD_WIDTH) + SD_WIDTH).sum();
+            fingers + (islands.len() as i64 - 1) * ISLAND_GAP
+        }
+        Row::Res { segments, .. } => segments.len() as i64 * SEGMENT_PITCH - RES_SPACE + 2 * RPM_ENCLOSE_POLY,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Groups and shelves
+// ----------------------------------------------------------------------------
+
+fn group_width(group: &Group) -> i64 {
+    let widths = group.rows.iter().map(row_width);
+    let inner = if group.side_by_side {
+        widths.sum::<i64>() + (group.rows.len() as i64 - 1) * RES_ROW_GAP
+    } else {
+        widths.max().unwrap_or(0)
+    };
+    inner + RING_EXTRA
+}
+
+// Rows whose every share came out zero are left out.
+fn rings(name: &str, well: Well, rows: Vec<Row>) -> Vec<Group> {
+    let rows: Vec<Row> = rows.into_iter().filter(|row| !matches!(row, Row::Mos { islands, .. } if islands.is_empty())).collect();
+    let count = rows.len().div_ceil(ROWS_PER_RING);
+    rows.chunks(ROWS_PER_RING)
+        .enumerate()
+        .map(|(k, chunk)| Group {
+            name: if count > 1 { format!("{}{}", name, k + 1) } else { name.to_string() },
+            well,
+            side_by_side: false,
+            rows: chunk.to_vec(),
+        })
+        .collect()
+}
+
+// Resistor rows stand side by side, in as many rings as the width needs.
+fn resistor_rings(rows: Vec<Row>, limit: i64) -> Vec<Group> {
+    let mut groups: Vec<Group> = Vec::new();
+    for row in rows {
+        let fits = groups.last().is_some_and(|group| group_width(group) + RES_ROW_GAP + row_width(&row) <= limit);
+        match groups.last_mut() {
+            Some(group) if fits => group.rows.push(row),
+            _ => groups.push(Group { name: "resistors".to_string(), well: Well::Substrate, side_by_side: true, rows: vec![row] }),
+        }
+    }
+    if groups.len() > 1 {
+        for (k, group) in groups.iter_mut().enumerate() {
+            group.name = format!("resistors{}", k + 1);
+        }
+    }
+    groups
+}
+
+// Groups go in order to the lowest shelf of their own well with room.
+fn shelves(groups: Vec<Group>, limit: i64) -> Vec<Vec<Group>> {
+    let mut shelves: Vec<(i64, Vec<Group>)> = Vec::new();
+    for group in groups {
+        let width = group_width(&group);
+        match shelves.iter_mut().find(|(used, shelf)| shelf.iter().all(|other| other.well == group.well) && used + width <= limit) {
+            Some((used, shelf)) => {
+                *used += width;
+                shelf.push(group);
+            }
+            None => shelves.push((width, vec![group])),
+        }
+    }
+    shelves.into_iter().map(|(_, shelf)| shelf).collect()
+}
+
+// Rows are cut at the side of a square of the estimated area, so the cell
+// stays near square whatever the sizes.
+fn span(sizes: &Sizes) -> i64 {
+    let fets: i64 = sizes
+        .fet
+        .iter()
+        .map(|f| f.devices.split_whitespace().count() as i64 * f.fingers as i64 * (f.l_nm + SD_WIDTH) * (W_N + ROW_EXTRA))
+        .sum();
+    let resistors: i64 = sizes
+        .resistor
+        .iter()
+        .map(|r| {
+            let pieces = r.devices.split_whitespace().count() as i64 * (r.segments * r.parallel) as i64;
+            pieces * SEGMENT_PITCH * (r.l_nm + 2 * RES_HEAD + ROW_EXTRA)
+        })
+        .sum();
+    ((fets + resistors) as f64).sqrt() as i64
+}
+
+// ----------------------------------------------------------------------------
 // Cell
 // ----------------------------------------------------------------------------
 
-pub fn cell() -> Cell {
+pub fn cell(sizes: &Sizes) -> Cell {
     let ports = [
         ("inp", Direction::Input),
         ("inn", Direction::Input),
@@ -108,108 +329,280 @@ pub fn cell() -> Cell {
     .map(|(name, direction)| Port { name: name.to_string(), direction: *direction })
     .collect();
 
-    let pair = "Input pair, cascodes and degeneration";
-    let load = "Degenerated pfet loads and their bias";
-    let bias = "Reference and cascode gate stack";
-    let cmfb = "CMFB with degenerated pairs, node Y and its source";
-    let devices = vec![
-        nfet(pair, "M1", ["nd1", "inp", "ns1"], L_PAIR, 12),
-        nfet(pair, "M2", ["nd2", "inn", "ns2"], L_PAIR, 12),
-        nfet(pair, "M1c", ["outp", "ncas", "nd1"], L_CASC, 60),
-        nfet(pair, "M2c", ["outn", "ncas", "nd2"], L_CASC, 60),
-        res(pair, "RD1", ["ns1", "ntail"], L_RDEG),
-        res(pair, "RD2", ["ns2", "ntail"], L_RDEG),
-        nfet(pair, "M5", ["ntail", "ny", "vss"], L_CASC, 34),
-        pfet(load, "M3", ["outp", "ngp", "np1"], L_LOAD, 104),
-        pfet(load, "M4", ["outn", "ngp", "np2"], L_LOAD, 104),
-        res(load, "RL1", ["vdd", "np1"], L_RLOAD),
-        res(load, "RL2", ["vdd", "np2"], L_RLOAD),
-        pfet(load, "M6", ["ngp", "ngp", "npb"], L_LOAD, 8),
-        res(load, "RB1", ["vdd", "nrb"], L_RBIAS),
-        res(load, "RB2", ["nrb", "npb"], L_RBIAS),
-        nfet(load, "M7", ["ngp", "iref", "vss"], L_PAIR, 8),
-        nfet(bias, "M8", ["iref", "iref", "vss"], L_PAIR, 8),
-        res(bias, "RC1", ["vdd", "nrc1"], L_RBIAS),
-        res(bias, "RC2", ["nrc1", "nrc2"], L_RBIAS),
-        res(bias, "RC3", ["nrc2", "nrc3"], L_RBIAS),
-        res(bias, "RC4", ["nrc3", "ncas"], L_RBIAS),
-        nfet(bias, "M17", ["ncas", "ncas", "nstk"], L_TAIL, 8),
-        nfet(bias, "M18", ["nstk", "nstk", "ntail"], L_TAIL, 28),
-        pfet(cmfb, "M19", ["nbt", "ngp", "npt"], L_LOAD, 8),
-        res(cmfb, "RT1", ["vdd", "nrt1"], L_RBIAS),
-        res(cmfb, "RT2", ["nrt1", "npt"], L_RBIAS),
-        nfet(cmfb, "M20", ["nbt", "nbt", "vss"], L_PAIR, 8),
-        nfet(cmfb, "M9", ["vdd", "outp", "nc1a"], L_TAIL, 8),
-        nfet(cmfb, "M10", ["ny", "vcm", "nc1b"], L_TAIL, 8),
-        nfet(cmfb, "M11a", ["nc1a", "nbt", "vss"], L_PAIR, 8),
-        nfet(cmfb, "M11b", ["nc1b", "nbt", "vss"], L_PAIR, 8),
-        res(cmfb, "RS11", ["nc1a", "nrs11"], L_RCMFB),
-        res(cmfb, "RS12", ["nrs11", "nrs12"], L_RCMFB),
-        res(cmfb, "RS13", ["nrs12", "nc1b"], L_RCMFB),
-        nfet(cmfb, "M12", ["vdd", "outn", "nc2a"], L_TAIL, 8),
-        nfet(cmfb, "M13", ["ny", "vcm", "nc2b"], L_TAIL, 8),
-        nfet(cmfb, "M14a", ["nc2a", "nbt", "vss"], L_PAIR, 8),
-        nfet(cmfb, "M14b", ["nc2b", "nbt", "vss"], L_PAIR, 8),
-        res(cmfb, "RS21", ["nc2a", "nrs21"], L_RCMFB),
-        res(cmfb, "RS22", ["nrs21", "nrs22"], L_RCMFB),
-        res(cmfb, "RS23", ["nrs22", "nc2b"], L_RCMFB),
-        pfet(cmfb, "M15", ["ny", "ngp", "nyp"], L_LOAD, 22),
-        res(cmfb, "RY", ["vdd", "nyp"], L_RY),
-        nfet(cmfb, "M16", ["ny", "ny", "vss"], L_CASC, 1),
-        dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, L_PAIR, 2),
-    ];
+    let f = |part: &str| sizes.fet(part);
+    let r = |part: &str| sizes.res(part);
 
-    // Rows share a ring in twos, so every diffusion stays within the
-    // latch-up distance of a tap (LU.2, LU.3).
-    let nfet_row = |l_nm: i64, islands: Vec<Vec<Slot>>| Row::Mos { w_nm: W_N, l_nm, islands };
-    let pfet_row = |islands: Vec<Vec<Slot>>| Row::Mos { w_nm: W_P, l_nm: L_LOAD, islands };
-    let group = |name: &str, well: Well, rows: Vec<Row>| Group { name: name.to_string(), well, side_by_side: false, rows };
+    // Parts sharing a row
+    let l_mirror = common_l(sizes, &["tail_fixed", "reference", "load_sink", "feed_sink"]);
+    let l_steered = common_l(sizes, &["tail_steered", "y_diode"]);
+    let l_cmfb_tail = common_l(sizes, &["cmfb_tail", "cmfb_diode"]);
+    let l_load = common_l(sizes, &["load", "load_diode", "y_source", "cmfb_bias"]);
+    let l_feed = common_l(sizes, &["feed_diode", "feed"]);
+
+    // Devices
+    let pair = "Input pair, cascodes and degeneration";
+    let mirrors = "Reference and tail mirrors";
+    let load = "Degenerated pfet loads and their bias";
+    let feed = "Cascode gate feed and its replica";
+    let cmfb = "CMFB with degenerated pairs, node Y and its source";
+    let mut devices = vec![
+        nfet(pair, "M1", ["nd1", "inp", "ns1"], f("pair")),
+        nfet(pair, "M2", ["nd2", "inn", "ns2"], f("pair")),
+        nfet(pair, "M1c", ["outp", "ncas", "nd1"], f("cascode")),
+        nfet(pair, "M2c", ["outn", "ncas", "nd2"], f("cascode")),
+    ];
+    devices.extend(res_pieces(pair, r("r_deg"), &[["ns1", "ntail"], ["ns2", "ntail"]]));
+    devices.extend(res_pieces(pair, r("r_sense"), &[["ns1", "nsr"], ["ns2", "nsr"]]));
+    devices.extend([
+        nfet(mirrors, "M5f", ["ntail", "iref", "vss"], f("tail_fixed")),
+        nfet(mirrors, "M5c", ["ntail", "ny", "vss"], f("tail_steered")),
+        nfet(mirrors, "M16", ["ny", "ny", "vss"], f("y_diode")),
+        nfet(mirrors, "M8", ["iref", "iref", "vss"], f("reference")),
+        nfet(mirrors, "M7", ["ngp", "iref", "vss"], f("load_sink")),
+        nfet(mirrors, "M17", ["nfd", "iref", "vss"], f("feed_sink")),
+        pfet(load, "M3", ["outp", "ngp", "np1"], f("load")),
+        pfet(load, "M4", ["outn", "ngp", "np2"], f("load")),
+    ]);
+    devices.extend(res_pieces(load, r("r_load"), &[["vdd", "np1"], ["vdd", "np2"]]));
+    devices.push(pfet(load, "M6", ["ngp", "ngp", "npb"], f("load_diode")));
+    devices.extend(res_pieces(load, r("r_bias"), &[["vdd", "npb"]]));
+    devices.extend([
+        pfet(feed, "M18", ["nfd", "nfd", "vdd"], f("feed_diode")),
+        pfet(feed, "M21", ["ncas", "nfd", "vdd"], f("feed")),
+        nfet(feed, "M22", ["ncas", "ncas", "nxr"], f("replica_cascode")),
+    ]);
+    devices.extend(res_pieces(feed, r("r_shift"), &[["nxr", "nsr"]]));
+    devices.push(pfet(cmfb, "M19", ["nbt", "ngp", "npt"], f("cmfb_bias")));
+    devices.extend(res_pieces(cmfb, r("r_cmfb_bias"), &[["vdd", "npt"]]));
+    devices.extend([
+        nfet(cmfb, "M20", ["nbt", "nbt", "vss"], f("cmfb_diode")),
+        nfet(cmfb, "M9", ["vdd", "outp", "nc1a"], f("cmfb_pair")),
+        nfet(cmfb, "M10", ["ny", "vcm", "nc1b"], f("cmfb_pair")),
+        nfet(cmfb, "M12", ["vdd", "outn", "nc2a"], f("cmfb_pair")),
+        nfet(cmfb, "M13", ["ny", "vcm", "nc2b"], f("cmfb_pair")),
+        nfet(cmfb, "M11a", ["nc1a", "nbt", "vss"], f("cmfb_tail")),
+        nfet(cmfb, "M11b", ["nc1b", "nbt", "vss"], f("cmfb_tail")),
+        nfet(cmfb, "M14a", ["nc2a", "nbt", "vss"], f("cmfb_tail")),
+        nfet(cmfb, "M14b", ["nc2b", "nbt", "vss"], f("cmfb_tail")),
+    ]);
+    devices.extend(res_pieces(cmfb, r("r_cmfb"), &[["nc1a", "nc1b"], ["nc2a", "nc2b"]]));
+    devices.push(pfet(cmfb, "M15", ["ny", "ngp", "nyp"], f("y_source")));
+    devices.extend(res_pieces(cmfb, r("r_y"), &[["vdd", "nyp"]]));
+
+    let span = span(sizes);
     let n = Well::Substrate;
     let p = Well::Nwell;
 
-    let pair = nfet_row(L_PAIR, with_ends("MD1", vec![island("M1", 6), island("M2", 6), island("M2", 6), island("M1", 6)]));
-    let reference = nfet_row(L_PAIR, vec![island("M8", 8), island("M7", 8), island("M20", 8)]);
-    let cmfb_tails = nfet_row(L_PAIR, vec![island("M11a", 8), island("M11b", 8), island("M14b", 8), island("M14a", 8)]);
-    let tail = nfet_row(L_CASC, vec![island("M5", 34), island("M16", 1)]);
-    let cmfb_pairs = nfet_row(L_TAIL, vec![island("M9", 8), island("M10", 8), island("M13", 8), island("M12", 8)]);
-    let cascodes = nfet_row(L_CASC, vec![island("M1c", 30), island("M2c", 30)]);
-    let cascodes_mirrored = nfet_row(L_CASC, vec![island("M2c", 30), island("M1c", 30)]);
-    let stack = nfet_row(L_TAIL, vec![island("M17", 8), island("M18", 28)]);
-    let segments = |names: &[&str]| names.iter().map(|s| s.to_string()).collect::<Vec<String>>();
-    let resistors = Group {
-        name: "resistors".to_string(),
-        well: Well::Substrate,
-        side_by_side: true,
-        rows: vec![
-            Row::Res { w_nm: W_RES, l_nm: L_RLOAD, segments: segments(&["RL1", "RL2"]) },
-            Row::Res { w_nm: W_RES, l_nm: L_RDEG, segments: segments(&["RD1", "RD2"]) },
-            Row::Res { w_nm: W_RES, l_nm: L_RY, segments: segments(&["RY"]) },
-            Row::Res {
-                w_nm: W_RES,
-                l_nm: L_RBIAS,
-                segments: segments(&["RB1", "RB2", "RC1", "RC2", "RC3", "RC4", "RT1", "RT2"]),
-            },
-            Row::Res { w_nm: W_RES, l_nm: L_RCMFB, segments: segments(&["RS11", "RS12", "RS13", "RS23", "RS22", "RS21"]) },
-        ],
-    };
-    let loads = |first: &str, second: &str| pfet_row(vec![island(first, 13), island(second, 13)]);
+    // Pair rows alternate M1-M2-M2-M1 and M2-M1-M1-M2, each with a dummy
+    // finger at both ends on the drain the row ends with.
+    let l_pair = f("pair").l_nm;
+    let count = rows_needed(2 * f("pair").fingers, l_pair, span);
+    let pair_rows: Vec<Row> = shares(f("pair").fingers, count)
+        .into_iter()
+        .enumerate()
+        .map(|(k, fingers)| {
+            let (outer, inner, end) = if k % 2 == 0 { ("M1", "M2", "MD1") } else { ("M2", "M1", "MD2") };
+            mos_row(n, l_pair, with_ends(end, symmetric(&[(outer, fingers), (inner, fingers)], &[])))
+        })
+        .collect();
+    devices.push(dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, l_pair, 2 * count.div_ceil(2) as u32));
+    if count > 1 {
+        devices.push(dummy(DeviceKind::Nfet, "MD2", "nd2", W_N, l_pair, 2 * (count / 2) as u32));
+    }
 
-    let shelves = vec![
-        vec![group("pair", n, vec![pair, reference]), group("cascodes", n, vec![cascodes, cascodes_mirrored])],
-        vec![group("cmfb_tails", n, vec![cmfb_tails, tail]), group("cmfb_pairs", n, vec![cmfb_pairs, stack])],
-        vec![resistors, group("pbias", p, vec![pfet_row(vec![island("M6", 8), island("M19", 8)])])],
-        vec![group("loads1", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
-        vec![group("loads2", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
-        vec![group("loads3", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
-        vec![group("loads4", p, vec![loads("M3", "M4"), loads("M4", "M3")])],
-        vec![group("ysource", p, vec![pfet_row(vec![island("M15", 22)])])],
-    ];
+    // Cascodes, with their replica between the halves when L allows
+    let l_cascode = f("cascode").l_nm;
+    let replica = f("replica_cascode");
+    let beside = replica.l_nm == l_cascode;
+    let replica_fingers = if beside { replica.fingers } else { 0 };
+    let count = rows_needed(2 * f("cascode").fingers + replica_fingers, l_cascode, span);
+    let mut cascode_rows: Vec<Row> = shares(f("cascode").fingers, count)
+        .into_iter()
+        .zip(shares(replica_fingers, count))
+        .enumerate()
+        .map(|(k, (fingers, centre))| {
+            let (outer, inner) = if k % 2 == 0 { ("M1c", "M2c") } else { ("M2c", "M1c") };
+            mos_row(n, l_cascode, symmetric(&[(outer, fingers), (inner, fingers)], &[("M22", centre)]))
+        })
+        .collect();
+    if !beside {
+        let count = rows_needed(replica.fingers, replica.l_nm, span);
+        for fingers in shares(replica.fingers, count) {
+            cascode_rows.push(mos_row(n, replica.l_nm, vec![island("M22", fingers)]));
+        }
+    }
+
+    // Tail mirrors round the reference diode, steered tail round node Y
+    let mirror_centre = [("M7", f("load_sink").fingers as usize), ("M8", f("reference").fingers as usize), ("M17", f("feed_sink").fingers as usize)];
+    let centre_fingers = f("load_sink").fingers + f("reference").fingers + f("feed_sink").fingers;
+    let count = rows_needed(f("tail_fixed").fingers + centre_fingers, l_mirror, span);
+    let mut tail_rows: Vec<Row> = shares(f("tail_fixed").fingers, count)
+        .into_iter()
+        .enumerate()
+        .map(|(k, fingers)| {
+            let centre: &[(&str, usize)] = if k == count / 2 { &mirror_centre } else { &[] };
+            mos_row(n, l_mirror, symmetric(&[("M5f", fingers)], centre))
+        })
+        .collect();
+    let count = rows_needed(f("tail_steered").fingers + f("y_diode").fingers, l_steered, span);
+    for (k, fingers) in shares(f("tail_steered").fingers, count).into_iter().enumerate() {
+        let centre = if k == count / 2 { f("y_diode").fingers as usize } else { 0 };
+        tail_rows.push(mos_row(n, l_steered, symmetric(&[("M5c", fingers)], &[("M16", centre)])));
+    }
+
+    // CMFB tails round their diode, then the CMFB pairs
+    let count = rows_needed(4 * f("cmfb_tail").fingers + f("cmfb_diode").fingers, l_cmfb_tail, span);
+    let mut cmfb_rows: Vec<Row> = shares(f("cmfb_tail").fingers, count)
+        .into_iter()
+        .zip(shares(f("cmfb_diode").fingers, count))
+        .enumerate()
+        .map(|(k, (fingers, centre))| {
+            let order = if k % 2 == 0 { ["M11a", "M11b", "M14a", "M14b"] } else { ["M14a", "M14b", "M11a", "M11b"] };
+            let sides: Vec<(&str, usize)> = order.iter().map(|name| (*name, fingers)).collect();
+            mos_row(n, l_cmfb_tail, symmetric(&sides, &[("M20", centre)]))
+        })
+        .collect();
+    let l_cmfb_pair = f("cmfb_pair").l_nm;
+    let count = rows_needed(4 * f("cmfb_pair").fingers, l_cmfb_pair, span);
+    for fingers in shares(f("cmfb_pair").fingers, count) {
+        let sides: Vec<(&str, usize)> = ["M9", "M10", "M13", "M12"].iter().map(|name| (*name, fingers)).collect();
+        cmfb_rows.push(mos_row(n, l_cmfb_pair, symmetric(&sides, &[])));
+    }
+
+    // Loads in alternating order, then their bias rows and the feed
+    let count = rows_needed(2 * f("load").fingers, l_load, span);
+    let mut pfet_rows: Vec<Row> = shares(f("load").fingers, count)
+        .into_iter()
+        .enumerate()
+        .map(|(k, fingers)| {
+            let (outer, inner) = if k % 2 == 0 { ("M3", "M4") } else { ("M4", "M3") };
+            mos_row(p, l_load, symmetric(&[(outer, fingers), (inner, fingers)], &[]))
+        })
+        .collect();
+    let count = rows_needed(f("y_source").fingers + f("load_diode").fingers + f("cmfb_bias").fingers, l_load, span);
+    let diode = shares(f("load_diode").fingers, count);
+    let bias = shares(f("cmfb_bias").fingers, count);
+    for (k, fingers) in shares(f("y_source").fingers, count).into_iter().enumerate() {
+        pfet_rows.push(mos_row(p, l_load, symmetric(&[("M15", fingers)], &[("M6", diode[k]), ("M19", bias[k])])));
+    }
+    let count = rows_needed(f("feed_diode").fingers + f("feed").fingers, l_feed, span);
+    let feed_side = shares(f("feed").fingers, count);
+    for (k, fingers) in shares(f("feed_diode").fingers, count).into_iter().enumerate() {
+        let sides = if k % 2 == 0 { [("M18", fingers), ("M21", feed_side[k])] } else { [("M21", feed_side[k]), ("M18", fingers)] };
+        pfet_rows.push(mos_row(p, l_feed, symmetric(&sides, &[])));
+    }
+
+    // Resistor rows, one length each
+    let mut resistor_rows: Vec<Row> = Vec::new();
+    for size in &sizes.resistor {
+        let order = row_order(size);
+        let same = resistor_rows.iter_mut().find(|row| matches!(row, Row::Res { l_nm, .. } if *l_nm == size.l_nm));
+        match same {
+            Some(Row::Res { segments, .. }) => segments.extend(order),
+            _ => resistor_rows.push(Row::Res { w_nm: W_RES, l_nm: size.l_nm, segments: order }),
+        }
+    }
+
+    // A lone piece gets a dummy piece on vss beside it. The two straps of a
+    // single piece leave room for one via column only at some offsets.
+    for row in resistor_rows.iter_mut() {
+        if let Row::Res { l_nm, segments, .. } = row {
+            if segments.len() == 1 {
+                let name = format!("RDUM{}", devices.iter().filter(|d| d.dummy && d.kind == DeviceKind::ResHighPo).count() + 1);
+                let mut piece = res("Dummies", &name, ["vss", "vss"], *l_nm);
+                piece.dummy = true;
+                devices.push(piece);
+                segments.push(name);
+            }
+        }
+    }
+
+    // Shelves from the bottom, the pair nearest the routing channel
+    let mut groups = rings("pfets", p, pfet_rows);
+    groups.extend(rings("cmfb", n, cmfb_rows));
+    groups.extend(rings("tails", n, tail_rows));
+    groups.extend(rings("cascodes", n, cascode_rows));
+    let pair_groups = rings("pair", n, pair_rows);
+    let limit = groups.iter().chain(&pair_groups).map(group_width).fold(span + RING_EXTRA, i64::max);
+    groups.extend(resistor_rings(resistor_rows, limit));
+    groups.extend(pair_groups);
 
     Cell {
         name: "int1_gm".to_string(),
         description: "transconductor of integrator 1 with its CMFB".to_string(),
         ports,
         devices,
-        shelves,
+        shelves: shelves(groups, limit),
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::draw;
+    use crate::sizing::sizes::parse;
+
+    fn reference() -> Sizes {
+        parse(include_str!("../../tests/cases/sizing/reference.toml"), "reference.toml").unwrap()
+    }
+
+    fn nets<'a>(cell: &'a Cell, name: &str) -> Vec<&'a str> {
+        cell.device(name).unwrap_or_else(|| panic!("no device {}", name)).nets.iter().map(String::as_str).collect()
+    }
+
+    #[test]
+    fn reference_sizes_pass_the_cell_check() {
+        let cell = cell(&reference());
+        cell.check().unwrap();
+        assert_eq!(nets(&cell, "M22"), ["ncas", "ncas", "nxr", "vss"]);
+        assert_eq!(nets(&cell, "M21"), ["ncas", "nfd", "vdd", "vdd"]);
+        assert_eq!(cell.device("M3").unwrap().fingers, 192);
+        assert!(cell.shelves.iter().flatten().all(|g| g.side_by_side || g.rows.len() <= ROWS_PER_RING));
+    }
+
+    #[test]
+    fn resistor_pieces_follow_the_naming_rule() {
+        let cell = cell(&reference());
+        assert_eq!(nets(&cell, "RSH1"), ["nxr", "nrsh_1", "vss"]);
+        assert_eq!(nets(&cell, "RSH2"), ["nrsh_2", "nrsh_1", "vss"]);
+        assert_eq!(nets(&cell, "RSH3"), ["nrsh_2", "nrsh_3", "vss"]);
+        assert_eq!(nets(&cell, "RSH4"), ["nsr", "nrsh_3", "vss"]);
+        assert_eq!(nets(&cell, "RL1a"), ["vdd", "np1", "vss"]);
+        assert_eq!(nets(&cell, "RL2b"), ["vdd", "np2", "vss"]);
+        assert_eq!(nets(&cell, "RX22"), ["nrx2_2", "nrx2_1", "vss"]);
+        assert_eq!(nets(&cell, "RX13"), ["nrx1_2", "nsr", "vss"]);
+        assert_eq!(nets(&cell, "RD1"), ["ns1", "ntail", "vss"]);
+        assert!(cell.device("RSH5").is_none() && cell.device("RL1").is_none());
+    }
+
+    #[test]
+    fn other_sizes_still_draw() {
+        for (numerator, denominator, extra_segments) in [(2, 3, 1), (3, 2, 0), (5, 4, 2)] {
+            let mut sizes = reference();
+            for fet in sizes.fet.iter_mut() {
+                fet.fingers = fet.fingers * numerator / denominator + 1;
+            }
+            sizes.fet.iter_mut().find(|f| f.part == "replica_cascode").unwrap().l_nm = 1000;
+            for res in sizes.resistor.iter_mut() {
+                res.segments += extra_segments;
+                res.l_nm = 5000 + res.l_nm / 10 * 5;
+            }
+            let cell = cell(&sizes);
+            let drawn = draw::draw(&cell).unwrap();
+            let ratio = drawn.boundary.width() as f64 / drawn.boundary.height() as f64;
+            assert!((0.5..2.0).contains(&ratio), "aspect ratio {}", ratio);
+        }
+    }
+
+    #[test]
+    #[should_panic(expected = "reference shares a row with tail_fixed")]
+    fn unequal_lengths_in_one_row_fail() {
+        let mut sizes = reference();
+        sizes.fet.iter_mut().find(|f| f.part == "reference").unwrap().l_nm = 2000;
+        cell(&sizes);
     }
 }

@@ -34,7 +34,7 @@ pub fn load(path: &Path) -> Result<BTreeMap<String, String>, String> {
     parse(&text)
 }
 
-#[derive(Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq)]
 pub enum Verdict {
     Passed,
     KnownMiss,

@@ -3,4 +3,7 @@
 // ============================================================================
 
 pub mod misses;
+pub mod prediction;
 pub mod saturation;
+pub mod targets;
+pub mod window;

@@ -137,6 +137,10 @@ pub fn table(corner: &Corner, biases: &[Bias]) -> String {
 mod tests {
     use super::*;
 
+    fn test_sizes() -> crate::sizing::sizes::Sizes {
+        crate::sizing::sizes::parse(include_str!("../../tests/cases/sizing/reference.toml"), "reference.toml").unwrap()
+    }
+
     #[test]
     fn strong_inversion_just_past_the_limit() {
         assert!(judge("m", 0.9, 0.5, 0.30, 0.249).saturated());
@@ -167,7 +171,7 @@ mod tests {
 
     #[test]
     fn missing_value_fails() {
-        let cell = crate::cells::int1_gm::cell();
+        let cell = crate::cells::int1_gm::cell(&test_sizes());
         let mut printed = BTreeMap::new();
         printed.insert("@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vgs]".to_string(), 0.8);
         let error = read(&cell, &printed).unwrap_err();
@@ -176,7 +180,7 @@ mod tests {
 
     #[test]
     fn bench_without_the_cell_fails() {
-        let cell = crate::cells::int1_gm::cell();
+        let cell = crate::cells::int1_gm::cell(&test_sizes());
         let kit = Kit { name: "sky130A".to_string(), root: std::path::PathBuf::from("/nonexistent") };
         let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temp: 27.0, res: "typical".into(), cap: "typical".into() };
         let error = deck(&cell, &kit, &corner, "title\nv1 a 0 1\n.end\n", Path::new("x.spice"), &[]).unwrap_err();

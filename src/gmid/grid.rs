@@ -60,7 +60,7 @@ pub const DEVICES: [DeviceGrid; 2] = [
 // ----------------------------------------------------------------------------
 
 // VDS points below the supply; the supply itself closes the list.
-pub const VDS_BELOW_SUPPLY: [f64; 3] = [0.1, 0.25, 0.5];
+pub const VDS_BELOW_SUPPLY: [f64; 7] = [0.1, 0.25, 0.35, 0.45, 0.5, 0.65, 0.85];
 pub const VGS_STEP: f64 = 0.002;
 
 // Rows of every dc block, between the weak-inversion peak and the supply
@@ -192,7 +192,7 @@ mod tests {
 
     #[test]
     fn vds_points_end_at_the_supply() {
-        assert_eq!(Batch::new("tt", 1.62, 27.0).vds_points(), vec![0.1, 0.25, 0.5, 1.62]);
+        assert_eq!(Batch::new("tt", 1.62, 27.0).vds_points(), vec![0.1, 0.25, 0.35, 0.45, 0.5, 0.65, 0.85, 1.62]);
         assert_eq!(Batch::new("tt", 1.98, 27.0).vds_points().last(), Some(&1.98));
     }
 

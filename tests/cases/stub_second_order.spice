@@ -3,11 +3,12 @@
 * ============================================================================
 
 * Both outputs follow vcm through R, L and C with a natural frequency of
-* 1 MHz and a damping factor of 0.5, so a step overshoots by 16.3 %.
+* 5 MHz and a damping factor of 0.5, so a step overshoots by 16.3 % and has
+* settled long before the bench's final sample.
 .subckt int1_gm inp inn outp outn vcm iref vdd vss
 Ecopy  x     vss   vcm   vss   1
-Rdamp  x     y     159.15
-Lring  y     z     25.33u
+Rdamp  x     y     31.83
+Lring  y     z     1.0132u
 Cring  z     vss   1n
 Ep     outp  vss   z     vss   1
 En     outn  vss   z     vss   1

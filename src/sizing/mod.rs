@@ -1,0 +1,64 @@
+// ============================================================================
+// sizing/mod.rs -- step 3, sizes of int1_gm from loop and tables
+// ============================================================================
+
+pub mod design;
+pub mod devices;
+pub mod sizes;
+
+use crate::banner::banner;
+use crate::corners::{self, Corner};
+use crate::gmid::Tables;
+use crate::kit::Kit;
+use crate::spec::Spec;
+use std::path::Path;
+
+pub const DEFAULT_PATH: &str = "build/reference/sizing.toml";
+pub const LIMITS: &str = "signoff/int1.limits.toml";
+
+// f_u as step 1 wrote it
+pub fn read_f_u(path: &Path) -> Result<f64, String> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| format!("{}: {} (run `cirquil coefficients SPEC` first)", path.display(), e))?;
+    let value: toml::Value = toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let f_u = value
+        .get("fu_hz")
+        .or_else(|| value.get("integrator1").and_then(|t| t.get("fu_hz")))
+        .and_then(|v| v.as_float())
+        .ok_or(format!("{}: no fu_hz", path.display()))?;
+    if !(f_u.is_finite() && f_u > 0.0) {
+        return Err(format!("{}: fu_hz {} is not a positive frequency", path.display(), f_u));
+    }
+    Ok(f_u)
+}
+
+pub fn inputs(spec: &Spec, kit: &Kit, coefficients: &Path, tables: &Path, work: &Path) -> Result<design::Inputs, String> {
+    let f_u_hz = read_f_u(coefficients)?;
+    let tables = Tables::open(tables, &kit.name)?;
+    let corners: Vec<Corner> = corners::load(Path::new(LIMITS))?;
+    let mut settings = Vec::new();
+    for corner in corners {
+        let table = tables.for_corner(&corner)?;
+        let resistor = devices::resistor(kit, &corner, &work.join(&corner.name))?;
+        settings.push(design::Setting { corner, table, resistor });
+    }
+    Ok(design::Inputs { kit: kit.name.clone(), f_u_hz, v_fs: spec.v_fs_v, settings })
+}
+
+pub fn to_text(sizes: &sizes::Sizes) -> Result<String, String> {
+    Ok(format!("{}\n{}", banner("#", "sizing.toml -- sizes and predictions of int1_gm", "src/sizing/design.rs"), sizes::to_text(sizes)?))
+}
+
+pub fn table(outcome: &design::Outcome) -> String {
+    let mut out = format!(
+        "{:<12} {:>9} {:>9} {:>10} {:>8} {:>8}\n",
+        "corner", "Gm1 uS", "gain dB", "nV/rtHz", "I_D uA", "trim"
+    );
+    for f in &outcome.figures {
+        out.push_str(&format!(
+            "{:<12} {:>9.1} {:>9.2} {:>10.2} {:>8.1} {:>8.3}\n",
+            f.corner, f.gm1 * 1e6, f.gain_db, f.noise_nv, f.pair.id * 1e6, f.needed_trim
+        ));
+    }
+    out
+}
