@@ -33,11 +33,13 @@ The findings and their coverage are given in the following table.
      - pfet loads at L of 4 um or more with res_high_po source degeneration, DAC1 units degenerated behind
        saturated switches and no common-mode correction on the outputs. r_out is budgeted at 312 kOhm per side at
        ss_hot, and a small cross-coupled nfet pair is held in reserve (sections 3.2 and 3.4).
-     - int1_gm (src/cells/int1_gm.rs) has the pfet loads M3, M4 at L = 4 um with res_high_po source degeneration.
-       The gm bench prints rout per side at every corner in .ci/run (626.6 kOhm at least, at ss_cold, on the
-       extracted netlist of commit d7d54fb, against the 312 kOhm budget). The sizing check of r_out comes with
-       step 3 sizing. The ac bench (row dc_gain) at every corner comes with
-       the top cell int1 and its ac bench. Neither is built yet.
+     - int1_gm has the pfet loads M3, M4 with res_high_po source degeneration, and they carry I_D + I_u.
+       ``cirquil size`` predicts r_out and 2 Gm1 r_out at every corner from the gm/ID tables and takes the least
+       load length (6 um) whose predicted worst gain holds 46.5 dB. ``cirquil prediction`` compares the predicted
+       gain with the gm bench at every corner within 1.5 dB, and ``cirquil targets`` requires 46 dB at every
+       corner, both in .ci/run. In @RUN@ the gain lay 0.59 to 0.89 dB above the prediction and was 48.16 dB at
+       least (ss_hot), and rout was 825.76 kOhm at least (ss_cold) against the 312 kOhm budget. The ac bench
+       (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
    * - A2, C1
      - Split tails, common-mode sinks and a kit noise factor of about 2 (not 0.75) put the noise at tt at 50 to
        71 nV/rtHz against the 40 nV/rtHz of row noise.
@@ -45,18 +47,28 @@ The findings and their coverage are given in the following table.
      - One tail at the centre tap of R_deg, so its noise is common mode, paid for by an input common mode of 1.25 V.
        The CMFB acts on the tail, Gm1 is about 200 uS, each pair device has about 100 um2 of gate, and the budget
        uses the kit's noise factors and flicker (sections 3.2 and 3.4).
-     - int1_gm has the single tail M5 at the centre tap of R_deg. The saturation check of A11 covers its headroom
-       at tt and ss_cold. The .noise prediction at each corner comes with step 3 sizing, and the noise bench
-       (row noise) at every corner with the top cell int1 and its noise bench. Neither is built yet.
+     - int1_gm has its tail (the fixed M5f and the steered M5c in parallel) at the centre tap of R_deg.
+       ``cirquil size`` predicts the input-referred noise at 1 MHz at every corner from the tables' noise factors
+       and flicker, and sets Gm1 by the least load ratio whose predicted worst noise keeps room under the 28
+       nV/rtHz target. The own gm_noise bench measures it on the extracted netlist at every corner in .ci/run,
+       ``cirquil prediction`` compares it within 15 % and tests/noise_check.py recomputes the printed density
+       from the output noise and Gm1 within 2 %. In @RUN@ the noise was 16.64 to 24.94 nV/rtHz, and the
+       prediction lay at most 1.31 % below it. The noise bench of row noise at DAC1 words +1, 0 and -1 comes with DAC1,
+       the top cell int1 and its noise bench, not built yet.
    * - A3
      - The Gm1 formula left out the body effect (gmb 143 uS against gm 739 uS at tt), so it gave 125 uS where
        the circuit gives 111 uS and f_u came out 9 % low before trim.
      - serious
      - Gm1 = 1/(2/gm + R_deg (1 + gmb/gm)) with gmb from the gm/ID tables. Nominal C is centred on the extracted
        Gm1 and output parasitics, and the prediction tolerance is 15 % (sections 3.2, 3.5 and 6.2).
-     - The prediction check against ngspice at each corner (pending row cirquil:proof:prediction). It comes with
-       step 3 sizing, not built yet. The gm/ID tables of step 2 already hold gmb of nfet_01v8 at VSB of 0, 0.4 and
-       0.8 V, and tests/gmid_check.py compares gmb at one point with a separate ngspice .op within 1 %.
+     - ``cirquil size`` computes Gm1 = 1/(2/gm + R_eff (1 + gmb/gm)) with gm and gmb from the gm/ID tables at the
+       pair's own source voltage, and R_eff is R_deg in parallel with the sense resistors. ``cirquil prediction``
+       compares the predicted Gm1 with the gm bench on the extracted netlist at every corner within 15 %, and
+       checks that the nominal C_d, centred on the predicted Gm1 at tt, lies within 5 % of the extracted Gm1. In
+       @RUN@ the prediction lay 0.57 to 1.56 % high and the centring 1.47 % off. tests/prediction.rs holds
+       the check's cases (a prediction just past 15 % in both signs, one off by a factor of 2, the worst corner in
+       both orders, a missing or garbled figure). tests/gmid_check.py compares gmb at one point with a separate
+       ngspice .op within 1 %.
    * - A4
      - A bench IREF taken as (1.0 V - V_iref)/R_ref reached only 36 % of its target and moved 30 % over corners,
        because the iref pin sits at 0.59 to 0.69 V.
@@ -97,7 +109,10 @@ The findings and their coverage are given in the following table.
      - minor (stretch row ugf_tuned)
      - A 5-bit trim over 0.70 to 1.47 with a step of at most 0.025. The search ends on the nearer bracketing code
        (section 3.5).
-     - The ac bench (rows ugf and ugf_tuned) at every corner. It comes with the capacitor bank of step 3 sizing,
+     - ``cirquil size`` sizes a 5-bit trim on each side to vss over 0.70 to 1.47 of C_d with a step of 0.0248,
+       and fails unless the factor that each corner needs (its predicted Gm1 over the MiM corner's capacitance,
+       relative to tt) lies within that range. At commit @COMMIT@ the factors ran from 0.744 (ff_hot_1v62) to
+       1.377 (ff_cold). The ac bench with the trim search (rows ugf and ugf_tuned) comes with the capacitor bank,
        the top cell int1 and its ac bench, not built yet.
    * - B5
      - Three error paths failed. idd printed as i(vdd) was negative and failed its maximum. An mc sample that lost
@@ -148,18 +163,21 @@ The findings and their coverage are given in the following table.
        5 um fingers and 29 V with 10 um fingers), so a table taken at one width mis-sizes another.
      - serious
      - gm/ID tables per finger width, and the generator draws the width that the tables assumed (section 3.4).
-     - The generator draws each device of int1_gm at the finger width of the netlist, and ``Cell::check`` refuses
-       a row of another size. The gm/ID tables of step 2 (tables/sky130A/) are swept at the finger widths that
-       int1_gm draws (nfet_01v8 at 5 um, pfet_01v8 at 4 um), and a lookup at another width fails (test
-       ``untabled_width_or_device_fails`` in tests/gmid.rs). The ac bench (row dc_gain) comes with the top cell
-       int1 and its ac bench, not built yet.
+     - The gm/ID tables of step 2 (tables/sky130A/) are swept at one finger width per device (nfet_01v8 at 5 um,
+       pfet_01v8 at 4 um), and a lookup at another width fails (test ``untabled_width_or_device_fails`` in
+       tests/gmid.rs). ``cirquil size`` sizes every device in fingers of those widths, and the generator draws
+       int1_gm from sizing.toml at the same widths, with no size constant of its own. ``Cell::check`` refuses a
+       row of another size. The ac bench (row dc_gain) comes with the top cell int1 and its ac bench, not built
+       yet.
    * - A10
      - With gmb ignored, I_u was 37.5 uA against a Gm1 V_FS of 33.7 uA, so a1/b1 was 1.11, and trimming Gm1/C1
        does not correct I_FS/Gm1.
      - serious
      - I_u is sized from the simulated Gm1, and an own check holds I_FS/(Gm1 V_FS) within 3 % at each corner
        (sections 3.5 and 6.2).
-     - The own DAC1 full-scale check. It comes with the DAC1 sizing of step 3 and with DAC1, not built yet.
+     - ``cirquil size`` sets I_u = Gm1 V_FS from Gm1 predicted at tt (39.59 uA, or 3.9588 IREF), and every bench
+       of int1_gm sinks that current from each output with a copy of the bench reference until DAC1 is drawn. The
+       own check of I_FS/(Gm1 V_FS) within 3 % at each corner is not built, because DAC1 is not.
    * - A11
      - In the first revision the uncascoded pair at L = 2 um (V_A about 15 V) set the output conductance, and a
        schematic check gave 38 to 39.6 dB at 1.62 V, 85 C.
@@ -169,9 +187,9 @@ The findings and their coverage are given in the following table.
      - int1_gm has the cascodes M1c, M2c on the input pair. ``cirquil saturation --corner NAME`` and
        tests/saturation.rs check every transistor of int1_gm saturated at the op bench's operating point at tt and
        ss_cold, and tests/swing.rs at both swing ends at every corner. The gm bench (benches/gm.sp) prints the
-       estimate 2 Gm1 rout at every corner in .ci/run (46.9 to 57.5 dB on the extracted netlist of commit
-       d7d54fb), and tests/benches.rs checks its arithmetic on a stand-in of known Gm1 and rout. The ac bench
-       (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
+       estimate 2 Gm1 rout at every corner in .ci/run (48.16 to 57.65 dB on the extracted netlist in @RUN@),
+       and tests/benches.rs checks its arithmetic on a stand-in of known Gm1 and rout. The ac bench (row
+       dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
    * - C5
      - signoff loads the whole model library in about 9 s for each of about 130 ngspice runs, and the fault copies
        rebuilt the tables, so CI took about 55 min against its 60.
@@ -183,13 +201,75 @@ The findings and their coverage are given in the following table.
        ``table_of_another_sweep_kit_or_batch_is_refused`` in tests/gmid.rs). No fault rebuilds them. `make test`
        regenerates all 45 batches and compares them with the committed tables (gm/ID datasheet, section 4).
 
-2 Second review of the plan
+2 Findings of the review of the revision
+========================================
+
+The design review of the architecture, section 2, lists the findings of a review of the plan as revised after the
+first drawn cell, made with small ngspice runs of that cell's netlists. Each finding is given below in the form of
+the first table, with the test or run that now covers it. Section numbers in the fix column refer to the
+architecture.
+
+The findings of the review of the revision and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 9 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - At the swing ends at tt, sf, fs and ff, -40 C, 1.98 V with 21 uA pulled from each output, a stack fed from
+       IREF and sized for the resistor's current gave the same cascode gate level (margin change -4 to +19 mV),
+       so the cascode at the low output stayed 9 to 50 mV short of its 50 mV margin.
+     - serious
+     - The fault is the gate level, not its supply tracking. The gate comes from a replica of the pair and
+       cascode (section 3.2).
+     - int1_gm takes the cascode gate from the replica cascode M22 and RSH on the pair's source common mode, which
+       RX1 and RX2 sense, so the pair's drain follows its source. tests/swing.rs
+       (``every_transistor_saturated_at_the_swing_ends``) runs in ``make test`` at every corner at both swing
+       ends, with the 21 uA disturbance pushed, off and pulled and I_u sunk from each output, and requires 50 mV
+       of margin on every transistor. The eight swing_pull misses of the first cell are no longer listed.
+   * - D2
+     - At ss, -40 C, 1.62 V the cascode gate sat 46 to 58 mV below VDD against a pfet VDS,sat of 163 mV, so the
+       feed ran in triode and delivered 7.1 of 16.7 uA. Lowering the gate is bounded by the pair's 80 mV margin at
+       ff, 85 C, 1.62 V.
+     - serious
+     - A wide weak-inversion pfet feed and a replica bias, with the window checked in one sweep at both corners.
+       If no window exists, c1 is lowered in step 1 and no margin is eased (section 3.2).
+     - ``cirquil size`` sizes the feed M21 at gm/ID 17 /V (33 fingers at L = 1 um), so that it stays saturated
+       0.1 V below vdd with the cascode gate at ss_cold. tests/window.rs (``cascode_gate_inside_its_window``)
+       runs in ``make test`` at ss_cold and ff_hot_1v62 at both swing ends, with the disturbance pushed, off and
+       pulled, and gives the room below and above the gate and the common window (int1_gm datasheet,
+       section 11).
+   * - D3
+     - With a pole at node Y the common-mode overshoot at tt with 4.45 pF per output rose from 43 % to 53, 66 and
+       80 % with 0.5, 2 and 10 pF at Y. Capacitance alone gave 7.6 to 10.1 % on the schematic and more after
+       extraction.
+     - serious
+     - No pole at node Y. A fixed tail source carries most of the tail current, and the CMFB steers a smaller part
+       through a Y-to-tail mirror of small ratio, sized at code 0 (section 3.2).
+     - int1_gm has the fixed tail M5f (about 60 % of the tail current) and the steered M5c, a Y-to-tail mirror of
+       ratio 4, with 9.502 pF of the code 0 capacitance fixed to vss on each output. The cmstep bench runs at
+       trim codes 0 and 31 at every corner on the extracted netlist in .ci/run, and ``cirquil targets`` requires
+       at most 10 % overshoot at both codes. In @RUN@ the overshoot was 3.65 to 5.74 % at code 0 and 0 at
+       code 31.
+
+Some of the revision is not covered yet. DAC1 is not drawn, so the tests of D1 and D2 and the cmstep bench sink
+I_u with bench current sources, and the cmstep bench of D3 uses bench capacitors of the sized values until the bank
+is drawn. The common-mode error under the block's mismatch, from Monte Carlo, comes with the mc bench, not built
+yet.
+
+3 Second review of the plan
 ===========================
 
 A second review of the plan, filed as the issue "Cases from a second review of the plan", found four further cases
 by reading the plan and the specification. Each is given below with what was found, its status and the rule or fix
-that closes it. Case 1 was simulated on the built cell. Cases 2 to 4 concern parts that are not built yet, so they
-were judged by reading the plan, and the pending rows named in the last column hold each of them open.
+that closes it. Case 1 was simulated on the built cell. Cases 2 to 4 concerned parts that were not built, so they
+were judged by reading the plan. Case 2 is now covered by the sizing and the cmstep bench, and the pending rows
+named in the last column hold cases 3 and 4 open.
 
 The cases of the second review are given in the following table.
 
@@ -212,11 +292,14 @@ The cases of the second review are given in the following table.
    * - 2
      - At trim code 0 only the floating capacitors remain, so the CMFB loop has no dominant pole and no bench tests
        its stability.
-     - Not built yet. With a fixed 4.45 pF from each output to ground, the cmstep bench (benches/cmstep.sp) on the
-       extracted netlist of commit d7d54fb already shows 54 to 59 % overshoot at the eight corners.
+     - Sized. ``cirquil size`` places 96 % of the code 0 capacitance from each output to vss (9.502 pF per side,
+       0.198 pF floating), and the CMFB steers only part of the tail (review finding D3). The cmstep bench
+       (benches/cmstep.sp) runs at codes 0 and 31 at every corner on the extracted netlist with the sized values
+       as bench capacitors. In @RUN@ the overshoot was 3.65 to 5.74 % at code 0 and 0 at code 31.
      - Part of the fixed integrating capacitance goes from each output to vss, sized for common-mode phase margin
-       at code 0. A common-mode step transient with the CMFB closed runs at codes 0 and 31 at every corner
-       (pending rows cirquil:step:sizing:cm_capacitance and cirquil:step:benches:cm_step).
+       at code 0. A common-mode step transient with the CMFB closed runs at codes 0 and 31 at every corner, and
+       ``cirquil targets`` requires at most 10 % at both. The pending rows cirquil:step:sizing:cm_capacitance and
+       cirquil:step:benches:cm_step are dropped. The bank itself is not drawn yet.
    * - 3
      - A fresh trim search in every run absorbs the drift with supply and temperature that a part trimmed once
        would show, so the benches hide it.

@@ -100,7 +100,7 @@ pub fn judge(runs: &BTreeMap<(String, String), Run>, corners: &[Corner], listed:
 pub fn worst<'a>(outcomes: &'a [Outcome], name: &str) -> Option<&'a Outcome> {
     let mut pick: Option<&Outcome> = None;
     for outcome in outcomes.iter().filter(|o| o.target.name == name) {
-        if pick.map_or(true, |p| outcome.target.room(outcome.value) < p.target.room(p.value)) {
+        if pick.is_none_or(|p| outcome.target.room(outcome.value) < p.target.room(p.value)) {
             pick = Some(outcome);
         }
     }

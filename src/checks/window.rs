@@ -32,7 +32,7 @@ fn least(biases: &[Bias], names: &[&str]) -> Result<(f64, String), String> {
         if !bias.margin.is_finite() {
             return Err(format!("window: margin of {} is {}", name, bias.margin));
         }
-        if pick.as_ref().map_or(true, |(m, _)| bias.margin < *m) {
+        if pick.as_ref().is_none_or(|(m, _)| bias.margin < *m) {
             pick = Some((bias.margin, bias.device.clone()));
         }
     }

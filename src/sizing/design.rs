@@ -22,11 +22,6 @@ pub const VOUT_CM: f64 = 1.10;
 // Design choices
 // ----------------------------------------------------------------------------
 
-// Targets of the sizing, tighter than the specification's rows
-pub const NOISE_TARGET_NV: f64 = 28.0;
-pub const GAIN_TARGET_DB: f64  = 46.0;
-pub const HD3_TARGET_DBC: f64  = -65.0;
-
 // Predicted worst noise that sets Gm1, and predicted worst gain that sets
 // the load length; both keep room for extraction.
 const NOISE_DESIGN_NV: f64 = 25.0;
@@ -54,19 +49,19 @@ const LOAD_GM_ID: f64        = 9.5;
 const LOAD_DROP_V: f64       = 0.06;
 const LOAD_DIODE_MIN: u32    = 8;
 
-// The Y-to-tail ratio sets the CM loop's crossover; node Y's wiring holds
-// its pole, so the ratio is the largest whose extracted step keeps the
-// overshoot under 10 % (design study). The 21 uA pulled from each output
-// then moves the common mode by 42 uA over the loop's transconductance.
-const CM_PULL_A: f64      = 42e-6;
-const Y_TAIL_RATIO: u32   = 4;
-const CMFB_TAIL_A: f64    = 120e-6;
-const CMFB_LINEAR_V: f64  = 0.42;
-const CMFB_PAIR_L: f64    = 1.0;
-const CMFB_PAIR_GM_ID: f64 = 12.0;
-const CMFB_TAIL_L: f64    = 2.0;
+// The Y-to-tail ratio sets the CM loop's crossover, and node Y's wiring
+// holds the next pole, so the ratio is kept small at the cost of the DC
+// shift: the 21 uA pulled from each output moves the common mode by 42 uA
+// over the loop's transconductance.
+const CM_PULL_A: f64          = 42e-6;
+const Y_TAIL_RATIO: u32       = 4;
+const CMFB_TAIL_A: f64        = 120e-6;
+const CMFB_LINEAR_V: f64      = 0.42;
+const CMFB_PAIR_L: f64        = 1.0;
+const CMFB_PAIR_GM_ID: f64    = 12.0;
+const CMFB_TAIL_L: f64        = 2.0;
 const CMFB_DIODE_FINGERS: u32 = 8;
-const CMFB_BIAS_RATIO: f64 = 2.0;
+const CMFB_BIAS_RATIO: f64    = 2.0;
 
 const FEED_L: f64     = 1.0;
 const FEED_GM_ID: f64 = 17.0;
@@ -75,8 +70,13 @@ const CODE0_RATIO: f64    = 0.70;
 const CODE31_RATIO: f64   = 1.47;
 const TRIM_BITS: u32      = 5;
 const GROUNDED_SHARE: f64 = 0.96;
-const MIM_F_PER_UM2: f64  = 2.0e-15;
-const MIM_EDGE_UM: f64    = 0.15;
+// cap_mim_m3_1 as the kit models it: C = ca (w + dw)(l + dw), with ca and
+// dw moved by its cap corners (parameters_cap_high and _low)
+const MIM_F_PER_UM2: f64    = 2.0e-15;
+const MIM_EDGE_UM: f64      = 0.15;
+const MIM_HIGH_F: f64       = 2.23e-15;
+const MIM_LOW_F: f64        = 1.78e-15;
+const MIM_EDGE_STEP_UM: f64 = 0.095;
 
 const NFET_VSB_MAX: f64 = 0.8;
 const MAX_PIECE_UM: f64 = 25.0;
@@ -124,7 +124,6 @@ struct Candidate {
     load_diode: u32,
     r_load: (f64, u32, u32),
     r_bias: (f64, u32),
-    notes: Vec<(String, String)>,
 }
 
 #[derive(Clone, Debug)]
@@ -240,9 +239,6 @@ fn predict(c: &Candidate, setting: &Setting) -> Result<Figures, String> {
     let g_pair = pair.gds / (1.0 + (pair.gm + pair.gmb) * r_half);
     let g_cascode = cascode.gds * g_pair / (cascode.gm + cascode.gmb + g_pair);
     let gain_db = 20.0 * (2.0 * gm1 / (g_load + g_cascode)).log10();
-    if std::env::var("CIRQUIL_DEBUG").is_ok() {
-        eprintln!("{} sink {:.4} i_load {:.2}u mirror {:.4} gds {:.3}u gm {:.3}m gmb {:.3}m r_load {:.0} g_load {:.3}u g_casc {:.4}u vsd {:.3}", setting.corner.name, sink_copy, i_load*1e6, mirror, load.gds*1e6, load.gm*1e3, load.gmb*1e3, r_load, g_load*1e6, g_cascode*1e6, vdd - VOUT_CM - drop);
-    }
 
     // noise at 1 MHz referred to the differential input
     let pair_noise = table.noise(Device::Nfet, devices::W_N_UM, PAIR_L, pair.gm_id)?;
@@ -298,7 +294,6 @@ fn candidate(inputs: &Inputs, load_ratio: f64, load_l: f64) -> Result<Candidate,
         load_diode: 1,
         r_load: (MIN_PIECE_UM, 1, 1),
         r_bias: (0.0, 1),
-        notes: Vec::new(),
     };
     for _ in 0..30 {
         let i_u = gm1 * inputs.v_fs;
@@ -347,7 +342,7 @@ pub struct Outcome {
     pub log: Vec<String>,
 }
 
-fn worst<'a>(figures: &'a [Figures], key: fn(&Figures) -> f64, greatest: bool) -> &'a Figures {
+fn worst(figures: &[Figures], key: fn(&Figures) -> f64, greatest: bool) -> &Figures {
     let mut pick = &figures[0];
     for f in figures {
         if (greatest && key(f) > key(pick)) || (!greatest && key(f) < key(pick)) {
@@ -404,9 +399,6 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
             chosen = Some((c, figures));
             break;
         }
-    }
-    for line in &log {
-        eprintln!("{}", line);
     }
     let (c, mut figures) = chosen.ok_or(format!("no load ratio from 10 to 30 meets {} nV/rtHz and {} dB", NOISE_DESIGN_NV, GAIN_DESIGN_DB))?;
     let at_tt = figures.iter().find(|f| f.corner == "tt").expect("tt predicted").clone();
@@ -488,8 +480,8 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     for f in figures.iter_mut() {
         let setting = inputs.settings.iter().find(|s| s.corner.name == f.corner).expect("corner of a prediction");
         let cap = match setting.corner.cap.as_str() {
-            "high" => 2.23 / 2.0 * (1.0 + 2.0 * 0.095 / mim_side_um(nominal)),
-            "low" => 1.78 / 2.0 * (1.0 - 2.0 * 0.095 / mim_side_um(nominal)),
+            "high" => MIM_HIGH_F / MIM_F_PER_UM2 * (1.0 + 2.0 * MIM_EDGE_STEP_UM / mim_side_um(nominal)),
+            "low" => MIM_LOW_F / MIM_F_PER_UM2 * (1.0 - 2.0 * MIM_EDGE_STEP_UM / mim_side_um(nominal)),
             _ => 1.0,
         };
         f.needed_trim = f.gm1 / gm1 / cap;
@@ -598,9 +590,6 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
         "chosen: load ratio {}, worst noise {:.2} nV/rtHz at {}, worst gain {:.2} dB at {}",
         c.load_ratio, noisiest.noise_nv, noisiest.corner, flattest.gain_db, flattest.corner
     ));
-    for (what, note) in &c.notes {
-        log.push(format!("{}: {}", what, note));
-    }
     Ok(Outcome { sizes, figures, log })
 }
 

@@ -62,3 +62,36 @@ pub fn table(outcome: &design::Outcome) -> String {
     }
     out
 }
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn written(name: &str, text: &str) -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join("cirquil_sizing_tests");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(name);
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn f_u_is_read_from_step_1() {
+        let path = written("good.toml", "[integrator1]\nfu_hz = 3565070.7\n");
+        assert!((read_f_u(&path).unwrap() - 3565070.7).abs() < 1e-6);
+    }
+
+    #[test]
+    fn missing_or_garbled_f_u_fails() {
+        let missing = std::env::temp_dir().join("cirquil_sizing_tests/absent.toml");
+        assert!(read_f_u(&missing).unwrap_err().contains("cirquil coefficients"));
+        assert!(read_f_u(&written("nokey.toml", "[integrator1]\ngm_over_c_rad_s = 2.24e7\n")).unwrap_err().contains("no fu_hz"));
+        assert!(read_f_u(&written("text.toml", "[integrator1]\nfu_hz = \"3.5e6\"\n")).unwrap_err().contains("no fu_hz"));
+        assert!(read_f_u(&written("negative.toml", "[integrator1]\nfu_hz = -3.5e6\n")).unwrap_err().contains("not a positive"));
+        assert!(read_f_u(&written("garbled.toml", "[integrator1\nfu_hz = 3.5e6\n")).is_err());
+    }
+}

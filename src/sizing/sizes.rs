@@ -199,3 +199,44 @@ pub fn load(path: &Path) -> Result<Sizes, String> {
 pub fn to_text(sizes: &Sizes) -> Result<String, String> {
     toml::to_string(sizes).map_err(|e| format!("sizing.toml: {}", e))
 }
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const REFERENCE: &str = include_str!("../../tests/cases/sizing/reference.toml");
+
+    #[test]
+    fn reference_reads_and_writes_back() {
+        let sizes = parse(REFERENCE, "reference.toml").unwrap();
+        assert_eq!(sizes.fet("pair").fingers, 36);
+        assert_eq!(parse(&to_text(&sizes).unwrap(), "again").unwrap(), sizes);
+    }
+
+    #[test]
+    fn missing_duplicated_or_unknown_parts_fail() {
+        let missing = REFERENCE.replace("part = \"pair\"", "part = \"pairs\"");
+        let error = parse(&missing, "case").unwrap_err();
+        assert!(error.contains("fet pair is missing") && error.contains("unknown fet part pairs"), "{}", error);
+        let twice = REFERENCE.replace("part = \"cascode\"", "part = \"pair\"");
+        assert!(parse(&twice, "case").unwrap_err().contains("fet pair is given 2 times"));
+        let renamed = REFERENCE.replace("devices = \"M1 M2\"", "devices = \"M1\"");
+        assert!(parse(&renamed, "case").unwrap_err().contains("names 'M1'"));
+    }
+
+    #[test]
+    fn undrawable_or_garbled_sizes_fail() {
+        let short = REFERENCE.replace("l_nm = 8400", "l_nm = 1500");
+        assert!(parse(&short, "case").unwrap_err().contains("r_deg"));
+        let none = REFERENCE.replace("fingers = 36", "fingers = 0");
+        assert!(parse(&none, "case").unwrap_err().contains("0 fingers"));
+        let garbled = REFERENCE.replace("fingers = 36", "fingers = 3x6");
+        assert!(parse(&garbled, "case").unwrap_err().starts_with("case"));
+        let extra = REFERENCE.replace("fingers = 36", "fingers = 36\nwidth = 5");
+        assert!(parse(&extra, "case").is_err());
+    }
+}

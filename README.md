@@ -9,9 +9,10 @@ description, and runs ngspice, Magic, netgen and KLayout as subprocesses.
 
 The project is built and tested with two commands from the repository root.
 
-    make          # builds the tool and every view of the reference design into build/
+    make          # builds the tool, sizes int1_gm and builds every view of the reference design into build/
     make test     # the test command: loop coefficients, their Python check, the loop run, the gm/ID table
-                  # regeneration and second calculations, and the crate's tests
+                  # regeneration and second calculations, the crate's tests (saturation, swing ends, cascode
+                  # gate window and the checks' own cases) and the cases of the Python checks
 
 The following tools must be on the machine.
 
@@ -22,7 +23,7 @@ The following tools must be on the machine.
 | Magic, netgen, KLayout | extraction, LVS and DRC, run by the sign-off command |
 | sky130A under $PDK_ROOT | models and technology files; layer numbers and rules are read from it |
 | `signoff` | the project's sign-off command |
-| Python 3.11 | the coefficient check, with scipy and sympy at the versions of tests/requirements.txt, and the gm/ID table check |
+| Python 3.11 | the coefficient check, the gm/ID table check and the noise and HD3 second calculations, with numpy, scipy and sympy at the versions of tests/requirements.txt |
 
 The crates gds21 and lef21 are used at the versions named above, which crates.io serves.
 
@@ -34,15 +35,19 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 fault of the specification that is not met or not built yet. The specification itself is the locked file
 signoff/int1.limits.toml.
 
-While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`. The benches are
+While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`. .ci/run runs every
+bench on the extracted netlist at all eight corners and keeps each run's folder under build/ci. Until DAC1 is drawn,
+every bench sinks I_u (3.9588 IREF, 39.6 uA at tt) from each output with a bench current source. The benches are
 listed in the following table.
 
 | bench | figures | use |
 |---|---|---|
 | op | idd_ua, iref_ua | supply current and reference current, outputs held at 1.10 V |
 | gm | gm1_us, rout_kohm, gain_est_db | transconductance, output resistance per side and 2 Gm1 r_out |
+| gm_noise | vn_1mhz_nv, gm1_ac_us, iout_1mhz_pa | input-referred noise at 1 MHz with the outputs held, Gm1 of the same ac run, output current noise |
+| gm_hd3 | hd3_dbc, i1_ua | third harmonic of the output current for 200 mVpp differential at 1 MHz, outputs held, taken as exact sums over two periods |
 | swing | cm_rest_mv, cm_shift_mv, out_high_v, out_low_v | output common mode with the outputs free at the swing ends |
-| cmstep | cm_step_mv, cm_overshoot_pct | common-mode loop step response with 4.45 pF per output |
+| cmstep | cm_step_code0_mv, cm_overshoot_code0_pct, cm_step_code31_mv, cm_overshoot_code31_pct | common-mode loop step at trim codes 0 and 31, with the sized capacitors as bench capacitors |
 
 ## 3 Loop coefficients
 
@@ -74,15 +79,59 @@ table, compares it with the committed one and runs tests/gmid_check.py, which re
 separate ngspice runs. The sweep, the file format, the second calculations and the timing are given in the gm/ID
 datasheet.
 
-## 5 Own checks
+## 5 Sizing
 
-The project's own checks run in `make test`. `cirquil saturation --corner NAME` checks that every transistor of
-int1_gm keeps its drain-source voltage 50 mV above saturation (0.1 V in weak inversion) at a bench's operating
-point, with the corners read from the locked limits. A failing case of the own tests stays in the suite and is
-listed in signoff/pending under cirquil:miss:NAME with its reason. The suite fails when a listed case passes, so
-the row is dropped as soon as the case is met.
+Step 3 of the flow sizes int1_gm and its capacitors from the loop's f_u and the gm/ID tables. It is run with one
+command, which `make` runs before `cirquil build`.
 
-## 6 Tree
+    cirquil size specs/reference.toml   # every size of int1_gm into build/reference/sizing.toml
+
+`cirquil size` reads f_u from build/reference/coefficients.toml (step 1), the committed gm/ID tables of each
+corner (step 2) and the corners of the locked limits. It fits a res_high_po model at each corner from two short
+ngspice runs under build/reference/sizing_runs. It takes the least load ratio whose predicted worst noise keeps
+room under the target, with the shortest load length that holds the gain, and sizes the pair, cascodes, replica
+and its feed, tail, CMFB, node Y and bias around it. sizing.toml holds every device and resistor part with its L,
+fingers or pieces and the figure that set it, the I_u of the benches, the capacitor values and the predictions.
+The command prints its search, then the predicted Gm1, 2 Gm1 r_out, input-referred noise at 1 MHz, pair current
+and needed trim factor at each of the eight corners, the capacitor values with their MiM area, and its own time.
+It fails when the trim range of 0.70 to 1.47 does not cover a corner. `cirquil build` draws int1_gm from
+sizing.toml, so `cirquil size` followed by `make` rebuilds every view from the specification alone.
+
+Two further commands judge the drawn cell on its bench runs, and .ci/run runs both.
+
+    cirquil prediction [--runs build/ci]   # predictions against the gm and gm_noise runs
+    cirquil targets [--runs build/ci]      # sizing targets at every corner
+
+`cirquil prediction` compares the predicted Gm1, gain and noise with the gm and gm_noise runs on the extracted
+netlist at the same corner, within 15 % (1.5 dB for the gain), names the worst corner of each figure, and checks
+that the nominal C_d, centred on the predicted Gm1 at tt, lies within 5 % of the extracted Gm1. `cirquil targets`
+judges the sizing's targets at every corner, which are tighter than the specification's rows: noise of at most
+28 nV/rtHz at 1 MHz, 2 Gm1 r_out of at least 46 dB, HD3 of at most -65 dBc, and a common-mode step overshoot of at
+most 10 % at trim codes 0 and 31. A missed target fails unless it is listed under cirquil:miss. The sizes, the
+predictions and the bench figures are given in the int1_gm datasheet.
+
+## 6 Own checks
+
+The project's own checks run in `make test` or in .ci/run. `cirquil saturation --corner NAME` checks that every
+transistor of int1_gm keeps its drain-source voltage 50 mV above saturation (0.1 V in weak inversion) at a bench's
+operating point, with the corners read from the locked limits. The checks are listed in the following table.
+
+| check | runs in | holds |
+|---|---|---|
+| tests/saturation.rs | `make test` | every transistor saturated at the op bench's point at tt and ss_cold |
+| tests/swing.rs | `make test` | every transistor saturated at both swing ends at every corner, with the 21 uA disturbance pushed, off and pulled and I_u sunk from each output |
+| tests/window.rs | `make test` | the cascode gate window at ss_cold and ff_hot_1v62 at both swing ends, with the room below the gate (pair) and above it (cascodes and feed) |
+| `cirquil prediction` | .ci/run | the sizing's predictions against the gm and gm_noise runs at every corner, and the C_d centring |
+| `cirquil targets` | .ci/run | the sizing's targets at every corner |
+| tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
+| tests/hd3_check.py | .ci/run | HD3 recomputed with numpy from the gm_hd3 bench's window, within 1 dB |
+
+The two Python checks have their own cases in tests/test_noise_check.py and tests/test_hd3_check.py, which
+`make test` runs. A failing case of the own tests stays in the suite and is listed in signoff/pending under
+cirquil:miss:NAME with its reason. The suite fails when a listed case passes, so the row is dropped as soon as the
+case is met.
+
+## 7 Tree
 
 The repository is laid out as in the following table.
 
@@ -92,13 +141,14 @@ The repository is laid out as in the following table.
 | src/spec.rs, src/loopfilter/ | the specification reader, impulse invariance, the coefficient solver, the behavioural loop |
 | src/gmid/ | the gm/ID sweep decks, wrdata reader, typed tables, lookups and the regeneration check |
 | tables/ | committed gm/ID tables, generated by `cirquil gmid` |
-| src/cells/ | the typed cell descriptions and their floorplans, the LEF writer |
+| src/sizing/ | step 3, the sizing of int1_gm from the tables, the res_high_po model at each corner, the sizing.toml records |
+| src/cells/ | the typed cell descriptions drawn from sizing.toml, their floorplans, the LEF writer |
 | src/layout/ | sky130 layers and rules, device drawers, guard rings, the router, the GDS writer |
-| src/checks/ | the project's own checks |
+| src/checks/ | the project's own checks (saturation, cascode gate window, predictions, targets, listed misses) |
 | benches/ | ngspice decks run by the sign-off command |
 | signoff/ | int1.toml, the locked int1.limits.toml, pending |
 | views/ | committed small views (SPICE, LEF), equal to the built ones |
 | doc/ | datasheets of the transconductor, the loop and the gm/ID tables, design review table |
-| tests/ | own test inputs (cases), files from elsewhere (fixtures), deliberate test bugs (faults) |
+| tests/ | own tests, the Python second calculations, test inputs (cases), deliberate test bugs (faults) |
 
 Continuous integration runs `bash .ci/run`.

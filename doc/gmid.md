@@ -3,10 +3,10 @@
 Step 2 of the flow characterises the two transistors that the cells draw, nfet_01v8 and pfet_01v8 of sky130A, at
 every process corner, supply and temperature of the specification. `cirquil gmid` writes its own ngspice sweep
 decks, runs them, parses what ngspice writes with wrdata and commits the result as text tables under
-tables/sky130A/, one file per batch (tt_1v80_27c.txt, ss_1v62_m40c.txt and so on). The sizing step (step 3) will read
+tables/sky130A/, one file per batch (tt_1v80_27c.txt, ss_1v62_m40c.txt and so on). The sizing step (step 3) reads
 device behaviour only from these tables, so that every size it writes traces back to a kit simulation. The figures of
-sections 1 to 4 were made by `cirquil gmid` and `cirquil gmid-at` at commit b725d3a, and those of section 5 by
-`python3 tests/gmid_check.py` at commit 31dd3f2.
+sections 1 to 4 were made by `cirquil gmid` and `cirquil gmid-at` on the tables of commit @COMMIT@, and those of
+section 5 by `python3 tests/gmid_check.py` at commit 31dd3f2.
 
 ## 1 Sweep
 
@@ -18,12 +18,18 @@ given in the following table.
 | devices, finger width | nfet_01v8 at W = 5 um, pfet_01v8 at W = 4 um (one finger, nf = 1) |
 | channel length | nfet_01v8 0.5, 1, 2 and 4 um; pfet_01v8 0.5, 1, 2, 4 and 8 um |
 | VSB | nfet_01v8 0, 0.4 and 0.8 V; pfet_01v8 0 and 0.3 V |
-| VDS | 0.1, 0.25 and 0.5 V and the supply |
+| VDS | 0.1, 0.25, 0.35, 0.45, 0.5, 0.65 and 0.85 V and the supply |
 | VGS | 0 V to the supply in steps of 2 mV |
 | process | tt, ss, ff, sf, fs (passives typical) |
 | supply | 1.62, 1.80 and 1.98 V |
 | temperature | -40, 27 and 85 C |
 | noise | VDS 0.5 V, VSB 0 V, gm/ID of 4, 8, 12, 16 and 20 /V, at 1 MHz |
+
+The VDS points 0.35, 0.45, 0.65 and 0.85 V were added for the sizing step. The pfet loads of int1_gm run at a VSD
+of VDD - VCM - 0.06 V, that is 0.46, 0.64 and 0.82 V at the three supplies, close to their saturation edge, where
+their conductance changes fast with VSD. Interpolated between the earlier points (0.25 and 0.5 V and the supply),
+that conductance came out too high, and the sizing's gain prediction was 2.6 to 4.4 dB below the gm bench. With
+the added points the prediction lies within 1.5 dB at every corner (int1_gm datasheet, section 5).
 
 The finger widths are the ones that int1_gm draws. The kit's models are binned by width, so a lookup at any other
 width fails rather than borrowing a neighbour. Each batch runs two ngspice decks, each with one thread and the
@@ -84,7 +90,7 @@ every given table, fails if any table cannot answer and keeps the first of equal
 one lookup per batch, as in the following example.
 
     cirquil gmid-at 'nfet_01v8 w=5 l=2 vds=0.3 vsb=0.5 gm_id=12' --only tt_1v80_27c
-    tt_1v80_27c gm_id 12.000 vgs 0.8177 id_w 1.5748e-6 gds_w 3.2401e-7 gmb_w 3.5720e-6 vth 0.6630 vdsat 0.1567 cgg_w 1.0994e-14
+    tt_1v80_27c gm_id 12.000 vgs 0.8180 id_w 1.5856e-6 gds_w 2.8199e-7 gmb_w 3.5961e-6 vth 0.6630 vdsat 0.1570 cgg_w 1.0905e-14
 
 The spread of the two devices over the corners at gm/ID of 10 /V and VDS 0.5 V, read with `cirquil gmid-at`, is
 given in the following table (nfet_01v8 at L = 2 um and VSB 0 V, pfet_01v8 at L = 4 um and VBS 0 V).
@@ -111,16 +117,17 @@ benchmark rather than a timed test.
 |---|---|
 | batches | 45 |
 | ngspice runs | 90 (a dc deck and a noise deck per batch) |
-| dc sweeps | 3960 (one device at one VDS, VGS swept) |
+| dc sweeps | 7920 (one device at one VDS, VGS swept) |
 | noise points | 2022 |
-| blocks, rows | 4365, 73,659 |
-| committed size | 6,840,277 bytes |
-| time on 8 cores (`-j 8`) | 14.8 s |
-| time on 2 cores (`taskset -c 0,1`, `-j 2`) | 53.8 s |
+| blocks, rows | 8325, 146,443 |
+| committed size | 13,646,945 bytes (13.65 MB) in 45 files |
+| time on 2 cores (`taskset -c 6,7`, `-j 2`) | 84.1 s |
 
-The whole set regenerates in under 2 minutes on two cores, so `make gmid-check` (part of `make test`) regenerates
-all 45 batches into build/gmid/check and compares every number and word with the committed tables, numbers within
-1e-6 relative. Two regenerations on this machine gave identical tables.
+The time was measured once, on the tables of commit @COMMIT@, by `taskset -c 6,7 target/release/cirquil gmid
+--tables DIR -j 2` into a separate folder, while a CI run used two other cores of the machine. That run gave tables
+equal to the committed ones except for the line that names the command. The whole set regenerates in under
+2 minutes on two cores, so `make gmid-check` (part of `make test`) regenerates all 45 batches into
+build/gmid/check and compares every number and word with the committed tables, numbers within 1e-6 relative.
 
 ## 5 Second calculations
 
