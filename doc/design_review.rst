@@ -36,10 +36,10 @@ The findings and their coverage are given in the following table.
      - int1_gm has the pfet loads M3, M4 with res_high_po source degeneration, and they carry I_D + I_u.
        ``cirquil size`` predicts r_out and 2 Gm1 r_out at every corner from the gm/ID tables and takes the least
        load length (6 um) whose predicted worst gain holds 46.5 dB. ``cirquil prediction`` compares the predicted
-       gain with the gm bench at every corner within 1.5 dB, and ``cirquil targets`` requires 46 dB at every
-       corner, both in .ci/run. In @RUN@ the gain lay 0.59 to 0.89 dB above the prediction and was 48.16 dB at
-       least (ss_hot), and rout was 825.76 kOhm at least (ss_cold) against the 312 kOhm budget. The ac bench
-       (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
+       gain with the gm bench at every corner within 1.5 dB, and ``cirquil targets`` requires 46 dB at every corner,
+       both in .ci/run. In the CI run of commit 3af83cd the gain lay 0.58 to 0.89 dB above the prediction and was
+       48.16 dB at least (ss_hot), and rout was 825.42 kOhm at least (ss_cold) against the 312 kOhm budget. The ac
+       bench (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
    * - A2, C1
      - Split tails, common-mode sinks and a kit noise factor of about 2 (not 0.75) put the noise at tt at 50 to
        71 nV/rtHz against the 40 nV/rtHz of row noise.
@@ -49,12 +49,12 @@ The findings and their coverage are given in the following table.
        uses the kit's noise factors and flicker (sections 3.2 and 3.4).
      - int1_gm has its tail (the fixed M5f and the steered M5c in parallel) at the centre tap of R_deg.
        ``cirquil size`` predicts the input-referred noise at 1 MHz at every corner from the tables' noise factors
-       and flicker, and sets Gm1 by the least load ratio whose predicted worst noise keeps room under the 28
-       nV/rtHz target. The own gm_noise bench measures it on the extracted netlist at every corner in .ci/run,
-       ``cirquil prediction`` compares it within 15 % and tests/noise_check.py recomputes the printed density
-       from the output noise and Gm1 within 2 %. In @RUN@ the noise was 16.64 to 24.94 nV/rtHz, and the
-       prediction lay at most 1.31 % below it. The noise bench of row noise at DAC1 words +1, 0 and -1 comes with DAC1,
-       the top cell int1 and its noise bench, not built yet.
+       and flicker, and sets Gm1 by the least load ratio whose predicted worst noise keeps room under the 28 nV/rtHz
+       target. The own gm_noise bench measures it on the extracted netlist at every corner in .ci/run,
+       ``cirquil prediction`` compares it within 15 % and tests/noise_check.py recomputes the printed density from
+       the output noise and Gm1 within 2 %. In the CI run of commit 3af83cd the noise was 16.64 to 24.94 nV/rtHz,
+       and the prediction lay at most 1.31 % below it. The noise bench of row noise at DAC1 words +1, 0 and -1 comes
+       with DAC1, the top cell int1 and its noise bench, not built yet.
    * - A3
      - The Gm1 formula left out the body effect (gmb 143 uS against gm 739 uS at tt), so it gave 125 uS where
        the circuit gives 111 uS and f_u came out 9 % low before trim.
@@ -63,12 +63,12 @@ The findings and their coverage are given in the following table.
        Gm1 and output parasitics, and the prediction tolerance is 15 % (sections 3.2, 3.5 and 6.2).
      - ``cirquil size`` computes Gm1 = 1/(2/gm + R_eff (1 + gmb/gm)) with gm and gmb from the gm/ID tables at the
        pair's own source voltage, and R_eff is R_deg in parallel with the sense resistors. ``cirquil prediction``
-       compares the predicted Gm1 with the gm bench on the extracted netlist at every corner within 15 %, and
-       checks that the nominal C_d, centred on the predicted Gm1 at tt, lies within 5 % of the extracted Gm1. In
-       @RUN@ the prediction lay 0.57 to 1.56 % high and the centring 1.47 % off. tests/prediction.rs holds
-       the check's cases (a prediction just past 15 % in both signs, one off by a factor of 2, the worst corner in
-       both orders, a missing or garbled figure). tests/gmid_check.py compares gmb at one point with a separate
-       ngspice .op within 1 %.
+       compares the predicted Gm1 with the gm bench on the extracted netlist at every corner within 15 %, and checks
+       that the nominal C_d, centred on the predicted Gm1 at tt, lies within 5 % of the extracted Gm1. In the CI run
+       of commit 3af83cd the prediction lay 0.57 to 1.56 % high and the centring 1.47 % off. tests/prediction.rs
+       holds the check's cases (a prediction just past 15 % in both signs, one off by a factor of 2, the worst
+       corner in both orders, a missing or garbled figure). tests/gmid_check.py compares gmb at one point with a
+       separate ngspice .op within 1 %.
    * - A4
      - A bench IREF taken as (1.0 V - V_iref)/R_ref reached only 36 % of its target and moved 30 % over corners,
        because the iref pin sits at 0.59 to 0.69 V.
@@ -109,11 +109,11 @@ The findings and their coverage are given in the following table.
      - minor (stretch row ugf_tuned)
      - A 5-bit trim over 0.70 to 1.47 with a step of at most 0.025. The search ends on the nearer bracketing code
        (section 3.5).
-     - ``cirquil size`` sizes a 5-bit trim on each side to vss over 0.70 to 1.47 of C_d with a step of 0.0248,
-       and fails unless the factor that each corner needs (its predicted Gm1 over the MiM corner's capacitance,
-       relative to tt) lies within that range. At commit @COMMIT@ the factors ran from 0.744 (ff_hot_1v62) to
-       1.377 (ff_cold). The ac bench with the trim search (rows ugf and ugf_tuned) comes with the capacitor bank,
-       the top cell int1 and its ac bench, not built yet.
+     - ``cirquil size`` sizes a 5-bit trim on each side to vss over 0.70 to 1.47 of C_d with a step of 0.0248, and
+       fails unless the factor that each corner needs (its predicted Gm1 over the MiM corner's capacitance, relative
+       to tt) lies within that range. At commit 3af83cd the factors ran from 0.744 (ff_hot_1v62) to 1.377 (ff_cold).
+       The ac bench with the trim search (rows ugf and ugf_tuned) comes with the capacitor bank, the top cell int1
+       and its ac bench, not built yet.
    * - B5
      - Three error paths failed. idd printed as i(vdd) was negative and failed its maximum. An mc sample that lost
        its f_u measure voided the run instead of counting as 0. The no-loop-delay patch set a3 = 0, which a later
@@ -175,9 +175,9 @@ The findings and their coverage are given in the following table.
      - serious
      - I_u is sized from the simulated Gm1, and an own check holds I_FS/(Gm1 V_FS) within 3 % at each corner
        (sections 3.5 and 6.2).
-     - ``cirquil size`` sets I_u = Gm1 V_FS from Gm1 predicted at tt (39.59 uA, or 3.9588 IREF), and every bench
-       of int1_gm sinks that current from each output with a copy of the bench reference until DAC1 is drawn. The
-       own check of I_FS/(Gm1 V_FS) within 3 % at each corner is not built, because DAC1 is not.
+     - ``cirquil size`` sets I_u = Gm1 V_FS from Gm1 predicted at tt (39.59 uA, or 3.9588 IREF), and every bench of
+       int1_gm sinks that current from each output with a copy of the bench reference until DAC1 is drawn. The own
+       check of I_FS/(Gm1 V_FS) within 3 % at each corner is not built, because DAC1 is not.
    * - A11
      - In the first revision the uncascoded pair at L = 2 um (V_A about 15 V) set the output conductance, and a
        schematic check gave 38 to 39.6 dB at 1.62 V, 85 C.
@@ -187,9 +187,9 @@ The findings and their coverage are given in the following table.
      - int1_gm has the cascodes M1c, M2c on the input pair. ``cirquil saturation --corner NAME`` and
        tests/saturation.rs check every transistor of int1_gm saturated at the op bench's operating point at tt and
        ss_cold, and tests/swing.rs at both swing ends at every corner. The gm bench (benches/gm.sp) prints the
-       estimate 2 Gm1 rout at every corner in .ci/run (48.16 to 57.65 dB on the extracted netlist in @RUN@),
-       and tests/benches.rs checks its arithmetic on a stand-in of known Gm1 and rout. The ac bench (row
-       dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
+       estimate 2 Gm1 rout at every corner in .ci/run (48.16 to 57.64 dB on the extracted netlist in the CI run of
+       commit 3af83cd), and tests/benches.rs checks its arithmetic on a stand-in of known Gm1 and rout. The ac bench
+       (row dc_gain) at every corner comes with the top cell int1 and its ac bench, not built yet.
    * - C5
      - signoff loads the whole model library in about 9 s for each of about 130 ngspice runs, and the fault copies
        rebuilt the tables, so CI took about 55 min against its 60.
@@ -239,11 +239,10 @@ The findings of the review of the revision and their coverage are given in the f
      - serious
      - A wide weak-inversion pfet feed and a replica bias, with the window checked in one sweep at both corners.
        If no window exists, c1 is lowered in step 1 and no margin is eased (section 3.2).
-     - ``cirquil size`` sizes the feed M21 at gm/ID 17 /V (33 fingers at L = 1 um), so that it stays saturated
-       0.1 V below vdd with the cascode gate at ss_cold. tests/window.rs (``cascode_gate_inside_its_window``)
-       runs in ``make test`` at ss_cold and ff_hot_1v62 at both swing ends, with the disturbance pushed, off and
-       pulled, and gives the room below and above the gate and the common window (int1_gm datasheet,
-       section 11).
+     - ``cirquil size`` sizes the feed M21 at gm/ID 17 /V (33 fingers at L = 1 um), so that it stays saturated 0.1 V
+       below vdd with the cascode gate at ss_cold. tests/window.rs (``cascode_gate_inside_its_window``) runs in
+       ``make test`` at ss_cold and ff_hot_1v62 at both swing ends, with the disturbance pushed, off and pulled, and
+       gives the room below and above the gate and the common window (int1_gm datasheet, section 11).
    * - D3
      - With a pole at node Y the common-mode overshoot at tt with 4.45 pF per output rose from 43 % to 53, 66 and
        80 % with 0.5, 2 and 10 pF at Y. Capacitance alone gave 7.6 to 10.1 % on the schematic and more after
@@ -252,10 +251,10 @@ The findings of the review of the revision and their coverage are given in the f
      - No pole at node Y. A fixed tail source carries most of the tail current, and the CMFB steers a smaller part
        through a Y-to-tail mirror of small ratio, sized at code 0 (section 3.2).
      - int1_gm has the fixed tail M5f (about 60 % of the tail current) and the steered M5c, a Y-to-tail mirror of
-       ratio 4, with 9.502 pF of the code 0 capacitance fixed to vss on each output. The cmstep bench runs at
-       trim codes 0 and 31 at every corner on the extracted netlist in .ci/run, and ``cirquil targets`` requires
-       at most 10 % overshoot at both codes. In @RUN@ the overshoot was 3.65 to 5.74 % at code 0 and 0 at
-       code 31.
+       ratio 4, with 9.502 pF of the code 0 capacitance fixed to vss on each output. The cmstep bench runs at trim
+       codes 0 and 31 at every corner on the extracted netlist in .ci/run, and ``cirquil targets`` requires at most
+       10 % overshoot at both codes. In the CI run of commit 3af83cd the overshoot was 3.65 to 5.74 % at code 0
+       and 0 at code 31.
 
 Some of the revision is not covered yet. DAC1 is not drawn, so the tests of D1 and D2 and the cmstep bench sink
 I_u with bench current sources, and the cmstep bench of D3 uses bench capacitors of the sized values until the bank
@@ -294,8 +293,9 @@ The cases of the second review are given in the following table.
        its stability.
      - Sized. ``cirquil size`` places 96 % of the code 0 capacitance from each output to vss (9.502 pF per side,
        0.198 pF floating), and the CMFB steers only part of the tail (review finding D3). The cmstep bench
-       (benches/cmstep.sp) runs at codes 0 and 31 at every corner on the extracted netlist with the sized values
-       as bench capacitors. In @RUN@ the overshoot was 3.65 to 5.74 % at code 0 and 0 at code 31.
+       (benches/cmstep.sp) runs at codes 0 and 31 at every corner on the extracted netlist with the sized values as
+       bench capacitors. In the CI run of commit 3af83cd the overshoot was 3.65 to 5.74 % at code 0 and 0 at
+       code 31.
      - Part of the fixed integrating capacitance goes from each output to vss, sized for common-mode phase margin
        at code 0. A common-mode step transient with the CMFB closed runs at codes 0 and 31 at every corner, and
        ``cirquil targets`` requires at most 10 % at both. The pending rows cirquil:step:sizing:cm_capacitance and

@@ -368,7 +368,7 @@ fn res(part: &str, devices: &str, model: &Resistor, piece: (f64, u32, u32), set_
     }
 }
 
-fn mim_side_um(c: f64) -> f64 {
+pub fn mim_side_um(c: f64) -> f64 {
     (c / MIM_F_PER_UM2).sqrt() - MIM_EDGE_UM
 }
 

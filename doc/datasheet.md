@@ -33,7 +33,7 @@ sink M5f mirrors the reference diode M8 and carries about 60 % of it. The steere
 node Y with a ratio of 4 and carries the rest, so the CMFB steers only a part of the tail current and its
 gain-bandwidth is reduced. The ratio is 4 because node Y's wiring (about 0.4 pF after extraction) holds the node's
 pole. A ratio of 6 gave 16.7 % overshoot in the common-mode step on the extracted netlist at tt. That figure comes
-from an earlier extracted run of the design study, not from a run of commit @COMMIT@.
+from an earlier extracted run of the design study, not from a run of commit 3af83cd.
 
 The loads M3 and M4 are pfet_01v8 at L = 6 um with res_high_po source degeneration (RL1, RL2). They carry I_D + I_u,
 because both DAC1 units always sink I_u from the outputs. They copy the diode M6, which has its own degeneration RB
@@ -66,7 +66,7 @@ same met3 tracks.
 ## 3 Sizes
 
 The sizes are given in the following table, as `cirquil size specs/reference.toml` wrote them into
-build/reference/sizing.toml at commit @COMMIT@. Every nfet finger is 5 um wide and every pfet finger 4 um wide, the
+build/reference/sizing.toml at commit 3af83cd. Every nfet finger is 5 um wide and every pfet finger 4 um wide, the
 widths at which the gm/ID tables were swept. A device of several fingers is written with m and mult both equal to
 its finger count. Every res_high_po piece is 1.41 um wide, and a resistor of several pieces is drawn as pieces in
 series (RX11 to RX13) or as strings in parallel (RL1a, RL1b). The last column gives the figure that set each size,
@@ -101,10 +101,11 @@ at tt, and resistor values are at tt.
 | RY | res_high_po | | 2 x 2.67 um in parallel, 446.4 Ohm | R_bias IREF / I_Y, with I_Y = 134.3 uA |
 | RS1, RS2 | res_high_po | | 13.99 um each, 3500 Ohm | 0.42 V across the 120 uA pair tail, so each CMFB pair stays linear over the 0.15 V swing |
 
-Gm1 follows from the noise. `cirquil size`, which took 6.64 s at commit @COMMIT@, raises the load ratio (the load current over IREF) from 10 until the
-predicted worst noise falls under its design figure of 25 nV/rtHz, which keeps room under the 28 nV/rtHz target
-for extraction. It stopped at a ratio of 14, with 24.61 nV/rtHz at ff_hot_1v62 against 25.53 nV/rtHz at a ratio
-of 13. The pair's current, and with it Gm1, follows from the load current less I_u.
+Gm1 follows from the noise. `cirquil size`, which took 4.89 s in the CI run of commit 3af83cd, raises the load ratio
+(the load current over IREF) from 10 until the predicted worst noise falls under its design figure of 25 nV/rtHz,
+which keeps room under the 28 nV/rtHz target for extraction. It stopped at a ratio of 14, with 24.61 nV/rtHz at
+ff_hot_1v62 against 25.53 nV/rtHz at a ratio of 13. The pair's current, and with it Gm1, follows from the load
+current less I_u.
 
 The drawing adds dummies that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row) and the
 res_high_po pieces RDUM1 and RDUM2 on vss beside the lone pieces of RB and RT. The bench's I_u of 39.59 uA is
@@ -118,15 +119,15 @@ capacitance, so a grounded capacitor of C_g on each side counts as C_g/2.
 | item | value | set by |
 |---|---|---|
 | nominal C_d | 7.070 pF | Gm1/(2 pi f_u) with Gm1 = 158.4 uS predicted at tt and f_u = 3.565 MHz |
-| fixed part, each output to vss | 9.502 pF | 96 % of the code 0 capacitance (0.70 C_d) placed to vss |
+| fixed part, each output to vss | 9.502 pF | the two grounded parts give 96 % of the code 0 capacitance (0.70 C_d) |
 | floating part | 0.198 pF | the rest of the code 0 capacitance |
 | trim, each output to vss | 5 bits, LSB 0.351 pF | 0.70 of C_d at code 0 to 1.47 at code 31, a step of 0.0248 of C_d |
 | MiM plate area | 20,354 um2 | cap_mim_m3_1 plates of the fixed, floating and trim parts of both sides |
 
 The trim that each corner needs is its predicted Gm1 over the nominal Gm1, divided by the corner's cap_mim_m3_1
-factor (with the edge term). The needed factors printed by `cirquil size` are given in the following table. They
-span 0.744 (ff_hot_1v62) to 1.377 (ff_cold), inside the range of 0.70 to 1.47, and `cirquil size` fails when a
-corner falls outside it.
+factor (with the edge term). The needed factors that `cirquil size` printed in the CI run of commit 3af83cd are
+given in the following table. They span 0.744 (ff_hot_1v62) to 1.377 (ff_cold), inside the range of 0.70 to 1.47,
+and `cirquil size` fails when a corner falls outside it.
 
 | corner | needed factor |
 |---|---|
@@ -146,18 +147,18 @@ gm/ID tables and a res_high_po model fitted at that corner. Gm1 is 1/(2/gm + R_e
 tables and R_eff the degeneration in parallel with the sense resistors. `cirquil prediction` compares each
 prediction with the gm bench (gm1_us, gain_est_db) and the gm_noise bench (vn_1mhz_nv) on the extracted netlist
 at the same corner, within 15 % for Gm1 and noise and 1.5 dB for the gain. The comparison is given in the following
-table, as `cirquil prediction` printed it in @RUN@.
+table, as `cirquil prediction` printed it in the CI run of commit 3af83cd.
 
 | corner | Gm1 predicted (uS) | measured | deviation | gain predicted (dB) | measured | deviation | noise predicted (nV/rtHz) | measured | deviation |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 158.4 | 156.1 | +1.47 % | 53.86 | 54.58 | -0.72 dB | 20.70 | 20.93 | -1.12 % |
-| ss_1v62 | 158.2 | 156.5 | +1.08 % | 48.13 | 48.94 | -0.80 dB | 20.65 | 20.78 | -0.64 % |
+| ss_1v62 | 158.2 | 156.5 | +1.08 % | 48.13 | 48.94 | -0.81 dB | 20.65 | 20.78 | -0.64 % |
 | ss_cold | 192.8 | 191.7 | +0.57 % | 49.34 | 50.01 | -0.67 dB | 16.63 | 16.64 | -0.05 % |
 | ss_hot | 133.1 | 131.3 | +1.40 % | 47.27 | 48.16 | -0.89 dB | 24.47 | 24.76 | -1.19 % |
-| ff_cold | 193.5 | 190.6 | +1.54 % | 57.06 | 57.65 | -0.59 dB | 16.71 | 16.88 | -0.99 % |
+| ff_cold | 193.5 | 190.6 | +1.54 % | 57.06 | 57.64 | -0.58 dB | 16.71 | 16.88 | -0.99 % |
 | ff_hot_1v62 | 131.9 | 129.9 | +1.56 % | 47.40 | 48.28 | -0.88 dB | 24.61 | 24.94 | -1.31 % |
 | sf | 158.6 | 156.4 | +1.43 % | 53.85 | 54.57 | -0.72 dB | 20.65 | 20.88 | -1.09 % |
-| fs | 158.1 | 155.8 | +1.44 % | 53.87 | 54.58 | -0.71 dB | 20.74 | 20.99 | -1.19 % |
+| fs | 158.1 | 155.8 | +1.45 % | 53.87 | 54.58 | -0.71 dB | 20.74 | 20.99 | -1.19 % |
 
 All 24 comparisons lie within their limits. The worst are Gm1 at ff_hot_1v62 (+1.56 %), the gain at ss_hot
 (-0.89 dB) and the noise at ff_hot_1v62 (-1.31 %). The nominal C_d is centred on the predicted Gm1 at tt, and the
@@ -168,16 +169,16 @@ same command checks that centring against the extracted cell within 5 %. It prin
 The gm/ID tables gained the VDS points 0.35, 0.45, 0.65 and 0.85 V for this step. The loads run at a VSD of
 VDD - VCM - 0.06 V (0.46, 0.64 and 0.82 V at the three supplies), close to their saturation edge, where their
 conductance changes fast with VSD. With only the earlier points (0.25 and 0.5 V and the supply), the gain
-prediction was 2.6 to 4.4 dB low. With the added points it lies 0.59 to
+prediction was 2.6 to 4.4 dB low. With the added points it lies 0.58 to
 0.89 dB below the bench, within the 1.5 dB of the check.
 
 ## 6 Operating point
 
 The op bench (benches/op.sp) holds both inputs at 1.25 V, vcm at 1.10 V and both outputs at 1.10 V, and feeds iref
 from the bench reference, in which an ideal amplifier forces 1.0 V across a res_high_po R_ref and an ideal
-current-controlled source copies that current into iref from ground. Two further copies sink I_u from the outputs. The supply and
-reference currents on the extracted netlist at each corner are given in the following table. Each figure was made
-by `signoff sim signoff/int1.toml op --corner NAME` in @RUN@.
+current-controlled source copies that current into iref from ground. Two further copies sink I_u from the outputs.
+The supply and reference currents on the extracted netlist at each corner are given in the following table. Each
+figure was made by `signoff sim signoff/int1.toml op --corner NAME` in the CI run of commit 3af83cd.
 
 | corner | idd_ua | iref_ua |
 |---|---|---|
@@ -196,21 +197,22 @@ where they are high), as the bench reference intends, so that the bias tracks R_
 
 ## 7 Transconductance and output resistance
 
-The gm bench (benches/gm.sp) holds the outputs at 1.10 V. Gm1 is half the change of the difference of the two
-output currents per volt of differential input (2 mV step), and rout is the resistance of each output for a 20 mV
+The gm bench (benches/gm.sp) holds the outputs at 1.10 V. Gm1 is half the change of the difference of the two output
+currents per volt of differential input (2 mV step), and rout is the resistance of each output for a 20 mV
 differential output step with the inputs at rest. The gain estimate is 2 Gm1 rout. The figures on the extracted
-netlist are given in the following table, each made by `signoff sim signoff/int1.toml gm --corner NAME` in @RUN@.
+netlist are given in the following table, each made by `signoff sim signoff/int1.toml gm --corner NAME` in the CI
+run of commit 3af83cd.
 
 | corner | gm1_us | rout_kohm | gain_est_db |
 |---|---|---|---|
 | tt | 156.1 | 1715.3 | 54.575 |
-| ss_1v62 | 156.51 | 893.66 | 48.935 |
-| ss_cold | 191.7 | 825.76 | 50.01 |
-| ss_hot | 131.26 | 974.66 | 48.16 |
-| ff_cold | 190.56 | 2002 | 57.651 |
+| ss_1v62 | 156.51 | 894.05 | 48.939 |
+| ss_cold | 191.71 | 825.42 | 50.007 |
+| ss_hot | 131.26 | 974.66 | 48.161 |
+| ff_cold | 190.56 | 2000 | 57.642 |
 | ff_hot_1v62 | 129.88 | 999 | 48.283 |
 | sf | 156.36 | 1710.9 | 54.567 |
-| fs | 155.85 | 1718.2 | 54.576 |
+| fs | 155.84 | 1719.7 | 54.583 |
 
 Gm1 spans 0.832 to 1.228 of its value at tt over the corners, which the trim of section 4 covers together with the
 capacitor corners. The output resistance is lowest at 1.62 V, where the loads sit nearest their saturation edge,
@@ -219,11 +221,12 @@ dc_gain row of the specification, which the ac bench will measure on int1.
 
 ## 8 Noise
 
-The gm_noise bench (benches/gm_noise.sp) holds the outputs at 1.10 V and drives the inputs from one ac source
-split +-1/2 onto inp and inn, so that ngspice refers the noise of the differential output current to the
-differential input. It prints the input-referred density at 1 MHz, Gm1 from the same ac transfer, and the output
-current noise at 1 MHz. The bench current sources that sink I_u add no noise. The figures on the extracted netlist
-are given in the following table, each made by `signoff sim signoff/int1.toml gm_noise --corner NAME` in @RUN@.
+The gm_noise bench (benches/gm_noise.sp) holds the outputs at 1.10 V and drives the inputs from one ac source split
++-1/2 onto inp and inn, so that ngspice refers the noise of the differential output current to the differential
+input. It prints the input-referred density at 1 MHz, Gm1 from the same ac transfer, and the output current noise at
+1 MHz. The bench current sources that sink I_u add no noise. The figures on the extracted netlist are given in the
+following table, each made by `signoff sim signoff/int1.toml gm_noise --corner NAME` in the CI run of commit
+3af83cd.
 
 | corner | vn_1mhz_nv | gm1_ac_us | iout_1mhz_pa |
 |---|---|---|---|
@@ -236,8 +239,11 @@ are given in the following table, each made by `signoff sim signoff/int1.toml gm
 | sf | 20.878 | 156.36 | 6.5288 |
 | fs | 20.989 | 155.85 | 6.5423 |
 
-The noise follows 1/Gm1, because the output current noise barely moves over the corners. The noise bench of the
-specification (row noise) runs on int1 at DAC1 words +1, 0 and -1 and is not built yet.
+The noise follows 1/Gm1, because the output current noise barely moves over the corners. As a second calculation,
+tests/noise_check.py reads each run's log, recomputes the input-referred density as the output current noise over
+2 Gm1 and requires the printed density to agree within 2 %. In the CI run of commit 3af83cd the ratio was 1.00000
+at all eight corners. The noise bench of the specification (row noise) runs on int1 at DAC1 words +1, 0 and -1 and
+is not built yet.
 
 ## 9 Third harmonic
 
@@ -246,7 +252,7 @@ antiphase, 200 mVpp differential. The transient runs on a uniform grid of 500 po
 period of settling the fundamental and the third harmonic of the differential output current are taken as sums
 over exactly two periods. The architecture's section 6.1 explains why ngspice's fft is not used (it pads its input
 to a power of two and leaks the fundamental into every bin). The figures on the extracted netlist are given in the
-following table, each made by `signoff sim signoff/int1.toml gm_hd3 --corner NAME` in @RUN@.
+following table, each made by `signoff sim signoff/int1.toml gm_hd3 --corner NAME` in the CI run of commit 3af83cd.
 
 | corner | hd3_dbc | i1_ua |
 |---|---|---|
@@ -259,24 +265,29 @@ following table, each made by `signoff sim signoff/int1.toml gm_hd3 --corner NAM
 | sf | -66.172 | 31.227 |
 | fs | -66.339 | 31.126 |
 
+As a second calculation, tests/hd3_check.py reads the window that the bench writes with wrdata, checks that it lies
+on a uniform grid and spans a whole number of periods, takes the fundamental and the third harmonic from numpy's
+FFT of that window, and requires HD3 to agree with the printed figure within 1 dB. In the CI run of commit 3af83cd
+numpy gave the printed figure at every corner, with a difference of 0.000 dB.
+
 ## 10 Design targets
 
 The sizing's own targets are tighter than the specification's rows, so that extraction, mismatch and the trim
 leave margin. `cirquil targets` judges them at every corner on the bench runs: noise of at most 28 nV/rtHz at
 1 MHz (gm_noise), 2 Gm1 r_out of at least 46 dB (gm), HD3 of at most -65 dBc (gm_hd3), and an overshoot of at most
 10 % in the common-mode step at trim codes 0 and 31 (cmstep). The figures are given in the following table, as
-`cirquil targets` printed them in @RUN@.
+`cirquil targets` printed them in the CI run of commit 3af83cd.
 
 | corner | noise (nV/rtHz) | gain (dB) | HD3 (dBc) | CM overshoot, code 0 | CM overshoot, code 31 |
 |---|---|---|---|---|---|
 | target | 28.0 at most | 46.0 at least | -65.0 at most | 10 % at most | 10 % at most |
-| tt | 20.93 | 54.58 | -66.25 | 4.76 % | 0.00 % |
+| tt | 20.93 | 54.58 | -66.25 | 4.77 % | 0.00 % |
 | ss_1v62 | 20.78 | 48.94 | -65.04 | 5.39 % | 0.00 % |
-| ss_cold | 16.64 | 50.01 | -66.44 | 5.21 % | 0.00 % |
+| ss_cold | 16.64 | 50.01 | -66.44 | 5.22 % | 0.00 % |
 | ss_hot | 24.76 | 48.16 | -63.82 (listed miss) | 5.74 % | 0.00 % |
-| ff_cold | 16.88 | 57.65 | -68.33 | 3.65 % | 0.00 % |
+| ff_cold | 16.88 | 57.64 | -68.33 | 3.65 % | 0.00 % |
 | ff_hot_1v62 | 24.94 | 48.28 | -64.20 (listed miss) | 5.21 % | 0.00 % |
-| sf | 20.88 | 54.57 | -66.17 | 4.68 % | 0.00 % |
+| sf | 20.88 | 54.57 | -66.17 | 4.67 % | 0.00 % |
 | fs | 20.99 | 54.58 | -66.34 | 4.93 % | 0.00 % |
 
 HD3 misses its target at two corners, with -63.82 dBc at ss_hot (1.18 dB short) and -64.20 dBc at ff_hot_1v62
@@ -294,35 +305,76 @@ each output, off, and pulled out of each output, and I_u sunk from each output. 
 amount lowers the pair's drain by the same amount, so the room below the gate is the least saturation margin of
 M1 and M2. The room above it is the least margin of M1c, M2c and M21. Margins are counted beyond the 50 mV of the
 saturation check (beyond 0.1 V of vds in weak inversion). The common window is the least room on each side over
-the six points of a corner.
+the six points of a corner. The figures are given in the following table, as tests/window.rs printed them at
+commit cfd03b5, whose sizes and cell are those of commit 3af83cd. The swing end is given as v(outp) - v(outn).
+
+| corner | swing end | disturbance | gate (V) | room below (mV) | limited by | room above (mV) | limited by | width (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | +0.30 V | pushed | 1.437 | 74 | M2 | 83 | M21 | 157 |
+| ss_cold | +0.30 V | off | 1.446 | 85 | M2 | 74 | M21 | 159 |
+| ss_cold | +0.30 V | pulled | 1.456 | 98 | M2 | 64 | M21 | 162 |
+| ss_cold | -0.30 V | pushed | 1.437 | 74 | M1 | 83 | M21 | 157 |
+| ss_cold | -0.30 V | off | 1.446 | 85 | M1 | 74 | M21 | 159 |
+| ss_cold | -0.30 V | pulled | 1.456 | 98 | M1 | 64 | M21 | 162 |
+| ss_cold | common window | | | 74 | M2 | 64 | M21 | 137 |
+| ff_hot_1v62 | +0.30 V | pushed | 1.421 | 50 | M2 | 99 | M21 | 149 |
+| ff_hot_1v62 | +0.30 V | off | 1.435 | 68 | M2 | 78 | M2c | 146 |
+| ff_hot_1v62 | +0.30 V | pulled | 1.451 | 88 | M2 | 1 | M2c | 89 |
+| ff_hot_1v62 | -0.30 V | pushed | 1.421 | 50 | M1 | 99 | M21 | 149 |
+| ff_hot_1v62 | -0.30 V | off | 1.435 | 68 | M1 | 78 | M1c | 146 |
+| ff_hot_1v62 | -0.30 V | pulled | 1.451 | 88 | M1 | 1 | M1c | 89 |
+| ff_hot_1v62 | common window | | | 50 | M1 | 1 | M2c | 50 |
+
+A window exists at both corners for +-0.15 V per side, so c1 stays at 0.35. At ss_cold the feed M21 keeps 64 to
+83 mV beyond its margin. The window is narrowest at ff_hot_1v62, where the cascode at the low output keeps only
+1 mV beyond its 50 mV margin with the disturbance pulled, and the pair keeps 50 mV with the disturbance pushed.
 
 ## 12 Saturation at the swing ends
 
 The swing bench (benches/swing.sp) leaves the outputs free, forces the differential output with a floating source
 between outp and outn (0 and +-0.30 V, that is +-0.15 V per side), pushes 21 uA into each output as a load-to-tail
 mismatch would, and sinks I_u from each output. The output common mode on the extracted netlist is given in the
-following table, each figure made by `signoff sim signoff/int1.toml swing --corner NAME` in @RUN@.
+following table, each figure made by `signoff sim signoff/int1.toml swing --corner NAME` in the CI run of commit
+3af83cd.
 
 | corner | cm_rest_mv | cm_shift_mv | out_high_v | out_low_v |
 |---|---|---|---|---|
-| tt | 57.231 | 1.4526 | 1.3087 | 1.0087 |
-| ss_1v62 | 50.55 | 0.7231 | 1.3013 | 1.0013 |
-| ss_cold | 35.454 | 0.2512 | 1.2857 | 0.98571 |
-| ss_hot | 62.812 | 1.0342 | 1.3138 | 1.0138 |
-| ff_cold | 51.09 | 1.1669 | 1.3023 | 1.0023 |
-| ff_hot_1v62 | 64.036 | 1.2123 | 1.3153 | 1.0152 |
-| sf | 55.031 | 1.4221 | 1.3064 | 1.0065 |
-| fs | 60.23 | 1.4993 | 1.3117 | 1.0117 |
+| tt | 57.272 | 1.4543 | 1.3087 | 1.0087 |
+| ss_1v62 | 50.59 | 0.7243 | 1.3013 | 1.0013 |
+| ss_cold | 35.494 | 0.2528 | 1.2857 | 0.98575 |
+| ss_hot | 62.852 | 1.0351 | 1.3139 | 1.0139 |
+| ff_cold | 51.131 | 1.1686 | 1.3023 | 1.0023 |
+| ff_hot_1v62 | 64.074 | 1.2133 | 1.3153 | 1.0153 |
+| sf | 55.069 | 1.4235 | 1.3065 | 1.0065 |
+| fs | 60.274 | 1.5011 | 1.3118 | 1.0118 |
 
-At rest the common mode sits 35.5 to 64.0 mV above vcm, the shift that the 42 uA of pushed disturbance needs. The
-sizing's estimate from the CMFB conductance of 1.27 mS is 33 mV, against 57.2 mV on the bench at tt. The swing
-itself moves the common mode by at most 1.5 mV.
+At rest the common mode sits 35.5 to 64.1 mV above vcm, the shift that the 42 uA of pushed disturbance needs. The
+sizing's estimate from the CMFB conductance of 1.27 mS is 33 mV, against 57.3 mV on the bench at tt. The swing
+itself moves the common mode by 1.50 mV at most.
 
 The test every_transistor_saturated_at_the_swing_ends (tests/swing.rs) runs the swing bench's point at every
 corner at both swing ends, with the disturbance pushed, off and pulled (21 uA out of each output) and I_u sunk from
 each output, and requires every transistor to keep vds 50 mV above vdsat, or vds above 0.1 V where vgs is below the
-threshold. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op bench's point
-at tt and ss_cold.
+threshold. The least margin beyond that rule in each case is given in the following table, as tests/swing.rs
+printed it at commit cfd03b5, whose sizes and cell are those of commit 3af83cd. Both swing ends give the same
+figure, and where two devices are named, each limits at one end.
+
+| corner | pushed | off | pulled |
+|---|---|---|---|
+| tt | 33 mV (M5c) | 75 mV (M11a, M14a) | 47 mV (M11a, M14a) |
+| ss_1v62 | 33 mV (M5c) | 58 mV (M11a, M14a) | 31 mV (M11a, M14a) |
+| ss_cold | 35 mV (M5c) | 37 mV (M11a, M14a) | 14 mV (M11a, M14a) |
+| ss_hot | 16 mV (M3, M4) | 65 mV (M1, M2) | 28 mV (M1c, M2c) |
+| ff_cold | 32 mV (M5c) | 69 mV (M11a, M14a) | 46 mV (M11a, M14a) |
+| ff_hot_1v62 | 19 mV (M3, M4) | 52 mV (M10, M13) | 1 mV (M1c, M2c) |
+| sf | 58 mV (M5c) | 82 mV (M1, M2) | 35 mV (M1c, M2c) |
+| fs | 7 mV (M5c) | 51 mV (M11a, M14a) | 24 mV (M11a, M14a) |
+
+Every transistor keeps its margin in all 48 cases, so no swing case is listed as a miss, and the eight cases of
+the first cell that missed with the disturbance pulled now pass. The least room is 1 mV, at the cascode of the low
+output at ff_hot_1v62 with the disturbance pulled, and the next is 7 mV, at the steered tail M5c at fs with the
+disturbance pushed. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op
+bench's point at tt and ss_cold.
 
 ## 13 Common-mode step
 
@@ -331,18 +383,18 @@ capacitors and steps the reference vcm by 10 mV at 0.5 us. Each output has the f
 floating part lies between the outputs, and the trim adds 0.351 pF per code to vss on each side. At code 0 the
 trim is open and 1 fF on each side stands for its off switch, and at code 31 each side has 10.88 pF of trim. The
 overshoot of the output common mode over its own step at both codes is given in the following table, each figure
-made by `signoff sim signoff/int1.toml cmstep --corner NAME` in @RUN@.
+made by `signoff sim signoff/int1.toml cmstep --corner NAME` in the CI run of commit 3af83cd.
 
 | corner | cm_step_code0_mv | cm_overshoot_code0_pct | cm_step_code31_mv | cm_overshoot_code31_pct |
 |---|---|---|---|---|
-| tt | 10.355 | 4.761 | 10.352 | 0 |
-| ss_1v62 | 10.359 | 5.3866 | 10.357 | 0 |
-| ss_cold | 10.453 | 5.2138 | 10.451 | 0 |
-| ss_hot | 10.27 | 5.7351 | 10.267 | 0 |
-| ff_cold | 10.427 | 3.654 | 10.426 | 0 |
-| ff_hot_1v62 | 10.163 | 5.2052 | 10.16 | 0 |
-| sf | 10.301 | 4.6792 | 10.299 | 0 |
-| fs | 10.403 | 4.9313 | 10.4 | 0 |
+| tt | 10.355 | 4.7706 | 10.353 | 0 |
+| ss_1v62 | 10.359 | 5.3866 | 10.356 | 0 |
+| ss_cold | 10.452 | 5.2239 | 10.45 | 0 |
+| ss_hot | 10.27 | 5.7449 | 10.267 | 0 |
+| ff_cold | 10.427 | 3.654 | 10.425 | 0 |
+| ff_hot_1v62 | 10.163 | 5.2052 | 10.159 | 0 |
+| sf | 10.301 | 4.6695 | 10.299 | 0 |
+| fs | 10.403 | 4.9313 | 10.401 | 0 |
 
 Code 0 leaves the least capacitance to vss and gives the most overshoot, 5.74 % at ss_hot, against the 10 % of the
 second review's case 2. At code 31 the overshoot is 0 at every corner, because the largest value of
@@ -354,11 +406,26 @@ The layout places each pair of transistor rows in its own guard ring (a p-tap ri
 ring in each n-well), the resistors in p-tap rings of their own, and a p-tap ring around the whole cell. Every
 device terminal is a met1 strap, and the router joins the straps of each net by met2 columns into one met3 track
 per net above the devices. The row lengths follow the sizes, and the rows are cut at the side of a square of the
-estimated area.
+estimated area. The figures of `signoff run signoff/int1.toml` in the CI run of commit 3af83cd are given in the
+following table, with the size that `cirquil build` printed in the same run.
+
+| item | result |
+|---|---|
+| size | 207.4 x 287.5 um, 51 devices (int1_gm.area_um2 = 59643) |
+| drc | pass (antenna and density rules not run) |
+| lvs | pass |
+| pex | pass (wire resistance not extracted) |
+| lef | pass |
+| lock, rebuilt | pass, the committed views equal the built ones |
+| faults | pass (1 of 1) |
+| spec | open, the rows need int1 and its benches |
 
 ## 15 Open items
 
 The rows of the specification (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield) need the top cell int1 with DAC1
-and the capacitor bank, and their benches. Until then the benches sink I_u with bench sources and the cmstep bench
-uses bench capacitors. HD3 misses the sizing's target at ss_hot and ff_hot_1v62 (section 10). The own DAC1
-full-scale check of I_FS/(Gm1 V_FS) comes with DAC1. signoff/pending lists every open item.
+and the capacitor bank, and their benches, so the run ends SIGNOFF OPEN. Until then the benches sink I_u with bench
+sources and the cmstep bench uses bench capacitors. HD3 misses the sizing's target at ss_hot and ff_hot_1v62
+(section 10). The own DAC1 full-scale check of I_FS/(Gm1 V_FS) comes with DAC1.
+
+The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 59,643 um2, and the bank needs
+20,354 um2 of MiM plates, so the stretch row cannot be met with these sizes. signoff/pending lists every open item.

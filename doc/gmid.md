@@ -5,8 +5,8 @@ every process corner, supply and temperature of the specification. `cirquil gmid
 decks, runs them, parses what ngspice writes with wrdata and commits the result as text tables under
 tables/sky130A/, one file per batch (tt_1v80_27c.txt, ss_1v62_m40c.txt and so on). The sizing step (step 3) reads
 device behaviour only from these tables, so that every size it writes traces back to a kit simulation. The figures of
-sections 1 to 4 were made by `cirquil gmid` and `cirquil gmid-at` on the tables of commit @COMMIT@, and those of
-section 5 by `python3 tests/gmid_check.py` at commit 31dd3f2.
+sections 1 to 4 were made by `cirquil gmid` and `cirquil gmid-at` on the tables of commit 3af83cd, and those of
+section 5 by `python3 tests/gmid_check.py` in the CI run of commit 3af83cd.
 
 ## 1 Sweep
 
@@ -123,11 +123,13 @@ benchmark rather than a timed test.
 | committed size | 13,646,945 bytes (13.65 MB) in 45 files |
 | time on 2 cores (`taskset -c 6,7`, `-j 2`) | 84.1 s |
 
-The time was measured once, on the tables of commit @COMMIT@, by `taskset -c 6,7 target/release/cirquil gmid
+The time was measured once, on the tables of commit 3af83cd, by `taskset -c 6,7 target/release/cirquil gmid
 --tables DIR -j 2` into a separate folder, while a CI run used two other cores of the machine. That run gave tables
 equal to the committed ones except for the line that names the command. The whole set regenerates in under
 2 minutes on two cores, so `make gmid-check` (part of `make test`) regenerates all 45 batches into
-build/gmid/check and compares every number and word with the committed tables, numbers within 1e-6 relative.
+build/gmid/check and compares every number and word with the committed tables, numbers within 1e-6 relative. In
+the CI run of commit 3af83cd every one of the 45 regenerated batches agreed with its committed table within that
+limit.
 
 ## 5 Second calculations
 
@@ -156,16 +158,17 @@ rather than below ground. The figures are given in the following table.
 | gamma, .noise | nfet_01v8 L 2 um, gm/ID 12, tt_1v80_27c | 2.2774 | 2.2796 | 0.09 % | 5 % |
 | flicker at 1 MHz, 48 um2 | nfet_01v8 L 2 um, gm/ID 12, tt_1v80_27c | 7.22 nV/rtHz | 7.7 nV/rtHz | 6.6 % | 20 % |
 
-The weak-inversion check sets the largest gm/ID of a block (VDS 0.5 V, VSB 0 V) against 1/(n UT), with n taken
-from the block's own subthreshold slope between its first two rows and UT = kT/q at the table's temperature. UT
-cancels out of that comparison, so n is also compared between -40 C and 27 C. n hardly moves with temperature, and
-a table swept at 27 C but labelled -40 C would give n 29 % high. The .op check runs one device at the row's bias and compares every dc column (gm as gm_id times id_w). The noise check reads the whole output
-noise spectrum of one device at 100 MHz and 1 GHz and removes the flicker part by a fit of B + A/f, where the
-table reads the kit's channel noise generator alone. The flicker check divides the table's vnf_um by the square
-root of 48 and compares it with the architecture's planning figure (section 3.4), which it undershoots by 6.6 %.
-The differences are taken relative to the smaller of the two figures. tests/test_gmid_check.py holds 27 cases,
-among them each check failing when its compared table value is doubled, a case just past and just inside each
-limit in both orders, and a missing table, block, column, number, ngspice or PDK_ROOT, each of which fails.
+The weak-inversion check sets the largest gm/ID of a block (VDS 0.5 V, VSB 0 V) against 1/(n UT), with n taken from
+the block's own subthreshold slope between its first two rows and UT = kT/q at the table's temperature. UT cancels
+out of that comparison, so n is also compared between -40 C and 27 C. n hardly moves with temperature, and a table
+swept at 27 C but labelled -40 C would give n 29 % high. The .op check runs one device at the row's bias and
+compares every dc column (gm as gm_id times id_w). The noise check reads the whole output noise spectrum of one
+device at 100 MHz and 1 GHz and removes the flicker part by a fit of B + A/f, where the table reads the kit's
+channel noise generator alone. The flicker check divides the table's vnf_um by the square root of 48 and compares it
+with the architecture's planning figure (section 3.4), which it undershoots by 6.6 %. The differences are taken
+relative to the smaller of the two figures. tests/test_gmid_check.py holds 27 cases, among them each check failing
+when its compared table value is doubled, a case just past and just inside each limit in both orders, and a missing
+table, block, column, number, ngspice or PDK_ROOT, each of which fails.
 
 ## 6 Curves
 
