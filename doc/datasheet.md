@@ -124,6 +124,12 @@ capacitance, so a grounded capacitor of C_g on each side counts as C_g/2.
 | trim, each output to vss | 5 bits, LSB 0.351 pF | 0.70 of C_d at code 0 to 1.47 at code 31, a step of 0.0248 of C_d |
 | MiM plate area | 20,354 um2 | cap_mim_m3_1 plates of the fixed, floating and trim parts of both sides |
 
+A trim capacitor placed between the outputs and switched on both plates gives the same differential step with half
+the capacitance of each grounded one, and one of it stands in place of two. With the trim placed so, the plates
+would take 12,245 um2 (printed by `cirquil size` at commit b60bc19). The common-mode load at code 31 would then be
+that of code 0, whose step section 13 gives. The bank is not drawn yet, so the grounded trim of the architecture,
+section 3.2, is the one sized here.
+
 The trim that each corner needs is its predicted Gm1 over the nominal Gm1, divided by the corner's cap_mim_m3_1
 factor (with the edge term). The needed factors that `cirquil size` printed in the CI run of commit 3af83cd are
 given in the following table. They span 0.744 (ff_hot_1v62) to 1.377 (ff_cold), inside the range of 0.70 to 1.47,
