@@ -137,14 +137,13 @@ fn run_size(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
         "C_d {:.3} pF nominal, {:.3} pF to vss on each side, {:.3} pF floating, trim LSB {:.3} pF to vss, MiM plates {:.0} um2",
         caps.nominal_pf, caps.fixed_to_vss_pf, caps.floating_pf, caps.trim_lsb_to_vss_pf, caps.mim_area_um2
     );
-    // A trim capacitor between the outputs, switched on both plates, gives
-    // the same differential step with half the capacitance of each grounded
-    // one, and there is one of it in place of two.
-    let side = |pf: f64| sizing::design::mim_side_um(pf * 1e-12).powi(2);
-    let mut floating_trim = 2.0 * side(caps.fixed_to_vss_pf) + side(caps.floating_pf);
-    for bit in 0..caps.trim_bits {
-        floating_trim += side(caps.trim_lsb_to_vss_pf / 2.0 * (1u32 << bit) as f64);
-    }
+    let floating_trim = sizing::design::plate_area_um2(
+        caps.fixed_to_vss_pf * 1e-12,
+        caps.floating_pf * 1e-12,
+        caps.trim_lsb_to_vss_pf * 1e-12,
+        caps.trim_bits,
+        true,
+    );
     println!("with the trim between the outputs, switched on both plates, the MiM plates would take {:.0} um2", floating_trim);
     let path = write_output(&spec, out, "sizing.toml", &sizing::to_text(&outcome.sizes)?)?;
     println!("written {} in {:.2} s", path.display(), started.elapsed().as_secs_f64());

@@ -503,20 +503,6 @@ pub fn cell(sizes: &Sizes) -> Cell {
         }
     }
 
-    // A lone piece gets a dummy piece on vss beside it. The two straps of a
-    // single piece leave room for one via column only at some offsets.
-    for row in resistor_rows.iter_mut() {
-        if let Row::Res { l_nm, segments, .. } = row {
-            if segments.len() == 1 {
-                let name = format!("RDUM{}", devices.iter().filter(|d| d.dummy && d.kind == DeviceKind::ResHighPo).count() + 1);
-                let mut piece = res("Dummies", &name, ["vss", "vss"], *l_nm);
-                piece.dummy = true;
-                devices.push(piece);
-                segments.push(name);
-            }
-        }
-    }
-
     // Shelves from the bottom, the pair nearest the routing channel
     let mut groups = rings("pfets", p, pfet_rows);
     groups.extend(rings("cmfb", n, cmfb_rows));

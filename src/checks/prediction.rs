@@ -146,10 +146,14 @@ pub struct Run {
 }
 
 impl Run {
+    fn parsed(&self, name: &str) -> Result<f64, String> {
+        let text = self.fields.get(name).ok_or(format!("{}: no {}", self.at, name))?;
+        text.parse().map_err(|_| format!("{}: {}={} is not a number", self.at, name, text))
+    }
+
     // Any finite value, for figures such as dBc that are negative.
     pub fn value(&self, name: &str) -> Result<f64, String> {
-        let text = self.fields.get(name).ok_or(format!("{}: no {}", self.at, name))?;
-        let value: f64 = text.parse().map_err(|_| format!("{}: {}={} is not a number", self.at, name, text))?;
+        let value = self.parsed(name)?;
         if value.is_finite() {
             Ok(value)
         } else {
@@ -158,9 +162,7 @@ impl Run {
     }
 
     pub fn number(&self, name: &str) -> Result<f64, String> {
-        let text = self.fields.get(name).ok_or(format!("{}: no {}", self.at, name))?;
-        let value: f64 = text.parse().map_err(|_| format!("{}: {}={} is not a number", self.at, name, text))?;
-        positive(value, name, &self.at)
+        positive(self.parsed(name)?, name, &self.at)
     }
 }
 

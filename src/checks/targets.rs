@@ -3,7 +3,7 @@
 // ============================================================================
 
 use super::misses::{self, Verdict};
-use super::prediction::{parse_run, Run};
+use super::prediction::{read_run, Run};
 use crate::corners::Corner;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -112,9 +112,7 @@ pub fn read(folder: &Path, corners: &[Corner]) -> Result<BTreeMap<(String, Strin
     let mut errors = Vec::new();
     for bench in ["gm", "gm_noise", "gm_hd3", "cmstep"] {
         for corner in corners {
-            let path = folder.join(format!("{}_{}.txt", bench, corner.name));
-            let origin = path.display().to_string();
-            match std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", origin, e)).and_then(|text| parse_run(&text, bench, &corner.name, &origin)) {
+            match read_run(folder, bench, &corner.name) {
                 Ok(run) => {
                     runs.insert((bench.to_string(), corner.name.clone()), run);
                 }
@@ -160,6 +158,7 @@ pub fn table(outcomes: &[Outcome]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::checks::prediction::parse_run;
 
     fn corners(names: &[&str]) -> Vec<Corner> {
         names

@@ -49,13 +49,15 @@ pub fn res_row(row: &ResRow) -> Block {
 
     let top_order = distinct(row.segments.iter().map(|s| s.0.clone()));
     let bottom_order = distinct(row.segments.iter().map(|s| s.1.clone()));
+    // Straps span the row's rpm outline, so that a row of one piece still
+    // leaves the router room for more than one via column.
     let top_strap = |k: usize| {
         let y0 = l + RES_HEAD + STRAP_CLEARANCE + k as i64 * STRAP_PITCH;
-        Rect::new(0, y0, row_width, y0 + STRAP_HEIGHT)
+        Rect::new(-RPM_ENCLOSE_POLY, y0, row_width + RPM_ENCLOSE_POLY, y0 + STRAP_HEIGHT)
     };
     let bottom_strap = |k: usize| {
         let y1 = -RES_HEAD - STRAP_CLEARANCE - k as i64 * STRAP_PITCH;
-        Rect::new(0, y1 - STRAP_HEIGHT, row_width, y1)
+        Rect::new(-RPM_ENCLOSE_POLY, y1 - STRAP_HEIGHT, row_width + RPM_ENCLOSE_POLY, y1)
     };
 
     for (index, (top, bottom)) in row.segments.iter().enumerate() {

@@ -2,7 +2,7 @@
 // sizing/design.rs -- int1_gm sizes and predictions from the tables
 // ============================================================================
 
-use super::devices::{self, at_current, at_gm_id, fingers_for, Point, Resistor, BOLTZMANN, REF_LENGTH_UM};
+use super::devices::{self, at_current, at_gm_id, copy_ratio, fingers_for, Point, Resistor, BOLTZMANN, REF_LENGTH_UM};
 use super::sizes::{Bench, Capacitors, FetSize, Prediction, ResSize, Sizes};
 use crate::corners::Corner;
 use crate::gmid::grid::Device;
@@ -58,6 +58,7 @@ const Y_TAIL_RATIO: u32       = 4;
 const CMFB_TAIL_A: f64        = 120e-6;
 const CMFB_LINEAR_V: f64      = 0.42;
 const CMFB_PAIR_L: f64        = 1.0;
+const CMFB_PAIR_VDS: f64      = 0.35;
 const CMFB_PAIR_GM_ID: f64    = 12.0;
 const CMFB_TAIL_L: f64        = 2.0;
 const CMFB_DIODE_FINGERS: u32 = 8;
@@ -189,23 +190,13 @@ fn predict(c: &Candidate, setting: &Setting) -> Result<Figures, String> {
     // divides the resulting error by 1 + (gm + gmb) R_load.
     let r_load = model.value(c.r_load.0, c.r_load.1, c.r_load.2);
     let drop = c.load_ratio * IREF * s * r_load;
-    let mut diode = at_current(table, Device::Pfet, c.load_l, c.load_diode, 1.2, drop, IREF * s)?;
-    for _ in 0..4 {
-        diode = at_current(table, Device::Pfet, c.load_l, c.load_diode, diode.vgs, drop, IREF * s)?;
-    }
-    let copy = |vds: f64| -> Result<f64, String> {
-        Ok(table.lookup(&devices::query(Device::Pfet, c.load_l, vds, drop, At::Vgs(diode.vgs)))?.id_w)
-    };
-    let raw = copy(vdd - VOUT_CM - drop)? / copy(diode.vgs)?;
+    let diode = devices::diode(table, Device::Pfet, c.load_l, c.load_diode, drop, IREF * s)?;
+    let raw = copy_ratio(table, Device::Pfet, c.load_l, drop, diode.vgs, vdd - VOUT_CM - drop, diode.vgs)?;
     let mirror = 1.0 + (raw - 1.0) / (1.0 + (diode.gm + diode.gmb) / c.load_diode as f64 * c.load as f64 * r_load);
     // M7 copies IREF into the diode with its drain on the diode's gate, far
     // below the reference diode's own VDS.
-    let reference = at_current(table, Device::Nfet, REFERENCE_L, REFERENCE_FINGERS, 0.6, 0.0, IREF * s)?;
-    let reference = at_current(table, Device::Nfet, REFERENCE_L, REFERENCE_FINGERS, reference.vgs, 0.0, IREF * s)?;
-    let sink = |vds: f64| -> Result<f64, String> {
-        Ok(table.lookup(&devices::query(Device::Nfet, REFERENCE_L, vds, 0.0, At::Vgs(reference.vgs)))?.id_w)
-    };
-    let sink_copy = sink(vdd - diode.vgs - drop)? / sink(reference.vgs)?;
+    let reference = devices::diode(table, Device::Nfet, REFERENCE_L, REFERENCE_FINGERS, 0.0, IREF * s)?;
+    let sink_copy = copy_ratio(table, Device::Nfet, REFERENCE_L, 0.0, reference.vgs, vdd - diode.vgs - drop, reference.vgs)?;
     let i_load = c.load_ratio * IREF * s * mirror * sink_copy;
     let i_u = c.iu_ratio * IREF * s;
     let i_d = i_load - i_u;
@@ -315,12 +306,7 @@ fn candidate(inputs: &Inputs, load_ratio: f64, load_l: f64) -> Result<Candidate,
         let wanted = fingers_for(&load_row, Device::Pfet, i_load);
         c.load_diode = ((wanted as f64 / load_ratio).round() as u32).max(LOAD_DIODE_MIN);
         c.load = (c.load_diode as f64 * load_ratio).round() as u32;
-        let r_load = LOAD_DROP_V / i_load;
-        c.r_load = (model.length_for(r_load, 1, 1), 1, 1);
-        if c.r_load.0 < MIN_PIECE_UM {
-            let parallel = (r_load / model.piece(MIN_PIECE_UM)).recip().ceil() as u32;
-            c.r_load = (model.length_for(r_load, 1, parallel).max(MIN_PIECE_UM), 1, parallel);
-        }
+        c.r_load = pieces_or_parallel(model, LOAD_DROP_V / i_load)?;
         let r_bias = model.value(c.r_load.0, c.r_load.1, c.r_load.2) * load_ratio;
         c.r_bias = pieces(model, r_bias, 1)?;
         let figures = predict(&c, tt)?;
@@ -368,8 +354,23 @@ fn res(part: &str, devices: &str, model: &Resistor, piece: (f64, u32, u32), set_
     }
 }
 
-pub fn mim_side_um(c: f64) -> f64 {
+fn mim_side_um(c: f64) -> f64 {
     (c / MIM_F_PER_UM2).sqrt() - MIM_EDGE_UM
+}
+
+// Square plates of the bank, capacitances in F. A trim capacitor between the outputs,
+// switched on both plates, gives the same differential step with half the
+// capacitance of each grounded one, and one of it stands in place of two.
+pub fn plate_area_um2(fixed: f64, floating: f64, lsb_to_vss: f64, bits: u32, trim_between_outputs: bool) -> f64 {
+    let mut area = 2.0 * mim_side_um(fixed).powi(2) + mim_side_um(floating).powi(2);
+    for bit in 0..bits {
+        let weight = (1u32 << bit) as f64;
+        area += match trim_between_outputs {
+            false => 2.0 * mim_side_um(lsb_to_vss * weight).powi(2),
+            true => mim_side_um(lsb_to_vss / 2.0 * weight).powi(2),
+        };
+    }
+    area
 }
 
 pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
@@ -413,26 +414,28 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     let tail = 2.0 * i_d + IREF;
     let tail_fixed = ((REFERENCE_FINGERS as f64 * FIXED_SHARE * tail / IREF).round() as u32).max(1);
     let tail_node = VIN_CM - at_tt.pair.vgs - TAP_V;
-    let diode = at_current(&tt.table, Device::Nfet, REFERENCE_L, REFERENCE_FINGERS, 0.6, 0.0, IREF)?;
-    let diode = at_current(&tt.table, Device::Nfet, REFERENCE_L, REFERENCE_FINGERS, diode.vgs, 0.0, IREF)?;
-    let copied = tt.table.lookup(&devices::query(Device::Nfet, REFERENCE_L, tail_node, 0.0, At::Vgs(diode.vgs)))?.id_w
-        / tt.table.lookup(&devices::query(Device::Nfet, REFERENCE_L, diode.vgs, 0.0, At::Vgs(diode.vgs)))?.id_w;
+    let diode = devices::diode(&tt.table, Device::Nfet, REFERENCE_L, REFERENCE_FINGERS, 0.0, IREF)?;
+    let copied = copy_ratio(&tt.table, Device::Nfet, REFERENCE_L, 0.0, diode.vgs, tail_node, diode.vgs)?;
     let fixed_current = tail_fixed as f64 / REFERENCE_FINGERS as f64 * IREF * copied;
     let steered = tail - fixed_current;
 
     // CMFB: linear over the swing, enough loop gain for the pull, and node Y
     // fed so that both pairs balance at VCM; the output-side device's drain
     // sits on VDD, so it carries more than its VCM-side twin at equal VGS
-    let cmfb_pair_row = at_gm_id(&tt.table, Device::Nfet, CMFB_PAIR_L, 0.35, 0.35, CMFB_PAIR_GM_ID)?;
+    let cmfb_pair_row = at_gm_id(&tt.table, Device::Nfet, CMFB_PAIR_L, CMFB_PAIR_VDS, CMFB_PAIR_VDS, CMFB_PAIR_GM_ID)?;
     let cmfb_pair = fingers_for(&cmfb_pair_row, Device::Nfet, CMFB_TAIL_A / 2.0);
     let common_source = VOUT_CM - cmfb_pair_row.vgs;
+    // Hazard: the VDD-side device is looked up at its common source's body
+    // bias, its VCM-side twin at the row's 0.35 V, so the ratio (1.20 at tt)
+    // also holds about 9 mV of body bias besides the drain's own 8 mV. The
+    // common mode then rests about 10 mV above VCM (cmstep bench), and the
+    // low output's cascode keeps its margin at ff_hot_1v62 with the pull
+    // only by that much; one body bias for both is left for a resizing.
     let high = tt.table.lookup(&devices::query(Device::Nfet, CMFB_PAIR_L, tt.corner.vdd - common_source, common_source, At::Vgs(cmfb_pair_row.vgs)))?.id_w;
     let drain_ratio = high / cmfb_pair_row.id_w;
     // The tails copy M20 at their sources' VDS, well under M20's own.
-    let cmfb_diode = at_current(&tt.table, Device::Nfet, CMFB_TAIL_L, CMFB_DIODE_FINGERS, 0.6, 0.0, CMFB_BIAS_RATIO * IREF)?;
-    let cmfb_diode = at_current(&tt.table, Device::Nfet, CMFB_TAIL_L, CMFB_DIODE_FINGERS, cmfb_diode.vgs, 0.0, CMFB_BIAS_RATIO * IREF)?;
-    let tail_copy = tt.table.lookup(&devices::query(Device::Nfet, CMFB_TAIL_L, common_source, 0.0, At::Vgs(cmfb_diode.vgs)))?.id_w
-        / tt.table.lookup(&devices::query(Device::Nfet, CMFB_TAIL_L, cmfb_diode.vgs, 0.0, At::Vgs(cmfb_diode.vgs)))?.id_w;
+    let cmfb_diode = devices::diode(&tt.table, Device::Nfet, CMFB_TAIL_L, CMFB_DIODE_FINGERS, 0.0, CMFB_BIAS_RATIO * IREF)?;
+    let tail_copy = copy_ratio(&tt.table, Device::Nfet, CMFB_TAIL_L, 0.0, cmfb_diode.vgs, common_source, cmfb_diode.vgs)?;
     let r_cmfb = pieces(model, CMFB_LINEAR_V / CMFB_TAIL_A, 1)?;
     let g_pair = CMFB_PAIR_GM_ID * CMFB_TAIL_A / 2.0;
     let g_half = 1.0 / (2.0 / g_pair + value(model, r_cmfb));
@@ -445,10 +448,8 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     let tail_steered = Y_TAIL_RATIO * Y_DIODE_FINGERS;
     // M5c copies the diode M16 at the tail node's VDS, not at its own VGS.
     let y_guess = steered / ratio;
-    let y_diode = at_current(&tt.table, Device::Nfet, STEERED_L, Y_DIODE_FINGERS, 0.6, 0.0, y_guess)?;
-    let y_diode = at_current(&tt.table, Device::Nfet, STEERED_L, Y_DIODE_FINGERS, y_diode.vgs, 0.0, y_guess)?;
-    let y_copy = tt.table.lookup(&devices::query(Device::Nfet, STEERED_L, tail_node, 0.0, At::Vgs(y_diode.vgs)))?.id_w
-        / tt.table.lookup(&devices::query(Device::Nfet, STEERED_L, y_diode.vgs, 0.0, At::Vgs(y_diode.vgs)))?.id_w;
+    let y_diode = devices::diode(&tt.table, Device::Nfet, STEERED_L, Y_DIODE_FINGERS, 0.0, y_guess)?;
+    let y_copy = copy_ratio(&tt.table, Device::Nfet, STEERED_L, 0.0, y_diode.vgs, tail_node, y_diode.vgs)?;
     let i_diode = steered / (ratio * y_copy);
     let i_y = vcm_sides + i_diode;
     // The load diode M6 carries IREF as M7 copies it at its low VDS.
@@ -471,10 +472,7 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     let levels = (1u32 << TRIM_BITS) - 1;
     let step = (CODE31_RATIO - CODE0_RATIO) / levels as f64;
     let lsb = 2.0 * step * nominal;
-    let mut area = 2.0 * mim_side_um(fixed).powi(2) + mim_side_um(floating).powi(2);
-    for bit in 0..TRIM_BITS {
-        area += 2.0 * mim_side_um(lsb * (1u32 << bit) as f64).powi(2);
-    }
+    let area = plate_area_um2(fixed, floating, lsb, TRIM_BITS, false);
 
     // trim range against the spread of Gm1/C over the corners
     for f in figures.iter_mut() {

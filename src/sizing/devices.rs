@@ -89,6 +89,27 @@ pub fn at_current(table: &Table, device: Device, l_um: f64, fingers: u32, vds: f
     Ok(scaled(&row, width))
 }
 
+// A diode-connected device has VDS equal to its VGS, found by iteration
+// from a start near the threshold.
+pub fn diode(table: &Table, device: Device, l_um: f64, fingers: u32, vsb: f64, current: f64) -> Result<Point, String> {
+    let start = match device {
+        Device::Nfet => 0.6,
+        Device::Pfet => 1.2,
+    };
+    let mut point = at_current(table, device, l_um, fingers, start, vsb, current)?;
+    for _ in 0..4 {
+        point = at_current(table, device, l_um, fingers, point.vgs, vsb, current)?;
+    }
+    Ok(point)
+}
+
+// How much a copy at its own VDS carries against the diode it copies, at the
+// diode's VGS
+pub fn copy_ratio(table: &Table, device: Device, l_um: f64, vsb: f64, vgs: f64, vds: f64, diode_vds: f64) -> Result<f64, String> {
+    let density = |v: f64| table.lookup(&query(device, l_um, v, vsb, At::Vgs(vgs))).map(|row| row.id_w);
+    Ok(density(vds)? / density(diode_vds)?)
+}
+
 // Fingers for a current at a gm/ID, at least one
 pub fn fingers_for(row: &Row, device: Device, current: f64) -> u32 {
     ((current / (row.id_w * finger_width(device))).round() as u32).max(1)
