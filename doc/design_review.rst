@@ -253,7 +253,8 @@ The findings of the review of the revision and their coverage are given in the f
      - int1_gm has the fixed tail M5f (about 60 % of the tail current) and the steered M5c, a Y-to-tail mirror of
        ratio 4, with 9.502 pF of the code 0 capacitance fixed to vss on each output. The cmstep bench runs at trim
        codes 0 and 31 at every corner on the extracted netlist in .ci/run, and ``cirquil targets`` requires at most
-       10 % overshoot at both codes. In the CI run of commit 3af83cd the overshoot was 3.65 to 5.74 % at code 0
+       10 % overshoot at both codes. In the CI run of commit 3af83cd the overshoot was 3.65 to 5.74 % (3.34 to 5.40 %
+       in that of 39d79be, whose drawing has no dummy resistor pieces) at code 0
        and 0 at code 31.
 
 Some of the revision is not covered yet. DAC1 is not drawn, so the tests of D1 and D2 and the cmstep bench sink
@@ -294,7 +295,8 @@ The cases of the second review are given in the following table.
      - Sized. ``cirquil size`` places 96 % of the code 0 capacitance from each output to vss (9.502 pF per side,
        0.198 pF floating), and the CMFB steers only part of the tail (review finding D3). The cmstep bench
        (benches/cmstep.sp) runs at codes 0 and 31 at every corner on the extracted netlist with the sized values as
-       bench capacitors. In the CI run of commit 3af83cd the overshoot was 3.65 to 5.74 % at code 0 and 0 at
+       bench capacitors. In the CI run of commit 3af83cd the overshoot was 3.65 to 5.74 % (3.34 to 5.40 % in that of
+       39d79be, whose drawing has no dummy resistor pieces) at code 0 and 0 at
        code 31.
      - Part of the fixed integrating capacitance goes from each output to vss, sized for common-mode phase margin
        at code 0. A common-mode step transient with the CMFB closed runs at codes 0 and 31 at every corner, and

@@ -107,8 +107,10 @@ which keeps room under the 28 nV/rtHz target for extraction. It stopped at a rat
 ff_hot_1v62 against 25.53 nV/rtHz at a ratio of 13. The pair's current, and with it Gm1, follows from the load
 current less I_u.
 
-The drawing adds dummies that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row) and the
-res_high_po pieces RDUM1 and RDUM2 on vss beside the lone pieces of RB and RT. The bench's I_u of 39.59 uA is
+The drawing adds a dummy that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row). Up to
+commit 3af83cd it also drew the res_high_po pieces RDUM1 and RDUM2 on vss beside the lone pieces of RB and RT, to
+give the router a second via column on their straps. From commit 39d79be the straps of every resistor row span
+the row's rpm outline instead, and those two pieces are gone. The bench's I_u of 39.59 uA is
 Gm1 V_FS, with Gm1 = 158.4 uS predicted at tt and V_FS = 0.25 V, and the benches copy it as 3.9588 IREF.
 
 ## 4 Capacitors
@@ -406,6 +408,13 @@ Code 0 leaves the least capacitance to vss and gives the most overshoot, 5.74 % 
 second review's case 2. At code 31 the overshoot is 0 at every corner, because the largest value of
 the common mode after the step is its value at the end of the window (1.9 us).
 
+From commit 39d79be the drawing has no dummy resistor pieces (section 3), which moves the output and node-Y
+parasitics a little. In the CI run of commit 39d79be the overshoot at code 0 was 3.34 % (ff_cold) to 5.40 %
+(ss_hot), and 0 at code 31 at every corner. In the same run HD3 moved by at most 0.003 dB against the figures of
+section 9. The other bench figures of sections 6 to 12 were unchanged to the digits printed here, except for the
+last digit of three: iout_1mhz_pa at ss_hot (6.5013), cm_shift_mv at ss_hot (1.0355) and cm_rest_mv and
+cm_shift_mv at ff_hot_1v62 (64.075 and 1.2132).
+
 ## 14 Layout
 
 The layout places each pair of transistor rows in its own guard ring (a p-tap ring around the nfets and an n-tap
@@ -417,7 +426,7 @@ following table, with the size that `cirquil build` printed in the same run.
 
 | item | result |
 |---|---|
-| size | 207.4 x 287.5 um, 51 devices (int1_gm.area_um2 = 59643) |
+| size | 207.4 x 287.5 um, 51 devices (int1_gm.area_um2 = 59643); from commit 39d79be, 207.4 x 285.6 um, 49 devices (int1_gm.area_um2 = 59244, CI run of 39d79be) |
 | drc | pass (antenna and density rules not run) |
 | lvs | pass |
 | pex | pass (wire resistance not extracted) |
@@ -433,5 +442,6 @@ and the capacitor bank, and their benches, so the run ends SIGNOFF OPEN. Until t
 sources and the cmstep bench uses bench capacitors. HD3 misses the sizing's target at ss_hot and ff_hot_1v62
 (section 10). The own DAC1 full-scale check of I_FS/(Gm1 V_FS) comes with DAC1.
 
-The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 59,643 um2, and the bank needs
+The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 59,244 um2 (CI run of commit 39d79be),
+and the bank needs
 20,354 um2 of MiM plates, so the stretch row cannot be met with these sizes. signoff/pending lists every open item.
