@@ -9,10 +9,10 @@ int1_gm common-mode loop step at trim codes 0 and 31
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
-.param iu_ratio = 3.9588
-.param cfix    = 9.502p
-.param cfloat  = 0.198p
-.param clsb    = 0.351p
+.param iu_ratio = 2.2975
+.param cfix    = 9.19p
+.param cfloat  = 0.191p
+.param clsb    = 0.34p
 .param code    = 0
 .param vstep   = 10m
 

@@ -9,7 +9,7 @@ int1_gm output common mode over the differential swing
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
-.param iu_ratio = 3.9588
+.param iu_ratio = 2.2975
 .param idist   = 21u
 
 * ----------------------------------------------------------------------------
@@ -58,7 +58,7 @@ let common = (v(outp) + v(outn))/2 - v(vcm)
 set rest = $&common
 
 * positive end
-alter Vdiff dc = 0.3
+alter Vdiff dc = 0.18
 op
 let common = (v(outp) + v(outn))/2 - v(vcm)
 set plus_cm   = $&common
@@ -66,7 +66,7 @@ set plus_high = $&v(outp)
 set plus_low  = $&v(outn)
 
 * negative end
-alter Vdiff dc = -0.3
+alter Vdiff dc = -0.18
 op
 let common = (v(outp) + v(outn))/2 - v(vcm)
 set minus_cm   = $&common

@@ -228,10 +228,9 @@ The findings of the review of the revision and their coverage are given in the f
      - The fault is the gate level, not its supply tracking. The gate comes from a replica of the pair and
        cascode (section 3.2).
      - int1_gm takes the cascode gate from the replica cascode M22 and RSH on the pair's source common mode, which
-       RX1 and RX2 sense, so the pair's drain follows its source. tests/swing.rs
-       (``every_transistor_saturated_at_the_swing_ends``) runs in ``make test`` at every corner at both swing
-       ends, with the 21 uA disturbance pushed, off and pulled and I_u sunk from each output, and requires 50 mV
-       of margin on every transistor. The eight swing_pull misses of the first cell are no longer listed.
+       RX1 and RX2 sense, so the pair's drain follows its source. tests/swing.rs (``swing_tt`` to ``swing_fs``,
+       one test a corner) runs in ``make test`` at every corner at both swing ends, with the 21 uA disturbance
+       pushed, off and pulled and I_u sunk from each output, and requires 50 mV of margin on every transistor. The eight swing_pull misses of the first cell are no longer listed.
    * - D2
      - At ss, -40 C, 1.62 V the cascode gate sat 46 to 58 mV below VDD against a pfet VDS,sat of 163 mV, so the
        feed ran in triode and delivered 7.1 of 16.7 uA. Lowering the gate is bounded by the pair's 80 mV margin at
@@ -240,9 +239,9 @@ The findings of the review of the revision and their coverage are given in the f
      - A wide weak-inversion pfet feed and a replica bias, with the window checked in one sweep at both corners.
        If no window exists, c1 is lowered in step 1 and no margin is eased (section 3.2).
      - ``cirquil size`` sizes the feed M21 at gm/ID 17 /V (33 fingers at L = 1 um), so that it stays saturated 0.1 V
-       below vdd with the cascode gate at ss_cold. tests/window.rs (``cascode_gate_inside_its_window``) runs in
-       ``make test`` at ss_cold and ff_hot_1v62 at both swing ends, with the disturbance pushed, off and pulled, and
-       gives the room below and above the gate and the common window (int1_gm datasheet, section 11).
+       below vdd with the cascode gate at ss_cold. tests/window.rs (``window_ss_cold`` and ``window_ff_hot_1v62``) runs
+       in ``make test`` at ss_cold and ff_hot_1v62 at both swing ends, with the disturbance pushed, off and pulled,
+       and gives the room below and above the gate and the common window (int1_gm datasheet, section 11).
    * - D3
      - With a pole at node Y the common-mode overshoot at tt with 4.45 pF per output rose from 43 % to 53, 66 and
        80 % with 0.5, 2 and 10 pF at Y. Capacitance alone gave 7.6 to 10.1 % on the schematic and more after
@@ -262,7 +261,42 @@ I_u with bench current sources, and the cmstep bench of D3 uses bench capacitors
 is drawn. The common-mode error under the block's mismatch, from Monte Carlo, comes with the mc bench, not built
 yet.
 
-3 Second review of the plan
+3 Findings of the review of the DAC1, bank and int1 revision
+============================================================
+
+The design review of the architecture, section 3, lists the findings of a review of the plan as revised after the
+sized int1_gm. The finding that concerns int1_gm alone is given below in the form of the first table. The findings
+on DAC1, the capacitor bank and int1 come with those parts.
+
+The finding and its coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 9 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - With full-scale input (1.25 V +- 0.125 V) at ff, 85 C, 1.62 V and the outputs at a swing end, M1's source
+       rose 83 mV while the replica held the cascode gate, and M1 fell 66, 47 and 25 mV short of its 50 mV margin
+       (disturbance pushed, off and pulled). At ss, -40 C, 1.62 V it fell 39 to 13 mV short.
+     - serious
+     - The window sweep and the saturation test set the inputs at rest and at full scale in both polarities. The
+       sizing's own levers come first, then a lower V_FS in step 1, and no margin is eased (section 3.2).
+     - tests/swing.rs (``swing_tt`` to ``swing_fs``) and tests/window.rs (``window_ss_cold`` and
+       ``window_ff_hot_1v62``) run 18 cases at each corner (the inputs at rest and at full scale in both
+       polarities, 1.25 V +- V_FS/2 on each side, crossed with both swing ends and the disturbance pushed, off and
+       pulled), built by
+       src/checks/cases.rs from specs/reference.toml. With V_FS = 0.25 V no lever of the sizing closed the window
+       (int1_gm datasheet, section 11), so V_FS is 0.15 V, the output swing +-0.09 V per side and I_u
+       2.2975 IREF, and ``cirquil size`` places the pair's drain 0.281 V above its source common mode. Both tests
+       pass at every corner, with the least margin of 1 mV (M10, M13) at ff_hot_1v62 and 5 to 6 mV (M5c at fs, M1
+       at ss_hot).
+
+4 Second review of the plan
 ===========================
 
 A second review of the plan, filed as the issue "Cases from a second review of the plan", found four further cases

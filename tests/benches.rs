@@ -47,18 +47,18 @@ fn gm_reads_known_transconductance_and_resistance() {
     near(&figures, "gain_est_db", 52.04, 0.05);
 }
 
-// 21 uA pushed into each output and I_u = 3.9605 IREF (39.6 uA) sunk from it
-// leave -18.6 uA over 10 kOhm, so the rest sits 186.1 mV low. The larger
-// shift (0.1 V/V at 0.3 V) lies on the plus side in case a and on the minus
+// 21 uA pushed into each output and I_u = 2.2975 IREF (22.98 uA) sunk from
+// it leave -1.98 uA over 10 kOhm, so the rest sits 19.8 mV low. The larger
+// shift (0.1 V/V at 0.18 V) lies on the plus side in case a and on the minus
 // side in case b, and the picks must not depend on which.
 #[test]
 fn swing_picks_the_larger_shift_in_both_orders() {
     for stub in ["stub_swing_a", "stub_swing_b"] {
         let figures = run("swing", stub).unwrap();
-        near(&figures, "cm_rest_mv", -186.05, 0.5);
-        near(&figures, "cm_shift_mv", 30.0, 0.2);
-        near(&figures, "out_high_v", 1.09395, 0.001);
-        near(&figures, "out_low_v", 0.77895, 0.001);
+        near(&figures, "cm_rest_mv", -19.755, 0.05);
+        near(&figures, "cm_shift_mv", 18.0, 0.05);
+        near(&figures, "out_high_v", 1.188245, 0.0001);
+        near(&figures, "out_low_v", 0.999245, 0.0001);
     }
 }
 
@@ -98,6 +98,23 @@ fn bench_parameters_follow_the_sizing() {
         let value = parameter("cmstep", name);
         assert!((value - wanted).abs() < 1e-3, "cmstep.sp: {} {} pF against {} pF", name, value, wanted);
     }
+}
+
+// The swing bench's ends are the specification's, +-2 swing_per_side_v of
+// x1, as the saturation test's cases have them.
+#[test]
+fn swing_ends_follow_the_specification() {
+    let spec = cirquil::spec::load(Path::new("specs/reference.toml")).unwrap();
+    let text = std::fs::read_to_string("benches/swing.sp").unwrap();
+    let mut ends: Vec<f64> = text
+        .lines()
+        .filter_map(|l| l.strip_prefix("alter Vdiff dc = "))
+        .map(|v| v.trim().parse::<f64>().unwrap_or_else(|_| panic!("swing.sp: Vdiff end {} is not a number", v)))
+        .collect();
+    ends.sort_by(f64::total_cmp);
+    let end = 2.0 * spec.swing_per_side_v;
+    assert_eq!(ends.len(), 2, "swing.sp alters Vdiff {} times", ends.len());
+    assert!((ends[0] + end).abs() < 1e-9 && (ends[1] - end).abs() < 1e-9, "swing.sp ends {:?} against +-{}", ends, end);
 }
 
 #[test]

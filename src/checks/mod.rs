@@ -2,6 +2,7 @@
 // checks/mod.rs -- the project's own checks
 // ============================================================================
 
+pub mod cases;
 pub mod misses;
 pub mod prediction;
 pub mod saturation;

@@ -33,7 +33,10 @@ const PAIR_GM_ID: f64  = 16.5;
 // degeneration factor gm R_deg/2 is (gm/ID) times this drop.
 const TAP_V: f64       = 0.245;
 const SENSE_RATIO: f64 = 7.0;
-const PAIR_VDS: f64    = 0.248;
+// The pair's drain above its source common mode. With full-scale input one
+// source rises by most of V_FS/2, so the level is set where the pair at
+// ss_hot and the cascodes at ff_hot_1v62 keep equal room over the swing cases.
+const PAIR_VDS: f64    = 0.281;
 
 const CASCODE_L: f64     = 0.5;
 const CASCODE_GM_ID: f64 = 23.0;
@@ -536,7 +539,7 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
         res("r_sense", "RX1 RX2", model, (c.r_sense.0, c.r_sense.1, 1), format!(
             "{} R_deg/2, so the replica sits on the pair's source common mode and not on the tail node", SENSE_RATIO)),
         res("r_shift", "RSH", model, (c.r_shift.0, c.r_shift.1, 1), format!(
-            "IREF (R_sense/2 + R_shift) = {} V, the pair's drain above its source", PAIR_VDS)),
+            "IREF (R_sense/2 + R_shift) = {} V, the pair's drain above its source common mode, centring the cascode gate window with full-scale input", PAIR_VDS)),
         res("r_load", "RL1 RL2", model, c.r_load, format!("{} V at I_D + I_u", LOAD_DROP_V)),
         res("r_bias", "RB", model, (c.r_bias.0, c.r_bias.1, 1), format!("load ratio {} times R_load", c.load_ratio)),
         res("r_cmfb_bias", "RT", model, r_cmfb_bias, format!("R_bias / {}", CMFB_BIAS_RATIO)),

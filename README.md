@@ -23,7 +23,10 @@ The following tools must be on the machine.
 | Magic, netgen, KLayout | extraction, LVS and DRC, run by the sign-off command |
 | sky130A under $PDK_ROOT | models and technology files; layer numbers and rules are read from it |
 | `signoff` | the project's sign-off command |
-| Python 3.11 | the coefficient check, the gm/ID table check and the noise and HD3 second calculations, with numpy, scipy and sympy at the versions of tests/requirements.txt |
+| Python 3.11 or 3.13 | the coefficient check, the gm/ID table check and the noise and HD3 second calculations, with numpy, scipy and sympy from tests/requirements.txt in the venv build/venv, which .ci/run makes with `python3 -m venv` (on Debian after installing python3.13-venv where it is missing) and which `make test` outside CI takes as `PYTHON=build/venv/bin/python` |
+
+Outside CI, the same venv is made with `python3 -m venv build/venv` and
+`build/venv/bin/python -m pip install -r tests/requirements.txt`.
 
 The crates gds21 and lef21 are used at the versions named above, which crates.io serves.
 
@@ -37,7 +40,7 @@ signoff/int1.limits.toml.
 
 While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`. .ci/run runs every
 bench on the extracted netlist at all eight corners and keeps each run's folder under build/ci. Until DAC1 is drawn,
-every bench sinks I_u (3.9588 IREF, 39.6 uA at tt) from each output with a bench current source. The benches are
+every bench sinks I_u (2.2975 IREF, 23.0 uA at tt) from each output with a bench current source. The benches are
 listed in the following table.
 
 | bench | figures | use |
@@ -119,8 +122,8 @@ operating point, with the corners read from the locked limits. The checks are li
 | check | runs in | holds |
 |---|---|---|
 | tests/saturation.rs | `make test` | every transistor saturated at the op bench's point at tt and ss_cold |
-| tests/swing.rs | `make test` | every transistor saturated at both swing ends at every corner, with the 21 uA disturbance pushed, off and pulled and I_u sunk from each output |
-| tests/window.rs | `make test` | the cascode gate window at ss_cold and ff_hot_1v62 at both swing ends, with the room below the gate (pair) and above it (cascodes and feed) |
+| tests/swing.rs | `make test` | every transistor saturated at both swing ends (+-2 swing_per_side_v of x1) at every corner, with the inputs at rest and at full scale (1.25 V +- V_FS/2 on each side, both polarities), the 21 uA disturbance pushed, off and pulled, and I_u sunk from each output |
+| tests/window.rs | `make test` | the cascode gate window at ss_cold and ff_hot_1v62 over the cases of tests/swing.rs, with the room below the gate (pair) and above it (cascodes and feed) |
 | `cirquil prediction` | .ci/run | the sizing's predictions against the gm and gm_noise runs at every corner, and the C_d centring |
 | `cirquil targets` | .ci/run | the sizing's targets at every corner |
 | tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
@@ -144,7 +147,7 @@ The repository is laid out as in the following table.
 | src/sizing/ | step 3, the sizing of int1_gm from the tables, the res_high_po model at each corner, the sizing.toml records |
 | src/cells/ | the typed cell descriptions drawn from sizing.toml, their floorplans, the LEF writer |
 | src/layout/ | sky130 layers and rules, device drawers, guard rings, the router, the GDS writer |
-| src/checks/ | the project's own checks (saturation, cascode gate window, predictions, targets, listed misses) |
+| src/checks/ | the project's own checks (saturation, the swing-end cases, cascode gate window, predictions, targets, listed misses) |
 | benches/ | ngspice decks run by the sign-off command |
 | signoff/ | int1.toml, the locked int1.limits.toml, pending |
 | views/ | committed small views (SPICE, LEF), equal to the built ones |

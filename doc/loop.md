@@ -26,8 +26,8 @@ given in the following table.
 | quantizer | 33 levels |
 | DAC1, DAC2, DAC3 | 3 levels, 9 + 4 levels, 33 + 8 levels |
 | a1, b1, c1, c2 | 1, 1, 0.35, 1 (chosen) |
-| V_FS | 0.25 V peak differential |
-| integrator 1 swing | +-0.15 V per side around VCM |
+| V_FS | 0.15 V peak differential |
+| integrator 1 swing | +-0.09 V per side around VCM |
 
 A specification that does not parse stops the command with the file, the line and the key. An unknown key, a
 missing key, an OSR that does not equal fs / (2 band), an NTF of the wrong length and a DAC pulse other than NRZ
@@ -85,27 +85,30 @@ record, and the step at the record's edge then shows as a white floor. At some a
 
 The peaks and SQNR below were printed by `cirquil loop specs/reference.toml` at commit 11f2ad1, with a sine at
 667.0 kHz (a third of the band, as in the reference paper's histograms). Peaks are in units of full scale, and the
-per-side swing of integrator 1 is x1 V_FS / 2. They are given in the following table.
+per-side swing of integrator 1 is x1 V_FS / 2. V_FS was lowered from 0.25 V to 0.15 V by the full-scale input
+repair of int1_gm (int1_gm datasheet, section 6). The loop is written in units of full scale, so the peaks and the
+SQNR are unchanged, and the per-side column below is the run's x1 at V_FS = 0.15 V, as `cirquil loop` printed it
+at commit COMMIT. They are given in the following table.
 
 | input | x1 peak | x2 peak | quantizer input peak | integrator 1 per side | SQNR | ideal formula |
 |---|---|---|---|---|---|---|
-| -3 dBFS | 0.986 | 0.902 | 0.800 | 0.123 V | 75.7 dB | 76.2 dB |
-| 0 dBFS | 1.188 | 1.243 | 1.265 | 0.149 V | 68.3 dB | 79.2 dB |
+| -3 dBFS | 0.986 | 0.902 | 0.800 | 0.074 V | 75.7 dB | 76.2 dB |
+| 0 dBFS | 1.188 | 1.243 | 1.265 | 0.089 V | 68.3 dB | 79.2 dB |
 
 The ideal formula is the second-order SQNR of a 33-level quantizer, (A^2 / 2) / (Delta^2 / 12 pi^4 / (5 OSR^5)).
 At -3 dBFS the run lies 0.5 dB below it, and a unit test holds the two within 1 dB. At 0 dBFS the quantizer input
 reaches 1.265 of full scale and overloads, so the formula does not apply there.
 
-c1 = 0.35 keeps integrator 1 within +-0.15 V per side at the reference tone. The peak at 0 dBFS is 0.1485 V, 1.5 mV
+c1 = 0.35 keeps integrator 1 within +-0.09 V per side at the reference tone. The peak at 0 dBFS is 0.0891 V, 0.9 mV
 inside the limit. `cirquil loop` fails when the limit is exceeded and names the c1 that would meet it, because x1
 scales with c1 while the loop's decisions stay the same. C4 of the design review had c1 = 0.5. Scaled by 0.5 / 0.35,
 this run gives peaks of 1.41 and 1.70 of full scale, close to the 1.32 to 1.68 of that finding.
 
 The test tests/loop_swing.rs moves the tone across the band (5 to 90 %) at -3 and 0 dBFS, on the loop code of
 commit 11f2ad1. At 5 % of the band
-(100 kHz) and 0 dBFS, x1 peaks at 1.205 of full scale, which is 0.1506 V per side and 0.6 mV over the limit. The
-case is listed as a miss in signoff/pending (loop_swing_5pct_0dbfs). Every other tone stays inside the limit, with
-the largest peak 1.190 (0.1488 V) at 70 %.
+(100 kHz) and 0 dBFS, x1 peaks at 1.205 of full scale, which is 0.0904 V per side at V_FS = 0.15 V and 0.4 mV over
+the limit. The case is listed as a miss in signoff/pending (loop_swing_5pct_0dbfs). Every other tone stays inside
+the limit, with the largest peak 1.190 (0.0893 V) at 70 %.
 
 ## 4 Checks
 
@@ -119,7 +122,7 @@ The checks of this step are given in the following table.
 | integrator state | x1 at every sample against its closed form c1 (b1 A (1 - cos w n) / w - a1 sum of v1), within 1e-9 | unit test x1_follows_its_closed_form |
 | SQNR | the run against the ideal second-order formula at -3 dBFS, within 1 dB | unit test |
 | truncation error cancellation | a three-level DAC1 reaches the SQNR of a 33-level one within 0.5 dB, and removing HTC1 costs more than 10 dB | unit tests |
-| swing | integrator 1 per side against +-0.15 V at every amplitude | `cirquil loop`, tests/loop_swing.rs |
+| swing | integrator 1 per side against +-0.09 V at every amplitude | `cirquil loop`, tests/loop_swing.rs |
 
 At commit 11f2ad1 the scipy and sympy paths agreed with the tool within 6.7e-15 (d2 was the worst). The fault
 no_loop_delay (tests/faults/no_loop_delay.patch) drops e^-s from every branch. The patched tool then solves
