@@ -133,8 +133,10 @@ The findings and their coverage are given in the following table.
      - serious
      - c1 = 0.35 (d2 = 1.857, a2 = 0.875), V_FS = 0.25 V and a swing of +-0.15 V per side (sections 2.2 and 3.1).
      - ``cirquil loop specs/reference.toml`` (run in ``make test``) gives an x1 peak of 1.188 of full scale at
-       0 dBFS, 0.1485 V per side, at commit 11f2ad1, and fails above 0.15 V. tests/loop_swing.rs moves the tone
-       across the band. At 5 % of the band and 0 dBFS the peak is 0.1506 V, which is listed as the miss
+       0 dBFS, 0.1485 V per side at V_FS = 0.25 V (commit 11f2ad1), and fails above the specification's swing.
+       Finding E1 (section 3) lowered V_FS to 0.15 V and the swing to +-0.09 V per side, where the same peak is
+       0.0891 V (commit 5a1f885). tests/loop_swing.rs moves the tone across the band. At 5 % of the band and
+       0 dBFS the peak is 1.205 of full scale (0.0904 V per side), which is listed as the miss
        loop_swing_5pct_0dbfs. The ac bench at the swing ends comes with the top cell int1 and its ac bench,
        not built yet.
    * - A6
@@ -175,7 +177,8 @@ The findings and their coverage are given in the following table.
      - serious
      - I_u is sized from the simulated Gm1, and an own check holds I_FS/(Gm1 V_FS) within 3 % at each corner
        (sections 3.5 and 6.2).
-     - ``cirquil size`` sets I_u = Gm1 V_FS from Gm1 predicted at tt (39.59 uA, or 3.9588 IREF), and every bench of
+     - ``cirquil size`` sets I_u = Gm1 V_FS from Gm1 predicted at tt (22.97 uA, or 2.2975 IREF, at V_FS = 0.15 V
+       from commit 5a1f885), and every bench of
        int1_gm sinks that current from each output with a copy of the bench reference until DAC1 is drawn. The own
        check of I_FS/(Gm1 V_FS) within 3 % at each corner is not built, because DAC1 is not.
    * - A11

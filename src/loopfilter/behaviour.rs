@@ -541,7 +541,7 @@ mod tests {
 
     #[test]
     fn swing_verdict_limits_and_order() {
-        // 0.15 V per side at V_FS 0.25 V is x1 = 1.2
+        // 0.09 V per side at V_FS 0.15 V is x1 = 1.2
         let (spec, _) = reference();
         assert!(swing_verdict(&spec, &[outcome(-3.0, 1.0), outcome(0.0, 1.1999)]).is_ok());
         let error = swing_verdict(&spec, &[outcome(-3.0, 1.0), outcome(0.0, 1.2001)]).unwrap_err();

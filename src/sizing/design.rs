@@ -404,7 +404,9 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
             break;
         }
     }
-    let (c, mut figures) = chosen.ok_or(format!("no load ratio from 10 to 30 meets {} nV/rtHz and {} dB", NOISE_DESIGN_NV, GAIN_DESIGN_DB))?;
+    let (c, mut figures) = chosen.ok_or_else(|| {
+        format!("no load ratio from 10 to 30 meets {} nV/rtHz and {} dB; the search ended on: {}", NOISE_DESIGN_NV, GAIN_DESIGN_DB, log[log.len().saturating_sub(2)..].join("; "))
+    })?;
     let at_tt = figures.iter().find(|f| f.corner == "tt").expect("tt predicted").clone();
     let noisiest = worst(&figures, |f| f.noise_nv, true).clone();
     let flattest = worst(&figures, |f| f.gain_db, false).clone();
@@ -545,7 +547,7 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
         res("r_cmfb_bias", "RT", model, r_cmfb_bias, format!("R_bias / {}", CMFB_BIAS_RATIO)),
         res("r_y", "RY", model, r_y, format!("R_bias IREF / I_Y ({:.1} uA)", i_y * 1e6)),
         res("r_cmfb", "RS1 RS2", model, (r_cmfb.0, r_cmfb.1, 1), format!(
-            "{} V over the {} uA pair tail keeps each pair linear over the 0.15 V swing", CMFB_LINEAR_V, CMFB_TAIL_A * 1e6)),
+            "{} V over the {} uA pair tail keeps each pair linear over the output swing", CMFB_LINEAR_V, CMFB_TAIL_A * 1e6)),
     ];
 
     let predictions = figures

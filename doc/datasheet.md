@@ -6,7 +6,7 @@ build/reference/sizing.toml, and `cirquil build` draws it from that file (src/ce
 LEF. DAC1, the capacitor bank and the top cell int1 are not drawn yet, so the rows of the specification, which are
 written for int1, are still open.
 
-Until DAC1 is drawn, every bench sinks I_u = 3.9588 IREF (39.6 uA at tt) from each output with a bench current
+Until DAC1 is drawn, every bench sinks I_u = 2.2975 IREF (23.0 uA at tt) from each output with a bench current
 source, a copy of the bench reference current, as the two DAC1 units will at every word. Until the capacitor bank
 is drawn, the capacitors of the cmstep bench are bench capacitors of the sized values.
 
@@ -22,9 +22,11 @@ differential signal they lie in parallel with R_deg.
 The cascode gate (node ncas) comes from a replica. The pfet M21, a wide device in weak inversion, sources IREF into
 ncas as a copy of iref (M17 into the diode M18). This current flows down through the diode-connected replica
 cascode M22, which runs at the cascodes' current density, and through RSH and the two sense resistors into the
-pair's sources. The replica's source thus sits IREF (R_sense/2 + R_shift) = 0.248 V above the pair's source common
-mode, and the cascode gate one cascode VGS above that. The pair's drain then follows its source at about 0.248 V
-at every corner and supply. The replica is placed on the pair's source common mode rather than on the tail node,
+pair's sources. The replica's source thus sits IREF (R_sense/2 + R_shift) = 0.281 V above the pair's source common
+mode, and the cascode gate one cascode VGS above that. The pair's drain then follows its source common mode at about
+0.281 V at every corner and supply. With the input at full scale one source rises by most of V_FS/2 while the
+common mode stays, so this level is set where the pair and the cascodes keep equal room over the swing cases of
+section 11. The replica is placed on the pair's source common mode rather than on the tail node,
 because on the tail node the pair's drain would move by I_D R_deg/2 when the 21 uA disturbance changes I_D (about
 31 mV at each swing end in the design study).
 
@@ -66,52 +68,50 @@ same met3 tracks.
 ## 3 Sizes
 
 The sizes are given in the following table, as `cirquil size specs/reference.toml` wrote them into
-build/reference/sizing.toml at commit 3af83cd. Every nfet finger is 5 um wide and every pfet finger 4 um wide, the
-widths at which the gm/ID tables were swept. A device of several fingers is written with m and mult both equal to
-its finger count. Every res_high_po piece is 1.41 um wide, and a resistor of several pieces is drawn as pieces in
-series (RX11 to RX13) or as strings in parallel (RL1a, RL1b). The last column gives the figure that set each size,
-at tt, and resistor values are at tt.
+build/reference/sizing.toml at commit 5a1f885, with V_FS = 0.15 V. Every nfet finger is 5 um wide and every pfet
+finger 4 um wide, the widths at which the gm/ID tables were swept. A device of several fingers is written with m and
+mult both equal to its finger count. Every res_high_po piece is 1.41 um wide, and a resistor of several pieces is
+drawn as pieces in series (RX11 to RX13) or as strings in parallel (RL1a, RL1b). The last column gives the figure
+that set each size, at tt, and resistor values are at tt.
 
 | devices | kind | L (um) | fingers or pieces | set by |
 |---|---|---|---|---|
-| M1, M2 | nfet_01v8 | 2 | 30 each | I_D of 98.3 uA at gm/ID 16.5 /V (0.656 uA/um), L of 2 um for flicker and area |
-| M1c, M2c | nfet_01v8 | 0.5 | 100 each | I_D at gm/ID 23 /V in weak inversion, so the low output needs only 0.1 V across the cascode |
-| M5f | nfet_01v8 | 1 | 50 | 60 % of the tail current of 206.7 uA (2 I_D and the replica's IREF), mirrored from M8 (0.946 of the ratio at the tail node's 0.247 V) |
-| M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 4 for the steered 88.5 uA, a CMFB conductance of 1.27 mS (33 mV of shift for a 42 uA pull) |
+| M1, M2 | nfet_01v8 | 2 | 29 each | I_D of 95.3 uA at gm/ID 16.5 /V (0.657 uA/um), L of 2 um for flicker and area |
+| M1c, M2c | nfet_01v8 | 0.5 | 95 each | I_D at gm/ID 23 /V in weak inversion, so the low output needs only 0.1 V across the cascode |
+| M5f | nfet_01v8 | 1 | 48 | 60 % of the tail current of 200.5 uA (2 I_D and the replica's IREF), mirrored from M8 (0.946 of the ratio at the tail node's 0.247 V) |
+| M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 4 for the steered 87.0 uA, a CMFB conductance of 1.27 mS (33 mV of shift for a 42 uA pull) |
 | M16 | nfet_01v8 | 0.5 | 3 | keeps M5c near weak inversion when the push raises its current |
 | M8 | nfet_01v8 | 1 | 4 | IREF of 10 uA in weak inversion, at the length of the fixed tail |
 | M7 | nfet_01v8 | 1 | 4 | 1:1 copy of IREF into the load diode |
 | M17 | nfet_01v8 | 1 | 4 | 1:1 copy of IREF into the replica feed |
-| M3, M4 | pfet_01v8 | 6 | 168 each | I_D + I_u = 140.0 uA at gm/ID 9.5 /V, L the shortest of 4, 6 and 8 um whose predicted worst gain reaches 46.5 dB (47.27 dB at ss_hot) |
-| M6 | pfet_01v8 | 6 | 12 | load ratio of 14 to IREF |
+| M3, M4 | pfet_01v8 | 6 | 144 each | I_D + I_u = 120.0 uA at gm/ID 9.5 /V, L the shortest of 4, 6 and 8 um whose predicted worst gain reaches 46.5 dB (48.33 dB at ss_hot) |
+| M6 | pfet_01v8 | 6 | 12 | load ratio of 12 to IREF |
 | M18 | pfet_01v8 | 1 | 33 | IREF at gm/ID 17 /V, weak inversion |
 | M21 | pfet_01v8 | 1 | 33 | IREF at gm/ID 17 /V, so it stays saturated 0.1 V below vdd with the cascode gate at ss_cold |
-| M22 | nfet_01v8 | 0.5 | 10 | the cascodes' current density at IREF (10 of 100 fingers) |
+| M22 | nfet_01v8 | 0.5 | 10 | the cascodes' current density at IREF (10 of 95 fingers) |
 | M19 | pfet_01v8 | 6 | 24 | 2 IREF for the CMFB tails |
 | M20 | nfet_01v8 | 2 | 8 | diode of the CMFB tails |
 | M9, M10, M12, M13 | nfet_01v8 | 1 | 4 each | 60 uA each at gm/ID 12 /V, weak inversion at VCM |
 | M11a, M11b, M14a, M14b | nfet_01v8 | 2 | 24 each | 60 uA each, half of each pair's tail |
-| M15 | pfet_01v8 | 6 | 163 | the vcm sides of both pairs (110.3 uA) and the 24.03 uA of M16, so the pairs balance at VCM |
-| RD1, RD2 | res_high_po | | 9.39 um each, 2440.5 Ohm | I_D R_deg/2 = 0.245 V, so gm R_deg/2 = 3.93 for the HD3 target |
-| RX1, RX2 | res_high_po | | 3 x 23.52 um each, 17,084 Ohm | 7 R_deg/2, which places the replica on the pair's source common mode (R_eff 4271 Ohm with R_deg) |
-| RSH | res_high_po | | 3 x 22.325 um, 16,259 Ohm | IREF (R_sense/2 + R_shift) = 0.248 V, the pair's drain above its source |
-| RL1, RL2 | res_high_po | | 2 x 2.515 um in parallel each, 428.6 Ohm | 0.06 V at I_D + I_u |
-| RB | res_high_po | | 24.845 um, 6000 Ohm | load ratio 14 times R_load |
+| M15 | pfet_01v8 | 6 | 163 | the vcm sides of both pairs (110.3 uA) and the 23.62 uA of M16, so the pairs balance at VCM |
+| RD1, RD2 | res_high_po | | 9.76 um each, 2525.7 Ohm | I_D R_deg/2 = 0.245 V, so gm R_deg/2 = 3.95 for the HD3 target |
+| RX1, RX2 | res_high_po | | 3 x 24.38 um each, 17,678 Ohm | 7 R_deg/2, which places the replica on the pair's source common mode (R_eff 4420 Ohm with R_deg) |
+| RSH | res_high_po | | 4 x 19.70 um, 19,260 Ohm | IREF (R_sense/2 + R_shift) = 0.281 V, the pair's drain above its source common mode, which centres the cascode gate window with full-scale input (section 11) |
+| RL1, RL2 | res_high_po | | 2 x 3.135 um in parallel each, 500.0 Ohm | 0.06 V at I_D + I_u |
+| RB | res_high_po | | 24.845 um, 6000 Ohm | load ratio 12 times R_load |
 | RT | res_high_po | | 11.82 um, 3000 Ohm | R_bias / 2 |
-| RY | res_high_po | | 2 x 2.67 um in parallel, 446.4 Ohm | R_bias IREF / I_Y, with I_Y = 134.3 uA |
-| RS1, RS2 | res_high_po | | 13.99 um each, 3500 Ohm | 0.42 V across the 120 uA pair tail, so each CMFB pair stays linear over the 0.15 V swing |
+| RY | res_high_po | | 2 x 2.685 um in parallel, 448.1 Ohm | R_bias IREF / I_Y, with I_Y = 133.9 uA |
+| RS1, RS2 | res_high_po | | 13.99 um each, 3500 Ohm | 0.42 V across the 120 uA pair tail, so each CMFB pair stays linear over the output swing |
 
-Gm1 follows from the noise. `cirquil size`, which took 4.89 s in the CI run of commit 3af83cd, raises the load ratio
-(the load current over IREF) from 10 until the predicted worst noise falls under its design figure of 25 nV/rtHz,
-which keeps room under the 28 nV/rtHz target for extraction. It stopped at a ratio of 14, with 24.61 nV/rtHz at
-ff_hot_1v62 against 25.53 nV/rtHz at a ratio of 13. The pair's current, and with it Gm1, follows from the load
-current less I_u.
+Gm1 follows from the noise. `cirquil size` raises the load ratio (the load current over IREF) from 10 until the
+predicted worst noise falls under its design figure of 25 nV/rtHz, which keeps room under the 28 nV/rtHz target
+for extraction. At commit 5a1f885 it stopped at a ratio of 12, with 24.10 nV/rtHz at ff_hot_1v62 against
+25.15 nV/rtHz at a ratio of 11. The pair's current, and with it Gm1, follows from the load current less I_u, so the
+lower I_u of V_FS = 0.15 V leaves more of each load current to the pair, and the ratio fell from 14 to 12.
 
-The drawing adds a dummy that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row). Up to
-commit 3af83cd it also drew the res_high_po pieces RDUM1 and RDUM2 on vss beside the lone pieces of RB and RT, to
-give the router a second via column on their straps. From commit 39d79be the straps of every resistor row span
-the row's rpm outline instead, and those two pieces are gone. The bench's I_u of 39.59 uA is
-Gm1 V_FS, with Gm1 = 158.4 uS predicted at tt and V_FS = 0.25 V, and the benches copy it as 3.9588 IREF.
+The drawing adds a dummy that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row). The
+bench's I_u of 22.97 uA is Gm1 V_FS, with Gm1 = 153.2 uS predicted at tt and V_FS = 0.15 V, and the benches copy it
+as 2.2975 IREF.
 
 ## 4 Capacitors
 
@@ -120,29 +120,29 @@ capacitance, so a grounded capacitor of C_g on each side counts as C_g/2.
 
 | item | value | set by |
 |---|---|---|
-| nominal C_d | 7.070 pF | Gm1/(2 pi f_u) with Gm1 = 158.4 uS predicted at tt and f_u = 3.565 MHz |
-| fixed part, each output to vss | 9.502 pF | the two grounded parts give 96 % of the code 0 capacitance (0.70 C_d) |
-| floating part | 0.198 pF | the rest of the code 0 capacitance |
-| trim, each output to vss | 5 bits, LSB 0.351 pF | 0.70 of C_d at code 0 to 1.47 at code 31, a step of 0.0248 of C_d |
-| MiM plate area | 20,354 um2 | cap_mim_m3_1 plates of the fixed, floating and trim parts of both sides |
+| nominal C_d | 6.838 pF | Gm1/(2 pi f_u) with Gm1 = 153.2 uS predicted at tt and f_u = 3.565 MHz |
+| fixed part, each output to vss | 9.190 pF | the two grounded parts give 96 % of the code 0 capacitance (0.70 C_d) |
+| floating part | 0.191 pF | the rest of the code 0 capacitance |
+| trim, each output to vss | 5 bits, LSB 0.340 pF | 0.70 of C_d at code 0 to 1.47 at code 31, a step of 0.0248 of C_d |
+| MiM plate area | 19,685 um2 | cap_mim_m3_1 plates of the fixed, floating and trim parts of both sides |
 
 A trim capacitor placed between the outputs and switched on both plates gives the same differential step with half
 the capacitance of each grounded one, and one of it stands in place of two. With the trim placed so, the plates
-would take 12,245 um2 (printed by `cirquil size` at commit b60bc19). The common-mode load at code 31 would then be
+would take 11,846 um2 (printed by `cirquil size` at commit 5a1f885). The common-mode load at code 31 would then be
 that of code 0, whose step section 13 gives. The bank is not drawn yet, so the grounded trim of the architecture,
 section 3.2, is the one sized here.
 
 The trim that each corner needs is its predicted Gm1 over the nominal Gm1, divided by the corner's cap_mim_m3_1
-factor (with the edge term). The needed factors that `cirquil size` printed in the CI run of commit 3af83cd are
-given in the following table. They span 0.744 (ff_hot_1v62) to 1.377 (ff_cold), inside the range of 0.70 to 1.47,
-and `cirquil size` fails when a corner falls outside it.
+factor (with the edge term). The needed factors that `cirquil size` printed at commit 5a1f885 are given in the
+following table. They span 0.744 (ff_hot_1v62) to 1.377 (ff_cold), inside the range of 0.70 to 1.47, and
+`cirquil size` fails when a corner falls outside it.
 
 | corner | needed factor |
 |---|---|
 | tt | 1.000 |
-| ss_1v62 | 0.999 |
-| ss_cold | 1.373 |
-| ss_hot | 0.751 |
+| ss_1v62 | 1.000 |
+| ss_cold | 1.375 |
+| ss_hot | 0.752 |
 | ff_cold | 1.377 |
 | ff_hot_1v62 | 0.744 |
 | sf | 1.001 |
@@ -306,41 +306,113 @@ either passes. Both lie within the specification's -55 dBc. The degeneration fac
 
 ## 11 Cascode gate window
 
-The test cascode_gate_inside_its_window (tests/window.rs) runs the swing bench's operating point at ss_cold, where
-the feeding pfet M21 has the least headroom, and at ff_hot_1v62, where the pair has the least margin. At each
-corner it sets both swing ends (+-0.30 V differential, +-0.15 V per side) with the 21 uA disturbance pushed into
-each output, off, and pulled out of each output, and I_u sunk from each output. Lowering the cascode gate by some
-amount lowers the pair's drain by the same amount, so the room below the gate is the least saturation margin of
-M1 and M2. The room above it is the least margin of M1c, M2c and M21. Margins are counted beyond the 50 mV of the
-saturation check (beyond 0.1 V of vds in weak inversion). The common window is the least room on each side over
-the six points of a corner. The figures are given in the following table, as tests/window.rs printed them at
-commit cfd03b5, whose sizes and cell are those of commit 3af83cd. The swing end is given as v(outp) - v(outn).
+The tests window_ss_cold and window_ff_hot_1v62 (tests/window.rs) run the swing bench's operating point at ss_cold,
+where the feeding pfet M21 has the least headroom, and at ff_hot_1v62, where the pair has the least margin. At each
+corner they run the 18 cases that src/checks/cases.rs builds from specs/reference.toml. The inputs are at rest
+(1.25 V each) or at full scale in either polarity (inp at 1.25 V + V_FS/2 and inn at 1.25 V - V_FS/2, named "inp
+high", or the reverse), each at both swing ends (x1 at +-2 swing_per_side_v, +-0.18 V differential) with the 21 uA
+disturbance pushed into each output, off, or pulled out of each output, and I_u sunk from each output. Lowering the
+cascode gate by some amount lowers the pair's drain by the same amount, so the room below the gate is the least
+saturation margin of M1 and M2. The room above it is the least margin of M1c, M2c and M21. Margins are counted
+beyond the 50 mV of the saturation check (beyond 0.1 V of vds in weak inversion). The common window is the least
+room on each side over the 18 points of a corner. The swing end is given as v(outp) - v(outn).
 
-| corner | swing end | disturbance | gate (V) | room below (mV) | limited by | room above (mV) | limited by | width (mV) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | +0.30 V | pushed | 1.437 | 74 | M2 | 83 | M21 | 157 |
-| ss_cold | +0.30 V | off | 1.446 | 85 | M2 | 74 | M21 | 159 |
-| ss_cold | +0.30 V | pulled | 1.456 | 98 | M2 | 64 | M21 | 162 |
-| ss_cold | -0.30 V | pushed | 1.437 | 74 | M1 | 83 | M21 | 157 |
-| ss_cold | -0.30 V | off | 1.446 | 85 | M1 | 74 | M21 | 159 |
-| ss_cold | -0.30 V | pulled | 1.456 | 98 | M1 | 64 | M21 | 162 |
-| ss_cold | common window | | | 74 | M2 | 64 | M21 | 137 |
-| ff_hot_1v62 | +0.30 V | pushed | 1.421 | 50 | M2 | 99 | M21 | 149 |
-| ff_hot_1v62 | +0.30 V | off | 1.435 | 68 | M2 | 78 | M2c | 146 |
-| ff_hot_1v62 | +0.30 V | pulled | 1.451 | 88 | M2 | 1 | M2c | 89 |
-| ff_hot_1v62 | -0.30 V | pushed | 1.421 | 50 | M1 | 99 | M21 | 149 |
-| ff_hot_1v62 | -0.30 V | off | 1.435 | 68 | M1 | 78 | M1c | 146 |
-| ff_hot_1v62 | -0.30 V | pulled | 1.451 | 88 | M1 | 1 | M1c | 89 |
-| ff_hot_1v62 | common window | | | 50 | M1 | 1 | M2c | 50 |
+### 11.1 Window of the sized cell
 
-A window exists at both corners for +-0.15 V per side, so c1 stays at 0.35. At ss_cold the feed M21 keeps 64 to
-83 mV beyond its margin. The window is narrowest at ff_hot_1v62, where the cascode at the low output keeps only
-1 mV beyond its 50 mV margin with the disturbance pulled, and the pair keeps 50 mV with the disturbance pushed.
+The figures of the sized cell are given in the following table, as tests/window.rs printed them at commit 5a1f885.
+
+| corner | input | swing end | disturbance | gate (V) | room below (mV) | limited by | room above (mV) | limited by | width (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | rest | +0.18 V | pushed | 1.469 | 101 | M2 | 51 | M21 | 151 |
+| ss_cold | rest | +0.18 V | off | 1.478 | 112 | M2 | 42 | M21 | 154 |
+| ss_cold | rest | +0.18 V | pulled | 1.488 | 125 | M2 | 32 | M21 | 157 |
+| ss_cold | rest | -0.18 V | pushed | 1.469 | 101 | M1 | 51 | M21 | 151 |
+| ss_cold | rest | -0.18 V | off | 1.478 | 112 | M1 | 42 | M21 | 154 |
+| ss_cold | rest | -0.18 V | pulled | 1.488 | 125 | M1 | 32 | M21 | 157 |
+| ss_cold | inp high | +0.18 V | pushed | 1.470 | 34 | M1 | 50 | M21 | 84 |
+| ss_cold | inp high | +0.18 V | off | 1.479 | 46 | M1 | 41 | M21 | 86 |
+| ss_cold | inp high | +0.18 V | pulled | 1.490 | 59 | M1 | 30 | M21 | 89 |
+| ss_cold | inp high | -0.18 V | pushed | 1.470 | 33 | M1 | 50 | M21 | 83 |
+| ss_cold | inp high | -0.18 V | off | 1.479 | 44 | M1 | 41 | M21 | 85 |
+| ss_cold | inp high | -0.18 V | pulled | 1.490 | 57 | M1 | 30 | M21 | 87 |
+| ss_cold | inn high | +0.18 V | pushed | 1.470 | 33 | M2 | 50 | M21 | 83 |
+| ss_cold | inn high | +0.18 V | off | 1.479 | 44 | M2 | 41 | M21 | 85 |
+| ss_cold | inn high | +0.18 V | pulled | 1.490 | 57 | M2 | 30 | M21 | 87 |
+| ss_cold | inn high | -0.18 V | pushed | 1.470 | 34 | M2 | 50 | M21 | 84 |
+| ss_cold | inn high | -0.18 V | off | 1.479 | 46 | M2 | 41 | M21 | 86 |
+| ss_cold | inn high | -0.18 V | pulled | 1.490 | 59 | M2 | 30 | M21 | 89 |
+| ss_cold | common window | | | | 33 | M1 | 30 | M21 | 63 |
+| ff_hot_1v62 | rest | +0.18 V | pushed | 1.456 | 79 | M2 | 64 | M21 | 143 |
+| ff_hot_1v62 | rest | +0.18 V | off | 1.469 | 97 | M2 | 51 | M21 | 147 |
+| ff_hot_1v62 | rest | +0.18 V | pulled | 1.486 | 118 | M2 | 31 | M2c | 149 |
+| ff_hot_1v62 | rest | -0.18 V | pushed | 1.456 | 79 | M1 | 64 | M21 | 143 |
+| ff_hot_1v62 | rest | -0.18 V | off | 1.469 | 97 | M1 | 51 | M21 | 147 |
+| ff_hot_1v62 | rest | -0.18 V | pulled | 1.486 | 118 | M1 | 31 | M1c | 149 |
+| ff_hot_1v62 | inp high | +0.18 V | pushed | 1.456 | 11 | M1 | 64 | M21 | 75 |
+| ff_hot_1v62 | inp high | +0.18 V | off | 1.471 | 30 | M1 | 49 | M21 | 79 |
+| ff_hot_1v62 | inp high | +0.18 V | pulled | 1.487 | 52 | M1 | 15 | M2c | 67 |
+| ff_hot_1v62 | inp high | -0.18 V | pushed | 1.456 | 10 | M1 | 64 | M21 | 73 |
+| ff_hot_1v62 | inp high | -0.18 V | off | 1.471 | 28 | M1 | 49 | M21 | 77 |
+| ff_hot_1v62 | inp high | -0.18 V | pulled | 1.487 | 49 | M1 | 33 | M21 | 81 |
+| ff_hot_1v62 | inn high | +0.18 V | pushed | 1.456 | 10 | M2 | 64 | M21 | 73 |
+| ff_hot_1v62 | inn high | +0.18 V | off | 1.471 | 28 | M2 | 49 | M21 | 77 |
+| ff_hot_1v62 | inn high | +0.18 V | pulled | 1.487 | 49 | M2 | 33 | M21 | 81 |
+| ff_hot_1v62 | inn high | -0.18 V | pushed | 1.456 | 11 | M2 | 64 | M21 | 75 |
+| ff_hot_1v62 | inn high | -0.18 V | off | 1.471 | 30 | M2 | 49 | M21 | 79 |
+| ff_hot_1v62 | inn high | -0.18 V | pulled | 1.487 | 52 | M2 | 15 | M1c | 67 |
+| ff_hot_1v62 | common window | | | | 10 | M1 | 15 | M2c | 25 |
+
+The window is closed at both corners with the inputs at full scale. At ff_hot_1v62 it is 25 mV wide, with 10 mV
+below the gate (the pair's high-current side with the disturbance pushed) and 15 mV above it (the cascode of the
+low output with its pair's current low and the disturbance pulled). Full-scale input takes 69 mV from the room
+below the gate at ff_hot_1v62 (79 mV at rest against 10 mV with the disturbance pushed), because the source of the
+side that takes the input's high half follows the input, while the replica holds the gate on the sources' common
+mode. At ss_cold the window is 63 mV wide, and the feed M21 keeps 30 to 51 mV.
+
+### 11.2 Levers
+
+The cell sized at V_FS = 0.25 V (commit b64ba28) had no window with the inputs at full scale: at ff_hot_1v62 the
+pair fell 66 mV short with the disturbance pushed, and the cascode of the low output 29 mV short with it pulled. The
+sizing's own levers were tried first, each in a design-study run of the 18 cases at every corner on the swing
+bench, with the bench's I_u from the sizing of the run. A lever marked "netlist" was set by editing the pair's
+lines of the built netlist of commit b64ba28 (the same gm/ID, fewer fingers). A lever marked "resized" was set in
+src/sizing/design.rs and run through `cirquil size` and `cirquil build`. VCM was moved on the bench's vcm source.
+The room below and above the gate over the cases at three corners is given in the following table, each as
+"below / above" in mV, with the other devices that fell short.
+
+| run | V_FS | ss_cold | ss_hot | ff_hot_1v62 | other devices short |
+|---|---|---|---|---|---|
+| sized cell of commit b64ba28 | 0.25 V | -39 / 59 | -69 / -3 | -66 / -29 | none |
+| pair's drain 0.281 V above its sources, resized | 0.25 V | -11 / 27 | -39 / -29 | -36 / -52 | none |
+| pair L 1 um, 17 fingers, netlist | 0.25 V | -31 / 71 | -58 / 10 | -55 / -18 | M5c -7 mV at fs |
+| pair L 0.5 um, 10 fingers, netlist | 0.25 V | -19 / 89 | -48 / 23 | -43 / -8 | M5c -23 mV at fs |
+| pair gm/ID 12 /V, resized | 0.25 V | -78 / 109 | -123 / 47 | -118 / 19 | M5c -11 to -47 mV at six corners |
+| centre-tap drop 0.200 V, resized | 0.25 V | -40 / 52 | -73 / -22 | -69 / -47 | M10, M13 -29 mV at ff_hot_1v62 |
+| VCM 1.15 V on the bench | 0.25 V | -38 / 59 | -68 / 47 | -64 / 17 | M3, M4 -33 mV at ss_hot, -31 mV at ff_hot_1v62 and -15 mV at ss_1v62; M10, M13 -41 mV at ff_hot_1v62 |
+| load drop 0.03 V, resized, with VCM 1.15 V | 0.25 V | -37 / 61 | -65 / 51 | -62 / 22 | M3, M4 -4 mV at ss_hot; M10, M13 -25 mV at ff_hot_1v62 |
+| pair L 1 um, load drop 0.03 V and VCM 1.15 V in the sizing | 0.25 V | not sized | not sized | not sized | `cirquil size` found no load length with 46.5 dB of predicted worst gain at any load ratio (46.18 dB at a ratio of 30 with L = 8 um) |
+| pair L 0.5 um, load drop 0.03 V and VCM 1.15 V in the sizing | 0.25 V | not sized | not sized | not sized | as above (46.12 dB at a ratio of 30 with L = 8 um) |
+| resized | 0.175 V | -6 / 62 | -35 / 51 | -32 / 22 | M10, M13 -5 mV at ff_hot_1v62 |
+| resized | 0.15 V | 5 / 63 | -24 / 64 | -20 / 43 | none |
+| pair gm/ID 12 /V, resized | 0.15 V | -33 / 109 | -74 / 118 | -69 / 88 | M5c -17 to -49 mV at six corners |
+| pair's drain 0.281 V above its sources, resized (commit 5a1f885) | 0.15 V | 33 / 30 | 6 / 31 | 10 / 15 | none |
+
+Moving the pair's drain only trades room below the gate for room above it. The pair's length widens the window by
+22 mV (1 um) or 44 mV (0.5 um) at ff_hot_1v62, because the kit's threshold rises at short lengths, but the sources
+then sit lower and the steered tail M5c falls short at fs, and a 0.5 um pair has a sixteenth of the gate area for
+flicker noise. A lower gm/ID or a smaller centre-tap drop narrows the window. A higher VCM gives the cascodes the
+room that they need, but the loads at the high output and the CMFB pairs M10 and M13, whose drains sit on node Y,
+then fall short. A smaller load drop gives the loads their room back at the cost of noise (load ratio 16), and the
+CMFB pairs stay short. With the short pair, the smaller load drop and VCM 1.15 V combined in the sizing, the loads
+at 1.62 V lose so much VSD that `cirquil size` found no load length that holds its gain design figure. No window was found at V_FS = 0.25 V, so V_FS was lowered in specs/reference.toml, as the
+architecture's section 3.2 asks. At 0.175 V the window was still shut at ff_hot_1v62. At 0.15 V it opened at every
+corner, and the pair's drain was raised from 0.248 V to 0.281 V above its sources to centre it between the pair at
+ss_hot and the cascodes at ff_hot_1v62. c1 stays at 0.35, and no margin was eased.
 
 ## 12 Saturation at the swing ends
 
 The swing bench (benches/swing.sp) leaves the outputs free, forces the differential output with a floating source
-between outp and outn (0 and +-0.30 V, that is +-0.15 V per side), pushes 21 uA into each output as a load-to-tail
+between outp and outn (0 and +-0.18 V, that is +-0.09 V per side), pushes 21 uA into each output as a load-to-tail
 mismatch would, and sinks I_u from each output. The output common mode on the extracted netlist is given in the
 following table, each figure made by `signoff sim signoff/int1.toml swing --corner NAME` in the CI run of commit
 3af83cd.
@@ -360,36 +432,51 @@ At rest the common mode sits 35.5 to 64.1 mV above vcm, the shift that the 42 uA
 sizing's estimate from the CMFB conductance of 1.27 mS is 33 mV, against 57.3 mV on the bench at tt. The swing
 itself moves the common mode by 1.50 mV at most.
 
-The test every_transistor_saturated_at_the_swing_ends (tests/swing.rs) runs the swing bench's point at every
-corner at both swing ends, with the disturbance pushed, off and pulled (21 uA out of each output) and I_u sunk from
-each output, and requires every transistor to keep vds 50 mV above vdsat, or vds above 0.1 V where vgs is below the
-threshold. The least margin beyond that rule in each case is given in the following table, as tests/swing.rs
-printed it at commit cfd03b5, whose sizes and cell are those of commit 3af83cd. Both swing ends give the same
-figure, and where two devices are named, each limits at one end.
+The tests swing_tt to swing_fs (tests/swing.rs, one a corner) run the swing bench's point at every corner in the
+18 cases of section 11 (inputs at rest and at full scale in both polarities, both swing ends, the disturbance
+pushed, off and pulled, I_u sunk from each output), and require every transistor to keep vds 50 mV above vdsat, or
+vds above 0.1 V where vgs is below the threshold. The least margin beyond that rule in each case is given in the
+following table, as tests/swing.rs printed it at commit 5a1f885. Each entry is the least over both swing ends and,
+at full scale, over both polarities, and where two devices are named they limit in mirrored cases.
 
-| corner | pushed | off | pulled |
-|---|---|---|---|
-| tt | 33 mV (M5c) | 75 mV (M11a, M14a) | 47 mV (M11a, M14a) |
-| ss_1v62 | 33 mV (M5c) | 58 mV (M11a, M14a) | 31 mV (M11a, M14a) |
-| ss_cold | 35 mV (M5c) | 37 mV (M11a, M14a) | 14 mV (M11a, M14a) |
-| ss_hot | 16 mV (M3, M4) | 65 mV (M1, M2) | 28 mV (M1c, M2c) |
-| ff_cold | 32 mV (M5c) | 69 mV (M11a, M14a) | 46 mV (M11a, M14a) |
-| ff_hot_1v62 | 19 mV (M3, M4) | 52 mV (M10, M13) | 1 mV (M1c, M2c) |
-| sf | 58 mV (M5c) | 82 mV (M1, M2) | 35 mV (M1c, M2c) |
-| fs | 7 mV (M5c) | 51 mV (M11a, M14a) | 24 mV (M11a, M14a) |
+| corner | rest, pushed | rest, off | rest, pulled | full scale, pushed | full scale, off | full scale, pulled |
+|---|---|---|---|---|---|---|
+| tt | 30 mV (M5c) | 107 mV (M5c) | 84 mV (M11a, M14a) | 31 mV (M5c) | 46 mV (M1, M2) | 64 mV (M1, M2) |
+| ss_1v62 | 28 mV (M5c) | 46 mV (M21) | 33 mV (M21) | 18 mV (M1, M2) | 33 mV (M1, M2) | 31 mV (M21) |
+| ss_cold | 28 mV (M5c) | 42 mV (M21) | 32 mV (M21) | 29 mV (M5c) | 41 mV (M21) | 30 mV (M21) |
+| ss_hot | 29 mV (M5c) | 49 mV (M21) | 33 mV (M21) | 6 mV (M1, M2) | 24 mV (M1, M2) | 31 mV (M21) |
+| ff_cold | 29 mV (M5c) | 92 mV (M5c) | 83 mV (M11a, M14a) | 30 mV (M5c) | 68 mV (M1, M2) | 81 mV (M1, M2) |
+| ff_hot_1v62 | 57 mV (M5c) | 51 mV (M21) | 1 mV (M10, M13) | 10 mV (M1, M2) | 28 mV (M1, M2) | 1 mV (M10, M13) |
+| sf | 55 mV (M5c) | 114 mV (M1, M2) | 63 mV (M1c, M2c) | 30 mV (M1, M2) | 45 mV (M1, M2) | 49 mV (M1c, M2c) |
+| fs | 5 mV (M5c) | 82 mV (M5c) | 60 mV (M11a, M14a) | 5 mV (M5c) | 47 mV (M1, M2) | 60 mV (M11a, M14a) |
 
-Every transistor keeps its margin in all 48 cases, so no swing case is listed as a miss, and the eight cases of
-the first cell that missed with the disturbance pulled now pass. The least room is 1 mV, at the cascode of the low
-output at ff_hot_1v62 with the disturbance pulled, and the next is 7 mV, at the steered tail M5c at fs with the
-disturbance pushed. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op
-bench's point at tt and ss_cold.
+Every transistor keeps its margin in all 144 cases, so no swing case is listed as a miss. The least margin with
+full-scale input at each corner, before this resize (sizes of commit b64ba28 at V_FS = 0.25 V, the same 18 cases in
+a design-study run) and after it, is given in the following table.
+
+| corner | b64ba28, V_FS 0.25 V | 5a1f885, V_FS 0.15 V |
+|---|---|---|
+| tt | -45 mV (M1, M2) | 31 mV (M5c) |
+| ss_1v62 | -55 mV (M1, M2) | 18 mV (M1, M2) |
+| ss_cold | -39 mV (M1, M2) | 29 mV (M5c) |
+| ss_hot | -69 mV (M1, M2) | 6 mV (M1, M2) |
+| ff_cold | -19 mV (M1, M2) | 30 mV (M5c) |
+| ff_hot_1v62 | -66 mV (M1, M2) | 1 mV (M10, M13) |
+| sf | -46 mV (M1, M2) | 30 mV (M1, M2) |
+| fs | -45 mV (M1, M2) | 5 mV (M5c) |
+
+The least room is 1 mV, at the CMFB pairs M10 and M13 at ff_hot_1v62 with the disturbance pulled, where their
+drains on node Y sit one diode voltage of M16 above ground. They held 1 mV there in the same cases on the cell of commit b64ba28. The
+next are 5 mV at the steered tail M5c at fs with the disturbance pushed and 6 mV at the pair at ss_hot with
+full-scale input. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op bench's
+point at tt and ss_cold.
 
 ## 13 Common-mode step
 
 The cmstep bench (benches/cmstep.sp) leaves the outputs free, loads them with the sized capacitors as bench
-capacitors and steps the reference vcm by 10 mV at 0.5 us. Each output has the fixed 9.502 pF to vss, the 0.198 pF
-floating part lies between the outputs, and the trim adds 0.351 pF per code to vss on each side. At code 0 the
-trim is open and 1 fF on each side stands for its off switch, and at code 31 each side has 10.88 pF of trim. The
+capacitors and steps the reference vcm by 10 mV at 0.5 us. Each output has the fixed 9.190 pF to vss, the 0.191 pF
+floating part lies between the outputs, and the trim adds 0.340 pF per code to vss on each side. At code 0 the
+trim is open and 1 fF on each side stands for its off switch, and at code 31 each side has 10.54 pF of trim. The
 overshoot of the output common mode over its own step at both codes is given in the following table, each figure
 made by `signoff sim signoff/int1.toml cmstep --corner NAME` in the CI run of commit 3af83cd.
 
