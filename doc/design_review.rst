@@ -242,9 +242,10 @@ The findings of the review of the revision and their coverage are given in the f
      - A wide weak-inversion pfet feed and a replica bias, with the window checked in one sweep at both corners.
        If no window exists, c1 is lowered in step 1 and no margin is eased (section 3.2).
      - ``cirquil size`` sizes the feed M21 at gm/ID 17 /V (33 fingers at L = 1 um), so that it stays saturated 0.1 V
-       below vdd with the cascode gate at ss_cold. tests/window.rs (``window_ss_cold`` and ``window_ff_hot_1v62``) runs
-       in ``make test`` at ss_cold and ff_hot_1v62 at both swing ends, with the disturbance pushed, off and pulled,
-       and gives the room below and above the gate and the common window (int1_gm datasheet, section 11).
+       below vdd with the cascode gate at ss_cold. tests/swing.rs (``swing_ss_cold`` and ``swing_ff_hot_1v62``)
+       judges the window in ``make test`` at ss_cold and ff_hot_1v62 on its runs at both swing ends, with the
+       disturbance pushed, off and pulled, and gives the room below and above the gate and the common window
+       (int1_gm datasheet, section 11).
    * - D3
      - With a pole at node Y the common-mode overshoot at tt with 4.45 pF per output rose from 43 % to 53, 66 and
        80 % with 0.5, 2 and 10 pF at Y. Capacitance alone gave 7.6 to 10.1 % on the schematic and more after
@@ -289,15 +290,14 @@ The finding and its coverage are given in the following table.
      - serious
      - The window sweep and the saturation test set the inputs at rest and at full scale in both polarities. The
        sizing's own levers come first, then a lower V_FS in step 1, and no margin is eased (section 3.2).
-     - tests/swing.rs (``swing_tt`` to ``swing_fs``) and tests/window.rs (``window_ss_cold`` and
-       ``window_ff_hot_1v62``) run 18 cases at each corner (the inputs at rest and at full scale in both
-       polarities, 1.25 V +- V_FS/2 on each side, crossed with both swing ends and the disturbance pushed, off and
-       pulled), built by
+     - tests/swing.rs (``swing_tt`` to ``swing_fs``, with the window at ss_cold and ff_hot_1v62 on the same
+       runs) runs 18 cases at each corner (the inputs at rest and at full scale in both polarities, 1.25 V +-
+       V_FS/2 on each side, crossed with both swing ends and the disturbance pushed, off and pulled), built by
        src/checks/cases.rs from specs/reference.toml. With V_FS = 0.25 V no lever of the sizing closed the window
        (int1_gm datasheet, section 11), so V_FS is 0.15 V, the output swing +-0.09 V per side and I_u
-       2.2975 IREF, and ``cirquil size`` places the pair's drain 0.281 V above its source common mode. Both tests
-       pass at every corner, with the least margin of 1 mV (M10, M13) at ff_hot_1v62 and 5 to 6 mV (M5c at fs, M1
-       at ss_hot).
+       2.2975 IREF, and ``cirquil size`` places the pair's drain 0.281 V above its source common mode. Every case
+       passes at every corner, with the least margin of 1 mV (M10, M13) at ff_hot_1v62 and 5 to 6 mV (M5c at fs,
+       M1 at ss_hot), and the window is 63 mV wide at ss_cold and 25 mV at ff_hot_1v62.
 
 4 Second review of the plan
 ===========================

@@ -123,7 +123,7 @@ operating point, with the corners read from the locked limits. The checks are li
 |---|---|---|
 | tests/saturation.rs | `make test` | every transistor saturated at the op bench's point at tt and ss_cold |
 | tests/swing.rs | `make test` | every transistor saturated at both swing ends (+-2 swing_per_side_v of x1) at every corner, with the inputs at rest and at full scale (1.25 V +- V_FS/2 on each side, both polarities), the 21 uA disturbance pushed, off and pulled, and I_u sunk from each output |
-| tests/window.rs | `make test` | the cascode gate window at ss_cold and ff_hot_1v62 over the cases of tests/swing.rs, with the room below the gate (pair) and above it (cascodes and feed) |
+| tests/swing.rs (swing_ss_cold, swing_ff_hot_1v62) | `make test` | the cascode gate window at ss_cold and ff_hot_1v62 on the same runs, with the room below the gate (pair) and above it (cascodes and feed) |
 | `cirquil prediction` | .ci/run | the sizing's predictions against the gm and gm_noise runs at every corner, and the C_d centring |
 | `cirquil targets` | .ci/run | the sizing's targets at every corner |
 | tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
