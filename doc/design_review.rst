@@ -233,7 +233,8 @@ The findings of the review of the revision and their coverage are given in the f
      - int1_gm takes the cascode gate from the replica cascode M22 and RSH on the pair's source common mode, which
        RX1 and RX2 sense, so the pair's drain follows its source. tests/swing.rs (``swing_tt`` to ``swing_fs``,
        one test a corner) runs in ``make test`` at every corner at both swing ends, with the 21 uA disturbance
-       pushed, off and pulled and I_u sunk from each output, and requires 50 mV of margin on every transistor. The eight swing_pull misses of the first cell are no longer listed.
+       pushed, off and pulled and I_u sunk from each output, and requires 50 mV of margin on every transistor. The
+       eight swing_pull misses of the first cell are no longer listed.
    * - D2
      - At ss, -40 C, 1.62 V the cascode gate sat 46 to 58 mV below VDD against a pfet VDS,sat of 163 mV, so the
        feed ran in triode and delivered 7.1 of 16.7 uA. Lowering the gate is bounded by the pair's 80 mV margin at

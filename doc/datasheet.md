@@ -316,18 +316,19 @@ common-mode overshoot is 6.46 % at code 0 at ss_hot, against 5.74 % before the r
 
 The tests swing_ss_cold and swing_ff_hot_1v62 (tests/swing.rs) judge the cascode gate window at ss_cold, where the
 feeding pfet M21 has the least headroom, and at ff_hot_1v62, where the pair has the least margin, on the same swing
-bench runs as the saturation check of section 12. At each corner they run the 18 cases that src/checks/cases.rs builds from specs/reference.toml. The inputs are at rest
-(1.25 V each) or at full scale in either polarity (inp at 1.25 V + V_FS/2 and inn at 1.25 V - V_FS/2, named "inp
-high", or the reverse), each at both swing ends (x1 at +-2 swing_per_side_v, +-0.18 V differential) with the 21 uA
-disturbance pushed into each output, off, or pulled out of each output, and I_u sunk from each output. Lowering the
-cascode gate by some amount lowers the pair's drain by the same amount, so the room below the gate is the least
-saturation margin of M1 and M2. The room above it is the least margin of M1c, M2c and M21. Margins are counted
-beyond the 50 mV of the saturation check (beyond 0.1 V of vds in weak inversion). The common window is the least
-room on each side over the 18 points of a corner. The swing end is given as v(outp) - v(outn).
+bench runs as the saturation check of section 12. At each corner they run the 18 cases that src/checks/cases.rs
+builds from specs/reference.toml. The inputs are at rest (1.25 V each) or at full scale in either polarity (inp at
+1.25 V + V_FS/2 and inn at 1.25 V - V_FS/2, named "inp high", or the reverse), each at both swing ends (x1 at +-2
+swing_per_side_v, +-0.18 V differential) with the 21 uA disturbance pushed into each output, off, or pulled out of
+each output, and I_u sunk from each output. Lowering the cascode gate by some amount lowers the pair's drain by the
+same amount, so the room below the gate is the least saturation margin of M1 and M2. The room above it is the least
+margin of M1c, M2c and M21. Margins are counted beyond the 50 mV of the saturation check (beyond 0.1 V of vds in weak
+inversion). The common window is the least room on each side over the 18 points of a corner. The swing end is given
+as v(outp) - v(outn).
 
 ### 11.1 Window of the sized cell
 
-The figures of the sized cell are given in the following table, as tests/swing.rs printed them at commit COMMIT1.
+The figures of the sized cell are given in the following table, as tests/swing.rs printed them at commit 65819bb.
 
 | corner | input | swing end | disturbance | gate (V) | room below (mV) | limited by | room above (mV) | limited by | width (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -406,16 +407,18 @@ The room below and above the gate over the cases at three corners is given in th
 | pair's drain 0.281 V above its sources, resized (commit 5a1f885) | 0.15 V | 33 / 30 | 6 / 31 | 10 / 15 | none |
 
 Moving the pair's drain only trades room below the gate for room above it. The pair's length widens the window by
-22 mV (1 um) or 44 mV (0.5 um) at ff_hot_1v62, because the kit's threshold rises at short lengths, but the sources
-then sit lower and the steered tail M5c falls short at fs, and a 0.5 um pair has a sixteenth of the gate area for
-flicker noise. A lower gm/ID or a smaller centre-tap drop narrows the window. A higher VCM gives the cascodes the
-room that they need, but the loads at the high output and the CMFB pairs M10 and M13, whose drains sit on node Y,
-then fall short. A smaller load drop gives the loads their room back at the cost of noise (load ratio 16), and the
-CMFB pairs stay short. With the short pair, the smaller load drop and VCM 1.15 V combined in the sizing, the loads
-at 1.62 V lose so much VSD that `cirquil size` found no load length that holds its gain design figure. No window was found at V_FS = 0.25 V, so V_FS was lowered in specs/reference.toml, as the
-architecture's section 3.2 asks. At 0.175 V the window was still shut at ff_hot_1v62. At 0.15 V it opened at every
-corner, and the pair's drain was raised from 0.248 V to 0.281 V above its sources to centre it between the pair at
-ss_hot and the cascodes at ff_hot_1v62. c1 stays at 0.35, and no margin was eased.
+22 mV (1 um) or 44 mV (0.5 um) at ff_hot_1v62, because the kit's threshold is higher at short lengths (0.675 V at
+L = 0.5 um against 0.599 V at 2 um, gm/ID 16.5 /V, in the ff_1v62_85c table). The sources then sit lower and the
+steered tail M5c falls short at fs, and a 0.5 um pair has about a twelfth of the gate area for flicker noise (25
+against 300 um2). A lower gm/ID or a smaller centre-tap drop narrows the window. A higher VCM gives the cascodes
+the room that they need, but the loads at the high output and the CMFB pairs M10 and M13, whose drains sit on node
+Y, then fall short. A smaller load drop gives the loads their room back at the cost of current (the noise figure
+then needs a load ratio of 16), and the CMFB pairs stay short. With the short pair, the smaller load drop and VCM
+1.15 V combined in the sizing, the loads at 1.62 V lose so much VSD that `cirquil size` found no load length that
+holds its gain design figure. No window was found at V_FS = 0.25 V, so V_FS was lowered in specs/reference.toml,
+as the architecture's section 3.2 asks. At 0.175 V the window was still shut at ff_hot_1v62. At 0.15 V it opened at
+every corner, and the pair's drain was raised from 0.248 V to 0.281 V above its sources to centre it between the
+pair at ss_hot and the cascodes at ff_hot_1v62. c1 stays at 0.35, and no margin was eased.
 
 ## 12 Saturation at the swing ends
 
@@ -445,7 +448,7 @@ The tests swing_tt to swing_fs (tests/swing.rs, one a corner) run the swing benc
 18 cases of section 11 (inputs at rest and at full scale in both polarities, both swing ends, the disturbance
 pushed, off and pulled, I_u sunk from each output), and require every transistor to keep vds 50 mV above vdsat, or
 vds above 0.1 V where vgs is below the threshold. The least margin beyond that rule in each case is given in the
-following table, as tests/swing.rs printed it at commit COMMIT1. Each entry is the least over both swing ends and,
+following table, as tests/swing.rs printed it at commit 65819bb. Each entry is the least over both swing ends and,
 at full scale, over both polarities, and where two devices are named they limit in mirrored cases.
 
 | corner | rest, pushed | rest, off | rest, pulled | full scale, pushed | full scale, off | full scale, pulled |
@@ -474,11 +477,11 @@ a design-study run) and after it, is given in the following table.
 | sf | -46 mV (M1, M2) | 30 mV (M1, M2) |
 | fs | -45 mV (M1, M2) | 5 mV (M5c) |
 
-The least room is 1 mV, at the CMFB pairs M10 and M13 at ff_hot_1v62 with the disturbance pulled, where their
-drains on node Y sit one diode voltage of M16 above ground. They held 1 mV there in the same cases on the cell of commit b64ba28. The
-next are 5 mV at the steered tail M5c at fs with the disturbance pushed and 6 mV at the pair at ss_hot with
-full-scale input. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op bench's
-point at tt and ss_cold.
+The least room is 1 mV, at the CMFB pairs M10 and M13 at ff_hot_1v62 with the disturbance pulled, where their drains
+on node Y sit one diode voltage of M16 above ground. They held 1 mV there in the same cases on the cell of commit
+b64ba28. The next are 5 mV at the steered tail M5c at fs with the disturbance pushed and 6 mV at the pair at ss_hot
+with full-scale input. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op
+bench's point at tt and ss_cold.
 
 ## 13 Common-mode step
 
@@ -511,12 +514,12 @@ The layout places each pair of transistor rows in its own guard ring (a p-tap ri
 ring in each n-well), the resistors in p-tap rings of their own, and a p-tap ring around the whole cell. Every
 device terminal is a met1 strap, and the router joins the straps of each net by met2 columns into one met3 track
 per net above the devices. The row lengths follow the sizes, and the rows are cut at the side of a square of the
-estimated area. The figures of `signoff run signoff/int1.toml` in the CI run of commit 3af83cd are given in the
+estimated area. The figures of `signoff run signoff/int1.toml` in the CI run of commit 6938947 are given in the
 following table, with the size that `cirquil build` printed in the same run.
 
 | item | result |
 |---|---|
-| size | 207.4 x 287.5 um, 51 devices (int1_gm.area_um2 = 59643); from commit 39d79be, 207.4 x 285.6 um, 49 devices (int1_gm.area_um2 = 59244, CI run of 39d79be) |
+| size | 194.8 x 278.1 um, 50 devices (int1_gm.area_um2 = 54177), against 207.4 x 285.6 um, 49 devices and 59,244 um2 at V_FS = 0.25 V (CI run of commit 39d79be) |
 | drc | pass (antenna and density rules not run) |
 | lvs | pass |
 | pex | pass (wire resistance not extracted) |
@@ -529,9 +532,14 @@ following table, with the size that `cirquil build` printed in the same run.
 
 The rows of the specification (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield) need the top cell int1 with DAC1
 and the capacitor bank, and their benches, so the run ends SIGNOFF OPEN. Until then the benches sink I_u with bench
-sources and the cmstep bench uses bench capacitors. HD3 misses the sizing's target at ss_hot and ff_hot_1v62
-(section 10). The own DAC1 full-scale check of I_FS/(Gm1 V_FS) comes with DAC1.
+sources and the cmstep bench uses bench capacitors. Every target of the sizing is met (section 10). The own DAC1
+full-scale check of I_FS/(Gm1 V_FS) comes with DAC1.
 
-The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 59,244 um2 (CI run of commit 39d79be),
-and the bank needs
-20,354 um2 of MiM plates, so the stretch row cannot be met with these sizes. signoff/pending lists every open item.
+The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 54,177 um2 (CI run of commit 6938947),
+and the bank needs 19,685 um2 of MiM plates, so the stretch row cannot be met with these sizes. signoff/pending
+lists every open item.
+
+The margins of section 12 are thin in three places: 1 mV at the CMFB pairs M10 and M13 at ff_hot_1v62 with the
+disturbance pulled, 5 mV at the steered tail M5c at fs with it pushed, and 6 mV at the pair at ss_hot with
+full-scale input. The tests run on the schematic netlist, so the extracted cell and mismatch can take them away.
+DAC1's sinks and switches join the same cases when DAC1 is drawn.

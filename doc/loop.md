@@ -88,7 +88,7 @@ The peaks and SQNR below were printed by `cirquil loop specs/reference.toml` at 
 per-side swing of integrator 1 is x1 V_FS / 2. V_FS was lowered from 0.25 V to 0.15 V by the full-scale input
 repair of int1_gm (int1_gm datasheet, section 6). The loop is written in units of full scale, so the peaks and the
 SQNR are unchanged, and the per-side column below is the run's x1 at V_FS = 0.15 V, as `cirquil loop` printed it
-at commit COMMIT. They are given in the following table.
+at commit 5a1f885. They are given in the following table.
 
 | input | x1 peak | x2 peak | quantizer input peak | integrator 1 per side | SQNR | ideal formula |
 |---|---|---|---|---|---|---|
