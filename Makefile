@@ -4,12 +4,13 @@
 
 CARGO   ?= cargo
 BUILD   ?= build
-PYTHON  ?= python3
+VENV    := $(BUILD)/venv
+PYTHON  ?= $(VENV)/bin/python
 CIRQUIL := target/release/cirquil
 CELLS   := int1_gm
 SPEC    := specs/reference.toml
 
-.PHONY: all tool views coefficients coefficient-check loop size gmid gmid-check test signoff clean
+.PHONY: all tool python views coefficients coefficient-check loop size gmid gmid-check test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -29,13 +30,27 @@ views: all
 	done
 
 # ----------------------------------------------------------------------------
+# Python of the own checks
+# ----------------------------------------------------------------------------
+
+# Debian's own python3 is externally managed and refuses pip, so the packages
+# go into a venv. A venv that lost its interpreter or its pip is made again,
+# and a PYTHON given on the command line is used as it is.
+python:
+ifeq ($(PYTHON),$(VENV)/bin/python)
+	$(PYTHON) -m pip --version >/dev/null 2>&1 || { rm -rf $(VENV) && python3 -m venv $(VENV); }
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r tests/requirements.txt
+endif
+	$(PYTHON) -c 'import numpy, scipy, sympy'
+
+# ----------------------------------------------------------------------------
 # Loop
 # ----------------------------------------------------------------------------
 
 coefficients: tool
 	$(CIRQUIL) coefficients $(SPEC)
 
-coefficient-check: coefficients
+coefficient-check: coefficients python
 	$(PYTHON) tests/coefficients_check.py $(SPEC) $(BUILD)/reference/coefficients.toml
 
 loop: tool
@@ -58,7 +73,7 @@ gmid: tool
 
 # Regenerates every batch into build/gmid and compares it with the committed
 # tables, then recomputes table values a second way.
-gmid-check: tool
+gmid-check: tool python
 	$(CIRQUIL) gmid --check
 	$(PYTHON) tests/gmid_check.py tables/sky130A
 
@@ -66,7 +81,7 @@ gmid-check: tool
 # Tests
 # ----------------------------------------------------------------------------
 
-test: all coefficient-check loop gmid-check
+test: all python coefficient-check loop gmid-check
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py \
 	  tests/test_noise_check.py tests/test_hd3_check.py

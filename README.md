@@ -23,10 +23,12 @@ The following tools must be on the machine.
 | Magic, netgen, KLayout | extraction, LVS and DRC, run by the sign-off command |
 | sky130A under $PDK_ROOT | models and technology files; layer numbers and rules are read from it |
 | `signoff` | the project's sign-off command |
-| Python 3.11 or 3.13 | the coefficient check, the gm/ID table check and the noise and HD3 second calculations, with numpy, scipy and sympy from tests/requirements.txt in the venv build/venv, which .ci/run makes with `python3 -m venv` (on Debian after installing python3.13-venv where it is missing) and which `make test` outside CI takes as `PYTHON=build/venv/bin/python` |
+| Python 3.11 or 3.13 with venv | the coefficient check, the gm/ID table check and the noise and HD3 second calculations, with numpy, scipy and sympy from tests/requirements.txt |
 
-Outside CI, the same venv is made with `python3 -m venv build/venv` and
-`build/venv/bin/python -m pip install -r tests/requirements.txt`.
+Debian's own python3 is externally managed and refuses pip, so `make test` (through `make python`) makes the venv
+build/venv with the first python3 on the PATH and installs tests/requirements.txt into it, and every Python check
+runs with that interpreter. Debian ships the venv module in python3.13-venv, which .ci/run installs where it is
+missing. A PYTHON given on the make command line is used as it is and must hold the packages already.
 
 The crates gds21 and lef21 are used at the versions named above, which crates.io serves.
 
