@@ -539,6 +539,12 @@ The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 54,1
 and the bank needs 19,685 um2 of MiM plates, so the stretch row cannot be met with these sizes. signoff/pending
 lists every open item.
 
+The lower V_FS costs signal-to-noise ratio. Taking the 1 MHz density of section 8 as flat over the 2 MHz band, a
+full-scale sine over the noise of int1_gm alone gives 69.8 dB at ff_hot_1v62 (24.39 nV/rtHz) and 71.3 dB at tt, where
+V_FS = 0.25 V gave 74.0 dB at ff_hot_1v62 (24.94 nV/rtHz, CI run of commit 3af83cd). The stretch row sndr of the
+second release asks for 70 dB of peak SNDR from the whole loop, so the noise of integrator 1 will need to fall (a
+higher Gm1) before that row can be met.
+
 The margins of section 12 are thin in three places: 1 mV at the CMFB pairs M10 and M13 at ff_hot_1v62 with the
 disturbance pulled, 5 mV at the steered tail M5c at fs with it pushed, and 6 mV at the pair at ss_hot with
 full-scale input. The tests run on the schematic netlist, so the extracted cell and mismatch can take them away.
