@@ -29,9 +29,9 @@ impl Case {
     }
 }
 
-// x1 = v(outn) - v(outp) at +-2 swing_per_side_v, the common mode left to
-// the CMFB; the input at rest or at full scale, V_FS/2 on each side, with
-// "inp" raising inp.
+// v(outp) - v(outn) at +-2 swing_per_side_v ("plus" raises outp), the
+// common mode left to the CMFB; the input at rest or at full scale, V_FS/2
+// on each side, with "inp" raising inp.
 pub fn swing_cases(spec: &Spec) -> Vec<Case> {
     let mut cases = Vec::new();
     for (input, sign) in INPUTS {
