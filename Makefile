@@ -7,7 +7,7 @@ BUILD   ?= build
 VENV    := $(BUILD)/venv
 PYTHON  ?= $(VENV)/bin/python
 CIRQUIL := target/release/cirquil
-CELLS   := int1_gm
+CELLS   := int1_gm dac1
 SPEC    := specs/reference.toml
 
 .PHONY: all tool python views coefficients coefficient-check loop size gmid gmid-check test signoff clean

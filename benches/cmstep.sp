@@ -9,9 +9,9 @@ int1_gm common-mode loop step at trim codes 0 and 31
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
-.param iu_ratio = 2.2975
-.param cfix    = 9.19p
-.param cfloat  = 0.191p
+.param iu_ratio = 2.2686
+.param cfix    = 9.194p
+.param cfloat  = 0.192p
 .param clsb    = 0.34p
 .param code    = 0
 .param vstep   = 10m
@@ -48,7 +48,7 @@ Fcopy  0     iref  Vsense 1
 * ----------------------------------------------------------------------------
 * DAC1 stand-in
 * ----------------------------------------------------------------------------
-* Until DAC1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
+* Until int1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
 * outputs, as DAC1's two units will at every word.
 Fiup   outp  0     Vsense {iu_ratio}
 Fiun   outn  0     Vsense {iu_ratio}

@@ -9,7 +9,7 @@ int1_gm transconductance and output resistance with outputs held
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
-.param iu_ratio = 2.2975
+.param iu_ratio = 2.2686
 
 * ----------------------------------------------------------------------------
 * Supply, inputs and held outputs
@@ -34,7 +34,7 @@ Fcopy  0     iref  Vsense 1
 * ----------------------------------------------------------------------------
 * DAC1 stand-in
 * ----------------------------------------------------------------------------
-* Until DAC1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
+* Until int1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
 * outputs, as DAC1's two units will at every word.
 Fiup   outp  0     Vsense {iu_ratio}
 Fiun   outn  0     Vsense {iu_ratio}

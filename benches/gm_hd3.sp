@@ -11,7 +11,7 @@ int1_gm third harmonic of the output current with outputs held
 .param vref    = 1.0
 .param vin_pk  = 50m
 .param fin     = 1Meg
-.param iu_ratio = 2.2975
+.param iu_ratio = 2.2686
 
 * time grid and window
 .param nstep   = 500
@@ -34,7 +34,7 @@ Vvcm   vcm   0     {vout_cm}
 Voutp  outp  0     {vout_cm}
 Voutn  outn  0     {vout_cm}
 
-* Until DAC1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
+* Until int1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
 * outputs, as DAC1's two units will at every word.
 Fiup   outp  0     Vsense {iu_ratio}
 Fiun   outn  0     Vsense {iu_ratio}

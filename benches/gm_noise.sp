@@ -9,7 +9,7 @@ int1_gm input-referred noise at 1 MHz with outputs held
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
-.param iu_ratio = 2.2975
+.param iu_ratio = 2.2686
 
 * ----------------------------------------------------------------------------
 * Supply and differential input
@@ -30,7 +30,7 @@ Vvcm   vcm   0     {vout_cm}
 Voutp  outp  0     {vout_cm}
 Voutn  outn  0     {vout_cm}
 
-* Until DAC1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
+* Until int1 is drawn, two bench sinks take I_u = iu_ratio IREF from the
 * outputs, as DAC1's two units will at every word. A current-controlled
 * source adds no noise.
 Fiup   outp  0     Vsense {iu_ratio}

@@ -9,10 +9,10 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 // The bench is taken whole, as the sign-off command takes it: its title line
-// first, then the kit's models at the corner, the cell's netlist and the rest
-// of the bench with the supply filled in. A given control block replaces the
-// bench's own.
-pub fn deck(bench: &str, kit: &Kit, corner: &Corner, netlist: &Path, control: Option<&str>) -> Result<String, String> {
+// first, then the kit's models at the corner, the cells' netlists and the
+// rest of the bench with the supply filled in. A given control block
+// replaces the bench's own.
+pub fn deck(bench: &str, kit: &Kit, corner: &Corner, cells: &[(&str, &Path)], control: Option<&str>) -> Result<String, String> {
     let mut lines = bench.lines();
     let title = lines.next().ok_or("bench is empty")?;
     let mut body = String::new();
@@ -34,8 +34,10 @@ pub fn deck(bench: &str, kit: &Kit, corner: &Corner, netlist: &Path, control: Op
             in_control = false;
         }
     }
-    if !body.to_lowercase().contains("int1_gm") {
-        return Err("bench does not instantiate int1_gm".to_string());
+    for (name, _) in cells {
+        if !body.to_lowercase().contains(name) {
+            return Err(format!("bench does not instantiate {}", name));
+        }
     }
     if !body.contains("{vdd}") {
         return Err("bench is not fed from {vdd}".to_string());
@@ -43,7 +45,9 @@ pub fn deck(bench: &str, kit: &Kit, corner: &Corner, netlist: &Path, control: Op
 
     let mut deck = format!("{}\n", title);
     deck.push_str(&ngspice::header(kit, corner));
-    deck.push_str(&format!(".include \"{}\"\n", netlist.display()));
+    for (_, netlist) in cells {
+        deck.push_str(&format!(".include \"{}\"\n", netlist.display()));
+    }
     deck.push_str(&body.replace("{vdd}", &format!("{}", corner.vdd)));
     match control {
         Some(text) => deck.push_str(text),
@@ -54,9 +58,17 @@ pub fn deck(bench: &str, kit: &Kit, corner: &Corner, netlist: &Path, control: Op
 }
 
 pub fn run(bench: &Path, kit: &Kit, corner: &Corner, netlist: &Path, folder: &Path) -> Result<BTreeMap<String, f64>, String> {
+    run_cells(bench, kit, corner, &[("int1_gm", netlist)], folder)
+}
+
+pub fn run_cells(bench: &Path, kit: &Kit, corner: &Corner, cells: &[(&str, &Path)], folder: &Path) -> Result<BTreeMap<String, f64>, String> {
     let text = std::fs::read_to_string(bench).map_err(|e| format!("{}: {}", bench.display(), e))?;
-    let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
-    let deck = deck(&text, kit, corner, &netlist, None)?;
+    let mut found = Vec::new();
+    for (name, netlist) in cells {
+        found.push((*name, std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?));
+    }
+    let cells: Vec<(&str, &Path)> = found.iter().map(|(name, path)| (*name, path.as_path())).collect();
+    let deck = deck(&text, kit, corner, &cells, None)?;
     ngspice::values(&ngspice::run(&deck, folder)?)
 }
 
@@ -79,19 +91,21 @@ mod tests {
     fn supply_is_filled_and_control_kept() {
         let (kit, corner) = setting();
         let bench = "title\nVdd vdd 0 {vdd}\nx1 a int1_gm\n.control\nop\n.endc\n.end\n";
-        let deck = deck(bench, &kit, &corner, Path::new("cell.spice"), None).unwrap();
+        let deck = deck(bench, &kit, &corner, &[("int1_gm", Path::new("cell.spice"))], None).unwrap();
         assert!(deck.starts_with("title\n"));
         assert!(deck.contains("Vdd vdd 0 1.8\n"));
         assert!(deck.contains(".control\nop\n.endc\n.end\n"));
-        let replaced = super::deck(bench, &kit, &corner, Path::new("cell.spice"), Some(".control\nrun\n.endc\n")).unwrap();
+        let replaced = super::deck(bench, &kit, &corner, &[("int1_gm", Path::new("cell.spice"))], Some(".control\nrun\n.endc\n")).unwrap();
         assert!(replaced.contains(".control\nrun\n.endc\n") && !replaced.contains("\nop\n"));
     }
 
     #[test]
     fn bench_without_cell_or_supply_fails() {
         let (kit, corner) = setting();
-        assert!(deck("title\nVdd vdd 0 {vdd}\n.end\n", &kit, &corner, Path::new("c"), None).unwrap_err().contains("int1_gm"));
-        assert!(deck("title\nVdd vdd 0 1.8\nx1 a int1_gm\n", &kit, &corner, Path::new("c"), None).unwrap_err().contains("{vdd}"));
-        assert!(deck("", &kit, &corner, Path::new("c"), None).is_err());
+        let cells = [("int1_gm", Path::new("c")), ("dac1", Path::new("d"))];
+        assert!(deck("title\nVdd vdd 0 {vdd}\n.end\n", &kit, &corner, &cells[..1], None).unwrap_err().contains("int1_gm"));
+        assert!(deck("title\nVdd vdd 0 1.8\nx1 a int1_gm\n", &kit, &corner, &cells[..1], None).unwrap_err().contains("{vdd}"));
+        assert!(deck("title\nVdd vdd 0 {vdd}\nx1 a int1_gm\n", &kit, &corner, &cells, None).unwrap_err().contains("dac1"));
+        assert!(deck("", &kit, &corner, &cells[..1], None).is_err());
     }
 }

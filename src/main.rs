@@ -2,9 +2,9 @@
 // main.rs -- cirquil command line
 // ============================================================================
 
-use cirquil::cells::{draw, int1_gm, lef};
+use cirquil::cells::{dac1, draw, int1_gm, lef};
 use cirquil::layout::gds;
-use cirquil::checks::{misses, prediction, saturation, targets};
+use cirquil::checks::{fullscale, misses, prediction, saturation, targets};
 use cirquil::loopfilter::{behaviour, coefficients};
 use cirquil::gmid::{self, grid};
 use cirquil::sizing;
@@ -38,6 +38,9 @@ const USAGE: &str = "usage:
   cirquil targets [--runs DIR]             judge the sizing targets (noise, gain, HD3, CM step) at every
                                            corner from the bench runs in DIR (build/ci), misses listed in
                                            signoff/pending
+  cirquil fullscale [--runs DIR]           require DAC1's sign and I_FS/(Gm1 V_FS) within 3 % of a1/b1
+         [--sizing FILE]                   at every corner from the dac1_fs runs in DIR (build/ci), and
+                                           compare the tt figure with IREF times the copy ratio
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -56,34 +59,35 @@ fn publish(staged: &[(PathBuf, PathBuf)]) -> Result<(), String> {
 fn build(kit_name: &str, out: &Path, sizing_path: &Path) -> Result<(), String> {
     let kit = kit::open(kit_name, None)?;
     let sizes = sizing::sizes::load(sizing_path)?;
-    let cell = int1_gm::cell(&sizes);
-    cell.check()?;
-    let drawn = draw::draw(&cell)?;
-
-    let folder = out.join(&cell.name);
-    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-    let spice_path = folder.join(format!("{}.spice", cell.name));
-    let gds_path = folder.join(format!("{}.gds", cell.name));
-    let lef_path = folder.join(format!("{}.lef", cell.name));
-    let staged: Vec<(PathBuf, PathBuf)> =
-        [&spice_path, &gds_path, &lef_path].iter().map(|p| (PathBuf::from(format!("{}.partial", p.display())), p.to_path_buf())).collect();
-
-    let generator = "src/cells/int1_gm.rs";
-    std::fs::write(&staged[0].0, spice::subcircuit(&cell, generator)).map_err(|e| format!("{}: {}", spice_path.display(), e))?;
-    gds::write(&drawn.layout, &staged[1].0)?;
-    lef::write(&cell, &drawn, generator, &staged[2].0)?;
+    let cells = [(int1_gm::cell(&sizes), "src/cells/int1_gm.rs"), (dac1::cell(sizes.dac1()?), "src/cells/dac1.rs")];
+    let mut staged: Vec<(PathBuf, PathBuf)> = Vec::new();
+    let mut lines = Vec::new();
+    for (cell, generator) in &cells {
+        cell.check()?;
+        let drawn = draw::draw(cell)?;
+        let folder = out.join(&cell.name);
+        std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+        let paths: Vec<PathBuf> = ["spice", "gds", "lef"].iter().map(|ext| folder.join(format!("{}.{}", cell.name, ext))).collect();
+        let partial: Vec<PathBuf> = paths.iter().map(|p| PathBuf::from(format!("{}.partial", p.display()))).collect();
+        std::fs::write(&partial[0], spice::subcircuit(cell, generator)).map_err(|e| format!("{}: {}", paths[0].display(), e))?;
+        gds::write(&drawn.layout, &partial[1])?;
+        lef::write(cell, &drawn, generator, &partial[2])?;
+        staged.extend(partial.into_iter().zip(paths));
+        lines.push(format!(
+            "{}: {} devices, {} ports, {:.1} x {:.1} um, kit {} -> {}",
+            cell.name,
+            cell.devices.len(),
+            cell.ports.len(),
+            drawn.boundary.width() as f64 / 1000.0,
+            drawn.boundary.height() as f64 / 1000.0,
+            kit.name,
+            folder.display()
+        ));
+    }
     publish(&staged)?;
-
-    println!(
-        "{}: {} devices, {} ports, {:.1} x {:.1} um, kit {} -> {}",
-        cell.name,
-        cell.devices.len(),
-        cell.ports.len(),
-        drawn.boundary.width() as f64 / 1000.0,
-        drawn.boundary.height() as f64 / 1000.0,
-        kit.name,
-        folder.display()
-    );
+    for line in lines {
+        println!("{}", line);
+    }
     Ok(())
 }
 
@@ -127,8 +131,9 @@ fn run_size(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
     let kit = kit::open("sky130A", None)?;
     let folder = out.clone().unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
     let inputs = sizing::inputs(&spec, &kit, &folder.join("coefficients.toml"), Path::new("tables"), &folder.join("sizing_runs"))?;
-    let outcome = sizing::design::size(&inputs)?;
-    for line in &outcome.log {
+    let jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let (outcome, dac_log) = sizing::size_with_dac1(&spec, &kit, &inputs, &folder.join("sizing_runs"), jobs)?;
+    for line in outcome.log.iter().chain(&dac_log) {
         println!("{}", line);
     }
     print!("{}", sizing::table(&outcome));
@@ -137,7 +142,7 @@ fn run_size(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
         "C_d {:.3} pF nominal, {:.3} pF to vss on each side, {:.3} pF floating, trim LSB {:.3} pF to vss, MiM plates {:.0} um2",
         caps.nominal_pf, caps.fixed_to_vss_pf, caps.floating_pf, caps.trim_lsb_to_vss_pf, caps.mim_area_um2
     );
-    let floating_trim = sizing::design::plate_area_um2(
+    let floating_trim = sizing::int1_gm::plate_area_um2(
         caps.fixed_to_vss_pf * 1e-12,
         caps.floating_pf * 1e-12,
         caps.trim_lsb_to_vss_pf * 1e-12,
@@ -150,7 +155,8 @@ fn run_size(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
     Ok(())
 }
 
-fn check_prediction(args: &[String]) -> Result<(), String> {
+// [--runs DIR] [--sizing FILE]
+fn runs_and_sizing(args: &[String]) -> Result<(PathBuf, PathBuf), String> {
     let mut runs = PathBuf::from("build/ci");
     let mut sizing_path = PathBuf::from(sizing::DEFAULT_PATH);
     let mut rest = args.iter();
@@ -161,6 +167,11 @@ fn check_prediction(args: &[String]) -> Result<(), String> {
             other => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
         }
     }
+    Ok((runs, sizing_path))
+}
+
+fn check_prediction(args: &[String]) -> Result<(), String> {
+    let (runs, sizing_path) = runs_and_sizing(args)?;
     let corners = corners::load(Path::new(sizing::LIMITS))?;
     let report = prediction::run(&sizing_path, &runs, &corners)?;
     print!("{}", report.table());
@@ -195,6 +206,40 @@ fn check_targets(args: &[String]) -> Result<(), String> {
     let outcomes = targets::judge(&targets::read(&runs, &corners)?, &corners, &listed)?;
     print!("{}", targets::table(&outcomes));
     println!("targets PASS: {} cases, {} of them listed misses", outcomes.len(), outcomes.iter().filter(|o| o.verdict == misses::Verdict::KnownMiss).count());
+    Ok(())
+}
+
+fn check_fullscale(args: &[String]) -> Result<(), String> {
+    let (runs, sizing_path) = runs_and_sizing(args)?;
+    let corners = corners::load(Path::new(sizing::LIMITS))?;
+    let spec = spec::load(Path::new("specs/reference.toml"))?;
+    let sizes = sizing::sizes::load(&sizing_path)?;
+    let copy_ratio = sizes.dac1()?.iu_per_iref;
+    let a1_over_b1 = spec.a1 / spec.b1;
+    let mut points = Vec::new();
+    let mut found = Vec::new();
+    println!("{:<12} {:>8} {:>8} {:>9} {:>8} {:>6} {:>6}", "corner", "Gm1 uS", "I_FS uA", "ratio", "error %", "+1", "-1");
+    for corner in &corners {
+        let point = fullscale::read(&runs, &corner.name)?;
+        println!(
+            "{:<12} {:>8.2} {:>8.3} {:>9.5} {:>+8.2} {:>6} {:>6}",
+            point.corner, point.gm1_us, point.ifs_ua, point.ratio, point.error(a1_over_b1) * 100.0, point.sign_plus, point.sign_minus
+        );
+        found.extend(fullscale::faults(&point, a1_over_b1));
+        points.push(point);
+    }
+    let worst = fullscale::worst(&points, a1_over_b1).ok_or("full-scale check: no corners")?;
+    println!("worst {:+.2} % at {} against a1/b1 = {} within {} %", worst.error(a1_over_b1) * 100.0, worst.corner, a1_over_b1, fullscale::TOLERANCE * 100.0);
+    let typical = points.iter().find(|p| p.corner == "tt").ok_or("full-scale check: no run at tt")?;
+    let by_hand = fullscale::hand(typical, copy_ratio, spec.v_fs_v)?;
+    println!(
+        "hand calculation at tt: {:.4} IREF x {:.3} uA / ({:.2} uS x {} V) = {:.4}, the bench {:.4}",
+        copy_ratio, typical.iref_ua, typical.gm1_us, spec.v_fs_v, by_hand, typical.ratio
+    );
+    if !found.is_empty() {
+        return Err(format!("full-scale check failed:\n{}", found.join("\n")));
+    }
+    println!("full-scale check PASS: sign and I_FS/(Gm1 V_FS) at {} corners", points.len());
     Ok(())
 }
 
@@ -373,6 +418,7 @@ fn run(args: &[String]) -> Result<(), String> {
         }
         Some("prediction") => check_prediction(&args[1..]),
         Some("targets") => check_targets(&args[1..]),
+        Some("fullscale") => check_fullscale(&args[1..]),
         Some("gmid") => run_gmid(&args[1..]),
         Some("gmid-at") => gmid_at(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {

@@ -47,18 +47,18 @@ fn gm_reads_known_transconductance_and_resistance() {
     near(&figures, "gain_est_db", 52.04, 0.05);
 }
 
-// 21 uA pushed into each output and I_u = 2.2975 IREF (22.98 uA) sunk from
-// it leave -1.98 uA over 10 kOhm, so the rest sits 19.8 mV low. The larger
+// 21 uA pushed into each output and I_u = 2.2686 IREF (22.69 uA) sunk from
+// it leave -1.69 uA over 10 kOhm, so the rest sits 16.9 mV low. The larger
 // shift (0.1 V/V at 0.18 V) lies on the plus side in case a and on the minus
 // side in case b, and the picks must not depend on which.
 #[test]
 fn swing_picks_the_larger_shift_in_both_orders() {
     for stub in ["stub_swing_a", "stub_swing_b"] {
         let figures = run("swing", stub).unwrap();
-        near(&figures, "cm_rest_mv", -19.755, 0.05);
+        near(&figures, "cm_rest_mv", -16.86, 0.05);
         near(&figures, "cm_shift_mv", 18.0, 0.05);
-        near(&figures, "out_high_v", 1.188245, 0.0001);
-        near(&figures, "out_low_v", 0.999245, 0.0001);
+        near(&figures, "out_high_v", 1.19114, 0.0001);
+        near(&figures, "out_low_v", 1.00214, 0.0001);
     }
 }
 
@@ -71,6 +71,45 @@ fn cmstep_reads_the_overshoot_of_a_known_loop() {
         near(&figures, &format!("cm_step_code{}_mv", code), 10.0, 0.05);
         near(&figures, &format!("cm_overshoot_code{}_pct", code), 16.30, 0.3);
     }
+}
+
+fn run_with_dac1(deck: &str, cells: &[(&str, &str)]) -> Result<BTreeMap<String, f64>, String> {
+    let kit = kit::open("sky130A", None).expect("sky130A under PDK_ROOT");
+    let names: Vec<&str> = cells.iter().map(|(_, stub)| *stub).collect();
+    let folder = PathBuf::from("build/test/benches").join(format!("{}_{}", deck, names.join("_")));
+    let paths: Vec<(String, PathBuf)> = cells.iter().map(|(cell, stub)| (cell.to_string(), Path::new("tests/cases").join(format!("{}.spice", stub)))).collect();
+    let cells: Vec<(&str, &Path)> = paths.iter().map(|(cell, path)| (cell.as_str(), path.as_path())).collect();
+    bench::run_cells(&Path::new("benches").join(format!("{}.sp", deck)), &kit, &tt(), &cells, &folder)
+}
+
+// 20 uA units against 200 uS: I_FS/(Gm1 V_FS) = 20 / (200 x 0.15) = 0.6667,
+// and the stand-in of the wrong sense turns both signs.
+#[test]
+fn dac1_fs_reads_full_scale_and_sign() {
+    let figures = run_with_dac1("dac1_fs", &[("int1_gm", "stub_linear"), ("dac1", "stub_dac1")]).unwrap();
+    near(&figures, "gm1_us", 200.0, 0.5);
+    near(&figures, "ifs_ua", 20.0, 0.01);
+    near(&figures, "fs_ratio", 0.66667, 0.002);
+    near(&figures, "x1_sign_plus", -1.0, 0.0);
+    near(&figures, "x1_sign_minus", 1.0, 0.0);
+    near(&figures, "iref_ua", 10.0, 0.05);
+    let swapped = run_with_dac1("dac1_fs", &[("int1_gm", "stub_linear"), ("dac1", "stub_dac1_swapped")]).unwrap();
+    near(&swapped, "x1_sign_plus", 1.0, 0.0);
+    near(&swapped, "x1_sign_minus", -1.0, 0.0);
+}
+
+// Ideal units that follow the inputs' 100 ps edges lag by half an edge, so a
+// changed period carries 2 x 50 ps / 15.625 ns = 0.64 % less than a held one
+// in both directions, and nothing is left when the two are summed.
+#[test]
+fn dac1_switch_reads_a_known_delay() {
+    let figures = run_with_dac1("dac1_switch", &[("dac1", "stub_dac1")]).unwrap();
+    near(&figures, "iu_ua", 20.0, 0.01);
+    near(&figures, "dq_plus_pct", 0.64, 0.01);
+    near(&figures, "dq_minus_pct", -0.64, 0.01);
+    near(&figures, "charge_error_pct", 0.64, 0.01);
+    near(&figures, "asymmetry_pct", 0.0, 0.005);
+    near(&figures, "delay_ps", 50.0, 1.0);
 }
 
 // The benches carry the sizing's bench values as parameters, so they must

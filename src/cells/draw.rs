@@ -96,7 +96,7 @@ fn draw_group(cell: &Cell, group: &Group) -> Result<Vec<Block>, String> {
     let inner = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).ok_or(format!("group {} is empty", group.name))?;
     let ring = match group.well {
         Well::Substrate => tap_ring(TapKind::Ptap, inner.grown(RING_CLEARANCE), "vss"),
-        Well::Nwell => tap_ring(TapKind::Ntap, inner.grown(RING_CLEARANCE), "vdd"),
+        Well::Nwell => tap_ring(TapKind::Ntap, inner.grown(RING_CLEARANCE), group.bulk()),
     };
     let (dx, dy) = (-ring.outline.x0, -ring.outline.y0);
     blocks.push(ring);

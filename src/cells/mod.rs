@@ -2,7 +2,9 @@
 // cells/mod.rs -- typed cell description shared by every writer
 // ============================================================================
 
+pub mod dac1;
 pub mod draw;
+pub mod floorplan;
 pub mod int1_gm;
 pub mod lef;
 
@@ -98,6 +100,10 @@ pub struct Port {
     pub direction: Direction,
 }
 
+pub fn ports(list: &[(&str, Direction)]) -> Vec<Port> {
+    list.iter().map(|(name, direction)| Port { name: name.to_string(), direction: *direction }).collect()
+}
+
 // ----------------------------------------------------------------------------
 // Floorplan
 // ----------------------------------------------------------------------------
@@ -129,6 +135,18 @@ pub struct Group {
     pub well: Well,
     pub rows: Vec<Row>,
     pub side_by_side: bool,
+    // an n-well tied to another net than vdd
+    pub tie: Option<String>,
+}
+
+impl Group {
+    pub fn bulk(&self) -> &str {
+        match (self.well, &self.tie) {
+            (Well::Substrate, _) => "vss",
+            (Well::Nwell, Some(net)) => net,
+            (Well::Nwell, None) => "vdd",
+        }
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -171,10 +189,6 @@ impl Cell {
                 problems.push(format!("{}: {}", device.name, size));
             }
             let bulk = device.nets.last().map(String::as_str).unwrap_or("");
-            let expected = if device.kind == DeviceKind::Pfet { "vdd" } else { "vss" };
-            if bulk != expected {
-                problems.push(format!("{}: bulk on {} instead of {}", device.name, bulk, expected));
-            }
             let mut drawn = 0u32;
             for group in self.shelves.iter().flatten() {
                 for row in &group.rows {
@@ -198,6 +212,9 @@ impl Cell {
                     };
                     if count > 0 && !(kind_ok && size_ok) {
                         problems.push(format!("{}: drawn in group {} on a row of another kind or size", device.name, group.name));
+                    }
+                    if count > 0 && bulk != group.bulk() {
+                        problems.push(format!("{}: bulk on {} in group {}, whose ring ties {}", device.name, bulk, group.name, group.bulk()));
                     }
                     drawn += count;
                 }

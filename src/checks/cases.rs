@@ -2,7 +2,7 @@
 // checks/cases.rs -- swing-end operating cases of the swing bench
 // ============================================================================
 
-use crate::sizing::design::VIN_CM;
+use crate::sizing::int1_gm::VIN_CM;
 use crate::spec::Spec;
 
 // ----------------------------------------------------------------------------

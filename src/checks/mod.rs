@@ -3,8 +3,10 @@
 // ============================================================================
 
 pub mod cases;
+pub mod fullscale;
 pub mod misses;
 pub mod prediction;
 pub mod saturation;
+pub mod steering;
 pub mod targets;
 pub mod window;

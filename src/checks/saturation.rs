@@ -49,48 +49,92 @@ pub fn worst(biases: &[Bias]) -> Option<&Bias> {
 // Deck
 // ----------------------------------------------------------------------------
 
-fn probe(cell: &Cell, device: &str) -> Option<String> {
-    let device = cell.device(device)?;
-    Some(format!("@m.xdut.x{}.m{}", device.name.to_lowercase(), device.model()))
+// A cell instance of the bench whose transistors are judged, less those
+// named in skip (switches and capacitors that are not biased for gain)
+pub struct Judged<'a> {
+    pub cell: &'a Cell,
+    pub instance: &'a str,
+    pub skip: &'a [&'a str],
 }
 
-// Dummies are off by design, so only working transistors are judged.
-fn transistors(cell: &Cell) -> impl Iterator<Item = &Device> {
-    cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy)
+impl Judged<'_> {
+    pub fn whole<'a>(cell: &'a Cell) -> Judged<'a> {
+        Judged { cell, instance: "xdut", skip: &[] }
+    }
+
+    // Dummies are off by design, so only working transistors are judged.
+    fn transistors(&self) -> impl Iterator<Item = &Device> {
+        self.cell.devices.iter().filter(|d| d.kind != DeviceKind::ResHighPo && !d.dummy && !self.skip.contains(&d.name.as_str()))
+    }
+
+    fn probe(&self, device: &Device) -> String {
+        format!("@m.{}.x{}.m{}", self.instance, device.name.to_lowercase(), device.model())
+    }
 }
 
 // The check runs at a bench's own operating point: the bench is taken whole,
-// its control block replaced by one that prints every device's bias.
-pub fn deck(cell: &Cell, kit: &Kit, corner: &Corner, bench: &str, netlist: &Path, alters: &[String]) -> Result<String, String> {
+// its control block replaced by one that prints every device's bias and the
+// nodes asked for.
+pub fn deck(judged: &[Judged], kit: &Kit, corner: &Corner, bench: &str, cells: &[(&str, &Path)], alters: &[String], nodes: &[&str]) -> Result<String, String> {
     let mut control = String::from(".control\nset num_threads=1\n");
     for alter in alters {
         control.push_str(&format!("alter {}\n", alter));
     }
     control.push_str("op\n");
-    for device in transistors(cell) {
-        let probe = probe(cell, &device.name).unwrap();
-        for quantity in ["vgs", "vth", "vds", "vdsat"] {
-            control.push_str(&format!("print {}[{}]\n", probe, quantity));
+    for part in judged {
+        for device in part.transistors() {
+            let probe = part.probe(device);
+            for quantity in ["vgs", "vth", "vds", "vdsat"] {
+                control.push_str(&format!("print {}[{}]\n", probe, quantity));
+            }
         }
     }
+    for node in nodes {
+        control.push_str(&format!("print v({})\n", node));
+    }
     control.push_str(".endc\n");
-    bench::deck(bench, kit, corner, netlist, Some(&control))
+    bench::deck(bench, kit, corner, cells, Some(&control))
 }
 
-pub fn read(cell: &Cell, printed: &BTreeMap<String, f64>) -> Result<Vec<Bias>, String> {
+pub fn read(judged: &[Judged], printed: &BTreeMap<String, f64>) -> Result<Vec<Bias>, String> {
     let mut biases = Vec::new();
-    for device in transistors(cell) {
-        let probe = probe(cell, &device.name).unwrap();
-        let value = |quantity: &str| {
-            let key = format!("{}[{}]", probe, quantity);
-            printed.get(&key).copied().ok_or(format!("saturation check: {} was not printed", key))
-        };
-        biases.push(judge(&device.name, value("vgs")?, value("vth")?, value("vds")?, value("vdsat")?));
+    for part in judged {
+        for device in part.transistors() {
+            let probe = part.probe(device);
+            let value = |quantity: &str| {
+                let key = format!("{}[{}]", probe, quantity);
+                printed.get(&key).copied().ok_or(format!("saturation check: {} was not printed", key))
+            };
+            biases.push(judge(&device.name, value("vgs")?, value("vth")?, value("vds")?, value("vdsat")?));
+        }
     }
     if biases.is_empty() {
-        return Err("saturation check: the cell has no transistors".to_string());
+        return Err("saturation check: the cells have no transistors".to_string());
     }
     Ok(biases)
+}
+
+// Biases of the judged cells and the printed values, node voltages among them
+#[allow(clippy::too_many_arguments)]
+pub fn run_cells(
+    judged: &[Judged],
+    kit: &Kit,
+    corner: &Corner,
+    bench: &Path,
+    cells: &[(&str, &Path)],
+    alters: &[String],
+    nodes: &[&str],
+    folder: &Path,
+) -> Result<(Vec<Bias>, BTreeMap<String, f64>), String> {
+    let text = std::fs::read_to_string(bench).map_err(|e| format!("{}: {}", bench.display(), e))?;
+    let mut found = Vec::new();
+    for (name, netlist) in cells {
+        found.push((*name, std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?));
+    }
+    let cells: Vec<(&str, &Path)> = found.iter().map(|(name, path)| (*name, path.as_path())).collect();
+    let deck = deck(judged, kit, corner, &text, &cells, alters, nodes)?;
+    let printed = ngspice::values(&ngspice::run(&deck, folder)?)?;
+    Ok((read(judged, &printed)?, printed))
 }
 
 pub fn run(
@@ -102,11 +146,7 @@ pub fn run(
     alters: &[String],
     folder: &Path,
 ) -> Result<Vec<Bias>, String> {
-    let text = std::fs::read_to_string(bench).map_err(|e| format!("{}: {}", bench.display(), e))?;
-    let netlist = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
-    let deck = deck(cell, kit, corner, &text, &netlist, alters)?;
-    let printed = ngspice::values(&ngspice::run(&deck, folder)?)?;
-    read(cell, &printed)
+    Ok(run_cells(&[Judged::whole(cell)], kit, corner, bench, &[("int1_gm", netlist)], alters, &[], folder)?.0)
 }
 
 pub fn table(corner: &Corner, biases: &[Bias]) -> String {
@@ -174,7 +214,7 @@ mod tests {
         let cell = crate::cells::int1_gm::cell(&test_sizes());
         let mut printed = BTreeMap::new();
         printed.insert("@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vgs]".to_string(), 0.8);
-        let error = read(&cell, &printed).unwrap_err();
+        let error = read(&[Judged::whole(&cell)], &printed).unwrap_err();
         assert!(error.contains("was not printed"), "{}", error);
     }
 
@@ -183,7 +223,7 @@ mod tests {
         let cell = crate::cells::int1_gm::cell(&test_sizes());
         let kit = Kit { name: "sky130A".to_string(), root: std::path::PathBuf::from("/nonexistent") };
         let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 1.8, temp: 27.0, res: "typical".into(), cap: "typical".into() };
-        let error = deck(&cell, &kit, &corner, "title\nv1 a 0 1\n.end\n", Path::new("x.spice"), &[]).unwrap_err();
+        let error = deck(&[Judged::whole(&cell)], &kit, &corner, "title\nv1 a 0 1\n.end\n", &[("int1_gm", Path::new("x.spice"))], &[], &[]).unwrap_err();
         assert!(error.contains("int1_gm"), "{}", error);
     }
 }

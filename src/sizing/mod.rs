@@ -2,7 +2,8 @@
 // sizing/mod.rs -- step 3, sizes of int1_gm from loop and tables
 // ============================================================================
 
-pub mod design;
+pub mod dac1;
+pub mod int1_gm;
 pub mod devices;
 pub mod sizes;
 
@@ -11,6 +12,7 @@ use crate::corners::{self, Corner};
 use crate::gmid::Tables;
 use crate::kit::Kit;
 use crate::spec::Spec;
+use crate::spice;
 use std::path::Path;
 
 pub const DEFAULT_PATH: &str = "build/reference/sizing.toml";
@@ -32,7 +34,7 @@ pub fn read_f_u(path: &Path) -> Result<f64, String> {
     Ok(f_u)
 }
 
-pub fn inputs(spec: &Spec, kit: &Kit, coefficients: &Path, tables: &Path, work: &Path) -> Result<design::Inputs, String> {
+pub fn inputs(spec: &Spec, kit: &Kit, coefficients: &Path, tables: &Path, work: &Path) -> Result<int1_gm::Inputs, String> {
     let f_u_hz = read_f_u(coefficients)?;
     let tables = Tables::open(tables, &kit.name)?;
     let corners: Vec<Corner> = corners::load(Path::new(LIMITS))?;
@@ -40,16 +42,55 @@ pub fn inputs(spec: &Spec, kit: &Kit, coefficients: &Path, tables: &Path, work: 
     for corner in corners {
         let table = tables.for_corner(&corner)?;
         let resistor = devices::resistor(kit, &corner, &work.join(&corner.name))?;
-        settings.push(design::Setting { corner, table, resistor });
+        settings.push(int1_gm::Setting { corner, table, resistor });
     }
-    Ok(design::Inputs { kit: kit.name.clone(), f_u_hz, v_fs: spec.v_fs_v, settings })
+    Ok(int1_gm::Inputs { kit: kit.name.clone(), f_u_hz, v_fs: spec.v_fs_v, settings })
+}
+
+// int1_gm from the tables, then DAC1's copy ratio from the Gm1 that the gm
+// bench gives for its netlist at tt; int1_gm is predicted again at that
+// ratio, and simulated again should its devices move.
+pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &Path, jobs: usize) -> Result<(int1_gm::Outcome, Vec<String>), String> {
+    let tt = inputs.settings.iter().find(|s| s.corner.name == "tt").ok_or("sizing needs the corner tt")?;
+    let mut outcome = int1_gm::size(inputs, None)?;
+    let mut log = Vec::new();
+    let mut copy = None;
+    for _ in 0..3 {
+        let netlist = dac1::write_int1_gm(&outcome.sizes, &work.join("int1_gm"))?;
+        let text = std::fs::read_to_string(&netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
+        let start = copy.as_ref().map_or(outcome.sizes.bench.iu_per_iref, |c: &dac1::CopyRatio| c.ratio);
+        let found = dac1::copy_ratio(kit, &tt.corner, Path::new("benches/gm.sp"), &netlist, spec.a1 / spec.b1, spec.v_fs_v, start, &work.join("copy"))?;
+        log.push(format!(
+            "copy ratio {:.4} from Gm1 {:.2} uS and IREF {:.3} uA at tt ({} gm runs)",
+            found.ratio, found.gm1 * 1e6, found.iref * 1e6, found.runs
+        ));
+        let next = int1_gm::size(inputs, Some(found.ratio))?;
+        let moved = spice::subcircuit(&crate::cells::int1_gm::cell(&next.sizes), "src/cells/int1_gm.rs") != text;
+        outcome = next;
+        copy = Some(found);
+        if !moved {
+            break;
+        }
+        log.push("int1_gm moved at the simulated copy ratio, so its Gm1 is simulated again".to_string());
+    }
+    let copy = copy.expect("copy ratio run");
+    let models = kit.root.join("libs.tech/combined/continuous/models_global.spice");
+    let text = std::fs::read_to_string(&models).map_err(|e| format!("{}: {}", models.display(), e))?;
+    let matching = dac1::matching(&text).map_err(|e| format!("{}: {}", models.display(), e))?;
+    let corners: Vec<Corner> = inputs.settings.iter().map(|s| s.corner.clone()).collect();
+    let setting = dac1::Setting { kit, corners: &corners, tt_resistor: tt.resistor, copy: &copy, matching, folder: work.join("dac1"), jobs };
+    let (dac, dac_log) = dac1::size(&setting)?;
+    log.extend(dac_log);
+    outcome.sizes.dac1 = Some(dac);
+    outcome.sizes.check()?;
+    Ok((outcome, log))
 }
 
 pub fn to_text(sizes: &sizes::Sizes) -> Result<String, String> {
-    Ok(format!("{}\n{}", banner("#", "sizing.toml -- sizes and predictions of int1_gm", "src/sizing/design.rs"), sizes::to_text(sizes)?))
+    Ok(format!("{}\n{}", banner("#", "sizing.toml -- sizes and predictions of int1_gm and DAC1", "src/sizing/mod.rs"), sizes::to_text(sizes)?))
 }
 
-pub fn table(outcome: &design::Outcome) -> String {
+pub fn table(outcome: &int1_gm::Outcome) -> String {
     let mut out = format!(
         "{:<12} {:>9} {:>9} {:>10} {:>8} {:>8}\n",
         "corner", "Gm1 uS", "gain dB", "nV/rtHz", "I_D uA", "trim"

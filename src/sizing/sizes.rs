@@ -45,6 +45,27 @@ pub const RES_PARTS: [(&str, &str); 8] = [
     ("r_cmfb", "RS1 RS2"),
 ];
 
+// DAC1's parts, each with the width it is drawn at
+pub const DAC1_FET_PARTS: [(&str, &str); 10] = [
+    ("unit", "MA MB"),
+    ("reference", "MR MK"),
+    ("switch", "MSAp MSAn MSBp MSBn"),
+    ("replica_switch", "MSR"),
+    ("feed_diode", "MPD"),
+    ("feed", "MPS"),
+    ("driver_p", "MPAp MPAn MPBp MPBn"),
+    ("driver_n", "MNAp MNAn MNBp MNBn"),
+    ("filter_cap", "MF"),
+    ("level_cap", "MV"),
+];
+
+pub const DAC1_RES_PARTS: [(&str, &str); 4] = [
+    ("r_unit", "RA RB"),
+    ("r_reference", "RR RK"),
+    ("r_level", "RX"),
+    ("r_filter", "RF"),
+];
+
 // ----------------------------------------------------------------------------
 // Records
 // ----------------------------------------------------------------------------
@@ -107,6 +128,117 @@ pub struct Prediction {
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct DacFet {
+    pub part: String,
+    pub devices: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub fingers: u32,
+    pub set_by: String,
+}
+
+// One Monte Carlo run of a candidate unit sink at tt
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Trial {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub fingers: u32,
+    pub gate_um2: f64,
+    pub sigma_pct: f64,
+    pub margin_v: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Dac1 {
+    pub iu_ua: f64,
+    pub iu_per_iref: f64,
+    pub gm1_tt_us: f64,
+    pub iref_tt_ua: f64,
+    pub unit_sigma_pct: f64,
+    pub pelgrom_sigma_pct: f64,
+    pub unit_gate_um2: f64,
+    pub samples: u32,
+    pub seed: u32,
+    pub vsw_tt_v: f64,
+    pub unit_drain_tt_v: f64,
+    pub filter_pole_khz: f64,
+    pub set_by: String,
+    pub fet: Vec<DacFet>,
+    pub resistor: Vec<ResSize>,
+    pub trial: Vec<Trial>,
+}
+
+impl Dac1 {
+    pub fn fet(&self, part: &str) -> &DacFet {
+        self.fet.iter().find(|f| f.part == part).unwrap_or_else(|| panic!("DAC1 sizes hold no fet part {}", part))
+    }
+
+    pub fn res(&self, part: &str) -> &ResSize {
+        self.resistor.iter().find(|r| r.part == part).unwrap_or_else(|| panic!("DAC1 sizes hold no resistor part {}", part))
+    }
+
+    pub fn check(&self) -> Vec<String> {
+        let mut problems = Vec::new();
+        check_parts("dac1 fet", &DAC1_FET_PARTS, &self.fet, |f| (&f.part, &f.devices), dac_fet_size, &mut problems);
+        check_parts("dac1 resistor", &DAC1_RES_PARTS, &self.resistor, |r| (&r.part, &r.devices), res_size, &mut problems);
+        problems
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Part checks
+// ----------------------------------------------------------------------------
+
+fn fet_size(f: &FetSize) -> Option<String> {
+    (f.fingers == 0 || f.l_nm < 500 || f.l_nm % 5 != 0).then(|| format!("{} fingers at L {} nm", f.fingers, f.l_nm))
+}
+
+fn dac_fet_size(f: &DacFet) -> Option<String> {
+    let bad = f.fingers == 0 || f.l_nm < 500 || f.l_nm % 5 != 0 || !(1000..=5000).contains(&f.w_nm) || f.w_nm % 5 != 0;
+    bad.then(|| format!("{} fingers of W {} nm at L {} nm", f.fingers, f.w_nm, f.l_nm))
+}
+
+fn res_size(r: &ResSize) -> Option<String> {
+    let bad = r.segments == 0 || r.parallel == 0 || !(2000..=25000).contains(&r.l_nm) || r.l_nm % 5 != 0;
+    bad.then(|| format!("{} x {} pieces of {} nm", r.segments, r.parallel, r.l_nm))
+}
+
+// Every part of the list exactly once, with the devices the generator draws
+// and a size the kit can draw, and no part outside the list
+fn check_parts<T>(
+    kind: &str,
+    list: &[(&str, &str)],
+    records: &[T],
+    names: fn(&T) -> (&String, &String),
+    size: fn(&T) -> Option<String>,
+    problems: &mut Vec<String>,
+) {
+    for (part, devices) in list {
+        let found: Vec<&T> = records.iter().filter(|r| names(r).0 == part).collect();
+        match found.as_slice() {
+            [one] => {
+                if names(one).1 != devices {
+                    problems.push(format!("{} {} names '{}' instead of '{}'", kind, part, names(one).1, devices));
+                }
+                if let Some(bad) = size(one) {
+                    problems.push(format!("{} {}: {}", kind, part, bad));
+                }
+            }
+            [] => problems.push(format!("{} {} is missing", kind, part)),
+            _ => problems.push(format!("{} {} is given {} times", kind, part, found.len())),
+        }
+    }
+    for record in records {
+        if !list.iter().any(|(p, _)| p == names(record).0) {
+            problems.push(format!("unknown {} part {}", kind, names(record).0));
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Sizes {
     pub kit: String,
     pub f_u_hz: f64,
@@ -117,6 +249,8 @@ pub struct Sizes {
     pub resistor: Vec<ResSize>,
     #[serde(default)]
     pub prediction: Vec<Prediction>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub dac1: Option<Dac1>,
 }
 
 impl Sizes {
@@ -128,49 +262,18 @@ impl Sizes {
         self.resistor.iter().find(|r| r.part == part).unwrap_or_else(|| panic!("sizes hold no resistor part {}", part))
     }
 
+    pub fn dac1(&self) -> Result<&Dac1, String> {
+        self.dac1.as_ref().ok_or("sizing.toml holds no DAC1 sizes (run `cirquil size specs/reference.toml`)".to_string())
+    }
+
     // Every part exactly once, with the devices the generator draws, and
     // sizes the kit can draw.
     pub fn check(&self) -> Result<(), String> {
         let mut problems = Vec::new();
-        for (part, devices) in FET_PARTS {
-            let found: Vec<&FetSize> = self.fet.iter().filter(|f| f.part == part).collect();
-            match found.as_slice() {
-                [one] => {
-                    if one.devices != devices {
-                        problems.push(format!("fet {} names '{}' instead of '{}'", part, one.devices, devices));
-                    }
-                    if one.fingers == 0 || one.l_nm < 500 || one.l_nm % 5 != 0 {
-                        problems.push(format!("fet {}: {} fingers at L {} nm", part, one.fingers, one.l_nm));
-                    }
-                }
-                [] => problems.push(format!("fet {} is missing", part)),
-                _ => problems.push(format!("fet {} is given {} times", part, found.len())),
-            }
-        }
-        for (part, devices) in RES_PARTS {
-            let found: Vec<&ResSize> = self.resistor.iter().filter(|r| r.part == part).collect();
-            match found.as_slice() {
-                [one] => {
-                    if one.devices != devices {
-                        problems.push(format!("resistor {} names '{}' instead of '{}'", part, one.devices, devices));
-                    }
-                    if one.segments == 0 || one.parallel == 0 || !(2000..=25000).contains(&one.l_nm) || one.l_nm % 5 != 0 {
-                        problems.push(format!("resistor {}: {} x {} pieces of {} nm", part, one.segments, one.parallel, one.l_nm));
-                    }
-                }
-                [] => problems.push(format!("resistor {} is missing", part)),
-                _ => problems.push(format!("resistor {} is given {} times", part, found.len())),
-            }
-        }
-        for fet in &self.fet {
-            if !FET_PARTS.iter().any(|(p, _)| *p == fet.part) {
-                problems.push(format!("unknown fet part {}", fet.part));
-            }
-        }
-        for res in &self.resistor {
-            if !RES_PARTS.iter().any(|(p, _)| *p == res.part) {
-                problems.push(format!("unknown resistor part {}", res.part));
-            }
+        check_parts("fet", &FET_PARTS, &self.fet, |f| (&f.part, &f.devices), fet_size, &mut problems);
+        check_parts("resistor", &RES_PARTS, &self.resistor, |r| (&r.part, &r.devices), res_size, &mut problems);
+        if let Some(dac1) = &self.dac1 {
+            problems.extend(dac1.check());
         }
         if problems.is_empty() {
             Ok(())
@@ -226,6 +329,19 @@ mod tests {
         assert!(parse(&twice, "case").unwrap_err().contains("fet pair is given 2 times"));
         let renamed = REFERENCE.replace("devices = \"M1 M2\"", "devices = \"M1\"");
         assert!(parse(&renamed, "case").unwrap_err().contains("names 'M1'"));
+    }
+
+    #[test]
+    fn dac1_parts_are_checked_like_the_transconductor_parts() {
+        let sizes = parse(REFERENCE, "reference.toml").unwrap();
+        assert_eq!(sizes.dac1().unwrap().fet("unit").fingers, 2);
+        let narrow = REFERENCE.replace("w_nm = 4000\nl_nm = 500\nfingers = 2", "w_nm = 500\nl_nm = 500\nfingers = 2");
+        assert!(parse(&narrow, "case").unwrap_err().contains("dac1 fet driver_p: 2 fingers of W 500 nm"));
+        let renamed = REFERENCE.replace("part = \"r_level\"", "part = \"r_levels\"");
+        let error = parse(&renamed, "case").unwrap_err();
+        assert!(error.contains("dac1 resistor r_level is missing") && error.contains("unknown dac1 resistor part r_levels"), "{}", error);
+        let without = REFERENCE[..REFERENCE.find("[dac1]").unwrap()].to_string();
+        assert!(parse(&without, "case").unwrap().dac1().unwrap_err().contains("no DAC1 sizes"));
     }
 
     #[test]

@@ -220,3 +220,142 @@ segments = 2
 parallel = 1
 ohms = 7000.0
 set_by = "example"
+
+[dac1]
+iu_ua = 22.7
+iu_per_iref = 2.27
+gm1_tt_us = 151.3
+iref_tt_ua = 10.0
+unit_sigma_pct = 0.31
+pelgrom_sigma_pct = 0.29
+unit_gate_um2 = 10.0
+samples = 200
+seed = 1
+vsw_tt_v = 1.1
+unit_drain_tt_v = 0.55
+filter_pole_khz = 40.0
+set_by = "example"
+
+[[dac1.fet]]
+part = "unit"
+devices = "MA MB"
+w_nm = 5000
+l_nm = 1000
+fingers = 2
+set_by = "example"
+
+[[dac1.fet]]
+part = "reference"
+devices = "MR MK"
+w_nm = 5000
+l_nm = 1000
+fingers = 1
+set_by = "example"
+
+[[dac1.fet]]
+part = "switch"
+devices = "MSAp MSAn MSBp MSBn"
+w_nm = 5000
+l_nm = 500
+fingers = 1
+set_by = "example"
+
+[[dac1.fet]]
+part = "replica_switch"
+devices = "MSR"
+w_nm = 5000
+l_nm = 500
+fingers = 2
+set_by = "example"
+
+[[dac1.fet]]
+part = "feed_diode"
+devices = "MPD"
+w_nm = 4000
+l_nm = 1000
+fingers = 1
+set_by = "example"
+
+[[dac1.fet]]
+part = "feed"
+devices = "MPS"
+w_nm = 4000
+l_nm = 1000
+fingers = 4
+set_by = "example"
+
+[[dac1.fet]]
+part = "driver_p"
+devices = "MPAp MPAn MPBp MPBn"
+w_nm = 4000
+l_nm = 500
+fingers = 2
+set_by = "example"
+
+[[dac1.fet]]
+part = "driver_n"
+devices = "MNAp MNAn MNBp MNBn"
+w_nm = 1000
+l_nm = 2000
+fingers = 1
+set_by = "example"
+
+[[dac1.fet]]
+part = "filter_cap"
+devices = "MF"
+w_nm = 5000
+l_nm = 5000
+fingers = 64
+set_by = "example"
+
+[[dac1.fet]]
+part = "level_cap"
+devices = "MV"
+w_nm = 5000
+l_nm = 5000
+fingers = 8
+set_by = "example"
+
+[[dac1.resistor]]
+part = "r_unit"
+devices = "RA RB"
+l_nm = 19000
+segments = 3
+parallel = 1
+ohms = 13200.0
+set_by = "example"
+
+[[dac1.resistor]]
+part = "r_reference"
+devices = "RR RK"
+l_nm = 21000
+segments = 6
+parallel = 1
+ohms = 30000.0
+set_by = "example"
+
+[[dac1.resistor]]
+part = "r_level"
+devices = "RX"
+l_nm = 12000
+segments = 1
+parallel = 1
+ohms = 2800.0
+set_by = "example"
+
+[[dac1.resistor]]
+part = "r_filter"
+devices = "RF"
+l_nm = 25000
+segments = 52
+parallel = 1
+ohms = 300000.0
+set_by = "example"
+
+[[dac1.trial]]
+w_nm = 5000
+l_nm = 1000
+fingers = 2
+gate_um2 = 10.0
+sigma_pct = 0.31
+margin_v = 0.1

@@ -1,5 +1,5 @@
 // ============================================================================
-// sizing/design.rs -- int1_gm sizes and predictions from the tables
+// sizing/int1_gm.rs -- int1_gm sizes and predictions from the tables
 // ============================================================================
 
 use super::devices::{self, at_current, at_gm_id, copy_ratio, fingers_for, Point, Resistor, BOLTZMANN, REF_LENGTH_UM};
@@ -143,7 +143,7 @@ pub struct Figures {
     pub needed_trim: f64,
 }
 
-fn pieces(model: &Resistor, ohms: f64, parallel: u32) -> Result<(f64, u32), String> {
+pub fn pieces(model: &Resistor, ohms: f64, parallel: u32) -> Result<(f64, u32), String> {
     for segments in 1..=16 {
         let l = model.length_for(ohms, segments, parallel);
         if l <= MAX_PIECE_UM {
@@ -376,11 +376,72 @@ pub fn plate_area_um2(fixed: f64, floating: f64, lsb_to_vss: f64, bits: u32, tri
     area
 }
 
-pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
+// A copy ratio from DAC1's sizing replaces the predicted one in the
+// predictions and the bench record; the devices are chosen without it.
+pub fn size(inputs: &Inputs, copy_ratio: Option<f64>) -> Result<Outcome, String> {
     let tt = inputs.typical()?;
-    let model = &tt.resistor;
     let mut log = Vec::new();
 
+    let (mut c, mut figures) = choose_candidate(inputs, &mut log)?;
+    if let Some(ratio) = copy_ratio {
+        c.iu_ratio = ratio;
+        figures = inputs.settings.iter().map(|s| predict(&c, s)).collect::<Result<Vec<_>, _>>()?;
+    }
+    let at_tt = figures.iter().find(|f| f.corner == "tt").expect("tt predicted").clone();
+    let noisiest = worst(&figures, |f| f.noise_nv, true).clone();
+    let flattest = worst(&figures, |f| f.gain_db, false).clone();
+    let gm1 = at_tt.gm1;
+
+    let tail = tail_sizes(tt, &at_tt)?;
+    let cmfb = cmfb_sizes(tt, &c, &at_tt, &tail)?;
+
+    // replica feed
+    let feed_row = at_gm_id(&tt.table, Device::Pfet, FEED_L, 0.3, 0.0, FEED_GM_ID)?;
+    let feed = fingers_for(&feed_row, Device::Pfet, IREF);
+
+    let capacitors = capacitor_bank(inputs, gm1, &mut figures)?;
+
+    let predictions = figures
+        .iter()
+        .map(|f| Prediction {
+            corner: f.corner.clone(),
+            gm1_us: (f.gm1 * 1e7).round() / 10.0,
+            gain_db: (f.gain_db * 100.0).round() / 100.0,
+            noise_nv: (f.noise_nv * 100.0).round() / 100.0,
+        })
+        .collect();
+
+    let sizes = Sizes {
+        kit: inputs.kit.clone(),
+        f_u_hz: inputs.f_u_hz,
+        gm1_us: (gm1 * 1e7).round() / 10.0,
+        bench: Bench {
+            iu_ua: (c.iu_ratio * IREF * 1e8).round() / 100.0,
+            iu_per_iref: (c.iu_ratio * 1e4).round() / 1e4,
+            set_by: match copy_ratio {
+                Some(_) => "DAC1's copy ratio, from the Gm1 that the gm bench gives for this netlist at tt; the bench copies IREF as DAC1's units do".to_string(),
+                None => format!("I_u = Gm1 V_FS = {:.1} uS x {} V at tt, predicted", gm1 * 1e6, inputs.v_fs),
+            },
+        },
+        capacitors,
+        fet: fet_records(&c, &at_tt, &flattest, &tail, &cmfb, feed),
+        resistor: resistor_records(&tt.resistor, &c, &at_tt, &cmfb),
+        prediction: predictions,
+        dac1: None,
+    };
+    sizes.check()?;
+    log.push(format!(
+        "chosen: load ratio {}, worst noise {:.2} nV/rtHz at {}, worst gain {:.2} dB at {}",
+        c.load_ratio, noisiest.noise_nv, noisiest.corner, flattest.gain_db, flattest.corner
+    ));
+    Ok(Outcome { sizes, figures, log })
+}
+
+// ----------------------------------------------------------------------------
+// Load ratio search
+// ----------------------------------------------------------------------------
+
+fn choose_candidate(inputs: &Inputs, log: &mut Vec<String>) -> Result<(Candidate, Vec<Figures>), String> {
     // Gm1 from the noise budget: the least load ratio, and so the least
     // pair current, whose predicted noise stays under the design figure
     let mut chosen = None;
@@ -404,15 +465,25 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
             break;
         }
     }
-    let (c, mut figures) = chosen.ok_or_else(|| {
+    chosen.ok_or_else(|| {
         format!("no load ratio from 10 to 30 meets {} nV/rtHz and {} dB; the search ended on: {}", NOISE_DESIGN_NV, GAIN_DESIGN_DB, log[log.len().saturating_sub(2)..].join("; "))
-    })?;
-    let at_tt = figures.iter().find(|f| f.corner == "tt").expect("tt predicted").clone();
-    let noisiest = worst(&figures, |f| f.noise_nv, true).clone();
-    let flattest = worst(&figures, |f| f.gain_db, false).clone();
-    let gm1 = at_tt.gm1;
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Tail and CMFB
+// ----------------------------------------------------------------------------
+
+struct Tail {
+    current: f64,
+    fixed: u32,
+    node: f64,
+    copied: f64,
+    steered: f64,
+}
+
+fn tail_sizes(tt: &Setting, at_tt: &Figures) -> Result<Tail, String> {
     let i_d = at_tt.pair.id;
-    let i_load = c.load_ratio * IREF;
 
     // tail: a fixed part from the reference and a part steered from node Y;
     // the fixed part sits at the tail node's VDS, its diode at its own VGS
@@ -423,6 +494,30 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     let copied = copy_ratio(&tt.table, Device::Nfet, REFERENCE_L, 0.0, diode.vgs, tail_node, diode.vgs)?;
     let fixed_current = tail_fixed as f64 / REFERENCE_FINGERS as f64 * IREF * copied;
     let steered = tail - fixed_current;
+    Ok(Tail { current: tail, fixed: tail_fixed, node: tail_node, copied, steered })
+}
+
+struct Cmfb {
+    pair: u32,
+    tail: u32,
+    bias: u32,
+    tail_steered: u32,
+    y_source: u32,
+    r_cmfb: (f64, u32),
+    r_cmfb_bias: (f64, u32, u32),
+    r_y: (f64, u32, u32),
+    g_half: f64,
+    cm_shift: f64,
+    vcm_sides: f64,
+    tail_copy: f64,
+    offset: f64,
+    i_diode: f64,
+    y_copy: f64,
+    i_y: f64,
+}
+
+fn cmfb_sizes(tt: &Setting, c: &Candidate, at_tt: &Figures, tail: &Tail) -> Result<Cmfb, String> {
+    let model = &tt.resistor;
 
     // CMFB: linear over the swing, enough loop gain for the pull, and node Y
     // fed so that both pairs balance at VCM; the output-side device's drain
@@ -452,10 +547,10 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     let cm_shift = CM_PULL_A / (2.0 * ratio * g_half);
     let tail_steered = Y_TAIL_RATIO * Y_DIODE_FINGERS;
     // M5c copies the diode M16 at the tail node's VDS, not at its own VGS.
-    let y_guess = steered / ratio;
+    let y_guess = tail.steered / ratio;
     let y_diode = devices::diode(&tt.table, Device::Nfet, STEERED_L, Y_DIODE_FINGERS, 0.0, y_guess)?;
-    let y_copy = copy_ratio(&tt.table, Device::Nfet, STEERED_L, 0.0, y_diode.vgs, tail_node, y_diode.vgs)?;
-    let i_diode = steered / (ratio * y_copy);
+    let y_copy = copy_ratio(&tt.table, Device::Nfet, STEERED_L, 0.0, y_diode.vgs, tail.node, y_diode.vgs)?;
+    let i_diode = tail.steered / (ratio * y_copy);
     let i_y = vcm_sides + i_diode;
     // The load diode M6 carries IREF as M7 copies it at its low VDS.
     let y_source = (c.load_diode as f64 * i_y / at_tt.load_bias).round() as u32;
@@ -465,10 +560,31 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
     let r_cmfb_bias = pieces_or_parallel(model, r_bias / CMFB_BIAS_RATIO)?;
     let r_y = pieces_or_parallel(model, r_bias * IREF / i_y)?;
 
-    // replica feed
-    let feed_row = at_gm_id(&tt.table, Device::Pfet, FEED_L, 0.3, 0.0, FEED_GM_ID)?;
-    let feed = fingers_for(&feed_row, Device::Pfet, IREF);
+    Ok(Cmfb {
+        pair: cmfb_pair,
+        tail: cmfb_tail,
+        bias: cmfb_bias,
+        tail_steered,
+        y_source,
+        r_cmfb,
+        r_cmfb_bias,
+        r_y,
+        g_half,
+        cm_shift,
+        vcm_sides,
+        tail_copy,
+        offset,
+        i_diode,
+        y_copy,
+        i_y,
+    })
+}
 
+// ----------------------------------------------------------------------------
+// Capacitor bank and trim range
+// ----------------------------------------------------------------------------
+
+fn capacitor_bank(inputs: &Inputs, gm1: f64, figures: &mut [Figures]) -> Result<Capacitors, String> {
     // capacitors: nominal on Gm1 at tt, code 0 grounded as far as it can be
     let nominal = gm1 / (2.0 * std::f64::consts::PI * inputs.f_u_hz);
     let code0 = CODE0_RATIO * nominal;
@@ -489,8 +605,8 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
         };
         f.needed_trim = f.gm1 / gm1 / cap;
     }
-    let lowest = worst(&figures, |f| f.needed_trim, false).clone();
-    let highest = worst(&figures, |f| f.needed_trim, true).clone();
+    let lowest = worst(figures, |f| f.needed_trim, false).clone();
+    let highest = worst(figures, |f| f.needed_trim, true).clone();
     if lowest.needed_trim < CODE0_RATIO || highest.needed_trim > CODE31_RATIO {
         return Err(format!(
             "trim range {} to {} does not cover {:.3} at {} to {:.3} at {}",
@@ -498,18 +614,44 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
         ));
     }
 
+    Ok(Capacitors {
+        nominal_pf: (nominal * 1e15).round() / 1e3,
+        fixed_to_vss_pf: (fixed * 1e15).round() / 1e3,
+        floating_pf: (floating * 1e15).round() / 1e3,
+        trim_lsb_to_vss_pf: (lsb * 1e15).round() / 1e3,
+        trim_bits: TRIM_BITS,
+        code0_ratio: CODE0_RATIO,
+        code31_ratio: CODE31_RATIO,
+        step_ratio: (step * 1e5).round() / 1e5,
+        mim_area_um2: area.round(),
+        set_by: format!(
+            "C_d = Gm1/(2 pi f_u) at tt; {:.0} % of code 0 to vss on each side; trim needs {:.3} ({}) to {:.3} ({})",
+            GROUNDED_SHARE * 100.0, lowest.needed_trim, lowest.corner, highest.needed_trim, highest.corner
+        ),
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Device records
+// ----------------------------------------------------------------------------
+
+fn fet_records(c: &Candidate, at_tt: &Figures, flattest: &Figures, tail: &Tail, cmfb: &Cmfb, feed: u32) -> Vec<FetSize> {
+    let i_d = at_tt.pair.id;
+    let i_load = c.load_ratio * IREF;
+    let ratio = Y_TAIL_RATIO as f64;
+
     let mut fets = vec![
         fet("pair", "M1 M2", PAIR_L, c.pair, format!(
             "I_D {:.1} uA at gm/ID {} /V (ID/W {:.3} uA/um at tt), L {} um for flicker and area", i_d * 1e6, PAIR_GM_ID,
             at_tt.pair.id / (c.pair as f64 * devices::W_N_UM) * 1e6, PAIR_L)),
         fet("cascode", "M1c M2c", CASCODE_L, c.cascode, format!(
             "I_D {:.1} uA at gm/ID {} /V in weak inversion, so the low output needs only 0.1 V across it", i_d * 1e6, CASCODE_GM_ID)),
-        fet("tail_fixed", "M5f", REFERENCE_L, tail_fixed, format!(
+        fet("tail_fixed", "M5f", REFERENCE_L, tail.fixed, format!(
             "{:.0} % of the tail {:.1} uA (2 I_D and the replica's 10 uA), mirrored from the reference; {:.3} of the ratio at the tail node's {:.3} V",
-            FIXED_SHARE * 100.0, tail * 1e6, copied, tail_node)),
-        fet("tail_steered", "M5c", STEERED_L, tail_steered, format!(
+            FIXED_SHARE * 100.0, tail.current * 1e6, tail.copied, tail.node)),
+        fet("tail_steered", "M5c", STEERED_L, cmfb.tail_steered, format!(
             "Y-to-tail ratio {} carries the steered {:.1} uA; the CMFB conductance is then {:.2} mS, so the 42 uA pull moves the common mode {:.0} mV",
-            ratio, steered * 1e6, 2.0 * ratio * g_half * 1e3, cm_shift * 1e3)),
+            ratio, tail.steered * 1e6, 2.0 * ratio * cmfb.g_half * 1e3, cmfb.cm_shift * 1e3)),
         fet("y_diode", "M16", STEERED_L, Y_DIODE_FINGERS, format!(
             "{} fingers keep the steered device M5c near weak inversion when the push raises its current", Y_DIODE_FINGERS)),
         fet("reference", "M8", REFERENCE_L, REFERENCE_FINGERS, "IREF 10 uA in weak inversion, the length of the fixed tail it mirrors into".to_string()),
@@ -523,18 +665,21 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
         fet("feed", "M21", FEED_L, feed, format!(
             "IREF at gm/ID {} /V, weak inversion, so it stays saturated 0.1 V under VDD with the cascode gate at ss_cold", FEED_GM_ID)),
         fet("replica_cascode", "M22", CASCODE_L, c.replica, format!("the cascode's current density at IREF ({} of {} fingers)", c.replica, c.cascode)),
-        fet("cmfb_bias", "M19", c.load_l, cmfb_bias, format!("{} IREF for the CMFB tails", CMFB_BIAS_RATIO)),
+        fet("cmfb_bias", "M19", c.load_l, cmfb.bias, format!("{} IREF for the CMFB tails", CMFB_BIAS_RATIO)),
         fet("cmfb_diode", "M20", CMFB_TAIL_L, CMFB_DIODE_FINGERS, "diode of the CMFB tails".to_string()),
-        fet("cmfb_pair", "M9 M10 M12 M13", CMFB_PAIR_L, cmfb_pair, format!(
+        fet("cmfb_pair", "M9 M10 M12 M13", CMFB_PAIR_L, cmfb.pair, format!(
             "{:.0} uA each at gm/ID {} /V, weak inversion at VCM 1.10 V", CMFB_TAIL_A / 2.0 * 1e6, CMFB_PAIR_GM_ID)),
-        fet("cmfb_tail", "M11a M11b M14a M14b", CMFB_TAIL_L, cmfb_tail, format!("{:.0} uA each, half of each pair's tail", CMFB_TAIL_A / 2.0 * 1e6)),
-        fet("y_source", "M15", c.load_l, y_source, format!(
+        fet("cmfb_tail", "M11a M11b M14a M14b", CMFB_TAIL_L, cmfb.tail, format!("{:.0} uA each, half of each pair's tail", CMFB_TAIL_A / 2.0 * 1e6)),
+        fet("y_source", "M15", c.load_l, cmfb.y_source, format!(
             "node Y gets both pairs' VCM sides ({:.1} uA: tails at {:.3} of their copy ratio, {:.1} mV of offset from the VDD-side drains) and the diode's {:.2} uA (M5c at {:.3} of its ratio), so the pairs balance at VCM",
-            vcm_sides * 1e6, tail_copy, offset * 1e3, i_diode * 1e6, y_copy)),
+            cmfb.vcm_sides * 1e6, cmfb.tail_copy, cmfb.offset * 1e3, cmfb.i_diode * 1e6, cmfb.y_copy)),
     ];
     fets.sort_by_key(|f| super::sizes::FET_PARTS.iter().position(|(p, _)| *p == f.part));
+    fets
+}
 
-    let resistors = vec![
+fn resistor_records(model: &Resistor, c: &Candidate, at_tt: &Figures, cmfb: &Cmfb) -> Vec<ResSize> {
+    vec![
         res("r_deg", "RD1 RD2", model, (c.r_half.0, c.r_half.1, 1), format!(
             "I_D R_deg/2 = {} V, so gm R_deg/2 = {:.2} for the HD3 target (R_eff {:.0} ohm with the sense resistors)",
             TAP_V, at_tt.pair.gm * value(model, c.r_half), parallel(2.0 * value(model, c.r_half), 2.0 * value(model, c.r_sense)))),
@@ -544,56 +689,11 @@ pub fn size(inputs: &Inputs) -> Result<Outcome, String> {
             "IREF (R_sense/2 + R_shift) = {} V, the pair's drain above its source common mode, centring the cascode gate window with full-scale input", PAIR_VDS)),
         res("r_load", "RL1 RL2", model, c.r_load, format!("{} V at I_D + I_u", LOAD_DROP_V)),
         res("r_bias", "RB", model, (c.r_bias.0, c.r_bias.1, 1), format!("load ratio {} times R_load", c.load_ratio)),
-        res("r_cmfb_bias", "RT", model, r_cmfb_bias, format!("R_bias / {}", CMFB_BIAS_RATIO)),
-        res("r_y", "RY", model, r_y, format!("R_bias IREF / I_Y ({:.1} uA)", i_y * 1e6)),
-        res("r_cmfb", "RS1 RS2", model, (r_cmfb.0, r_cmfb.1, 1), format!(
+        res("r_cmfb_bias", "RT", model, cmfb.r_cmfb_bias, format!("R_bias / {}", CMFB_BIAS_RATIO)),
+        res("r_y", "RY", model, cmfb.r_y, format!("R_bias IREF / I_Y ({:.1} uA)", cmfb.i_y * 1e6)),
+        res("r_cmfb", "RS1 RS2", model, (cmfb.r_cmfb.0, cmfb.r_cmfb.1, 1), format!(
             "{} V over the {} uA pair tail keeps each pair linear over the output swing", CMFB_LINEAR_V, CMFB_TAIL_A * 1e6)),
-    ];
-
-    let predictions = figures
-        .iter()
-        .map(|f| Prediction {
-            corner: f.corner.clone(),
-            gm1_us: (f.gm1 * 1e7).round() / 10.0,
-            gain_db: (f.gain_db * 100.0).round() / 100.0,
-            noise_nv: (f.noise_nv * 100.0).round() / 100.0,
-        })
-        .collect();
-
-    let sizes = Sizes {
-        kit: inputs.kit.clone(),
-        f_u_hz: inputs.f_u_hz,
-        gm1_us: (gm1 * 1e7).round() / 10.0,
-        bench: Bench {
-            iu_ua: (c.iu_ratio * IREF * 1e8).round() / 100.0,
-            iu_per_iref: (c.iu_ratio * 1e4).round() / 1e4,
-            set_by: format!("I_u = Gm1 V_FS = {:.1} uS x {} V at tt; the bench copies IREF as DAC1's units will", gm1 * 1e6, inputs.v_fs),
-        },
-        capacitors: Capacitors {
-            nominal_pf: (nominal * 1e15).round() / 1e3,
-            fixed_to_vss_pf: (fixed * 1e15).round() / 1e3,
-            floating_pf: (floating * 1e15).round() / 1e3,
-            trim_lsb_to_vss_pf: (lsb * 1e15).round() / 1e3,
-            trim_bits: TRIM_BITS,
-            code0_ratio: CODE0_RATIO,
-            code31_ratio: CODE31_RATIO,
-            step_ratio: (step * 1e5).round() / 1e5,
-            mim_area_um2: area.round(),
-            set_by: format!(
-                "C_d = Gm1/(2 pi f_u) at tt; {:.0} % of code 0 to vss on each side; trim needs {:.3} ({}) to {:.3} ({})",
-                GROUNDED_SHARE * 100.0, lowest.needed_trim, lowest.corner, highest.needed_trim, highest.corner
-            ),
-        },
-        fet: fets,
-        resistor: resistors,
-        prediction: predictions,
-    };
-    sizes.check()?;
-    log.push(format!(
-        "chosen: load ratio {}, worst noise {:.2} nV/rtHz at {}, worst gain {:.2} dB at {}",
-        c.load_ratio, noisiest.noise_nv, noisiest.corner, flattest.gain_db, flattest.corner
-    ));
-    Ok(Outcome { sizes, figures, log })
+    ]
 }
 
 // ----------------------------------------------------------------------------

@@ -9,10 +9,10 @@ description, and runs ngspice, Magic, netgen and KLayout as subprocesses.
 
 The project is built and tested with two commands from the repository root.
 
-    make          # builds the tool, sizes int1_gm and builds every view of the reference design into build/
+    make          # builds the tool, sizes int1_gm and DAC1 and builds every view of the reference design into build/
     make test     # the test command: loop coefficients, their Python check, the loop run, the gm/ID table
                   # regeneration and second calculations, the crate's tests (saturation, swing ends, cascode
-                  # gate window and the checks' own cases) and the cases of the Python checks
+                  # gate window, DAC1 level table and the checks' own cases) and the cases of the Python checks
 
 The following tools must be on the machine.
 
@@ -41,9 +41,10 @@ fault of the specification that is not met or not built yet. The specification i
 signoff/int1.limits.toml.
 
 While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH --corner NAME`. .ci/run runs every
-bench on the extracted netlist at all eight corners and keeps each run's folder under build/ci. Until DAC1 is drawn,
-every bench sinks I_u (2.2975 IREF, 23.0 uA at tt) from each output with a bench current source. The benches are
-listed in the following table.
+bench on the extracted netlist at all eight corners and keeps each run's folder under build/ci. Until the top cell
+int1 is drawn, every bench of int1_gm sinks I_u (DAC1's copy ratio, 2.2686 IREF, 22.69 uA at tt) from each output
+with a bench current source, and the DAC1 benches hold the outputs with bench sources. The benches are listed in
+the following table.
 
 | bench | figures | use |
 |---|---|---|
@@ -53,6 +54,8 @@ listed in the following table.
 | gm_hd3 | hd3_dbc, i1_ua | third harmonic of the output current for 200 mVpp differential at 1 MHz, outputs held, taken as exact sums over two periods |
 | swing | cm_rest_mv, cm_shift_mv, out_high_v, out_low_v | output common mode with the outputs free at the swing ends |
 | cmstep | cm_step_code0_mv, cm_overshoot_code0_pct, cm_step_code31_mv, cm_overshoot_code31_pct | common-mode loop step at trim codes 0 and 31, with the sized capacitors as bench capacitors |
+| dac1_fs | gm1_us, ifs_ua, fs_ratio, x1_sign_plus, x1_sign_minus, iref_ua | int1_gm and dac1 with the outputs held: Gm1 from a 1 mV input step, DAC1 full scale from words +1 and -1, I_FS/(Gm1 V_FS), and the sign of the change of x1 at words +1 and -1 |
+| dac1_switch | iu_ua, dq_plus_pct, dq_minus_pct, charge_error_pct, asymmetry_pct, delay_ps | dac1 alone with the outputs held, the word toggling at 64 MHz: the x1 charge of a period just after a change against a held one (run at tt and ss_cold only) |
 
 ## 3 Loop coefficients
 
@@ -86,10 +89,10 @@ datasheet.
 
 ## 5 Sizing
 
-Step 3 of the flow sizes int1_gm and its capacitors from the loop's f_u and the gm/ID tables. It is run with one
-command, which `make` runs before `cirquil build`.
+Step 3 of the flow sizes int1_gm and its capacitors from the loop's f_u and the gm/ID tables, and DAC1 from its
+own ngspice runs. It is run with one command, which `make` runs before `cirquil build`.
 
-    cirquil size specs/reference.toml   # every size of int1_gm into build/reference/sizing.toml
+    cirquil size specs/reference.toml   # every size of int1_gm and DAC1 into build/reference/sizing.toml
 
 `cirquil size` reads f_u from build/reference/coefficients.toml (step 1), the committed gm/ID tables of each
 corner (step 2) and the corners of the locked limits. It fits a res_high_po model at each corner from two short
@@ -99,21 +102,34 @@ and its feed, tail, CMFB, node Y and bias around it. sizing.toml holds every dev
 fingers or pieces and the figure that set it, the I_u of the benches, the capacitor values and the predictions.
 The command prints its search, then the predicted Gm1, 2 Gm1 r_out, input-referred noise at 1 MHz, pair current
 and needed trim factor at each of the eight corners, the capacitor values with their MiM area, and its own time.
-It fails when the trim range of 0.70 to 1.47 does not cover a corner. `cirquil build` draws int1_gm from
-sizing.toml, so `cirquil size` followed by `make` rebuilds every view from the specification alone.
+It fails when the trim range of 0.70 to 1.47 does not cover a corner.
+
+DAC1 is sized after int1_gm. The copy ratio I_u/IREF is a1/b1 Gm1 V_FS over IREF, with Gm1 and IREF from the gm
+bench on the sized int1_gm netlist at tt; int1_gm is predicted again at that ratio, and simulated again should a
+device move. The unit sink (finger width, L and fingers) is the least gate area whose Monte Carlo sigma at tt is
+at most 0.35 %: 200 units in one deck with the kit's mismatch on (seed 14, one thread), each written with m and
+mult equal to its fingers and its degeneration as separate pieces, candidates run in order of gate area. The
+chosen unit's sigma must lie within 30 % of a Pelgrom estimate from the kit's matching constants
+(models_global.spice). The reference resistor, the replica's level resistor and the gate-line filter resistor
+are then tuned on the drawn dac1 netlist at tt, and the gate-line pole is measured at every corner and must lie
+below 50 kHz. `cirquil build` draws int1_gm and dac1 from sizing.toml, so `cirquil size` followed by `make`
+rebuilds every view from the specification alone.
 
 Two further commands judge the drawn cell on its bench runs, and .ci/run runs both.
 
     cirquil prediction [--runs build/ci]   # predictions against the gm and gm_noise runs
     cirquil targets [--runs build/ci]      # sizing targets at every corner
+    cirquil fullscale [--runs build/ci]    # DAC1 full scale and sign against Gm1 at every corner
 
 `cirquil prediction` compares the predicted Gm1, gain and noise with the gm and gm_noise runs on the extracted
 netlist at the same corner, within 15 % (1.5 dB for the gain), names the worst corner of each figure, and checks
 that the nominal C_d, centred on the predicted Gm1 at tt, lies within 5 % of the extracted Gm1. `cirquil targets`
 judges the sizing's targets at every corner, which are tighter than the specification's rows: noise of at most
 28 nV/rtHz at 1 MHz, 2 Gm1 r_out of at least 46 dB, HD3 of at most -65 dBc, and a common-mode step overshoot of at
-most 10 % at trim codes 0 and 31. A missed target fails unless it is listed under cirquil:miss. The sizes, the
-predictions and the bench figures are given in the int1_gm datasheet.
+most 10 % at trim codes 0 and 31. A missed target fails unless it is listed under cirquil:miss. `cirquil
+fullscale` requires I_FS/(Gm1 V_FS) within 3 % of a1/b1 and the right sign of x1's change at words +1 and -1 at
+every corner of the dac1_fs runs, and compares the figure at tt with IREF times the copy ratio over Gm1 V_FS,
+within 1 %. The sizes, the predictions and the bench figures are given in the datasheet.
 
 ## 6 Own checks
 
@@ -128,6 +144,9 @@ operating point, with the corners read from the locked limits. The checks are li
 | tests/swing.rs (swing_ss_cold, swing_ff_hot_1v62) | `make test` | the cascode gate window at ss_cold and ff_hot_1v62 on the same runs, with the room below the gate (pair) and above it (cascodes and feed) |
 | `cirquil prediction` | .ci/run | the sizing's predictions against the gm and gm_noise runs at every corner, and the C_d centring |
 | `cirquil targets` | .ci/run | the sizing's targets at every corner |
+| tests/swing.rs (DAC1 cases) | `make test` | DAC1's sinks and steering switches saturated at words +1, 0 and -1 with both outputs at the lowest and at the highest level of the swing cases, every corner; its bias devices once a corner; the room below and above VSW |
+| tests/dac1.rs | `make test` | the level table traced through the committed and the built dac1 netlist (dac_a = 1 steers unit A to outn, dac_b = 1 unit B), and the full-scale bench's V_FS |
+| `cirquil fullscale` | .ci/run | DAC1's sign and I_FS/(Gm1 V_FS) within 3 % of a1/b1 at every corner, and the hand calculation at tt |
 | tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
 | tests/hd3_check.py | .ci/run | HD3 recomputed with numpy from the gm_hd3 bench's window, within 1 dB |
 
@@ -146,10 +165,10 @@ The repository is laid out as in the following table.
 | src/spec.rs, src/loopfilter/ | the specification reader, impulse invariance, the coefficient solver, the behavioural loop |
 | src/gmid/ | the gm/ID sweep decks, wrdata reader, typed tables, lookups and the regeneration check |
 | tables/ | committed gm/ID tables, generated by `cirquil gmid` |
-| src/sizing/ | step 3, the sizing of int1_gm from the tables, the res_high_po model at each corner, the sizing.toml records |
-| src/cells/ | the typed cell descriptions drawn from sizing.toml, their floorplans, the LEF writer |
+| src/sizing/ | step 3, the sizing of int1_gm from the tables and of DAC1 from its own runs, one file a cell, the res_high_po model at each corner, the sizing.toml records |
+| src/cells/ | the typed cell descriptions drawn from sizing.toml (int1_gm, dac1), their floorplans, the LEF writer |
 | src/layout/ | sky130 layers and rules, device drawers, guard rings, the router, the GDS writer |
-| src/checks/ | the project's own checks (saturation, the swing-end cases, cascode gate window, predictions, targets, listed misses) |
+| src/checks/ | the project's own checks (saturation, the swing-end cases, cascode gate window, predictions, targets, DAC1 full scale and level table, listed misses) |
 | benches/ | ngspice decks run by the sign-off command |
 | signoff/ | int1.toml, the locked int1.limits.toml, pending |
 | views/ | committed small views (SPICE, LEF), equal to the built ones |

@@ -385,7 +385,7 @@ pair fell 66 mV short with the disturbance pushed, and the cascode of the low ou
 sizing's own levers were tried first, each in a design-study run of the 18 cases at every corner on the swing
 bench, with the bench's I_u from the sizing of the run. A lever marked "netlist" was set by editing the pair's
 lines of the built netlist of commit b64ba28 (the same gm/ID, fewer fingers). A lever marked "resized" was set in
-src/sizing/design.rs and run through `cirquil size` and `cirquil build`. VCM was moved on the bench's vcm source.
+src/sizing/int1_gm.rs and run through `cirquil size` and `cirquil build`. VCM was moved on the bench's vcm source.
 The room below and above the gate over the cases at three corners is given in the following table, each as
 "below / above" in mV, with the other devices that fell short.
 
