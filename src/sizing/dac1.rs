@@ -56,6 +56,9 @@ const GATE_F_PER_UM2: f64 = 8.5e-15;
 // head is the fitted piece's remaining resistance.
 const BODY_EXTRA_UM: f64 = 0.247;
 
+// Candidates run four at a time whatever the core count, so the trials
+// written to sizing.toml are the same on every machine.
+const SEARCH_BATCH: usize = 4;
 const TUNING_RUNS: usize = 8;
 const COPY_RUNS: usize   = 6;
 
@@ -293,7 +296,7 @@ fn trial(kit: &Kit, tt: &Corner, candidate: Candidate, r_unit: &ResSize, i_u: f6
 fn search(kit: &Kit, tt: &Corner, r_unit: &ResSize, i_u: f64, folder: &Path, jobs: usize) -> Result<(Vec<Trial>, Trial), String> {
     let mut trials: Vec<Trial> = Vec::new();
     let all = candidates();
-    for batch in all.chunks(jobs.max(1)) {
+    for batch in all.chunks(SEARCH_BATCH) {
         let results = in_parallel(batch.to_vec(), jobs, |candidate| trial(kit, tt, candidate, r_unit, i_u, folder));
         for result in results {
             trials.push(result?);
