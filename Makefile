@@ -9,6 +9,9 @@ PYTHON  ?= $(VENV)/bin/python
 CIRQUIL := target/release/cirquil
 CELLS   := int1_gm dac1
 SPEC    := specs/reference.toml
+COEFFS  := $(BUILD)/reference/coefficients.toml
+SIZING  := $(BUILD)/reference/sizing.toml
+SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
 .PHONY: all tool python views coefficients coefficient-check loop size gmid gmid-check test signoff clean
 
@@ -16,11 +19,14 @@ SPEC    := specs/reference.toml
 # Views
 # ----------------------------------------------------------------------------
 
-all: size
+all: $(SIZING)
 	$(CIRQUIL) build --out $(BUILD)
 
-tool:
+tool: $(CIRQUIL)
+
+$(CIRQUIL): $(SOURCES)
 	$(CARGO) build --release --locked
+	touch $@
 
 # Refreshes the committed small views from a fresh build.
 views: all
@@ -47,33 +53,44 @@ endif
 # Loop
 # ----------------------------------------------------------------------------
 
-coefficients: tool
+coefficients: $(CIRQUIL)
 	$(CIRQUIL) coefficients $(SPEC)
+
+# The tool leaves an output that would not change alone, so the file
+# targets are touched to mark them made.
+$(COEFFS): $(CIRQUIL) $(SPEC)
+	$(CIRQUIL) coefficients $(SPEC)
+	touch $@
 
 coefficient-check: coefficients python
 	$(PYTHON) tests/coefficients_check.py $(SPEC) $(BUILD)/reference/coefficients.toml
 
-loop: tool
+loop: $(CIRQUIL)
 	$(CIRQUIL) loop $(SPEC)
 
 # ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
 
-size: coefficients
+# DAC1's Monte Carlo takes minutes on two cores, so the sizes are made again
+# only when an input is newer than sizing.toml.
+size: $(SIZING)
+
+$(SIZING): $(COEFFS) $(CIRQUIL) benches/gm.sp signoff/int1.limits.toml $(wildcard tables/sky130A/*.txt)
 	$(CIRQUIL) size $(SPEC)
+	touch $@
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
 # ----------------------------------------------------------------------------
 
 # Rewrites the committed tables.
-gmid: tool
+gmid: $(CIRQUIL)
 	$(CIRQUIL) gmid
 
 # Regenerates every batch into build/gmid and compares it with the committed
 # tables, then recomputes table values a second way.
-gmid-check: tool python
+gmid-check: $(CIRQUIL) python
 	$(CIRQUIL) gmid --check
 	$(PYTHON) tests/gmid_check.py tables/sky130A
 

@@ -94,15 +94,23 @@ The findings and their coverage are given in the following table.
      - blocking
      - The DAC1 gate line is RC-filtered below 50 kHz. The noise bench runs at words +1, 0 and -1 and reports the
        worst (sections 3.2 and 6.1).
-     - The noise bench (row noise) at words +1, 0 and -1. It comes with DAC1, the top cell int1 and its noise
-       bench, not built yet.
+     - dac1 filters its units' gate line through RF and the MOS capacitor MF. ``cirquil size`` measures the pole
+       at every corner on the drawn netlist and fails unless it lies below 50 kHz (45.7 kHz at ss_cold, the
+       highest, at commit b23c56b). The noise bench (row noise) at words +1, 0 and -1 comes with the top cell int1
+       and its noise bench, not built yet.
    * - B3
      - At ss, -40 C, 1.62 V steering inputs crossing at 0.81 V left both DAC1 switches nearly off, and the
        discharged unit drain gave a data-dependent error of 2 % per period.
      - serious
      - The steering pair is driven between fixed levels with a high crossing point, so one side stays on and the on
        switch stays saturated (section 3.2).
-     - The DAC1 switching bench, which reports the charge error per period. It comes with DAC1, not built yet.
+     - The dac1_switch bench (benches/dac1_switch.sp) toggles both units at 64 MHz at tt and ss_cold in .ci/run and
+       prints the x1 charge of a period just after a change against a held one, the delay that explains most of
+       it and the part that does not cancel between the two directions (datasheet, section 14.5). The switches'
+       gates swing between vss and VSW from inverters supplied from VSW, whose pfets sit in an n-well on VSW. At
+       commit b23c56b a changed period is 11.4 % short at tt and 12.5 % at ss_cold, almost all of it a delay of
+       0.82 and 0.87 ns, and the part that does not cancel is -0.84 % and -1.30 %. No limit applies to these
+       figures.
    * - B4, C3
      - At ss_hot and ff_cold the capacitance factors needed (0.74 and 1.43) fell outside the 4-bit trim range of
        0.77 to 1.37, and its step of 0.04 left up to +-2.6 %.
@@ -158,8 +166,14 @@ The findings and their coverage are given in the following table.
      - Devices are written with m for current and mult for mismatch. The Monte Carlo models each finger as drawn
        (section 5).
      - The SPICE writer writes every multi-finger device with m and mult both equal to the finger count, and test
-       ``subcircuit_has_ports_and_devices`` in tests/views.rs checks it. The DAC1 Monte Carlo (row dac_mismatch)
-       comes with DAC1, not built yet.
+       ``subcircuit_has_ports_and_devices`` in tests/views.rs checks it. The DAC1 sizing's Monte Carlo
+       (src/sizing/dac1.rs, ``mc_deck``) writes each candidate unit the same way, with its degeneration as
+       separate pieces, and compares the chosen unit's sigma with a Pelgrom estimate from the kit's matching
+       constants, which scale the threshold mismatch by W L mult, within 30 % (0.341 % against 0.347 % at commit
+       b23c56b). Its own cases (unit tests in src/sizing/dac1.rs) hold the least-area pick in both orders and just
+       past 0.35 %, a missing or garbled Monte Carlo output, the Pelgrom agreement just past 30 % in both senses
+       and a Pelgrom figure by hand. The dac bench of row dac_mismatch comes with the top cell int1, not built
+       yet.
    * - A9
      - The kit's models are binned by finger width (a pfet_01v8 at L = 8 um has an Early voltage of 171 V with
        5 um fingers and 29 V with 10 um fingers), so a table taken at one width mis-sizes another.
@@ -177,10 +191,14 @@ The findings and their coverage are given in the following table.
      - serious
      - I_u is sized from the simulated Gm1, and an own check holds I_FS/(Gm1 V_FS) within 3 % at each corner
        (sections 3.5 and 6.2).
-     - ``cirquil size`` sets I_u = Gm1 V_FS from Gm1 predicted at tt (22.97 uA, or 2.2975 IREF, at V_FS = 0.15 V
-       from commit 5a1f885), and every bench of
-       int1_gm sinks that current from each output with a copy of the bench reference until DAC1 is drawn. The own
-       check of I_FS/(Gm1 V_FS) within 3 % at each corner is not built, because DAC1 is not.
+     - ``cirquil size`` sets I_u from the Gm1 that the gm bench gives for the sized int1_gm netlist at tt
+       (finding E2, 2.2686 IREF at commit b23c56b), and every bench of int1_gm sinks that current from each output
+       with a copy of the bench reference until int1 is drawn. The dac1_fs bench (benches/dac1_fs.sp) runs int1_gm
+       and dac1 with the outputs held at every corner in .ci/run, and ``cirquil fullscale`` requires I_FS/(Gm1
+       V_FS) within 3 % of a1/b1 and the sign of x1's change at words +1 and -1 at every corner, and compares the
+       figure at tt with IREF times the copy ratio over Gm1 V_FS within 1 %. Its cases (src/checks/fullscale.rs)
+       hold a ratio just past 3 % on both sides, a swapped sense, the worst corner in both orders, a missing or
+       garbled figure and a factor of 2 in the hand calculation.
    * - A11
      - In the first revision the uncascoded pair at L = 2 um (V_A about 15 V) set the output conductance, and a
        schematic check gave 38 to 39.6 dB at 1.62 V, 85 C.
@@ -270,10 +288,10 @@ yet.
 ============================================================
 
 The design review of the architecture, section 3, lists the findings of a review of the plan as revised after the
-sized int1_gm. The finding that concerns int1_gm alone is given below in the form of the first table. The findings
-on DAC1, the capacitor bank and int1 come with those parts.
+sized int1_gm. The findings that concern int1_gm and DAC1 are given below in the form of the first table. The
+findings on the capacitor bank and int1 come with those parts.
 
-The finding and its coverage are given in the following table.
+The findings and their coverage are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +317,32 @@ The finding and its coverage are given in the following table.
        2.2975 IREF, and ``cirquil size`` places the pair's drain 0.281 V above its source common mode. Every case
        passes at every corner, with the least margin of 1 mV (M10, M13) at ff_hot_1v62 and 5 to 6 mV (M5c at fs,
        M1 at ss_hot), and the window is 63 mV wide at ss_cold and 25 mV at ff_hot_1v62.
+   * - E2
+     - I_u was copied at 3.9588 IREF from the predicted Gm1 (158.4 uS) where the drawn cell gave 156.1 uS, so
+       I_FS/(Gm1 V_FS) was 1.014 at tt and 1.033 at ss, 85 C, 1.62 V, past 3 % before the mirror's own error.
+     - serious
+     - The copy ratio comes from the simulated Gm1 of the sized netlist at tt, and the corners then span 0.981 to
+       1.019 (section 3.6).
+     - ``cirquil size`` (src/sizing/dac1.rs and src/sizing/mod.rs) runs the gm bench on the sized int1_gm netlist
+       at tt and sets I_u = (a1/b1) Gm1 V_FS over the bench's IREF until the ratio settles, then predicts int1_gm
+       again at that ratio and repeats the run should a device move. At commit b23c56b Gm1 is 151.24 uS and the
+       ratio 2.2686 (the prediction gave 2.2975). The reference resistor of dac1 is tuned on the drawn netlist so
+       that the units carry that current at tt. ``cirquil fullscale`` in .ci/run reads the dac1_fs runs on the
+       extracted netlists at every corner, where the ratio spans 0.98594 (ff_cold) to 1.0146 (ss_hot) at commit
+       b23c56b (datasheet, section 14.4).
+   * - E4
+     - The DAC1 switch window was sized at an output of 0.95 V, but the swing test reaches 0.906 V with 21 uA
+       pulled, which takes 44 mV from the top of the window.
+     - minor
+     - The window is sized at the lowest output of the swing test, and DAC1 joins the saturation test (sections
+       3.2 and 3.6).
+     - tests/swing.rs runs, at every corner after the 18 swing cases, DAC1 with int1_gm at words +1, 0 and -1 with
+       both outputs held at the lowest and at the highest output that those cases reach at that corner (0.966 V
+       at ss_hot is the lowest at V_FS = 0.15 V), and requires the sinks and the steering switches to keep 50 mV
+       over vdsat. It prints the room below VSW (the sinks, 23 mV at least, at ss_hot) and above it (the on
+       switches, 281 mV at least), and the window at ss_cold (382 mV) and ff_hot_1v62 (316 mV). DAC1's bias
+       devices form one case a corner. At ss_cold the copy MK keeps 45 mV less than the rule, which is listed as
+       the miss dac1_bias_ss_cold.
 
 4 Second review of the plan
 ===========================

@@ -92,11 +92,15 @@ fn build(kit_name: &str, out: &Path, sizing_path: &Path) -> Result<(), String> {
 }
 
 // Writes one output of a loop command next to the spec's name, through a
-// temporary name like the views.
+// temporary name like the views. An output that would not change is left
+// alone, so make does not take its time as news.
 fn write_output(spec: &spec::Spec, out: Option<PathBuf>, name: &str, text: &str) -> Result<PathBuf, String> {
     let folder = out.unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
     std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
     let path = folder.join(name);
+    if std::fs::read_to_string(&path).is_ok_and(|old| old == text) {
+        return Ok(path);
+    }
     let partial = PathBuf::from(format!("{}.partial", path.display()));
     std::fs::write(&partial, text).map_err(|e| format!("{}: {}", partial.display(), e))?;
     publish(&[(partial, path.clone())])?;

@@ -1,14 +1,15 @@
-# int1_gm datasheet
+# Integrator 1 datasheet: int1_gm and dac1
 
-Cell int1_gm is the transconductor of integrator 1 with its common-mode feedback (CMFB) and bias, on SKY130 1.8 V
-devices. `cirquil size specs/reference.toml` sizes it from the loop's f_u and the gm/ID tables and writes
-build/reference/sizing.toml, and `cirquil build` draws it from that file (src/cells/int1_gm.rs) into SPICE, GDS and
-LEF. DAC1, the capacitor bank and the top cell int1 are not drawn yet, so the rows of the specification, which are
-written for int1, are still open.
+Cell int1_gm is the transconductor of integrator 1 with its common-mode feedback (CMFB) and bias, and cell dac1 is
+its three-level DAC1, both on SKY130 1.8 V devices. `cirquil size specs/reference.toml` sizes int1_gm from the
+loop's f_u and the gm/ID tables and DAC1 from its own ngspice runs, and writes build/reference/sizing.toml.
+`cirquil build` draws both from that file (src/cells/int1_gm.rs, src/cells/dac1.rs) into SPICE, GDS and LEF. The
+capacitor bank and the top cell int1 are not drawn yet, so the rows of the specification, which are written for
+int1, are still open. Sections 1 to 13 describe int1_gm, section 14 DAC1.
 
-Until DAC1 is drawn, every bench sinks I_u = 2.2975 IREF (23.0 uA at tt) from each output with a bench current
-source, a copy of the bench reference current, as the two DAC1 units will at every word. Until the capacitor bank
-is drawn, the capacitors of the cmstep bench are bench capacitors of the sized values.
+Until int1 is drawn, every bench of int1_gm sinks I_u = 2.2686 IREF (22.69 uA at tt), DAC1's copy ratio, from each
+output with a bench current source, a copy of the bench reference current, as the two DAC1 units do at every word.
+Until the capacitor bank is drawn, the capacitors of the cmstep bench are bench capacitors of the sized values.
 
 ## 1 Design
 
@@ -53,8 +54,8 @@ Every current comes from iref through the diode M8.
 
 ## 2 Ports
 
-The ports are given in the following table. Each is labelled on met3 in the top cell, and the LEF pins are the
-same met3 tracks.
+The ports of int1_gm are given in the following table. Each is labelled on met3 in the cell, and the LEF pins are
+the same met3 tracks.
 
 | port | direction | meaning |
 |---|---|---|
@@ -65,10 +66,32 @@ same met3 tracks.
 | vdd | power | 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
 
+The ports of dac1 are given in the following table, labelled and pinned on met3 in the same way.
+
+| port | direction | meaning |
+|---|---|---|
+| outp, outn | output | unit currents sunk from the integrator outputs, which sit at 0.97 to 1.25 V |
+| dac_a, dac_ab | input | steering of unit A and its complement at CMOS levels (dac_a = 1 steers unit A to outn) |
+| dac_b, dac_bb | input | steering of unit B and its complement at CMOS levels (dac_b = 1 steers unit B to outn) |
+| iref | input | bias current into the reference diode, 10 uA |
+| vdd | power | 1.62 to 1.98 V |
+| vss | ground | ground and substrate |
+
+Both units always sink I_u, so the common-mode current into the outputs does not depend on the word. The level
+table is given in the following table. x1 = v(outn) - v(outp) is the integrator state, and a current sunk from outn
+lowers it. The differential current is half the difference of the two output currents, so i(outp) - i(outn) is
+2 I_u at a full-scale word.
+
+| word | dac_a | dac_b | unit A | unit B | current on x1 |
+|---|---|---|---|---|---|
+| +1 | 1 | 1 | outn | outn | -I_u, x1 falls |
+| 0 | 0 | 1 | outp | outn | 0 (error I_A - I_B) |
+| -1 | 0 | 0 | outp | outp | +I_u, x1 rises |
+
 ## 3 Sizes
 
 The sizes are given in the following table, as `cirquil size specs/reference.toml` wrote them into
-build/reference/sizing.toml at commit 5a1f885, with V_FS = 0.15 V. Every nfet finger is 5 um wide and every pfet
+build/reference/sizing.toml at commit b23c56b, with V_FS = 0.15 V. Every nfet finger is 5 um wide and every pfet
 finger 4 um wide, the widths at which the gm/ID tables were swept. A device of several fingers is written with m and
 mult both equal to its finger count. Every res_high_po piece is 1.41 um wide, and a resistor of several pieces is
 drawn as pieces in series (RX11 to RX13) or as strings in parallel (RL1a, RL1b). The last column gives the figure
@@ -76,10 +99,10 @@ that set each size, at tt, and resistor values are at tt.
 
 | devices | kind | L (um) | fingers or pieces | set by |
 |---|---|---|---|---|
-| M1, M2 | nfet_01v8 | 2 | 29 each | I_D of 95.3 uA at gm/ID 16.5 /V (0.657 uA/um), L of 2 um for flicker and area |
+| M1, M2 | nfet_01v8 | 2 | 29 each | I_D of 95.5 uA at gm/ID 16.5 /V (0.659 uA/um), L of 2 um for flicker and area |
 | M1c, M2c | nfet_01v8 | 0.5 | 95 each | I_D at gm/ID 23 /V in weak inversion, so the low output needs only 0.1 V across the cascode |
-| M5f | nfet_01v8 | 1 | 48 | 60 % of the tail current of 200.5 uA (2 I_D and the replica's IREF), mirrored from M8 (0.946 of the ratio at the tail node's 0.247 V) |
-| M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 4 for the steered 87.0 uA, a CMFB conductance of 1.27 mS (33 mV of shift for a 42 uA pull) |
+| M5f | nfet_01v8 | 1 | 48 | 60 % of the tail current of 201.1 uA (2 I_D and the replica's IREF), mirrored from M8 (0.946 of the ratio at the tail node's 0.247 V) |
+| M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 4 for the steered 87.6 uA, a CMFB conductance of 1.27 mS (33 mV of shift for a 42 uA pull) |
 | M16 | nfet_01v8 | 0.5 | 3 | keeps M5c near weak inversion when the push raises its current |
 | M8 | nfet_01v8 | 1 | 4 | IREF of 10 uA in weak inversion, at the length of the fixed tail |
 | M7 | nfet_01v8 | 1 | 4 | 1:1 copy of IREF into the load diode |
@@ -93,25 +116,28 @@ that set each size, at tt, and resistor values are at tt.
 | M20 | nfet_01v8 | 2 | 8 | diode of the CMFB tails |
 | M9, M10, M12, M13 | nfet_01v8 | 1 | 4 each | 60 uA each at gm/ID 12 /V, weak inversion at VCM |
 | M11a, M11b, M14a, M14b | nfet_01v8 | 2 | 24 each | 60 uA each, half of each pair's tail |
-| M15 | pfet_01v8 | 6 | 163 | the vcm sides of both pairs (110.3 uA) and the 23.62 uA of M16, so the pairs balance at VCM |
-| RD1, RD2 | res_high_po | | 9.76 um each, 2525.7 Ohm | I_D R_deg/2 = 0.245 V, so gm R_deg/2 = 3.95 for the HD3 target |
+| M15 | pfet_01v8 | 6 | 163 | the vcm sides of both pairs (110.3 uA) and the 23.78 uA of M16, so the pairs balance at VCM |
+| RD1, RD2 | res_high_po | | 9.76 um each, 2525.7 Ohm | I_D R_deg/2 = 0.245 V, so gm R_deg/2 = 3.96 for the HD3 target |
 | RX1, RX2 | res_high_po | | 3 x 24.38 um each, 17,678 Ohm | 7 R_deg/2, which places the replica on the pair's source common mode (R_eff 4420 Ohm with R_deg) |
 | RSH | res_high_po | | 4 x 19.70 um, 19,260 Ohm | IREF (R_sense/2 + R_shift) = 0.281 V, the pair's drain above its source common mode, which centres the cascode gate window with full-scale input (section 11) |
 | RL1, RL2 | res_high_po | | 2 x 3.135 um in parallel each, 500.0 Ohm | 0.06 V at I_D + I_u |
 | RB | res_high_po | | 24.845 um, 6000 Ohm | load ratio 12 times R_load |
 | RT | res_high_po | | 11.82 um, 3000 Ohm | R_bias / 2 |
-| RY | res_high_po | | 2 x 2.685 um in parallel, 448.1 Ohm | R_bias IREF / I_Y, with I_Y = 133.9 uA |
+| RY | res_high_po | | 2 x 2.68 um in parallel, 447.6 Ohm | R_bias IREF / I_Y, with I_Y = 134.1 uA |
 | RS1, RS2 | res_high_po | | 13.99 um each, 3500 Ohm | 0.42 V across the 120 uA pair tail, so each CMFB pair stays linear over the output swing |
 
 Gm1 follows from the noise. `cirquil size` raises the load ratio (the load current over IREF) from 10 until the
-predicted worst noise falls under its design figure of 25 nV/rtHz, which keeps room under the 28 nV/rtHz target
-for extraction. At commit 5a1f885 it stopped at a ratio of 12, with 24.10 nV/rtHz at ff_hot_1v62 against
-25.15 nV/rtHz at a ratio of 11. The pair's current, and with it Gm1, follows from the load current less I_u, so the
-lower I_u of V_FS = 0.15 V leaves more of each load current to the pair, and the ratio fell from 14 to 12.
+predicted worst noise falls under its design figure of 25 nV/rtHz, which keeps room under the 28 nV/rtHz target for
+extraction. At commit b23c56b it stopped at a ratio of 12, with 24.10 nV/rtHz at ff_hot_1v62 against 25.15 nV/rtHz
+at a ratio of 11. The search runs at the I_u of the predicted Gm1. At DAC1's copy ratio the predicted worst noise is
+24.09 nV/rtHz at the same corner (section 5). The pair's current, and with it Gm1, follows from the load current
+less I_u, so the lower I_u of V_FS = 0.15 V leaves more of each load current to the pair, and the ratio fell from 14
+to 12.
 
 The drawing adds a dummy that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row). The
-bench's I_u of 22.97 uA is Gm1 V_FS, with Gm1 = 153.2 uS predicted at tt and V_FS = 0.15 V, and the benches copy it
-as 2.2975 IREF.
+bench's I_u of 22.69 uA comes from DAC1's copy ratio, which is taken from the Gm1 that the gm bench gives for the
+sized netlist at tt (section 14.2), no longer from the predicted Gm1. It is Gm1 V_FS with Gm1 = 151.24 uS and
+V_FS = 0.15 V, and the benches copy it as 2.2686 IREF.
 
 ## 4 Capacitors
 
@@ -120,20 +146,20 @@ capacitance, so a grounded capacitor of C_g on each side counts as C_g/2.
 
 | item | value | set by |
 |---|---|---|
-| nominal C_d | 6.838 pF | Gm1/(2 pi f_u) with Gm1 = 153.2 uS predicted at tt and f_u = 3.565 MHz |
-| fixed part, each output to vss | 9.190 pF | the two grounded parts give 96 % of the code 0 capacitance (0.70 C_d) |
-| floating part | 0.191 pF | the rest of the code 0 capacitance |
+| nominal C_d | 6.841 pF | Gm1/(2 pi f_u) with Gm1 = 153.2 uS predicted at tt and f_u = 3.565 MHz |
+| fixed part, each output to vss | 9.194 pF | the two grounded parts give 96 % of the code 0 capacitance (0.70 C_d) |
+| floating part | 0.192 pF | the rest of the code 0 capacitance |
 | trim, each output to vss | 5 bits, LSB 0.340 pF | 0.70 of C_d at code 0 to 1.47 at code 31, a step of 0.0248 of C_d |
-| MiM plate area | 19,685 um2 | cap_mim_m3_1 plates of the fixed, floating and trim parts of both sides |
+| MiM plate area | 19,693 um2 | cap_mim_m3_1 plates of the fixed, floating and trim parts of both sides |
 
 A trim capacitor placed between the outputs and switched on both plates gives the same differential step with half
 the capacitance of each grounded one, and one of it stands in place of two. With the trim placed so, the plates
-would take 11,846 um2 (printed by `cirquil size` at commit 5a1f885). The common-mode load at code 31 would then be
+would take 11,850 um2 (printed by `cirquil size` at commit b23c56b). The common-mode load at code 31 would then be
 that of code 0, whose step section 13 gives. The bank is not drawn yet, so the grounded trim of the architecture,
 section 3.2, is the one sized here.
 
 The trim that each corner needs is its predicted Gm1 over the nominal Gm1, divided by the corner's cap_mim_m3_1
-factor (with the edge term). The needed factors that `cirquil size` printed at commit 5a1f885 are given in the
+factor (with the edge term). The needed factors that `cirquil size` printed at commit b23c56b are given in the
 following table. They span 0.744 (ff_hot_1v62) to 1.377 (ff_cold), inside the range of 0.70 to 1.47, and
 `cirquil size` fails when a corner falls outside it.
 
@@ -155,24 +181,24 @@ gm/ID tables and a res_high_po model fitted at that corner. Gm1 is 1/(2/gm + R_e
 tables and R_eff the degeneration in parallel with the sense resistors. `cirquil prediction` compares each
 prediction with the gm bench (gm1_us, gain_est_db) and the gm_noise bench (vn_1mhz_nv) on the extracted netlist
 at the same corner, within 15 % for Gm1 and noise and 1.5 dB for the gain. The comparison is given in the following
-table, as `cirquil prediction` printed it in the CI run of commit 6938947.
+table, as `cirquil prediction` printed it in the CI run of commit b23c56b.
 
 | corner | Gm1 predicted (uS) | measured | deviation | gain predicted (dB) | measured | deviation | noise predicted (nV/rtHz) | measured | deviation |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 153.2 | 151.2 | +1.32 % | 54.91 | 55.65 | -0.74 dB | 20.28 | 20.49 | -1.01 % |
-| ss_1v62 | 153.1 | 151.7 | +0.95 % | 49.18 | 50.01 | -0.83 dB | 20.22 | 20.34 | -0.59 % |
-| ss_cold | 186.8 | 185.7 | +0.60 % | 50.39 | 51.06 | -0.67 dB | 16.28 | 16.30 | -0.12 % |
-| ss_hot | 128.8 | 127.2 | +1.22 % | 48.33 | 49.25 | -0.92 dB | 23.96 | 24.22 | -1.07 % |
-| ff_cold | 187.1 | 184.5 | +1.41 % | 58.09 | 58.66 | -0.57 dB | 16.37 | 16.53 | -0.96 % |
-| ff_hot_1v62 | 127.6 | 125.9 | +1.36 % | 48.46 | 49.36 | -0.90 dB | 24.10 | 24.39 | -1.17 % |
-| sf | 153.4 | 151.5 | +1.28 % | 54.89 | 55.64 | -0.75 dB | 20.23 | 20.43 | -0.99 % |
-| fs | 152.9 | 151.0 | +1.28 % | 54.92 | 55.65 | -0.73 dB | 20.32 | 20.54 | -1.07 % |
+| tt | 153.2 | 151.2 | +1.30 % | 54.91 | 55.63 | -0.73 dB | 20.27 | 20.48 | -1.04 % |
+| ss_1v62 | 153.2 | 151.7 | +1.00 % | 49.19 | 50.01 | -0.82 dB | 20.21 | 20.34 | -0.62 % |
+| ss_cold | 186.9 | 185.7 | +0.64 % | 50.39 | 51.06 | -0.67 dB | 16.27 | 16.30 | -0.17 % |
+| ss_hot | 128.9 | 127.3 | +1.27 % | 48.33 | 49.25 | -0.92 dB | 23.95 | 24.21 | -1.09 % |
+| ff_cold | 187.2 | 184.5 | +1.45 % | 58.09 | 58.66 | -0.57 dB | 16.37 | 16.53 | -0.94 % |
+| ff_hot_1v62 | 127.6 | 125.9 | +1.34 % | 48.46 | 49.37 | -0.91 dB | 24.09 | 24.38 | -1.20 % |
+| sf | 153.5 | 151.5 | +1.33 % | 54.89 | 55.64 | -0.75 dB | 20.22 | 20.43 | -1.03 % |
+| fs | 153.0 | 151.0 | +1.33 % | 54.93 | 55.66 | -0.73 dB | 20.31 | 20.54 | -1.11 % |
 
-All 24 comparisons lie within their limits. The worst are Gm1 at ff_cold (+1.41 %), the gain at ss_hot
-(-0.92 dB) and the noise at ff_hot_1v62 (-1.17 %). The nominal C_d is centred on the predicted Gm1 at tt, and the
+All 24 comparisons lie within their limits. The worst are Gm1 at ff_cold (+1.45 %), the gain at ss_hot
+(-0.92 dB) and the noise at ff_hot_1v62 (-1.20 %). The nominal C_d is centred on the predicted Gm1 at tt, and the
 same command checks that centring against the extracted cell within 5 %. It printed the following line.
 
-    C_d centring PASS: sized on Gm1 153.2 uS at tt, the extracted cell gives 151.2 uS, +1.32 % within 5 %
+    C_d centring PASS: sized on Gm1 153.2 uS at tt, the extracted cell gives 151.2 uS, +1.30 % within 5 %
 
 The gm/ID tables gained the VDS points 0.35, 0.45, 0.65 and 0.85 V for this step. The loads run at a VSD of
 VDD - VCM - 0.06 V (0.46, 0.64 and 0.82 V at the three supplies), close to their saturation edge, where their
@@ -186,18 +212,18 @@ The op bench (benches/op.sp) holds both inputs at 1.25 V, vcm at 1.10 V and both
 from the bench reference, in which an ideal amplifier forces 1.0 V across a res_high_po R_ref and an ideal
 current-controlled source copies that current into iref from ground. Two further copies sink I_u from the outputs.
 The supply and reference currents on the extracted netlist at each corner are given in the following table. Each
-figure was made by `signoff sim signoff/int1.toml op --corner NAME` in the CI run of commit 6938947.
+figure was made by `signoff sim signoff/int1.toml op --corner NAME` in the CI run of commit b23c56b.
 
 | corner | idd_ua | iref_ua |
 |---|---|---|
-| tt | 535.84 | 9.9999 |
-| ss_1v62 | 523.07 | 10.078 |
-| ss_cold | 607.81 | 12.17 |
-| ss_hot | 456.36 | 8.5658 |
-| ff_cold | 643 | 11.981 |
-| ff_hot_1v62 | 453.47 | 8.4331 |
-| sf | 535.82 | 9.9999 |
-| fs | 535.82 | 9.9999 |
+| tt | 535.91 | 9.9999 |
+| ss_1v62 | 523.14 | 10.078 |
+| ss_cold | 607.89 | 12.17 |
+| ss_hot | 456.42 | 8.5658 |
+| ff_cold | 643.09 | 11.981 |
+| ff_hot_1v62 | 453.53 | 8.4331 |
+| sf | 535.89 | 9.9999 |
+| fs | 535.89 | 9.9999 |
 
 The supply current includes the 2 I_u that the bench sinks draw through the loads. Note that iref moves against
 R_ref over the res_high_po corners (12.17 uA at ss_cold, where the resistors are low, and 8.43 uA at ff_hot_1v62,
@@ -209,18 +235,18 @@ The gm bench (benches/gm.sp) holds the outputs at 1.10 V. Gm1 is half the change
 currents per volt of differential input (2 mV step), and rout is the resistance of each output for a 20 mV
 differential output step with the inputs at rest. The gain estimate is 2 Gm1 rout. The figures on the extracted
 netlist are given in the following table, each made by `signoff sim signoff/int1.toml gm --corner NAME` in the CI
-run of commit 6938947.
+run of commit b23c56b.
 
 | corner | gm1_us | rout_kohm | gain_est_db |
 |---|---|---|---|
-| tt | 151.21 | 2004 | 55.65 |
-| ss_1v62 | 151.66 | 1043.8 | 50.011 |
-| ss_cold | 185.69 | 961.77 | 51.058 |
-| ss_hot | 127.25 | 1139.6 | 49.249 |
-| ff_cold | 184.5 | 2322.9 | 58.661 |
-| ff_hot_1v62 | 125.89 | 1166.9 | 49.36 |
-| sf | 151.46 | 1998 | 55.638 |
-| fs | 150.97 | 2008 | 55.654 |
+| tt | 151.24 | 2000 | 55.635 |
+| ss_1v62 | 151.69 | 1043.3 | 50.008 |
+| ss_cold | 185.72 | 961.77 | 51.059 |
+| ss_hot | 127.28 | 1139.6 | 49.251 |
+| ff_cold | 184.53 | 2322.9 | 58.663 |
+| ff_hot_1v62 | 125.91 | 1167.5 | 49.367 |
+| sf | 151.49 | 1998 | 55.64 |
+| fs | 150.99 | 2008 | 55.655 |
 
 Gm1 spans 0.833 to 1.228 of its value at tt over the corners, which the trim of section 4 covers together with the
 capacitor corners. The output resistance is lowest at 1.62 V, where the loads sit nearest their saturation edge,
@@ -234,22 +260,22 @@ The gm_noise bench (benches/gm_noise.sp) holds the outputs at 1.10 V and drives 
 input. It prints the input-referred density at 1 MHz, Gm1 from the same ac transfer, and the output current noise at
 1 MHz. The bench current sources that sink I_u add no noise. The figures on the extracted netlist are given in the
 following table, each made by `signoff sim signoff/int1.toml gm_noise --corner NAME` in the CI run of commit
-6938947.
+b23c56b.
 
 | corner | vn_1mhz_nv | gm1_ac_us | iout_1mhz_pa |
 |---|---|---|---|
-| tt | 20.487 | 151.21 | 6.1958 |
-| ss_1v62 | 20.34 | 151.66 | 6.1695 |
-| ss_cold | 16.299 | 185.69 | 6.0532 |
-| ss_hot | 24.218 | 127.25 | 6.1634 |
-| ff_cold | 16.528 | 184.5 | 6.0989 |
-| ff_hot_1v62 | 24.386 | 125.89 | 6.1397 |
-| sf | 20.433 | 151.46 | 6.1895 |
-| fs | 20.54 | 150.97 | 6.2019 |
+| tt | 20.484 | 151.24 | 6.1959 |
+| ss_1v62 | 20.337 | 151.69 | 6.1697 |
+| ss_cold | 16.297 | 185.72 | 6.0534 |
+| ss_hot | 24.214 | 127.27 | 6.1636 |
+| ff_cold | 16.526 | 184.53 | 6.0991 |
+| ff_hot_1v62 | 24.382 | 125.91 | 6.1398 |
+| sf | 20.43 | 151.49 | 6.1897 |
+| fs | 20.537 | 151 | 6.202 |
 
 The noise follows 1/Gm1, because the output current noise barely moves over the corners. As a second calculation,
 tests/noise_check.py reads each run's log, recomputes the input-referred density as the output current noise over
-2 Gm1 and requires the printed density to agree within 2 %. In the CI run of commit 6938947 the ratio was 1.00000
+2 Gm1 and requires the printed density to agree within 2 %. In the CI run of commit b23c56b the ratio was 1.00000
 at all eight corners. The noise bench of the specification (row noise) runs on int1 at DAC1 words +1, 0 and -1 and
 is not built yet.
 
@@ -260,22 +286,22 @@ antiphase, 200 mVpp differential. The transient runs on a uniform grid of 500 po
 period of settling the fundamental and the third harmonic of the differential output current are taken as sums
 over exactly two periods. The architecture's section 6.1 explains why ngspice's fft is not used (it pads its input
 to a power of two and leaks the fundamental into every bin). The figures on the extracted netlist are given in the
-following table, each made by `signoff sim signoff/int1.toml gm_hd3 --corner NAME` in the CI run of commit 6938947.
+following table, each made by `signoff sim signoff/int1.toml gm_hd3 --corner NAME` in the CI run of commit b23c56b.
 
 | corner | hd3_dbc | i1_ua |
 |---|---|---|
-| tt | -67.91 | 30.207 |
-| ss_1v62 | -67.143 | 30.293 |
-| ss_cold | -68.243 | 37.096 |
-| ss_hot | -66.178 | 25.413 |
-| ff_cold | -69.418 | 36.864 |
-| ff_hot_1v62 | -66.346 | 25.142 |
-| sf | -67.836 | 30.256 |
-| fs | -67.995 | 30.158 |
+| tt | -67.932 | 30.212 |
+| ss_1v62 | -67.159 | 30.298 |
+| ss_cold | -68.26 | 37.101 |
+| ss_hot | -66.191 | 25.418 |
+| ff_cold | -69.443 | 36.87 |
+| ff_hot_1v62 | -66.362 | 25.147 |
+| sf | -67.857 | 30.262 |
+| fs | -68.014 | 30.164 |
 
 As a second calculation, tests/hd3_check.py reads the window that the bench writes with wrdata, checks that it lies
 on a uniform grid and spans a whole number of periods, takes the fundamental and the third harmonic from numpy's
-FFT of that window, and requires HD3 to agree with the printed figure within 1 dB. In the CI run of commit 6938947
+FFT of that window, and requires HD3 to agree with the printed figure within 1 dB. In the CI run of commit b23c56b
 numpy gave the printed figure at every corner, with a difference of 0.000 dB.
 
 HD3 improved by 1.1 to 2.4 dB over the corners against the sizes at V_FS = 0.25 V, whose figures in the CI run of
@@ -292,43 +318,43 @@ The sizing's own targets are tighter than the specification's rows, so that extr
 leave margin. `cirquil targets` judges them at every corner on the bench runs: noise of at most 28 nV/rtHz at
 1 MHz (gm_noise), 2 Gm1 r_out of at least 46 dB (gm), HD3 of at most -65 dBc (gm_hd3), and an overshoot of at most
 10 % in the common-mode step at trim codes 0 and 31 (cmstep). The figures are given in the following table, as
-`cirquil targets` printed them in the CI run of commit 6938947.
+`cirquil targets` printed them in the CI run of commit b23c56b.
 
 | corner | noise (nV/rtHz) | gain (dB) | HD3 (dBc) | CM overshoot, code 0 | CM overshoot, code 31 |
 |---|---|---|---|---|---|
 | target | 28.0 at most | 46.0 at least | -65.0 at most | 10 % at most | 10 % at most |
-| tt | 20.49 | 55.65 | -67.91 | 5.49 % | 0.00 % |
-| ss_1v62 | 20.34 | 50.01 | -67.14 | 6.08 % | 0.00 % |
-| ss_cold | 16.30 | 51.06 | -68.24 | 5.85 % | 0.00 % |
-| ss_hot | 24.22 | 49.25 | -66.18 | 6.46 % | 0.00 % |
-| ff_cold | 16.53 | 58.66 | -69.42 | 4.35 % | 0.00 % |
-| ff_hot_1v62 | 24.39 | 49.36 | -66.35 | 5.91 % | 0.00 % |
-| sf | 20.43 | 55.64 | -67.84 | 5.37 % | 0.00 % |
-| fs | 20.54 | 55.65 | -68.00 | 5.67 % | 0.00 % |
+| tt | 20.48 | 55.63 | -67.93 | 5.43 % | 0.00 % |
+| ss_1v62 | 20.34 | 50.01 | -67.16 | 6.02 % | 0.00 % |
+| ss_cold | 16.30 | 51.06 | -68.26 | 5.79 % | 0.00 % |
+| ss_hot | 24.21 | 49.25 | -66.19 | 6.41 % | 0.00 % |
+| ff_cold | 16.53 | 58.66 | -69.44 | 4.31 % | 0.00 % |
+| ff_hot_1v62 | 24.38 | 49.37 | -66.36 | 5.87 % | 0.00 % |
+| sf | 20.43 | 55.64 | -67.86 | 5.33 % | 0.00 % |
+| fs | 20.54 | 55.66 | -68.01 | 5.63 % | 0.00 % |
 
 Every target is met at every corner, so all 40 cases pass. The two HD3 misses of the sizes at V_FS = 0.25 V
-(-63.82 dBc at ss_hot and -64.20 dBc at ff_hot_1v62) are closed by this resize, with -66.18 dBc and -66.35 dBc, and
+(-63.82 dBc at ss_hot and -64.20 dBc at ff_hot_1v62) are closed by this resize, with -66.19 dBc and -66.36 dBc, and
 their rows (cirquil:miss:target_hd3_ss_hot and cirquil:miss:target_hd3_ff_hot_1v62) are dropped from
-signoff/pending. The least HD3 margin is now 1.18 dB, at ss_hot (section 9 gives the cause). The largest
-common-mode overshoot is 6.46 % at code 0 at ss_hot, against 5.74 % before the resize (section 13).
+signoff/pending. The least HD3 margin is now 1.19 dB, at ss_hot (section 9 gives the cause). The largest
+common-mode overshoot is 6.41 % at code 0 at ss_hot, against 5.74 % before the resize (section 13).
 
 ## 11 Cascode gate window
 
 The tests swing_ss_cold and swing_ff_hot_1v62 (tests/swing.rs) judge the cascode gate window at ss_cold, where the
-feeding pfet M21 has the least headroom, and at ff_hot_1v62, where the pair has the least margin, on the same swing
-bench runs as the saturation check of section 12. At each corner they run the 18 cases that src/checks/cases.rs
-builds from specs/reference.toml. The inputs are at rest (1.25 V each) or at full scale in either polarity (inp at
-1.25 V + V_FS/2 and inn at 1.25 V - V_FS/2, named "inp high", or the reverse), each at both swing ends (x1 at +-2
-swing_per_side_v, +-0.18 V differential) with the 21 uA disturbance pushed into each output, off, or pulled out of
-each output, and I_u sunk from each output. Lowering the cascode gate by some amount lowers the pair's drain by the
-same amount, so the room below the gate is the least saturation margin of M1 and M2. The room above it is the least
-margin of M1c, M2c and M21. Margins are counted beyond the 50 mV of the saturation check (beyond 0.1 V of vds in weak
-inversion). The common window is the least room on each side over the 18 points of a corner. The swing end is given
-as v(outp) - v(outn).
+feeding pfet M21 has the least headroom, and at ff_hot_1v62, where both the pair and the cascodes keep little room
+(section 11.1), on the same swing bench runs as the saturation check of section 12. At each corner they run the 18
+cases that src/checks/cases.rs builds from specs/reference.toml. The inputs are at rest (1.25 V each) or at full
+scale in either polarity (inp at 1.25 V + V_FS/2 and inn at 1.25 V - V_FS/2, named "inp high", or the reverse), each
+at both swing ends (x1 at +-2 swing_per_side_v, +-0.18 V differential) with the 21 uA disturbance pushed into each
+output, off, or pulled out of each output, and I_u sunk from each output. Lowering the cascode gate by some amount
+lowers the pair's drain by the same amount, so the room below the gate is the least saturation margin of M1 and M2.
+The room above it is the least margin of M1c, M2c and M21. Margins are counted beyond the 50 mV of the saturation
+check (beyond 0.1 V of vds in weak inversion). The common window is the least room on each side over the 18 points
+of a corner. The swing end is given as v(outp) - v(outn).
 
 ### 11.1 Window of the sized cell
 
-The figures of the sized cell are given in the following table, as tests/swing.rs printed them at commit 65819bb.
+The figures of the sized cell are given in the following table, as tests/swing.rs printed them at commit b23c56b.
 
 | corner | input | swing end | disturbance | gate (V) | room below (mV) | limited by | room above (mV) | limited by | width (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -340,7 +366,7 @@ The figures of the sized cell are given in the following table, as tests/swing.r
 | ss_cold | rest | -0.18 V | pulled | 1.488 | 125 | M1 | 32 | M21 | 157 |
 | ss_cold | inp high | +0.18 V | pushed | 1.470 | 34 | M1 | 50 | M21 | 84 |
 | ss_cold | inp high | +0.18 V | off | 1.479 | 46 | M1 | 41 | M21 | 86 |
-| ss_cold | inp high | +0.18 V | pulled | 1.490 | 59 | M1 | 30 | M21 | 89 |
+| ss_cold | inp high | +0.18 V | pulled | 1.490 | 58 | M1 | 30 | M21 | 89 |
 | ss_cold | inp high | -0.18 V | pushed | 1.470 | 33 | M1 | 50 | M21 | 83 |
 | ss_cold | inp high | -0.18 V | off | 1.479 | 44 | M1 | 41 | M21 | 85 |
 | ss_cold | inp high | -0.18 V | pulled | 1.490 | 57 | M1 | 30 | M21 | 87 |
@@ -349,32 +375,32 @@ The figures of the sized cell are given in the following table, as tests/swing.r
 | ss_cold | inn high | +0.18 V | pulled | 1.490 | 57 | M2 | 30 | M21 | 87 |
 | ss_cold | inn high | -0.18 V | pushed | 1.470 | 34 | M2 | 50 | M21 | 84 |
 | ss_cold | inn high | -0.18 V | off | 1.479 | 46 | M2 | 41 | M21 | 86 |
-| ss_cold | inn high | -0.18 V | pulled | 1.490 | 59 | M2 | 30 | M21 | 89 |
+| ss_cold | inn high | -0.18 V | pulled | 1.490 | 58 | M2 | 30 | M21 | 89 |
 | ss_cold | common window | | | | 33 | M1 | 30 | M21 | 63 |
-| ff_hot_1v62 | rest | +0.18 V | pushed | 1.456 | 79 | M2 | 64 | M21 | 143 |
+| ff_hot_1v62 | rest | +0.18 V | pushed | 1.456 | 78 | M2 | 64 | M21 | 143 |
 | ff_hot_1v62 | rest | +0.18 V | off | 1.469 | 97 | M2 | 51 | M21 | 147 |
-| ff_hot_1v62 | rest | +0.18 V | pulled | 1.486 | 118 | M2 | 31 | M2c | 149 |
-| ff_hot_1v62 | rest | -0.18 V | pushed | 1.456 | 79 | M1 | 64 | M21 | 143 |
+| ff_hot_1v62 | rest | +0.18 V | pulled | 1.485 | 118 | M2 | 32 | M2c | 149 |
+| ff_hot_1v62 | rest | -0.18 V | pushed | 1.456 | 78 | M1 | 64 | M21 | 143 |
 | ff_hot_1v62 | rest | -0.18 V | off | 1.469 | 97 | M1 | 51 | M21 | 147 |
-| ff_hot_1v62 | rest | -0.18 V | pulled | 1.486 | 118 | M1 | 31 | M1c | 149 |
+| ff_hot_1v62 | rest | -0.18 V | pulled | 1.485 | 118 | M1 | 32 | M1c | 149 |
 | ff_hot_1v62 | inp high | +0.18 V | pushed | 1.456 | 11 | M1 | 64 | M21 | 75 |
-| ff_hot_1v62 | inp high | +0.18 V | off | 1.471 | 30 | M1 | 49 | M21 | 79 |
-| ff_hot_1v62 | inp high | +0.18 V | pulled | 1.487 | 52 | M1 | 15 | M2c | 67 |
-| ff_hot_1v62 | inp high | -0.18 V | pushed | 1.456 | 10 | M1 | 64 | M21 | 73 |
-| ff_hot_1v62 | inp high | -0.18 V | off | 1.471 | 28 | M1 | 49 | M21 | 77 |
+| ff_hot_1v62 | inp high | +0.18 V | off | 1.470 | 30 | M1 | 50 | M21 | 79 |
+| ff_hot_1v62 | inp high | +0.18 V | pulled | 1.487 | 51 | M1 | 16 | M2c | 67 |
+| ff_hot_1v62 | inp high | -0.18 V | pushed | 1.456 | 9 | M1 | 64 | M21 | 73 |
+| ff_hot_1v62 | inp high | -0.18 V | off | 1.470 | 27 | M1 | 50 | M21 | 77 |
 | ff_hot_1v62 | inp high | -0.18 V | pulled | 1.487 | 49 | M1 | 33 | M21 | 81 |
-| ff_hot_1v62 | inn high | +0.18 V | pushed | 1.456 | 10 | M2 | 64 | M21 | 73 |
-| ff_hot_1v62 | inn high | +0.18 V | off | 1.471 | 28 | M2 | 49 | M21 | 77 |
+| ff_hot_1v62 | inn high | +0.18 V | pushed | 1.456 | 9 | M2 | 64 | M21 | 73 |
+| ff_hot_1v62 | inn high | +0.18 V | off | 1.470 | 27 | M2 | 50 | M21 | 77 |
 | ff_hot_1v62 | inn high | +0.18 V | pulled | 1.487 | 49 | M2 | 33 | M21 | 81 |
 | ff_hot_1v62 | inn high | -0.18 V | pushed | 1.456 | 11 | M2 | 64 | M21 | 75 |
-| ff_hot_1v62 | inn high | -0.18 V | off | 1.471 | 30 | M2 | 49 | M21 | 79 |
-| ff_hot_1v62 | inn high | -0.18 V | pulled | 1.487 | 52 | M2 | 15 | M1c | 67 |
-| ff_hot_1v62 | common window | | | | 10 | M1 | 15 | M2c | 25 |
+| ff_hot_1v62 | inn high | -0.18 V | off | 1.470 | 30 | M2 | 50 | M21 | 79 |
+| ff_hot_1v62 | inn high | -0.18 V | pulled | 1.487 | 51 | M2 | 16 | M1c | 67 |
+| ff_hot_1v62 | common window | | | | 9 | M1 | 16 | M2c | 25 |
 
-The window is closed at both corners with the inputs at full scale. At ff_hot_1v62 it is 25 mV wide, with 10 mV
-below the gate (the pair's high-current side with the disturbance pushed) and 15 mV above it (the cascode of the
+The window is open at both corners with the inputs at full scale. At ff_hot_1v62 it is 25 mV wide, with 9 mV
+below the gate (the pair's high-current side with the disturbance pushed) and 16 mV above it (the cascode of the
 low output with its pair's current low and the disturbance pulled). Full-scale input takes 69 mV from the room
-below the gate at ff_hot_1v62 (79 mV at rest against 10 mV with the disturbance pushed), because the source of the
+below the gate at ff_hot_1v62 (78 mV at rest against 9 mV with the disturbance pushed), because the source of the
 side that takes the input's high half follows the input, while the replica holds the gate on the sources' common
 mode. At ss_cold the window is 63 mV wide, and the feed M21 keeps 30 to 51 mV.
 
@@ -426,21 +452,21 @@ The swing bench (benches/swing.sp) leaves the outputs free, forces the different
 between outp and outn (0 and +-0.18 V, that is +-0.09 V per side), pushes 21 uA into each output as a load-to-tail
 mismatch would, and sinks I_u from each output. The output common mode on the extracted netlist is given in the
 following table, each figure made by `signoff sim signoff/int1.toml swing --corner NAME` in the CI run of commit
-6938947.
+b23c56b.
 
 | corner | cm_rest_mv | cm_shift_mv | out_high_v | out_low_v |
 |---|---|---|---|---|
-| tt | 56.776 | 0.4715 | 1.2472 | 1.0673 |
-| ss_1v62 | 51.38 | 0.3129 | 1.2417 | 1.0617 |
-| ss_cold | 37.968 | 0.1435 | 1.2281 | 1.0481 |
-| ss_hot | 62.45 | 0.4513 | 1.2529 | 1.0729 |
-| ff_cold | 50.736 | 0.3665 | 1.2411 | 1.0611 |
-| ff_hot_1v62 | 63.363 | 0.4984 | 1.2539 | 1.0739 |
-| sf | 54.647 | 0.4615 | 1.2451 | 1.0651 |
-| fs | 59.746 | 0.4884 | 1.2502 | 1.0702 |
+| tt | 57.216 | 0.4773 | 1.2477 | 1.0677 |
+| ss_1v62 | 51.833 | 0.318 | 1.2422 | 1.0621 |
+| ss_cold | 38.432 | 0.1499 | 1.2286 | 1.0486 |
+| ss_hot | 62.892 | 0.4558 | 1.2533 | 1.0734 |
+| ff_cold | 51.181 | 0.3726 | 1.2415 | 1.0615 |
+| ff_hot_1v62 | 63.77 | 0.5028 | 1.2543 | 1.0743 |
+| sf | 55.051 | 0.4667 | 1.2455 | 1.0655 |
+| fs | 60.254 | 0.4952 | 1.2508 | 1.0708 |
 
-At rest the common mode sits 38.0 to 63.4 mV above vcm, the shift that the 42 uA of pushed disturbance needs. The
-sizing's estimate from the CMFB conductance of 1.27 mS is 33 mV, against 56.8 mV on the bench at tt. The swing
+At rest the common mode sits 38.4 to 63.8 mV above vcm, the shift that the 42 uA of pushed disturbance needs. The
+sizing's estimate from the CMFB conductance of 1.27 mS is 33 mV, against 57.2 mV on the bench at tt. The swing
 itself moves the common mode by 0.50 mV at most. The swing bench runs with the inputs at rest, and the cases with
 full-scale input are those of the saturation test below.
 
@@ -448,104 +474,279 @@ The tests swing_tt to swing_fs (tests/swing.rs, one a corner) run the swing benc
 18 cases of section 11 (inputs at rest and at full scale in both polarities, both swing ends, the disturbance
 pushed, off and pulled, I_u sunk from each output), and require every transistor to keep vds 50 mV above vdsat, or
 vds above 0.1 V where vgs is below the threshold. The least margin beyond that rule in each case is given in the
-following table, as tests/swing.rs printed it at commit 65819bb. Each entry is the least over both swing ends and,
+following table, as tests/swing.rs printed it at commit b23c56b. Each entry is the least over both swing ends and,
 at full scale, over both polarities, and where two devices are named they limit in mirrored cases.
 
 | corner | rest, pushed | rest, off | rest, pulled | full scale, pushed | full scale, off | full scale, pulled |
 |---|---|---|---|---|---|---|
-| tt | 30 mV (M5c) | 107 mV (M5c) | 84 mV (M11a, M14a) | 31 mV (M5c) | 46 mV (M1, M2) | 64 mV (M1, M2) |
-| ss_1v62 | 28 mV (M5c) | 46 mV (M21) | 33 mV (M21) | 18 mV (M1, M2) | 33 mV (M1, M2) | 31 mV (M21) |
-| ss_cold | 28 mV (M5c) | 42 mV (M21) | 32 mV (M21) | 29 mV (M5c) | 41 mV (M21) | 30 mV (M21) |
-| ss_hot | 29 mV (M5c) | 49 mV (M21) | 33 mV (M21) | 6 mV (M1, M2) | 24 mV (M1, M2) | 31 mV (M21) |
-| ff_cold | 29 mV (M5c) | 92 mV (M5c) | 83 mV (M11a, M14a) | 30 mV (M5c) | 68 mV (M1, M2) | 81 mV (M1, M2) |
-| ff_hot_1v62 | 57 mV (M5c) | 51 mV (M21) | 1 mV (M10, M13) | 10 mV (M1, M2) | 28 mV (M1, M2) | 1 mV (M10, M13) |
-| sf | 55 mV (M5c) | 114 mV (M1, M2) | 63 mV (M1c, M2c) | 30 mV (M1, M2) | 45 mV (M1, M2) | 49 mV (M1c, M2c) |
-| fs | 5 mV (M5c) | 82 mV (M5c) | 60 mV (M11a, M14a) | 5 mV (M5c) | 47 mV (M1, M2) | 60 mV (M11a, M14a) |
+| tt | 29 mV (M5c) | 106 mV (M5c) | 84 mV (M11a, M14a) | 30 mV (M5c) | 46 mV (M1, M2) | 64 mV (M1, M2) |
+| ss_1v62 | 27 mV (M5c) | 46 mV (M21) | 33 mV (M21) | 18 mV (M1, M2) | 33 mV (M1, M2) | 31 mV (M21) |
+| ss_cold | 27 mV (M5c) | 42 mV (M21) | 32 mV (M21) | 28 mV (M5c) | 41 mV (M21) | 30 mV (M21) |
+| ss_hot | 27 mV (M5c) | 49 mV (M21) | 33 mV (M21) | 6 mV (M1, M2) | 24 mV (M1, M2) | 31 mV (M21) |
+| ff_cold | 28 mV (M5c) | 90 mV (M5c) | 83 mV (M11a, M14a) | 29 mV (M5c) | 68 mV (M1, M2) | 81 mV (M1, M2) |
+| ff_hot_1v62 | 56 mV (M5c) | 51 mV (M21) | 2 mV (M10, M13) | 9 mV (M1, M2) | 27 mV (M1, M2) | 2 mV (M10, M13) |
+| sf | 54 mV (M5c) | 114 mV (M1, M2) | 64 mV (M1c, M2c) | 30 mV (M1, M2) | 45 mV (M1, M2) | 50 mV (M1c, M2c) |
+| fs | 4 mV (M5c) | 81 mV (M5c) | 60 mV (M11a, M14a) | 4 mV (M5c) | 47 mV (M1, M2) | 60 mV (M11a, M14a) |
 
 Every transistor keeps its margin in all 144 cases, so no swing case is listed as a miss. The least margin with
 full-scale input at each corner, before this resize (sizes of commit b64ba28 at V_FS = 0.25 V, the same 18 cases in
-a design-study run) and after it, is given in the following table.
+a design-study run) and after it (commit b23c56b), is given in the following table.
 
-| corner | b64ba28, V_FS 0.25 V | 5a1f885, V_FS 0.15 V |
+| corner | b64ba28, V_FS 0.25 V | b23c56b, V_FS 0.15 V |
 |---|---|---|
-| tt | -45 mV (M1, M2) | 31 mV (M5c) |
+| tt | -45 mV (M1, M2) | 30 mV (M5c) |
 | ss_1v62 | -55 mV (M1, M2) | 18 mV (M1, M2) |
-| ss_cold | -39 mV (M1, M2) | 29 mV (M5c) |
+| ss_cold | -39 mV (M1, M2) | 28 mV (M5c) |
 | ss_hot | -69 mV (M1, M2) | 6 mV (M1, M2) |
-| ff_cold | -19 mV (M1, M2) | 30 mV (M5c) |
-| ff_hot_1v62 | -66 mV (M1, M2) | 1 mV (M10, M13) |
+| ff_cold | -19 mV (M1, M2) | 29 mV (M5c) |
+| ff_hot_1v62 | -66 mV (M1, M2) | 2 mV (M10, M13) |
 | sf | -46 mV (M1, M2) | 30 mV (M1, M2) |
-| fs | -45 mV (M1, M2) | 5 mV (M5c) |
+| fs | -45 mV (M1, M2) | 4 mV (M5c) |
 
-The least room is 1 mV, at the CMFB pairs M10 and M13 at ff_hot_1v62 with the disturbance pulled, where their drains
+The least room is 2 mV, at the CMFB pairs M10 and M13 at ff_hot_1v62 with the disturbance pulled, where their drains
 on node Y sit one diode voltage of M16 above ground. They held 1 mV there in the same cases on the cell of commit
-b64ba28. The next are 5 mV at the steered tail M5c at fs with the disturbance pushed and 6 mV at the pair at ss_hot
+b64ba28. The next are 4 mV at the steered tail M5c at fs with the disturbance pushed and 6 mV at the pair at ss_hot
 with full-scale input. The own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op
 bench's point at tt and ss_cold.
 
 ## 13 Common-mode step
 
 The cmstep bench (benches/cmstep.sp) leaves the outputs free, loads them with the sized capacitors as bench
-capacitors and steps the reference vcm by 10 mV at 0.5 us. Each output has the fixed 9.190 pF to vss, the 0.191 pF
+capacitors and steps the reference vcm by 10 mV at 0.5 us. Each output has the fixed 9.194 pF to vss, the 0.192 pF
 floating part lies between the outputs, and the trim adds 0.340 pF per code to vss on each side. At code 0 the
 trim is open and 1 fF on each side stands for its off switch, and at code 31 each side has 10.54 pF of trim. The
 overshoot of the output common mode over its own step at both codes is given in the following table, each figure
-made by `signoff sim signoff/int1.toml cmstep --corner NAME` in the CI run of commit 6938947.
+made by `signoff sim signoff/int1.toml cmstep --corner NAME` in the CI run of commit b23c56b.
 
 | corner | cm_step_code0_mv | cm_overshoot_code0_pct | cm_step_code31_mv | cm_overshoot_code31_pct |
 |---|---|---|---|---|
-| tt | 10.367 | 5.4886 | 10.366 | 0 |
-| ss_1v62 | 10.375 | 6.0819 | 10.373 | 0 |
-| ss_cold | 10.462 | 5.8497 | 10.461 | 0 |
-| ss_hot | 10.291 | 6.462 | 10.288 | 0 |
-| ff_cold | 10.437 | 4.3499 | 10.436 | 0 |
-| ff_hot_1v62 | 10.182 | 5.9124 | 10.179 | 0 |
-| sf | 10.313 | 5.3719 | 10.311 | 0 |
-| fs | 10.417 | 5.6734 | 10.415 | 0 |
+| tt | 10.368 | 5.4302 | 10.366 | 0 |
+| ss_1v62 | 10.375 | 6.0241 | 10.373 | 0 |
+| ss_cold | 10.462 | 5.7924 | 10.461 | 0 |
+| ss_hot | 10.291 | 6.4134 | 10.288 | 0 |
+| ff_cold | 10.436 | 4.312 | 10.435 | 0 |
+| ff_hot_1v62 | 10.183 | 5.8725 | 10.18 | 0 |
+| sf | 10.313 | 5.3331 | 10.312 | 0 |
+| fs | 10.416 | 5.626 | 10.414 | 0 |
 
-Code 0 leaves the least capacitance to vss and gives the most overshoot, 6.46 % at ss_hot, against the 10 % of the
+Code 0 leaves the least capacitance to vss and gives the most overshoot, 6.41 % at ss_hot, against the 10 % of the
 second review's case 2 (5.74 % at ss_hot with the sizes at V_FS = 0.25 V, CI run of commit 3af83cd). At code 31
 the overshoot is 0 at every corner, because the largest value of the common mode after the step is its value at
 the end of the window (1.9 us).
 
-## 14 Layout
+## 14 DAC1
+
+### 14.1 Design
+
+Cell dac1 is the three-level current-steering DAC1 of integrator 1. `cirquil size` sizes it after int1_gm and
+writes its sizes into the dac1 section of sizing.toml, and `cirquil build` draws it (src/cells/dac1.rs) into
+SPICE, GDS and LEF. Its ports and level table are given in section 2.
+
+Each of the two units is an nfet_01v8 sink (MA, MB) degenerated by res_high_po (RA, RB) to vss. Its drain (xa,
+xb) is the common source of an nfet steering pair, MSAp and MSAn for unit A, MSBp and MSBn for unit B, with one
+drain on outp and one on outn. The switch that is on runs saturated as the unit's cascode. Its gate sits at the
+switch level VSW, and the gate of the switch that is off at vss. Each switch gate is driven by an inverter supplied
+from VSW (MPAp and MNAp to MPBn and MNBn), whose input is one of the four steering ports. The switch to outn of a
+unit follows the unit's complement input, so dac_a = 1 steers unit A to outn. The inverters' pfets sit in an n-well
+of their own tied to VSW. With that well on vdd, the pfets kept a body bias of about 0.3 V, their threshold rose to
+about 1.1 V at ss_cold against a 1.2 V drive, and in the design study the switch gates took most of a 64 MHz
+period to rise.
+
+IREF enters at iref into the reference diode MR, which has the unit's finger and its own degeneration RR. The units'
+gate line is filtered by the res_high_po resistor RF and the MOS capacitor MF, so its noise does not reach the
+outputs at words +1 and -1, where both units hang on one output. MK copies IREF out of the reference into the pfet
+diode MPD, and MPS copies it four times into node vsw. That current flows down through MSR, a diode-connected
+replica of the switch at the switch's current density, and through RX to vss. RX holds the replica's source at the
+level where the units' drains should sit, and VSW is one switch VGS above it, so the units' drains follow that
+level at every corner and supply. The MOS capacitor MV holds VSW through the drivers' edges.
+
+### 14.2 Sizes
+
+The copy ratio comes from the Gm1 that ngspice gives for the sized int1_gm netlist at tt (architecture, section
+3.6), not from the table prediction. `cirquil size` writes int1_gm's netlist, runs the gm bench on it at tt with
+the bench sinks at the ratio found so far, and takes I_u = (a1/b1) Gm1 V_FS over the bench's IREF until the ratio
+settles. It then predicts int1_gm again at that ratio and runs the gm bench again if a device moved. With a1/b1 =
+1, Gm1 = 151.24 uS and IREF = 10.000 uA at tt, I_u is 22.69 uA and the copy ratio 2.2686, against the predicted
+2.2975 of the earlier sizes. The bench sinks of the int1_gm benches carry the same ratio.
+
+The unit sink is the least gate area whose Monte Carlo sigma at tt is at most 0.35 %, the sizing's target against
+the specification's 0.5 %. The degeneration is fixed first at a drop of 0.2 V at I_u (RA, RB of 8817 Ohm). Each
+candidate (finger width 1 to 5 um, L of 0.5 to 4 um, 2 to 8 fingers) runs as one deck of 200 units at tt with the
+kit's mismatch switched on, seed 14 and one thread. Every unit is written as drawn, its fingers with m and mult
+both equal to the finger count, so the kit scales the threshold mismatch by the fingers (architecture, section 5),
+and its degeneration as separate pieces. All units share one gate from a diode-connected unit at I_u and have their
+drains held at 0.5 V. The candidates run four at a time in order of gate area, and a candidate counts only with
+0.05 V over the saturation rule at that drain. The chosen unit is compared with a Pelgrom estimate, which takes the
+threshold constant of nfet_01v8 and the body and head constants of res_high_po from the kit's models_global.spice:
+sigma(I)/I = sqrt((gm/I sigma_VT)^2 + (G R sigma_R)^2)/(1 + G R), with G = gm + gmb + gds from a run with the
+mismatch off. `cirquil size` fails when the two differ by more than 30 %. The figures that `cirquil size` wrote at
+commit b23c56b are given in the following table.
+
+| item | value |
+|---|---|
+| unit sink MA, MB | W 2 um, L 2 um, 4 fingers each, 16 um2 of gate |
+| unit sigma, Monte Carlo | 0.341 % (200 units, seed 14) |
+| unit sigma, Pelgrom estimate | 0.347 % |
+| candidates run | 40, from 1 um2 up to the chosen 16 um2 of gate |
+| I_u at tt | 22.69 uA, 2.2686 IREF |
+| reference MR and copy MK | W 2 um, L 2 um, 2 fingers each |
+| RR, RK | 4 x 22.195 um each, 21,558 Ohm, tuned so the units carry 22.686 uA at tt |
+| switches MSAp to MSBn | W 5 um, L 0.5 um, 1 finger each |
+| replica switch MSR | W 5 um, L 0.5 um, 2 fingers, at 4 IREF |
+| feed MPD, MPS | pfet_01v8, W 4 um, L 1 um, 4 and 16 fingers |
+| RX | 3 x 17.87 um, 13,180 Ohm, holding the unit drains at 0.500 V at tt |
+| driver pull-ups MPAp to MPBn | pfet_01v8, W 4 um, L 0.5 um, 2 fingers each, in an n-well on VSW |
+| driver pull-downs MNAp to MNBn | W 1 um, L 1 um, 1 finger each |
+| RF | 58 x 23.925 um, 335.7 kOhm |
+| MF | 64 fingers of W 5 um, L 5 um |
+| MV | 8 fingers of W 5 um, L 5 um |
+| VSW at tt | 1.338 V |
+| gate-line pole | 38.0 kHz at tt, 45.7 kHz at ss_cold (the highest), below the 50 kHz of the architecture |
+
+The reference resistor, RX and RF are tuned on the drawn dac1 netlist at tt, the reference so that the units carry
+I_u at word 0, RX so that the unit drains sit at 0.5 V, and RF so that the gate-line pole sits at 38 kHz. The pole
+is then measured at every corner as the frequency where the gate line's response to a current at iref falls by
+3 dB, and `cirquil size` fails unless it lies below 50 kHz at all of them.
+
+### 14.3 Switch level
+
+The saturation test (tests/swing.rs) runs DAC1 with int1_gm in the dac1_fs bench at words +1, 0 and -1, with both
+outputs held at the lowest and then at the highest level that the 18 swing cases of section 11 reach at the same
+corner, and requires the sinks and the steering switches to keep 50 mV over vdsat (0.1 V of vds in weak inversion).
+The unit drains follow VSW, so the sinks' least margin is the room below VSW and the on switches' least margin the
+room above it. The figures that tests/swing.rs printed at commit b23c56b are given in the following table.
+
+| corner | lowest output (V) | VSW (V) | room below VSW (sinks) | room above VSW (switches) |
+|---|---|---|---|---|
+| tt | 0.9753 | 1.338 | 50 mV | 299 mV |
+| ss_1v62 | 0.9697 | 1.343 | 33 mV | 305 mV |
+| ss_cold | 0.9712 | 1.374 | 46 mV | 337 mV |
+| ss_hot | 0.9657 | 1.313 | 23 mV | 281 mV |
+| ff_cold | 0.9837 | 1.369 | 81 mV | 324 mV |
+| ff_hot_1v62 | 0.9665 | 1.277 | 33 mV | 283 mV |
+| sf | 0.9755 | 1.307 | 50 mV | 299 mV |
+| fs | 0.9748 | 1.370 | 49 mV | 299 mV |
+
+The test printed a window of 382 mV at ss_cold and 316 mV at ff_hot_1v62, so VSW may lie between 1.328 and
+1.711 V at ss_cold and between 1.244 and 1.560 V at ff_hot_1v62. The
+sinks hold the least room, 23 mV at ss_hot, and the switches keep more than 280 mV everywhere, so a later resize can
+move the drain level up. The lowest output that the swing cases reach is now 0.966 V (ss_hot), above the 0.906 V of
+finding E4, because the swing is +-0.09 V per side at V_FS = 0.15 V.
+
+The bias devices MR, MK, MPD, MPS and MSR do not see the word or the outputs and form one case a corner. MK, the
+copy of IREF into the replica feed, keeps 45 mV less than the rule at ss_cold (vds 0.176 V against a vdsat of
+0.171 V). Its drain sits one pfet VSG below vdd, 1.23 V at ss_cold where |vth| of pfet_01v8 is 1.13 V, and its
+source at the reference's 0.2 V drop. The case is listed as the miss dac1_bias_ss_cold. In the design study a drop
+of 0.3 V with MPD of one finger left MK 179 mV short and the unit drains 130 mV low at ss_cold, MPD of four fingers
+79 mV short, and a drop of 0.2 V 45 mV short. MK is next at 41 mV at ss_1v62, and MPS keeps 69 mV at ss_cold.
+
+### 14.4 Full scale and sign
+
+The dac1_fs bench (benches/dac1_fs.sp) holds both outputs at 1.10 V and feeds int1_gm and dac1 each from its own
+copy of the bench reference. It reads Gm1 from a 1 mV differential input step at word 0, the full scale I_FS as a
+quarter of the change of i(outn) - i(outp) from word -1 to word +1 (each unit moves between the outputs), the
+ratio I_FS/(Gm1 V_FS), and the sign of the change of x1 = v(outn) - v(outp) from word 0 to words +1 and -1, as the
+sign of the change of the current that charges x1. `cirquil fullscale` requires the ratio within 3 % of a1/b1 and
+signs of -1 and +1 at every corner (finding A10), and compares the ratio at tt with the hand figure 2.2686 IREF /
+(Gm1 V_FS) within 1 %. The figures on the extracted netlists in `signoff sim signoff/int1.toml dac1_fs` at commit
+b23c56b are given in the following table.
+
+| corner | gm1_us | ifs_ua | fs_ratio | error | x1_sign_plus | x1_sign_minus |
+|---|---|---|---|---|---|---|
+| tt | 151.24 | 22.685 | 0.99994 | -0.01 % | -1 | 1 |
+| ss_1v62 | 151.69 | 22.804 | 1.0022 | +0.22 % | -1 | 1 |
+| ss_cold | 185.72 | 27.594 | 0.99051 | -0.95 % | -1 | 1 |
+| ss_hot | 127.27 | 19.37 | 1.0146 | +1.46 % | -1 | 1 |
+| ff_cold | 184.53 | 27.291 | 0.98594 | -1.41 % | -1 | 1 |
+| ff_hot_1v62 | 125.91 | 19.135 | 1.0131 | +1.31 % | -1 | 1 |
+| sf | 151.49 | 22.7 | 0.99898 | -0.10 % | -1 | 1 |
+| fs | 150.99 | 22.669 | 1.0009 | +0.09 % | -1 | 1 |
+
+The ratio spans -1.41 % (ff_cold) to +1.46 % (ss_hot) around a1/b1 = 1, inside the 3 %, against 0.981 to 1.019 in
+the architecture's estimate (finding E2). The hand calculation at tt gives 2.2686 x 9.9999 uA / (151.24 uS x
+0.15 V) = 1.0000 against the bench's 0.99994. Word +1 lowers x1 and word -1 raises it at every corner, as the level
+table asks. tests/dac1.rs traces the level table through the committed and the built dac1 netlists, and
+tests/benches.rs checks the bench's arithmetic on ideal stand-ins, one of them of the wrong sense.
+
+### 14.5 Switching at 64 MHz
+
+The dac1_switch bench (benches/dac1_switch.sp) holds both outputs at 1.10 V and toggles both units together with
+100 ps edges on the four steering inputs: word -1 for two periods of 15.625 ns, then +1 for two and -1 again. It
+integrates the current that charges x1 over each period and compares a period just after a change with the held
+period of the same word that follows it, in units of the held charge I_u T. A delay of the steering edge moves
+charge from a changed period into the held one before it, which reads as equal and opposite figures for the two
+directions, so the bench also prints the delay that explains the mean of the two and the part that does not
+cancel, half their sum (asymmetry). The figures on the extracted netlist in `signoff sim signoff/int1.toml
+dac1_switch` at commit b23c56b are given in the following table.
+
+| corner | iu_ua | dq_plus_pct | dq_minus_pct | charge_error_pct | asymmetry_pct | delay_ps |
+|---|---|---|---|---|---|---|
+| tt | 22.628 | 9.7055 | -11.376 | 11.376 | -0.83504 | 823.48 |
+| ss_cold | 27.542 | 9.891 | -12.5 | 12.5 | -1.3043 | 874.63 |
+
+The charge of a changed period is about 10 to 12 % short, which is mostly a delay of 0.82 ns at tt and 0.87 ns at
+ss_cold between the input edge and the current's move. The part that does not cancel is -0.84 % at tt and
+-1.30 % at ss_cold, against the 2 % per period of finding B3, where both switches nearly turned off. The delay adds
+to the loop's excess delay, and the behavioural loop that reads it (release 2) is not built. Ideal stand-in units
+that follow the 100 ps edges read 0.64 % and 50 ps on the same bench (tests/benches.rs).
+
+## 15 Layout
 
 The layout places each pair of transistor rows in its own guard ring (a p-tap ring around the nfets and an n-tap
 ring in each n-well), the resistors in p-tap rings of their own, and a p-tap ring around the whole cell. Every
 device terminal is a met1 strap, and the router joins the straps of each net by met2 columns into one met3 track
-per net above the devices. The row lengths follow the sizes, and the rows are cut at the side of a square of the
-estimated area. The figures of `signoff run signoff/int1.toml` in the CI run of commit 6938947 are given in the
-following table, with the size that `cirquil build` printed in the same run.
+per net above the devices. The row lengths of int1_gm follow the sizes, and its rows are cut at the side of a
+square of the estimated area.
+
+dac1 follows the same rules with its own floorplan. The units A and B stand in one row as halves in the order A B
+MR MK B A, with a dummy finger at each end, and their degeneration pieces are interleaved between two dummy pieces
+tied to vss. The router gives every strap a column of its own across the whole cell and runs every net to a track
+above it, so the rows dense in nets, which are also the ones that switch, stand side by side on the shelf next to
+the tracks: the units, the steering row beside the drivers' pull-downs, the drivers' pull-ups in their n-well on
+VSW, and the replica feed. The MOS capacitors lie below them and the resistors, the long filter first, on the
+lowest shelf. In the design study the same cell with the switching rows on the lowest shelf carried about 108 fF
+of wiring on each switch gate and 67 fF on each unit drain, against 39 fF and 21 fF with them next to the tracks.
+
+The figures of `signoff run signoff/int1.toml` in the CI run of commit b23c56b are given in the following table,
+with the sizes that `cirquil build` printed in the same run.
 
 | item | result |
 |---|---|
-| size | 194.8 x 278.1 um, 50 devices (int1_gm.area_um2 = 54177), against 207.4 x 285.6 um, 49 devices and 59,244 um2 at V_FS = 0.25 V (CI run of commit 39d79be) |
-| drc | pass (antenna and density rules not run) |
-| lvs | pass |
+| int1_gm | 194.8 x 278.1 um, 50 devices (int1_gm.area_um2 = 54177), against 207.4 x 285.6 um, 49 devices and 59,244 um2 at V_FS = 0.25 V (CI run of commit 39d79be) |
+| dac1 | 148.1 x 128.9 um, 97 devices (dac1.area_um2 = 19094) |
+| drc | pass for both cells (antenna and density rules not run) |
+| lvs | pass for both cells |
 | pex | pass (wire resistance not extracted) |
 | lef | pass |
 | lock, rebuilt | pass, the committed views equal the built ones |
 | faults | pass (1 of 1) |
 | spec | open, the rows need int1 and its benches |
 
-## 15 Open items
+## 16 Open items
 
 The rows of the specification (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield) need the top cell int1 with DAC1
-and the capacitor bank, and their benches, so the run ends SIGNOFF OPEN. Until then the benches sink I_u with bench
-sources and the cmstep bench uses bench capacitors. Every target of the sizing is met (section 10). The own DAC1
-full-scale check of I_FS/(Gm1 V_FS) comes with DAC1.
+and the capacitor bank, and their benches, so the run ends SIGNOFF OPEN. Until then the benches of int1_gm sink I_u
+with bench sources and the cmstep bench uses bench capacitors. Every target of the sizing is met (section 10), and
+DAC1's full scale lies within 1.5 % of a1/b1 at every corner (section 14.4).
 
-The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 54,177 um2 (CI run of commit 6938947),
-and the bank needs 19,685 um2 of MiM plates, so the stretch row cannot be met with these sizes. signoff/pending
-lists every open item.
+The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 54,177 um2 and dac1 19,094 um2 (CI run
+of commit b23c56b), and the bank needs 19,693 um2 of MiM plates, so the stretch row cannot be met with these sizes.
+Of dac1's area, the gate-line filter (RF of 58 pieces and the 64 fingers of MF) takes the largest part.
+signoff/pending lists every open item.
+
+DAC1 has three weak points. Its copy MK keeps 45 mV less than the 50 mV rule at ss_cold, which is listed as the miss
+dac1_bias_ss_cold (section 14.3). A copy of IREF from an undegenerated diode would give it room, and is not built.
+The sinks keep only 23 mV of room below VSW at ss_hot. The steering moves the current about 0.85 ns after the input
+edge (section 14.5), which adds to the loop's excess delay. iref of dac1 is a port of its own, and int1 will have to
+feed it from the one IREF of the top cell.
 
 The lower V_FS costs signal-to-noise ratio. Taking the 1 MHz density of section 8 as flat over the 2 MHz band, a
-full-scale sine over the noise of int1_gm alone gives 69.8 dB at ff_hot_1v62 (24.39 nV/rtHz) and 71.3 dB at tt, where
+full-scale sine over the noise of int1_gm alone gives 69.8 dB at ff_hot_1v62 (24.38 nV/rtHz) and 71.3 dB at tt
+(20.48 nV/rtHz, both from the CI run of commit b23c56b), where
 V_FS = 0.25 V gave 74.0 dB at ff_hot_1v62 (24.94 nV/rtHz, CI run of commit 3af83cd). The stretch row sndr of the
 second release asks for 70 dB of peak SNDR from the whole loop, so the noise of integrator 1 will need to fall (a
 higher Gm1) before that row can be met.
 
-The margins of section 12 are thin in three places: 1 mV at the CMFB pairs M10 and M13 at ff_hot_1v62 with the
-disturbance pulled, 5 mV at the steered tail M5c at fs with it pushed, and 6 mV at the pair at ss_hot with
+The margins of section 12 are thin in three places: 2 mV at the CMFB pairs M10 and M13 at ff_hot_1v62 with the
+disturbance pulled, 4 mV at the steered tail M5c at fs with it pushed, and 6 mV at the pair at ss_hot with
 full-scale input. The tests run on the schematic netlist, so the extracted cell and mismatch can take them away.
-DAC1's sinks and switches join the same cases when DAC1 is drawn.
