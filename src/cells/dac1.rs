@@ -168,23 +168,23 @@ pub fn cell(dac: &Dac1) -> Cell {
     // Units A and B in ABBA halves round the reference and its copy, one
     // dummy finger at each end on unit A's drain
     let half = |fingers: u32| (fingers / 2) as usize;
+    assert!(unit.fingers >= 2, "dac1: a unit of {} finger has no common-centroid halves", unit.fingers);
     let reference_fingers = f("reference").fingers as usize;
     let unit_row = row(
         unit,
         with_ends(
             "MDU",
             vec![
-                island("MA", half(unit.fingers).max(1)),
-                island("MB", half(unit.fingers).max(1)),
+                island("MA", half(unit.fingers)),
+                island("MB", half(unit.fingers)),
                 island("MR", reference_fingers),
                 island("MK", reference_fingers),
-                mirrored(island("MB", unit.fingers as usize - half(unit.fingers).max(1))),
-                mirrored(island("MA", unit.fingers as usize - half(unit.fingers).max(1))),
+                mirrored(island("MB", unit.fingers as usize - half(unit.fingers))),
+                mirrored(island("MA", unit.fingers as usize - half(unit.fingers))),
             ],
         ),
     );
-    let mut unit_rows = vec![unit_row];
-    unit_rows.retain(|_| unit.fingers >= 2);
+    let unit_rows = vec![unit_row];
 
     // Steering pairs with the replica switch between them, then the drivers
     let switch = f("switch").fingers as usize;

@@ -28,7 +28,7 @@ const DEGENERATION_V: f64 = 0.20;
 // The replica holds each unit's drain here at tt; the sink keeps at least
 // SINK_SPARE_V over the saturation rule at that drain.
 const UNIT_DRAIN_V: f64 = 0.50;
-const SINK_SPARE_V: f64 = 0.05;
+const SINK_SPARE_V: f64 = 0.10;
 
 const UNIT_WIDTHS_NM: [i64; 5]  = [1000, 2000, 3000, 4000, 5000];
 const UNIT_LENGTHS_NM: [i64; 4] = [500, 1000, 2000, 4000];
@@ -555,7 +555,7 @@ pub fn size(setting: &Setting) -> Result<(Dac1, Vec<String>), String> {
             fet("switch", "MSAp MSAn MSBp MSBn", SWITCH, "short and wide, so the on switch runs near weak inversion as the unit's cascode".to_string()),
             fet("replica_switch", "MSR", (SWITCH.0, SWITCH.1, replica_switch), format!(
                 "the switch's current density at the replica's {} IREF", REPLICA_RATIO)),
-            fet("feed_diode", "MPD", (FEED.0, FEED.1, FEED_FINGERS), "IREF from MK in weak inversion, so MK keeps its drain above its margin at ss_cold".to_string()),
+            fet("feed_diode", "MPD", (FEED.0, FEED.1, FEED_FINGERS), "IREF from MK in weak inversion, which leaves MK's drain the most room under vdd".to_string()),
             fet("feed", "MPS", (FEED.0, FEED.1, REPLICA_RATIO * FEED_FINGERS), format!(
                 "{} IREF into VSW, so the drivers' charge at 64 MHz stays a small part of the replica current", REPLICA_RATIO)),
             fet("driver_p", "MPAp MPAn MPBp MPBn", DRIVER_P, "pull-up to VSW in an n-well on VSW; wider fingers coupled the input edge onto the switch gate".to_string()),

@@ -55,6 +55,7 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
     let mut outcome = int1_gm::size(inputs, None)?;
     let mut log = Vec::new();
     let mut copy = None;
+    let mut settled = false;
     for _ in 0..3 {
         let netlist = dac1::write_int1_gm(&outcome.sizes, &work.join("int1_gm"))?;
         let text = std::fs::read_to_string(&netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
@@ -69,9 +70,13 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
         outcome = next;
         copy = Some(found);
         if !moved {
+            settled = true;
             break;
         }
         log.push("int1_gm moved at the simulated copy ratio, so its Gm1 is simulated again".to_string());
+    }
+    if !settled {
+        return Err("int1_gm still moved at the simulated copy ratio after 3 runs of the gm bench".to_string());
     }
     let copy = copy.expect("copy ratio run");
     let models = kit.root.join("libs.tech/combined/continuous/models_global.spice");

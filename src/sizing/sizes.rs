@@ -182,6 +182,9 @@ impl Dac1 {
     pub fn check(&self) -> Vec<String> {
         let mut problems = Vec::new();
         check_parts("dac1 fet", &DAC1_FET_PARTS, &self.fet, |f| (&f.part, &f.devices), dac_fet_size, &mut problems);
+        if self.fet.iter().any(|f| f.part == "unit" && f.fingers < 2) {
+            problems.push("dac1 fet unit: a unit needs two fingers at least, one for each half of the common-centroid row".to_string());
+        }
         check_parts("dac1 resistor", &DAC1_RES_PARTS, &self.resistor, |r| (&r.part, &r.devices), res_size, &mut problems);
         problems
     }
@@ -340,6 +343,8 @@ mod tests {
         let renamed = REFERENCE.replace("part = \"r_level\"", "part = \"r_levels\"");
         let error = parse(&renamed, "case").unwrap_err();
         assert!(error.contains("dac1 resistor r_level is missing") && error.contains("unknown dac1 resistor part r_levels"), "{}", error);
+        let single = REFERENCE.replace("devices = \"MA MB\"\nw_nm = 5000\nl_nm = 1000\nfingers = 2", "devices = \"MA MB\"\nw_nm = 5000\nl_nm = 1000\nfingers = 1");
+        assert!(parse(&single, "case").unwrap_err().contains("two fingers at least"));
         let without = REFERENCE[..REFERENCE.find("[dac1]").unwrap()].to_string();
         assert!(parse(&without, "case").unwrap().dac1().unwrap_err().contains("no DAC1 sizes"));
     }
