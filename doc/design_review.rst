@@ -95,8 +95,8 @@ The findings and their coverage are given in the following table.
      - The DAC1 gate line is RC-filtered below 50 kHz. The noise bench runs at words +1, 0 and -1 and reports the
        worst (sections 3.2 and 6.1).
      - dac1 filters its units' gate line through RF and the MOS capacitor MF. ``cirquil size`` measures the pole
-       at every corner on the drawn netlist and fails unless it lies below 50 kHz (45.7 kHz at ss_cold, the
-       highest, at commit b23c56b). The noise bench (row noise) at words +1, 0 and -1 comes with the top cell int1
+       at every corner on the drawn netlist and fails unless it lies below 50 kHz (45.4 kHz at ss_cold, the
+       highest, at commit ffb0d39). The noise bench (row noise) at words +1, 0 and -1 comes with the top cell int1
        and its noise bench, not built yet.
    * - B3
      - At ss, -40 C, 1.62 V steering inputs crossing at 0.81 V left both DAC1 switches nearly off, and the
@@ -107,10 +107,10 @@ The findings and their coverage are given in the following table.
      - The dac1_switch bench (benches/dac1_switch.sp) toggles both units at 64 MHz at tt and ss_cold in .ci/run and
        prints the x1 charge of a period just after a change against a held one, the delay that explains most of
        it and the part that does not cancel between the two directions (datasheet, section 14.5). The switches'
-       gates swing between vss and VSW from inverters supplied from VSW, whose pfets sit in an n-well on VSW. At
-       commit b23c56b a changed period is 11.4 % short at tt and 12.5 % at ss_cold, almost all of it a delay of
-       0.82 and 0.87 ns, and the part that does not cancel is -0.84 % and -1.30 %. No limit applies to these
-       figures.
+       gates swing between vss and VSW from inverters supplied from VSW, whose pfets sit in an n-well on VSW. In
+       the CI run of commit ffb0d39 a changed period is 10.5 % short at tt and 10.1 % at ss_cold, almost all of it
+       a delay of 0.78 and 0.72 ns, and the part that does not cancel is -0.52 % and -0.81 %. No limit applies to
+       these figures.
    * - B4, C3
      - At ss_hot and ff_cold the capacitance factors needed (0.74 and 1.43) fell outside the 4-bit trim range of
        0.77 to 1.37, and its step of 0.04 left up to +-2.6 %.
@@ -169,8 +169,8 @@ The findings and their coverage are given in the following table.
        ``subcircuit_has_ports_and_devices`` in tests/views.rs checks it. The DAC1 sizing's Monte Carlo
        (src/sizing/dac1.rs, ``mc_deck``) writes each candidate unit the same way, with its degeneration as
        separate pieces, and compares the chosen unit's sigma with a Pelgrom estimate from the kit's matching
-       constants, which scale the threshold mismatch by W L mult, within 30 % (0.341 % against 0.347 % at commit
-       b23c56b). Its own cases (unit tests in src/sizing/dac1.rs) hold the least-area pick in both orders and just
+       constants, which scale the threshold mismatch by W L mult, within 30 % (0.345 % against 0.351 % at commit
+       ffb0d39). Its own cases (unit tests in src/sizing/dac1.rs) hold the least-area pick in both orders and just
        past 0.35 %, a missing or garbled Monte Carlo output, the Pelgrom agreement just past 30 % in both senses
        and a Pelgrom figure by hand. The dac bench of row dac_mismatch comes with the top cell int1, not built
        yet.
@@ -192,7 +192,7 @@ The findings and their coverage are given in the following table.
      - I_u is sized from the simulated Gm1, and an own check holds I_FS/(Gm1 V_FS) within 3 % at each corner
        (sections 3.5 and 6.2).
      - ``cirquil size`` sets I_u from the Gm1 that the gm bench gives for the sized int1_gm netlist at tt
-       (finding E2, 2.2686 IREF at commit b23c56b), and every bench of int1_gm sinks that current from each output
+       (finding E2, 2.2686 IREF at commit ffb0d39), and every bench of int1_gm sinks that current from each output
        with a copy of the bench reference until int1 is drawn. The dac1_fs bench (benches/dac1_fs.sp) runs int1_gm
        and dac1 with the outputs held at every corner in .ci/run, and ``cirquil fullscale`` requires I_FS/(Gm1
        V_FS) within 3 % of a1/b1 and the sign of x1's change at words +1 and -1 at every corner, and compares the
@@ -325,11 +325,12 @@ The findings and their coverage are given in the following table.
        1.019 (section 3.6).
      - ``cirquil size`` (src/sizing/dac1.rs and src/sizing/mod.rs) runs the gm bench on the sized int1_gm netlist
        at tt and sets I_u = (a1/b1) Gm1 V_FS over the bench's IREF until the ratio settles, then predicts int1_gm
-       again at that ratio and repeats the run should a device move. At commit b23c56b Gm1 is 151.24 uS and the
-       ratio 2.2686 (the prediction gave 2.2975). The reference resistor of dac1 is tuned on the drawn netlist so
-       that the units carry that current at tt. ``cirquil fullscale`` in .ci/run reads the dac1_fs runs on the
-       extracted netlists at every corner, where the ratio spans 0.98594 (ff_cold) to 1.0146 (ss_hot) at commit
-       b23c56b (datasheet, section 14.4).
+       again at that ratio and repeats the run should a device move, and fails if int1_gm does not settle in
+       three runs. At commit ffb0d39 Gm1 is 151.24 uS and the ratio 2.2686 (the prediction gave 2.2975). The
+       reference resistor of dac1 is tuned on the drawn netlist so that the units carry that current at tt.
+       ``cirquil fullscale`` in .ci/run reads the dac1_fs runs on the extracted netlists at every corner, where
+       the ratio spans 0.98334 (ff_cold) to 1.016 (ss_hot) in the CI run of commit ffb0d39 (datasheet, section
+       14.4).
    * - E4
      - The DAC1 switch window was sized at an output of 0.95 V, but the swing test reaches 0.906 V with 21 uA
        pulled, which takes 44 mV from the top of the window.
@@ -339,10 +340,9 @@ The findings and their coverage are given in the following table.
      - tests/swing.rs runs, at every corner after the 18 swing cases, DAC1 with int1_gm at words +1, 0 and -1 with
        both outputs held at the lowest and at the highest output that those cases reach at that corner (0.966 V
        at ss_hot is the lowest at V_FS = 0.15 V), and requires the sinks and the steering switches to keep 50 mV
-       over vdsat. It prints the room below VSW (the sinks, 23 mV at least, at ss_hot) and above it (the on
-       switches, 281 mV at least), and the window at ss_cold (382 mV) and ff_hot_1v62 (316 mV). DAC1's bias
-       devices form one case a corner. At ss_cold the copy MK keeps 45 mV less than the rule, which is listed as
-       the miss dac1_bias_ss_cold.
+       over vdsat. It prints the room below VSW (the sinks, 145 mV at least, at ss_hot) and above it (the on
+       switches, 281 mV at least), and the window at ss_cold (487 mV) and ff_hot_1v62 (433 mV), at commit
+       ffb0d39. DAC1's bias devices form one case a corner, with 58 mV of room at least (MK at ss_cold).
 
 4 Second review of the plan
 ===========================

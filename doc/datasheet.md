@@ -576,32 +576,39 @@ kit's mismatch switched on, seed 14 and one thread. Every unit is written as dra
 both equal to the finger count, so the kit scales the threshold mismatch by the fingers (architecture, section 5),
 and its degeneration as separate pieces. All units share one gate from a diode-connected unit at I_u and have their
 drains held at 0.5 V. The candidates run four at a time in order of gate area, and a candidate counts only with
-0.05 V over the saturation rule at that drain. The chosen unit is compared with a Pelgrom estimate, which takes the
+0.1 V over the saturation rule at that drain, which keeps the sinks' room at the slow corners and lowers the gate
+line's level (section 14.3). The chosen unit is compared with a Pelgrom estimate, which takes the
 threshold constant of nfet_01v8 and the body and head constants of res_high_po from the kit's models_global.spice:
 sigma(I)/I = sqrt((gm/I sigma_VT)^2 + (G R sigma_R)^2)/(1 + G R), with G = gm + gmb + gds from a run with the
 mismatch off. `cirquil size` fails when the two differ by more than 30 %. The figures that `cirquil size` wrote at
-commit b23c56b are given in the following table.
+commit ffb0d39 are given in the following table.
 
 | item | value |
 |---|---|
-| unit sink MA, MB | W 2 um, L 2 um, 4 fingers each, 16 um2 of gate |
-| unit sigma, Monte Carlo | 0.341 % (200 units, seed 14) |
-| unit sigma, Pelgrom estimate | 0.347 % |
-| candidates run | 40, from 1 um2 up to the chosen 16 um2 of gate |
+| unit sink MA, MB | W 5 um, L 1 um, 6 fingers each, 30 um2 of gate |
+| unit sigma, Monte Carlo | 0.345 % (200 units, seed 14) |
+| unit sigma, Pelgrom estimate | 0.351 % |
+| candidates run | 56, from 1 um2 up to 32 um2 of gate |
 | I_u at tt | 22.69 uA, 2.2686 IREF |
-| reference MR and copy MK | W 2 um, L 2 um, 2 fingers each |
-| RR, RK | 4 x 22.195 um each, 21,558 Ohm, tuned so the units carry 22.686 uA at tt |
+| reference MR and copy MK | W 5 um, L 1 um, 3 fingers each |
+| RR, RK | 4 x 21.37 um each, 20,798 Ohm, tuned so the units carry 22.686 uA at tt |
 | switches MSAp to MSBn | W 5 um, L 0.5 um, 1 finger each |
 | replica switch MSR | W 5 um, L 0.5 um, 2 fingers, at 4 IREF |
 | feed MPD, MPS | pfet_01v8, W 4 um, L 1 um, 4 and 16 fingers |
-| RX | 3 x 17.87 um, 13,180 Ohm, holding the unit drains at 0.500 V at tt |
+| RX | 3 x 17.82 um, 13,146 Ohm, holding the unit drains at 0.500 V at tt |
 | driver pull-ups MPAp to MPBn | pfet_01v8, W 4 um, L 0.5 um, 2 fingers each, in an n-well on VSW |
 | driver pull-downs MNAp to MNBn | W 1 um, L 1 um, 1 finger each |
-| RF | 58 x 23.925 um, 335.7 kOhm |
+| RF | 59 x 23.875 um, 340.8 kOhm |
 | MF | 64 fingers of W 5 um, L 5 um |
 | MV | 8 fingers of W 5 um, L 5 um |
 | VSW at tt | 1.338 V |
-| gate-line pole | 38.0 kHz at tt, 45.7 kHz at ss_cold (the highest), below the 50 kHz of the architecture |
+| gate-line pole | 38.0 kHz at tt, 45.4 kHz at ss_cold (the highest), below the 50 kHz of the architecture |
+
+Of the candidates smaller than the chosen one, the units of L = 2 um from 16 to 24 um2 met the sigma (0.32 to
+0.34 %) with 0.05 to 0.09 V of room at the drain, and the shorter units of 16 to 24 um2 kept the room but missed the
+sigma (0.36 to 0.43 %). In the design study the 16 um2 unit (W 2 um, L 2 um x 4, chosen with 0.05 V of room) left
+the sinks 23 mV of room below VSW at ss_hot, and its higher gate line left the copy MK 45 mV short of the
+saturation rule at ss_cold.
 
 The reference resistor, RX and RF are tuned on the drawn dac1 netlist at tt, the reference so that the units carry
 I_u at word 0, RX so that the unit drains sit at 0.5 V, and RF so that the gate-line pole sits at 38 kHz. The pole
@@ -614,31 +621,31 @@ The saturation test (tests/swing.rs) runs DAC1 with int1_gm in the dac1_fs bench
 outputs held at the lowest and then at the highest level that the 18 swing cases of section 11 reach at the same
 corner, and requires the sinks and the steering switches to keep 50 mV over vdsat (0.1 V of vds in weak inversion).
 The unit drains follow VSW, so the sinks' least margin is the room below VSW and the on switches' least margin the
-room above it. The figures that tests/swing.rs printed at commit b23c56b are given in the following table.
+room above it. The figures that tests/swing.rs printed at commit ffb0d39 are given in the following table.
 
 | corner | lowest output (V) | VSW (V) | room below VSW (sinks) | room above VSW (switches) |
 |---|---|---|---|---|
-| tt | 0.9753 | 1.338 | 50 mV | 299 mV |
-| ss_1v62 | 0.9697 | 1.343 | 33 mV | 305 mV |
-| ss_cold | 0.9712 | 1.374 | 46 mV | 337 mV |
-| ss_hot | 0.9657 | 1.313 | 23 mV | 281 mV |
-| ff_cold | 0.9837 | 1.369 | 81 mV | 324 mV |
-| ff_hot_1v62 | 0.9665 | 1.277 | 33 mV | 283 mV |
-| sf | 0.9755 | 1.307 | 50 mV | 299 mV |
-| fs | 0.9748 | 1.370 | 49 mV | 299 mV |
+| tt | 0.9753 | 1.338 | 162 mV | 299 mV |
+| ss_1v62 | 0.9697 | 1.344 | 150 mV | 304 mV |
+| ss_cold | 0.9712 | 1.381 | 156 mV | 331 mV |
+| ss_hot | 0.9657 | 1.313 | 145 mV | 281 mV |
+| ff_cold | 0.9837 | 1.369 | 180 mV | 324 mV |
+| ff_hot_1v62 | 0.9665 | 1.277 | 150 mV | 283 mV |
+| sf | 0.9755 | 1.307 | 163 mV | 299 mV |
+| fs | 0.9748 | 1.369 | 162 mV | 299 mV |
 
-The test printed a window of 382 mV at ss_cold and 316 mV at ff_hot_1v62, so VSW may lie between 1.328 and
-1.711 V at ss_cold and between 1.244 and 1.560 V at ff_hot_1v62. The
-sinks hold the least room, 23 mV at ss_hot, and the switches keep more than 280 mV everywhere, so a later resize can
-move the drain level up. The lowest output that the swing cases reach is now 0.966 V (ss_hot), above the 0.906 V of
-finding E4, because the swing is +-0.09 V per side at V_FS = 0.15 V.
+The test printed a window of 487 mV at ss_cold and 433 mV at ff_hot_1v62, so VSW may lie between 1.225 and
+1.712 V at ss_cold and between 1.127 and 1.560 V at ff_hot_1v62. The sinks keep at least 145 mV (ss_hot) and the
+switches at least 281 mV. The lowest output that the swing cases reach is now 0.966 V (ss_hot), above the 0.906 V
+of finding E4, because the swing is +-0.09 V per side at V_FS = 0.15 V.
 
-The bias devices MR, MK, MPD, MPS and MSR do not see the word or the outputs and form one case a corner. MK, the
-copy of IREF into the replica feed, keeps 45 mV less than the rule at ss_cold (vds 0.176 V against a vdsat of
-0.171 V). Its drain sits one pfet VSG below vdd, 1.23 V at ss_cold where |vth| of pfet_01v8 is 1.13 V, and its
-source at the reference's 0.2 V drop. The case is listed as the miss dac1_bias_ss_cold. In the design study a drop
-of 0.3 V with MPD of one finger left MK 179 mV short and the unit drains 130 mV low at ss_cold, MPD of four fingers
-79 mV short, and a drop of 0.2 V 45 mV short. MK is next at 41 mV at ss_1v62, and MPS keeps 69 mV at ss_cold.
+The bias devices MR, MK, MPD, MPS and MSR do not see the word or the outputs and form one case a corner. The least
+room among them is 58 mV at MK and 61 mV at MPS, both at ss_cold. MK, the copy of IREF into the replica feed, has
+its drain one pfet VSG below vdd (1.23 V at ss_cold, where |vth| of pfet_01v8 is 1.13 V) and its gate on the
+reference's level, so it is the device that limits the gate line. In the design study a degeneration drop of 0.3 V
+with MPD of one finger left MK 179 mV short at ss_cold (and the unit drains about 130 mV below their level at tt,
+because the replica current fell), MPD of four fingers 79 mV short, a drop of 0.2 V 45 mV short, and the unit of
+W 5 um, L 1 um (lower gate line) gave it room.
 
 ### 14.4 Full scale and sign
 
@@ -648,23 +655,23 @@ quarter of the change of i(outn) - i(outp) from word -1 to word +1 (each unit mo
 ratio I_FS/(Gm1 V_FS), and the sign of the change of x1 = v(outn) - v(outp) from word 0 to words +1 and -1, as the
 sign of the change of the current that charges x1. `cirquil fullscale` requires the ratio within 3 % of a1/b1 and
 signs of -1 and +1 at every corner (finding A10), and compares the ratio at tt with the hand figure 2.2686 IREF /
-(Gm1 V_FS) within 1 %. The figures on the extracted netlists in `signoff sim signoff/int1.toml dac1_fs` at commit
-b23c56b are given in the following table.
+(Gm1 V_FS) within 1 %. The figures on the extracted netlists, each made by `signoff sim signoff/int1.toml dac1_fs
+--corner NAME` in the CI run of commit ffb0d39, are given in the following table.
 
 | corner | gm1_us | ifs_ua | fs_ratio | error | x1_sign_plus | x1_sign_minus |
 |---|---|---|---|---|---|---|
-| tt | 151.24 | 22.685 | 0.99994 | -0.01 % | -1 | 1 |
-| ss_1v62 | 151.69 | 22.804 | 1.0022 | +0.22 % | -1 | 1 |
-| ss_cold | 185.72 | 27.594 | 0.99051 | -0.95 % | -1 | 1 |
-| ss_hot | 127.27 | 19.37 | 1.0146 | +1.46 % | -1 | 1 |
-| ff_cold | 184.53 | 27.291 | 0.98594 | -1.41 % | -1 | 1 |
-| ff_hot_1v62 | 125.91 | 19.135 | 1.0131 | +1.31 % | -1 | 1 |
-| sf | 151.49 | 22.7 | 0.99898 | -0.10 % | -1 | 1 |
-| fs | 150.99 | 22.669 | 1.0009 | +0.09 % | -1 | 1 |
+| tt | 151.24 | 22.684 | 0.99991 | -0.01 % | -1 | 1 |
+| ss_1v62 | 151.69 | 22.842 | 1.0039 | +0.39 % | -1 | 1 |
+| ss_cold | 185.72 | 27.603 | 0.99086 | -0.91 % | -1 | 1 |
+| ss_hot | 127.27 | 19.397 | 1.016 | +1.60 % | -1 | 1 |
+| ff_cold | 184.53 | 27.219 | 0.98334 | -1.67 % | -1 | 1 |
+| ff_hot_1v62 | 125.91 | 19.116 | 1.0121 | +1.21 % | -1 | 1 |
+| sf | 151.49 | 22.698 | 0.99892 | -0.11 % | -1 | 1 |
+| fs | 150.99 | 22.67 | 1.0009 | +0.09 % | -1 | 1 |
 
-The ratio spans -1.41 % (ff_cold) to +1.46 % (ss_hot) around a1/b1 = 1, inside the 3 %, against 0.981 to 1.019 in
+The ratio spans -1.67 % (ff_cold) to +1.60 % (ss_hot) around a1/b1 = 1, inside the 3 %, against 0.981 to 1.019 in
 the architecture's estimate (finding E2). The hand calculation at tt gives 2.2686 x 9.9999 uA / (151.24 uS x
-0.15 V) = 1.0000 against the bench's 0.99994. Word +1 lowers x1 and word -1 raises it at every corner, as the level
+0.15 V) = 1.0000 against the bench's 0.99991. Word +1 lowers x1 and word -1 raises it at every corner, as the level
 table asks. tests/dac1.rs traces the level table through the committed and the built dac1 netlists, and
 tests/benches.rs checks the bench's arithmetic on ideal stand-ins, one of them of the wrong sense.
 
@@ -673,20 +680,20 @@ tests/benches.rs checks the bench's arithmetic on ideal stand-ins, one of them o
 The dac1_switch bench (benches/dac1_switch.sp) holds both outputs at 1.10 V and toggles both units together with
 100 ps edges on the four steering inputs: word -1 for two periods of 15.625 ns, then +1 for two and -1 again. It
 integrates the current that charges x1 over each period and compares a period just after a change with the held
-period of the same word that follows it, in units of the held charge I_u T. A delay of the steering edge moves
-charge from a changed period into the held one before it, which reads as equal and opposite figures for the two
-directions, so the bench also prints the delay that explains the mean of the two and the part that does not
-cancel, half their sum (asymmetry). The figures on the extracted netlist in `signoff sim signoff/int1.toml
-dac1_switch` at commit b23c56b are given in the following table.
+period of the same word that follows it, in units of the held charge I_u T. A delay of the steering edge lets the
+previous word run on into the changed period, which reads as equal and opposite figures for the two directions, so
+the bench also prints the delay that explains the mean of the two and the part that does not cancel, half their sum
+(asymmetry). The figures on the extracted netlist, each made by `signoff sim signoff/int1.toml dac1_switch --corner
+NAME` in the CI run of commit ffb0d39, are given in the following table.
 
 | corner | iu_ua | dq_plus_pct | dq_minus_pct | charge_error_pct | asymmetry_pct | delay_ps |
 |---|---|---|---|---|---|---|
-| tt | 22.628 | 9.7055 | -11.376 | 11.376 | -0.83504 | 823.48 |
-| ss_cold | 27.542 | 9.891 | -12.5 | 12.5 | -1.3043 | 874.63 |
+| tt | 22.692 | 9.4875 | -10.537 | 10.537 | -0.52482 | 782.22 |
+| ss_cold | 27.615 | 8.4575 | -10.068 | 10.068 | -0.80504 | 723.64 |
 
-The charge of a changed period is about 10 to 12 % short, which is mostly a delay of 0.82 ns at tt and 0.87 ns at
-ss_cold between the input edge and the current's move. The part that does not cancel is -0.84 % at tt and
--1.30 % at ss_cold, against the 2 % per period of finding B3, where both switches nearly turned off. The delay adds
+The charge of a changed period is about 8.5 to 10.5 % short, which is mostly a delay of 0.78 ns at tt and 0.72 ns at
+ss_cold between the input edge and the current's move. The part that does not cancel is -0.52 % at tt and
+-0.81 % at ss_cold, against the 2 % per period of finding B3, where both switches nearly turned off. The delay adds
 to the loop's excess delay, and the behavioural loop that reads it (release 2) is not built. Ideal stand-in units
 that follow the 100 ps edges read 0.64 % and 50 ps on the same bench (tests/benches.rs).
 
@@ -707,13 +714,13 @@ VSW, and the replica feed. The MOS capacitors lie below them and the resistors, 
 lowest shelf. In the design study the same cell with the switching rows on the lowest shelf carried about 108 fF
 of wiring on each switch gate and 67 fF on each unit drain, against 39 fF and 21 fF with them next to the tracks.
 
-The figures of `signoff run signoff/int1.toml` in the CI run of commit b23c56b are given in the following table,
+The figures of `signoff run signoff/int1.toml` in the CI run of commit ffb0d39 are given in the following table,
 with the sizes that `cirquil build` printed in the same run.
 
 | item | result |
 |---|---|
 | int1_gm | 194.8 x 278.1 um, 50 devices (int1_gm.area_um2 = 54177), against 207.4 x 285.6 um, 49 devices and 59,244 um2 at V_FS = 0.25 V (CI run of commit 39d79be) |
-| dac1 | 148.1 x 128.9 um, 97 devices (dac1.area_um2 = 19094) |
+| dac1 | 150.0 x 129.3 um, 98 devices (dac1.area_um2 = 19402) |
 | drc | pass for both cells (antenna and density rules not run) |
 | lvs | pass for both cells |
 | pex | pass (wire resistance not extracted) |
@@ -729,16 +736,14 @@ and the capacitor bank, and their benches, so the run ends SIGNOFF OPEN. Until t
 with bench sources and the cmstep bench uses bench capacitors. Every target of the sizing is met (section 10), and
 DAC1's full scale lies within 1.5 % of a1/b1 at every corner (section 14.4).
 
-The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 54,177 um2 and dac1 19,094 um2 (CI run
-of commit b23c56b), and the bank needs 19,693 um2 of MiM plates, so the stretch row cannot be met with these sizes.
-Of dac1's area, the gate-line filter (RF of 58 pieces and the 64 fingers of MF) takes the largest part.
+The stretch row area allows 40,000 um2 for all of int1. int1_gm alone takes 54,177 um2 and dac1 19,402 um2 (CI run
+of commit ffb0d39), and the bank needs 19,693 um2 of MiM plates, so the stretch row cannot be met with these sizes.
+Of dac1's area, the gate-line filter (RF of 59 pieces and the 64 fingers of MF) takes the largest part.
 signoff/pending lists every open item.
 
-DAC1 has three weak points. Its copy MK keeps 45 mV less than the 50 mV rule at ss_cold, which is listed as the miss
-dac1_bias_ss_cold (section 14.3). A copy of IREF from an undegenerated diode would give it room, and is not built.
-The sinks keep only 23 mV of room below VSW at ss_hot. The steering moves the current about 0.85 ns after the input
-edge (section 14.5), which adds to the loop's excess delay. iref of dac1 is a port of its own, and int1 will have to
-feed it from the one IREF of the top cell.
+DAC1 has two weak points. The steering moves the current about 0.75 ns after the input edge (section 14.5), which
+adds to the loop's excess delay. iref of dac1 is a port of its own, and int1 will have to feed it from the one IREF
+of the top cell. The least room of its bias devices is 58 mV (MK at ss_cold).
 
 The lower V_FS costs signal-to-noise ratio. Taking the 1 MHz density of section 8 as flat over the 2 MHz band, a
 full-scale sine over the noise of int1_gm alone gives 69.8 dB at ff_hot_1v62 (24.38 nV/rtHz) and 71.3 dB at tt
