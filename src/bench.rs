@@ -6,7 +6,7 @@ use crate::corners::Corner;
 use crate::kit::Kit;
 use crate::ngspice;
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 // The bench is taken whole, as the sign-off command takes it: its title line
 // first, then the kit's models at the corner, the cells' netlists and the
@@ -57,18 +57,29 @@ pub fn deck(bench: &str, kit: &Kit, corner: &Corner, cells: &[(&str, &Path)], co
     Ok(deck)
 }
 
+// Netlists by absolute path, so the deck can run in its own folder
+pub fn canonical(cells: &[(&str, &Path)]) -> Result<Vec<(String, PathBuf)>, String> {
+    cells
+        .iter()
+        .map(|(name, netlist)| {
+            let path = std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
+            Ok((name.to_string(), path))
+        })
+        .collect()
+}
+
+pub fn borrowed(cells: &[(String, PathBuf)]) -> Vec<(&str, &Path)> {
+    cells.iter().map(|(name, path)| (name.as_str(), path.as_path())).collect()
+}
+
 pub fn run(bench: &Path, kit: &Kit, corner: &Corner, netlist: &Path, folder: &Path) -> Result<BTreeMap<String, f64>, String> {
     run_cells(bench, kit, corner, &[("int1_gm", netlist)], folder)
 }
 
 pub fn run_cells(bench: &Path, kit: &Kit, corner: &Corner, cells: &[(&str, &Path)], folder: &Path) -> Result<BTreeMap<String, f64>, String> {
     let text = std::fs::read_to_string(bench).map_err(|e| format!("{}: {}", bench.display(), e))?;
-    let mut found = Vec::new();
-    for (name, netlist) in cells {
-        found.push((*name, std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?));
-    }
-    let cells: Vec<(&str, &Path)> = found.iter().map(|(name, path)| (*name, path.as_path())).collect();
-    let deck = deck(&text, kit, corner, &cells, None)?;
+    let found = canonical(cells)?;
+    let deck = deck(&text, kit, corner, &borrowed(&found), None)?;
     ngspice::values(&ngspice::run(&deck, folder)?)
 }
 

@@ -293,6 +293,19 @@ mod tests {
     }
 
     #[test]
+    fn a_bulk_off_its_ring_fails() {
+        let mut cell = cell(&reference());
+        cell.check().unwrap();
+        let index = cell.devices.iter().position(|d| d.name == "MPAn").unwrap();
+        cell.devices[index].nets[3] = "vdd".to_string();
+        assert!(cell.check().unwrap_err().contains("MPAn: bulk on vdd in group drivers, whose ring ties vsw"));
+        let mut cell = super::cell(&reference());
+        let index = cell.devices.iter().position(|d| d.name == "MPS").unwrap();
+        cell.devices[index].nets[3] = "vsw".to_string();
+        assert!(cell.check().unwrap_err().contains("MPS: bulk on vsw in group feed, whose ring ties vdd"));
+    }
+
+    #[test]
     fn reference_sizes_draw() {
         let drawn = draw::draw(&cell(&reference())).unwrap();
         let ratio = drawn.boundary.width() as f64 / drawn.boundary.height() as f64;

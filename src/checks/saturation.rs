@@ -127,12 +127,8 @@ pub fn run_cells(
     folder: &Path,
 ) -> Result<(Vec<Bias>, BTreeMap<String, f64>), String> {
     let text = std::fs::read_to_string(bench).map_err(|e| format!("{}: {}", bench.display(), e))?;
-    let mut found = Vec::new();
-    for (name, netlist) in cells {
-        found.push((*name, std::fs::canonicalize(netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?));
-    }
-    let cells: Vec<(&str, &Path)> = found.iter().map(|(name, path)| (*name, path.as_path())).collect();
-    let deck = deck(judged, kit, corner, &text, &cells, alters, nodes)?;
+    let found = bench::canonical(cells)?;
+    let deck = deck(judged, kit, corner, &text, &bench::borrowed(&found), alters, nodes)?;
     let printed = ngspice::values(&ngspice::run(&deck, folder)?)?;
     Ok((read(judged, &printed)?, printed))
 }

@@ -4,8 +4,8 @@
 
 use super::devices::{Resistor, REF_LENGTH_UM};
 use super::int1_gm::{pieces, VIN_CM, VOUT_CM, VREF};
-use super::sizes::{Dac1, DacFet, ResSize, Sizes, Trial};
-use crate::cells::{dac1 as dac1_cell, int1_gm as int1_gm_cell};
+use super::sizes::{Dac1, DacFet, ResSize, Trial};
+use crate::cells::dac1 as dac1_cell;
 use crate::checks::saturation;
 use crate::corners::Corner;
 use crate::kit::Kit;
@@ -643,20 +643,6 @@ pub fn size(setting: &Setting) -> Result<(Dac1, Vec<String>), String> {
     }
     log.push(format!("filter {:.0} kohm with {} fingers of MOS capacitance", filter / 1e3, FILTER_CAP_FINGERS));
     Ok((dac, log))
-}
-
-// ----------------------------------------------------------------------------
-// Copy ratio and int1_gm together
-// ----------------------------------------------------------------------------
-
-// The int1_gm netlist written from its sizes, for the gm run at tt
-pub fn write_int1_gm(sizes: &Sizes, folder: &Path) -> Result<PathBuf, String> {
-    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
-    let cell = int1_gm_cell::cell(sizes);
-    cell.check()?;
-    let path = folder.join("int1_gm.spice");
-    std::fs::write(&path, spice::subcircuit(&cell, "src/cells/int1_gm.rs")).map_err(|e| format!("{}: {}", path.display(), e))?;
-    Ok(path)
 }
 
 // ----------------------------------------------------------------------------

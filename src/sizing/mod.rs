@@ -47,6 +47,12 @@ pub fn inputs(spec: &Spec, kit: &Kit, coefficients: &Path, tables: &Path, work: 
     Ok(int1_gm::Inputs { kit: kit.name.clone(), f_u_hz, v_fs: spec.v_fs_v, settings })
 }
 
+fn int1_gm_netlist(sizes: &sizes::Sizes) -> Result<String, String> {
+    let cell = crate::cells::int1_gm::cell(sizes);
+    cell.check()?;
+    Ok(spice::subcircuit(&cell, "src/cells/int1_gm.rs"))
+}
+
 // int1_gm from the tables, then DAC1's copy ratio from the Gm1 that the gm
 // bench gives for its netlist at tt; int1_gm is predicted again at that
 // ratio, and simulated again should its devices move.
@@ -57,8 +63,11 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
     let mut copy = None;
     let mut settled = false;
     for _ in 0..3 {
-        let netlist = dac1::write_int1_gm(&outcome.sizes, &work.join("int1_gm"))?;
-        let text = std::fs::read_to_string(&netlist).map_err(|e| format!("{}: {}", netlist.display(), e))?;
+        let text = int1_gm_netlist(&outcome.sizes)?;
+        let folder = work.join("int1_gm");
+        std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+        let netlist = folder.join("int1_gm.spice");
+        std::fs::write(&netlist, &text).map_err(|e| format!("{}: {}", netlist.display(), e))?;
         let start = copy.as_ref().map_or(outcome.sizes.bench.iu_per_iref, |c: &dac1::CopyRatio| c.ratio);
         let found = dac1::copy_ratio(kit, &tt.corner, Path::new("benches/gm.sp"), &netlist, spec.a1 / spec.b1, spec.v_fs_v, start, &work.join("copy"))?;
         log.push(format!(
@@ -66,7 +75,7 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
             found.ratio, found.gm1 * 1e6, found.iref * 1e6, found.runs
         ));
         let next = int1_gm::size(inputs, Some(found.ratio))?;
-        let moved = spice::subcircuit(&crate::cells::int1_gm::cell(&next.sizes), "src/cells/int1_gm.rs") != text;
+        let moved = int1_gm_netlist(&next.sizes)? != text;
         outcome = next;
         copy = Some(found);
         if !moved {
