@@ -64,8 +64,13 @@ xdut inp inn outp outn vcm iref dac_a dac_ab dac_b dac_bb trim0 trim1 trim2 trim
 .control
 set num_threads=1
 * KLU solves the extracted int1 several times faster than the default
-* sparse solver.
+* sparse solver. On int1 with wire resistance, KLU alone failed Newton's
+* first 100 iterations and every operating point fell back on gmin
+* stepping. A shunt of 1e12 Ohm from every node to ground gives each node
+* a diagonal of its own; the operating point then converges directly in
+* about 20 iterations, and the shunts draw some 30 nA from a 568 uA supply.
 option klu
+option rshunt=1e12
 * Only what the figures need is kept, for the extracted int1's many nodes.
 save v(outp) v(outn) i(Voutp) i(Voutn)
 
