@@ -76,7 +76,7 @@ loop: $(CIRQUIL)
 # only when an input is newer than sizing.toml.
 size: $(SIZING)
 
-$(SIZING): $(COEFFS) $(CIRQUIL) benches/gm.sp signoff/int1.limits.toml $(wildcard tables/sky130A/*.txt)
+$(SIZING): $(COEFFS) $(CIRQUIL) benches/gm.sp signoff/int1.limits.toml $(wildcard tables/sky130A/*.txt) $(wildcard specs/*.centring.toml)
 	$(CIRQUIL) size $(SPEC)
 	touch $@
 

@@ -49,6 +49,11 @@ Fcopy  0     iref  Vsense 1
 * ----------------------------------------------------------------------------
 xdut inp inn outp outn vcm iref dac_a dac_ab dac_b dac_bb trim trim trim trim trim vdd 0 int1
 
+* The outputs start from vcm. With the outputs free the differential mode is
+* an integrator whose gain left Newton's cold start in gmin stepping; the
+* node set is released before the operating point is taken.
+.nodeset v(outp)={vout_cm} v(outn)={vout_cm}
+
 .control
 set num_threads=1
 * KLU solves the extracted int1 several times faster than the default

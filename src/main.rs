@@ -5,7 +5,7 @@
 use cirquil::cells::draw::{self, Drawn};
 use cirquil::cells::{bank1, bias1, dac1, int1, int1_gm, lef, Cell};
 use cirquil::layout::gds;
-use cirquil::checks::{fullscale, misses, prediction, saturation, targets};
+use cirquil::checks::{centring, fullscale, misses, prediction, saturation, targets};
 use cirquil::loopfilter::{behaviour, coefficients};
 use cirquil::gmid::{self, grid};
 use cirquil::sizing;
@@ -43,6 +43,12 @@ const USAGE: &str = "usage:
          [--sizing FILE] [--bench NAME]    at every corner from the runs of bench NAME (dac1_fs or op)
                                            in DIR (build/ci), misses listed in signoff/pending, and
                                            for dac1_fs compare the tt figure with IREF times the copy ratio
+  cirquil centre SPEC [--runs DIR]         centre the bank and DAC1's copy ratio on int1 as extracted from
+         [--sizing FILE] --run TEXT        the op and trim_tt runs at tt in DIR (build/ci) and write
+                                           SPEC-NAME.centring.toml beside SPEC, naming the run TEXT
+  cirquil centring [--runs DIR]            require the code at tt within 2 codes of the nominal code, a
+         [--sizing FILE]                   step of at most 0.025 of C_d (trim_tt at tt) and I_FS/(Gm1 V_FS)
+                                           within 3 % of a1/b1 at every corner (op) from the runs in DIR
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -174,7 +180,13 @@ fn run_size(spec_path: &Path, out: Option<PathBuf>) -> Result<(), String> {
     let folder = out.clone().unwrap_or_else(|| PathBuf::from("build").join(&spec.name));
     let inputs = sizing::inputs(&spec, &kit, &folder.join("coefficients.toml"), Path::new("tables"), &folder.join("sizing_runs"))?;
     let jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let (outcome, dac_log) = sizing::size_with_dac1(&spec, &kit, &inputs, &folder.join("sizing_runs"), jobs)?;
+    let centring_path = sizing::centring::path_for(&spec.origin, &spec.name);
+    let centred = sizing::centring::load(&centring_path)?;
+    match &centred {
+        Some(c) => println!("centring of pass {} read from {} ({})", c.pass, centring_path.display(), c.run),
+        None => println!("no centring at {}, so the bank and the copy ratio follow the schematic", centring_path.display()),
+    }
+    let (outcome, dac_log) = sizing::size_with_dac1(&spec, &kit, &inputs, centred.as_ref(), &folder.join("sizing_runs"), jobs)?;
     for line in outcome.log.iter().chain(&dac_log) {
         println!("{}", line);
     }
@@ -269,8 +281,16 @@ fn check_fullscale(args: &[String]) -> Result<(), String> {
     let spec = spec::load(Path::new("specs/reference.toml"))?;
     let sizes = sizing::sizes::load(&sizing_path)?;
     let listed = misses::load(Path::new("signoff/pending"))?;
-    let copy_ratio = sizes.dac1()?.iu_per_iref;
-    let a1_over_b1 = spec.a1 / spec.b1;
+    let dac1 = sizes.dac1()?;
+    let copy_ratio = dac1.iu_per_iref;
+    // int1_gm beside dac1 has the schematic's Gm1, on which a copy ratio
+    // centred on int1 as extracted gives its own ratio, not a1/b1; int1 is
+    // judged against a1/b1
+    let a1_over_b1 = match bench == fullscale::BENCHES[0] {
+        true => copy_ratio * dac1.iref_tt_ua / (dac1.gm1_tt_us * spec.v_fs_v),
+        false => spec.a1 / spec.b1,
+    };
+    println!("reference ratio {:.5}", a1_over_b1);
     let mut points = Vec::new();
     let mut errors = Vec::new();
     println!("{} runs", bench);
@@ -308,6 +328,107 @@ fn check_fullscale(args: &[String]) -> Result<(), String> {
         return Err(format!("full-scale check failed:\n{}", errors.join("\n")));
     }
     println!("full-scale check PASS: sign and I_FS/(Gm1 V_FS) at {} corners of {}, listed misses apart", points.len(), bench);
+    Ok(())
+}
+
+// SPEC --run TEXT [--runs DIR] [--sizing FILE]
+fn run_centre(args: &[String]) -> Result<(), String> {
+    let mut spec_path = None;
+    let mut run = None;
+    let mut rest = Vec::new();
+    let mut given = args.iter();
+    while let Some(arg) = given.next() {
+        match arg.as_str() {
+            "--run" => run = Some(given.next().ok_or("--run needs a text")?.clone()),
+            "--runs" | "--sizing" => {
+                rest.push(arg.clone());
+                rest.push(given.next().ok_or(format!("{} needs a value", arg))?.clone());
+            }
+            other if other.starts_with('-') => return Err(format!("unknown argument '{}'\n{}", other, USAGE)),
+            other if spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
+            other => return Err(format!("one specification only, not also '{}'", other)),
+        }
+    }
+    let spec = spec::load(&spec_path.ok_or("centre needs a specification file")?)?;
+    let run = run.ok_or("centre needs --run naming the runs it reads")?;
+    let (runs, sizing_path) = runs_and_sizing(&rest)?;
+    let sizes = sizing::sizes::load(&sizing_path)?;
+    let bank = sizes.bank()?;
+    let op = fullscale::read(&runs, "op", centring::CORNER)?;
+    let trim = centring::read(&runs)?;
+    let mut ratios = Vec::new();
+    for corner in corners::load(Path::new(sizing::LIMITS))? {
+        ratios.push((corner.name.clone(), fullscale::read(&runs, "op", &corner.name)?.ratio));
+    }
+    let (least, greatest) = sizing::centring::spread(&ratios)?;
+    let drawn = sizing::centring::Drawn {
+        unit_pf: bank.unit_pf,
+        fixed_units: bank.fixed_units,
+        floating_units: bank.floating_units,
+        copy_ratio: sizes.dac1()?.iu_per_iref,
+    };
+    let measured = sizing::centring::Measured {
+        gm1_us: op.gm1_us,
+        cd_code0_pf: trim.cd_code0_pf,
+        cd_code31_pf: trim.cd_code31_pf,
+        fs_least: least.1,
+        fs_least_at: least.0,
+        fs_greatest: greatest.1,
+        fs_greatest_at: greatest.0,
+    };
+    let design = sizing::centring::Loop { f_u_hz: sizes.f_u_hz, a1_over_b1: spec.a1 / spec.b1 };
+    let path = sizing::centring::path_for(&spec.origin, &spec.name);
+    let pass = sizing::centring::load(&path)?.map_or(1, |previous| previous.pass + 1);
+    let kit = kit::open("sky130A", None)?;
+    let mim = sizing::bank::mim_typical(&kit)?;
+    let centred = sizing::centring::derive(&drawn, &measured, &design, &mim, pass, &run)?;
+    println!(
+        "pass {}: target C_d {:.4} pF (Gm1 {:.2} uS), cell {:.4} pF, trim share {:.4}, code at tt {:.2} before, full scale {:.4} ({}) to {:.4} ({})",
+        pass, centred.target_cd_pf, op.gm1_us, centred.cell_cd_pf, centred.step_share, centred.code_before,
+        centred.measured.fs_least, centred.measured.fs_least_at, centred.measured.fs_greatest, centred.measured.fs_greatest_at
+    );
+    println!(
+        "unit {} nm ({:.5} pF), {} fixed units on each output, copy ratio {:.4}: code {:.2} and step {:.5} predicted, range {:.4} to {:.4}",
+        centred.unit_side_nm, centred.unit_pf, centred.fixed_units, centred.copy_ratio, centred.predicted_code, centred.predicted_step, centred.code0_ratio, centred.code31_ratio
+    );
+    let file_name = path.file_name().map_or(String::new(), |n| n.to_string_lossy().to_string());
+    let text = sizing::centring::to_text(&centred, &file_name)?;
+    let partial = PathBuf::from(format!("{}.partial", path.display()));
+    std::fs::write(&partial, text).map_err(|e| format!("{}: {}", partial.display(), e))?;
+    publish(&[(partial, path.clone())])?;
+    println!("written {}", path.display());
+    Ok(())
+}
+
+// [--runs DIR] [--sizing FILE]
+fn check_centring(args: &[String]) -> Result<(), String> {
+    let (runs, sizing_path) = runs_and_sizing(args)?;
+    let corners = corners::load(Path::new(sizing::LIMITS))?;
+    let spec = spec::load(Path::new("specs/reference.toml"))?;
+    let sizes = sizing::sizes::load(&sizing_path)?;
+    let a1_over_b1 = spec.a1 / spec.b1;
+    let mut errors = Vec::new();
+
+    let trim = centring::read(&runs)?;
+    println!(
+        "trim_tt at tt: C_d {:.4} pF at code 0 and {:.4} pF at code 31, target {:.4} pF, code {:.2} (bench {}), step {:.5}",
+        trim.cd_code0_pf, trim.cd_code31_pf, trim.target_pf(sizes.f_u_hz), trim.code(sizes.f_u_hz), trim.bench_code, trim.step(sizes.f_u_hz)
+    );
+    errors.extend(centring::faults(&trim, sizes.f_u_hz));
+
+    let mut points = Vec::new();
+    for corner in &corners {
+        let point = fullscale::read(&runs, "op", &corner.name)?;
+        println!("op {:<12} Gm1 {:>8.2} uS, I_FS {:>8.3} uA, I_FS/(Gm1 V_FS) {:.5} ({:+.2} %)", point.corner, point.gm1_us, point.ifs_ua, point.ratio, point.error(a1_over_b1) * 100.0);
+        errors.extend(fullscale::faults(&point, a1_over_b1));
+        points.push(point);
+    }
+    let worst = fullscale::worst(&points, a1_over_b1).ok_or("centring check: no corners")?;
+    println!("worst full scale {:+.2} % at {}", worst.error(a1_over_b1) * 100.0, worst.corner);
+    if !errors.is_empty() {
+        return Err(format!("centring check failed:\n{}", errors.join("\n")));
+    }
+    println!("centring check PASS: code and step at tt, full scale at {} corners", points.len());
     Ok(())
 }
 
@@ -487,6 +608,8 @@ fn run(args: &[String]) -> Result<(), String> {
         Some("prediction") => check_prediction(&args[1..]),
         Some("targets") => check_targets(&args[1..]),
         Some("fullscale") => check_fullscale(&args[1..]),
+        Some("centre") => run_centre(&args[1..]),
+        Some("centring") => check_centring(&args[1..]),
         Some("gmid") => run_gmid(&args[1..]),
         Some("gmid-at") => gmid_at(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {

@@ -64,13 +64,11 @@ fn side_units(plan: &Plan, side: &str) -> Vec<String> {
     units
 }
 
-// The least rows, at least twice the columns of a side, that leave the
-// fewest empty places, so the array stands beside the transconductor
+// The least rows that are at least twice the columns of a side, so the
+// array stands beside the transconductor and stays wide enough for the
+// router's columns above it; dummy units fill the empty places.
 fn rows_for(units: usize) -> usize {
-    (1..=units)
-        .filter(|rows| *rows >= 2 * units.div_ceil(*rows))
-        .min_by_key(|rows| (rows * units.div_ceil(*rows) - units, *rows))
-        .unwrap_or(units)
+    (1..=units).find(|&rows| rows >= 2 * units.div_ceil(rows)).unwrap_or(units)
 }
 
 // Columns of the two sides in pairs p n, n p, p n, ... so both sides share
@@ -199,14 +197,15 @@ mod tests {
                 assert_eq!(count(&format!("CT{}{}", side, bit)), *units);
             }
         }
-        assert_eq!(grid.len(), 14 + 2);
-        assert_eq!(width, 8 + 2);
+        assert_eq!(grid.len(), 12 + 2);
+        assert_eq!(width, 10 + 2);
     }
 
     #[test]
     fn rows_fill_the_columns() {
-        assert_eq!(rows_for(56), 14);
+        assert_eq!(rows_for(56), 12);
         assert_eq!(rows_for(55), 11);
+        assert_eq!(rows_for(46), 10);
         assert_eq!(rows_for(1), 1);
     }
 

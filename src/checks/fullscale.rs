@@ -59,7 +59,7 @@ pub fn faults(point: &Point, a1_over_b1: f64) -> Vec<String> {
     let mut found = Vec::new();
     if !(point.error(a1_over_b1).abs() <= TOLERANCE) {
         found.push(format!(
-            "{}: I_FS/(Gm1 V_FS) = {:.4} is {:+.2} % from a1/b1 = {}, past {} %",
+            "{}: I_FS/(Gm1 V_FS) = {:.4} is {:+.2} % from its reference {:.5}, past {} %",
             point.corner,
             point.ratio,
             point.error(a1_over_b1) * 100.0,

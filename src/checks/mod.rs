@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod cases;
+pub mod centring;
 pub mod fullscale;
 pub mod misses;
 pub mod prediction;

@@ -2,6 +2,7 @@
 // sizing/bank.rs -- capacitor bank of MiM units and switches
 // ============================================================================
 
+use super::centring::Centring;
 use super::int1_gm::Figures;
 use super::sizes::{Bank, BankBit, Capacitors};
 use crate::corners::Corner;
@@ -79,6 +80,10 @@ pub fn mim(text: &str, origin: &str) -> Result<Mim, String> {
         return Err(format!("{}: cap_mim_m3_1 terms {:e} F/um2 and {} um are not a capacitor", origin, farad_per_um2, edge_um));
     }
     Ok(Mim { farad_per_um2, edge_um })
+}
+
+pub fn mim_typical(kit: &Kit) -> Result<Mim, String> {
+    mim_at(kit, "typical")
 }
 
 fn mim_at(kit: &Kit, cap: &str) -> Result<Mim, String> {
@@ -219,6 +224,7 @@ pub struct Setting<'a> {
     pub capacitors: &'a Capacitors,
     pub figures: &'a [Figures],
     pub f_u_hz: f64,
+    pub centred: Option<&'a Centring>,
     pub folder: PathBuf,
 }
 
@@ -232,15 +238,26 @@ pub fn size(setting: &Setting) -> Result<(Bank, Vec<String>), String> {
     let f_u = setting.f_u_hz;
     let mut log = Vec::new();
 
-    // unit at tt
+    // unit at tt, and the units and drawn range; a centring on int1 as
+    // extracted gives the unit and fixed units, and its range counts the
+    // cell's own capacitance
     let typical = mim_at(setting.kit, "typical")?;
     let nominal = caps.nominal_pf * 1e-12;
-    let side = typical.side_for(caps.trim_lsb_to_vss_pf * 1e-12);
+    let (side, fixed, code0, full) = match setting.centred {
+        Some(c) => {
+            if c.drawn.floating_units != FLOATING_UNITS {
+                return Err(format!("bank: the centring counts {} floating units against {}", c.drawn.floating_units, FLOATING_UNITS));
+            }
+            (c.unit_side_nm, c.fixed_units, c.code0_ratio, c.code31_ratio)
+        }
+        None => {
+            let side = typical.side_for(caps.trim_lsb_to_vss_pf * 1e-12);
+            let fixed = fixed_units(nominal, typical.square(side), caps.code0_ratio, FLOATING_UNITS)?;
+            let (code0, full) = ratios(nominal, typical.square(side), fixed, FLOATING_UNITS, caps.trim_bits);
+            (side, fixed, code0, full)
+        }
+    };
     let unit = typical.square(side);
-
-    // units and drawn range
-    let fixed = fixed_units(nominal, unit, caps.code0_ratio, FLOATING_UNITS)?;
-    let (code0, full) = ratios(nominal, unit, fixed, FLOATING_UNITS, caps.trim_bits);
     let trim: Vec<u32> = (0..caps.trim_bits).map(|k| 1 << k).collect();
     let total = 2 * fixed + FLOATING_UNITS + 2 * trim.iter().sum::<u32>();
     let area = total as f64 * um(side).powi(2);
@@ -336,9 +353,16 @@ pub fn size(setting: &Setting) -> Result<(Bank, Vec<String>), String> {
         switch_w_nm: widths[chosen],
         switch_l_nm: SWITCH_L_NM,
         set_by: format!(
-            "unit = trim LSB {:.3} pF by the kit's cap_mim_m3_1 at tt, {} units to vss bring code 0 nearest {}, and the drawn range covers {:.3} ({}) to {:.3} ({}) with the unit's cap corners. \
+            "{}, and the drawn range covers {:.3} ({}) to {:.3} ({}) with the unit's cap corners. \
              The switch is the least finger whose zero with R_on x {} lies above {} f_u at every corner ({}), and each bit is given at its lowest zero.",
-            caps.trim_lsb_to_vss_pf, fixed, caps.code0_ratio, lowest.1, lowest.0, highest.1, highest.0, WIRING_MARGIN, ZERO_OVER_FU, narrower
+            match setting.centred {
+                Some(c) => format!(
+                    "unit and {} fixed units from the centring of pass {} on int1 as extracted ({}), the step {:.4} of the centred C_d {:.3} pF and code {:.2} predicted at tt",
+                    fixed, c.pass, c.run, c.predicted_step, c.target_cd_pf, c.predicted_code
+                ),
+                None => format!("unit = trim LSB {:.3} pF by the kit's cap_mim_m3_1 at tt, {} units to vss bring code 0 nearest {}", caps.trim_lsb_to_vss_pf, fixed, caps.code0_ratio),
+            },
+            lowest.1, lowest.0, highest.1, highest.0, WIRING_MARGIN, ZERO_OVER_FU, narrower
         ),
         bit: bits,
     };

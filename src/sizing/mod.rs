@@ -4,6 +4,7 @@
 
 pub mod bank;
 pub mod bias;
+pub mod centring;
 pub mod dac1;
 pub mod int1_gm;
 pub mod devices;
@@ -57,8 +58,16 @@ fn int1_gm_netlist(sizes: &sizes::Sizes) -> Result<String, String> {
 
 // int1_gm from the tables, then DAC1's copy ratio from the Gm1 that the gm
 // bench gives for its netlist at tt; int1_gm is predicted again at that
-// ratio, and simulated again should its devices move.
-pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &Path, jobs: usize) -> Result<(int1_gm::Outcome, Vec<String>), String> {
+// ratio, and simulated again should its devices move. A centring on int1 as
+// extracted sets the copy ratio and the bank in place of the schematic's.
+pub fn size_with_dac1(
+    spec: &Spec,
+    kit: &Kit,
+    inputs: &int1_gm::Inputs,
+    centred: Option<&centring::Centring>,
+    work: &Path,
+    jobs: usize,
+) -> Result<(int1_gm::Outcome, Vec<String>), String> {
     let tt = inputs.settings.iter().find(|s| s.corner.name == "tt").ok_or("sizing needs the corner tt")?;
     let mut outcome = int1_gm::size(inputs, None)?;
     let mut log = Vec::new();
@@ -76,7 +85,11 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
             "copy ratio {:.4} from Gm1 {:.2} uS and IREF {:.3} uA at tt ({} gm runs)",
             found.ratio, found.gm1 * 1e6, found.iref * 1e6, found.runs
         ));
-        let next = int1_gm::size(inputs, Some(found.ratio))?;
+        let ratio = centred.map_or(found.ratio, |c| c.copy_ratio);
+        if let Some(c) = centred {
+            log.push(format!("copy ratio {:.4} from the centring of pass {} ({})", c.copy_ratio, c.pass, c.run));
+        }
+        let next = int1_gm::size(inputs, Some(ratio))?;
         let moved = int1_gm_netlist(&next.sizes)? != text;
         outcome = next;
         copy = Some(found);
@@ -89,13 +102,22 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
     if !settled {
         return Err("int1_gm still moved at the simulated copy ratio after 3 runs of the gm bench".to_string());
     }
-    let copy = copy.expect("copy ratio run");
+    let mut copy = copy.expect("copy ratio run");
+    if let Some(c) = centred {
+        copy.ratio = c.copy_ratio;
+    }
     let models = kit.root.join("libs.tech/combined/continuous/models_global.spice");
     let text = std::fs::read_to_string(&models).map_err(|e| format!("{}: {}", models.display(), e))?;
     let matching = dac1::matching(&text).map_err(|e| format!("{}: {}", models.display(), e))?;
     let corners: Vec<Corner> = inputs.settings.iter().map(|s| s.corner.clone()).collect();
     let setting = dac1::Setting { kit, corners: &corners, tt_resistor: tt.resistor, copy: &copy, matching, folder: work.join("dac1"), jobs };
-    let (dac, dac_log) = dac1::size(&setting)?;
+    let (mut dac, dac_log) = dac1::size(&setting)?;
+    if let Some(c) = centred {
+        dac.set_by = format!(
+            "I_u/IREF {:.4} from the centring of pass {}: the op bench on int1 as extracted gave I_FS/(Gm1 V_FS) of {:.4} ({}) to {:.4} ({}) with {:.4}, scaled so both ends lie equally far from a1/b1 ({})",
+            c.copy_ratio, c.pass, c.measured.fs_least, c.measured.fs_least_at, c.measured.fs_greatest, c.measured.fs_greatest_at, c.drawn.copy_ratio, c.run
+        );
+    }
     log.extend(dac_log);
     outcome.sizes.dac1 = Some(dac);
 
@@ -106,6 +128,7 @@ pub fn size_with_dac1(spec: &Spec, kit: &Kit, inputs: &int1_gm::Inputs, work: &P
         capacitors: &outcome.sizes.capacitors,
         figures: &outcome.figures,
         f_u_hz: inputs.f_u_hz,
+        centred,
         folder: work.join("bank"),
     };
     let (drawn, bank_log) = bank::size(&setting)?;
