@@ -45,7 +45,7 @@ const REFERENCE_L: f64       = 1.0;
 const REFERENCE_FINGERS: u32 = 4;
 const FIXED_SHARE: f64       = 0.60;
 const STEERED_L: f64         = 0.5;
-const Y_DIODE_FINGERS: u32   = 3;
+const Y_DIODE_FINGERS: u32   = 4;
 
 const LOAD_LENGTHS: [f64; 3] = [4.0, 6.0, 8.0];
 const LOAD_GM_ID: f64        = 9.5;
@@ -55,9 +55,13 @@ const LOAD_DIODE_MIN: u32    = 8;
 // The Y-to-tail ratio sets the CM loop's crossover, and node Y's wiring
 // holds the next pole, so the ratio is kept small at the cost of the DC
 // shift: the 21 uA pulled from each output moves the common mode by 42 uA
-// over the loop's transconductance.
+// over the loop's transconductance. Centred on int1 as extracted, the bank
+// leaves about 7.2 pF on each output at code 0 against 11.2 pF before, and
+// a ratio of 4 then overshot 12 to 17 % in the common-mode step on the
+// capacitance-only extraction. A ratio of 3 with four diode fingers, so
+// that M5c keeps twelve fingers and its margin at fs, gave 5.6 to 8.7 %.
 const CM_PULL_A: f64          = 42e-6;
-const Y_TAIL_RATIO: u32       = 4;
+const Y_TAIL_RATIO: u32       = 3;
 const CMFB_TAIL_A: f64        = 120e-6;
 const CMFB_LINEAR_V: f64      = 0.42;
 const CMFB_PAIR_L: f64        = 1.0;
