@@ -2,7 +2,7 @@
 // layout/resrow.rs -- rows of res_high_po segments with met1 straps
 // ============================================================================
 
-use super::block::{distinct, strap, Block, Terminal, STRAP_CLEARANCE, STRAP_HEIGHT, STRAP_PITCH};
+use super::block::{distinct, strap, Block, Terminal, STRAP_CLEARANCE, STRAP_GAP, STRAP_HEIGHT, STRAP_PITCH};
 use super::contact::mcon_array;
 use super::layers::{LI1, LICON1, NPC, POLY, POLY_RES, PSDM, RPM};
 use super::rules::*;
@@ -18,6 +18,7 @@ pub struct ResRow {
 pub const MIN_L: i64 = 2000;
 pub const MAX_L: i64 = 25_000;
 pub const SEGMENT_PITCH: i64 = RES_WIDTH + RES_SPACE;
+pub const HEAD_STRAPS: usize = ((RES_HEAD + STRAP_GAP) / STRAP_PITCH) as usize;
 
 impl ResRow {
     pub fn new(l_nm: i64, segments: &[(&str, &str)]) -> ResRow {
@@ -52,12 +53,12 @@ pub fn res_row(row: &ResRow) -> Block {
     // Straps span the row's rpm outline, so that a row of one piece still
     // leaves the router room for more than one via column.
     let top_strap = |k: usize| {
-        let y0 = l + RES_HEAD + STRAP_CLEARANCE + k as i64 * STRAP_PITCH;
-        Rect::new(-RPM_ENCLOSE_POLY, y0, row_width + RPM_ENCLOSE_POLY, y0 + STRAP_HEIGHT)
+        let (y0, y1) = strap_span(top_order.len(), k);
+        Rect::new(-RPM_ENCLOSE_POLY, l + y0, row_width + RPM_ENCLOSE_POLY, l + y1)
     };
     let bottom_strap = |k: usize| {
-        let y1 = -RES_HEAD - STRAP_CLEARANCE - k as i64 * STRAP_PITCH;
-        Rect::new(-RPM_ENCLOSE_POLY, y1 - STRAP_HEIGHT, row_width + RPM_ENCLOSE_POLY, y1)
+        let (y0, y1) = strap_span(bottom_order.len(), k);
+        Rect::new(-RPM_ENCLOSE_POLY, -y1, row_width + RPM_ENCLOSE_POLY, -y0)
     };
 
     for (index, (top, bottom)) in row.segments.iter().enumerate() {
@@ -74,12 +75,12 @@ pub fn res_row(row: &ResRow) -> Block {
         }
 
         let target = top_strap(top_order.iter().position(|n| n == top).unwrap());
-        layout.rect(LI1, Rect::new(x0, l - LI_ENCLOSE_LICON_DIR, x1, target.y1));
-        mcon_array(&mut layout, Rect::new(x0, target.y0, x1, target.y1));
+        layout.rect(LI1, Rect::new(x0, l - LI_ENCLOSE_LICON_DIR, x1, target.y1.max(l + RES_HEAD)));
+        mcon_array(&mut layout, mcon_area(x0, x1, target));
 
         let target = bottom_strap(bottom_order.iter().position(|n| n == bottom).unwrap());
-        layout.rect(LI1, Rect::new(x0, target.y0, x1, LI_ENCLOSE_LICON_DIR));
-        mcon_array(&mut layout, Rect::new(x0, target.y0, x1, target.y1));
+        layout.rect(LI1, Rect::new(x0, target.y0.min(-RES_HEAD), x1, LI_ENCLOSE_LICON_DIR));
+        mcon_array(&mut layout, mcon_area(x0, x1, target));
     }
 
     // Markers and implants over the whole row
@@ -98,9 +99,36 @@ pub fn res_row(row: &ResRow) -> Block {
     Block::new(layout, terminals)
 }
 
+// Span of strap k of a side with `nets` straps, from the body end. Heights
+// are even in grid steps, so a via centred on a strap stays on the grid.
+// Up to HEAD_STRAPS straps lie over the heads and share the head's length,
+// so each piece's mcons stand over its own licon slots instead of at the
+// end of an li1 run. More straps stand beyond the heads.
+fn strap_span(nets: usize, k: usize) -> (i64, i64) {
+    if nets <= HEAD_STRAPS {
+        let n = nets as i64;
+        let height = (RES_HEAD - (n - 1) * STRAP_GAP) / n / (2 * GRID) * (2 * GRID);
+        let y1 = RES_HEAD - k as i64 * (height + STRAP_GAP);
+        (y1 - height, y1)
+    } else {
+        let y0 = RES_HEAD + STRAP_CLEARANCE + k as i64 * STRAP_PITCH;
+        (y0, y0 + STRAP_HEIGHT)
+    }
+}
+
+// Mcons under a strap keep their met1 inside it, so a tall strap with rows
+// of mcons keeps m1.2 to the next one.
+fn mcon_area(x0: i64, x1: i64, strap: Rect) -> Rect {
+    Rect::new(x0, strap.y0 + MET1_ENCLOSE_MCON_DIR, x1, strap.y1 - MET1_ENCLOSE_MCON_DIR)
+}
+
+const _: () = assert!(HEAD_STRAPS >= 1);
+const _: () = assert!(STRAP_HEIGHT - 2 * MET1_ENCLOSE_MCON_DIR >= MCON_SIZE);
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::layout::layers::MET1;
 
     #[test]
     fn straps_and_outline() {
@@ -112,6 +140,22 @@ mod tests {
         assert_eq!(block.outline.width(), 5 * RES_WIDTH + 4 * RES_SPACE + 2 * RPM_ENCLOSE_POLY);
         let rpm = block.layout.bbox_of(RPM).unwrap();
         assert!(rpm.width() >= RPM_WIDTH);
+    }
+
+    #[test]
+    fn straps_lie_over_the_heads_while_they_fit() {
+        let l = 10_000;
+        let few = res_row(&ResRow::new(l, &[("a", "m"), ("b", "m"), ("c", "m"), ("d", "m")]));
+        for t in &few.terminals {
+            let head = if t.net == "m" { Rect::new(t.rect.x0, -RES_HEAD, t.rect.x1, 0) } else { Rect::new(t.rect.x0, l, t.rect.x1, l + RES_HEAD) };
+            assert!(head.contains(&t.rect), "{} strap off the head", t.net);
+            assert_eq!((t.rect.height() / GRID) % 2, 0);
+        }
+        let metal: Vec<Rect> = few.layout.shapes.iter().filter(|s| s.layer == MET1).map(|s| s.rect).collect();
+        assert!(metal.iter().all(|m| few.terminals.iter().any(|t| t.rect.contains(m))), "mcon met1 outside its strap");
+
+        let many = res_row(&ResRow::new(l, &[("a", "m"), ("b", "m"), ("c", "m"), ("d", "m"), ("e", "m")]));
+        assert!(many.terminals.iter().filter(|t| t.net != "m").all(|t| t.rect.y0 >= l + RES_HEAD));
     }
 
     #[test]
