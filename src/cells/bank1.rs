@@ -161,6 +161,7 @@ pub fn cell(plan: &Plan) -> Cell {
         shelves: vec![vec![group("capacitors", capacitors)], vec![group("switches", switches)]],
         shielded: vec!["outp".to_string(), "outn".to_string()],
         guard_columns: true,
+        parallel: Vec::new(),
     }
 }
 

@@ -55,6 +55,7 @@ pub fn cell(sizes: &[DacFet]) -> Cell {
         shelves: vec![vec![group("sinks", Well::Substrate, nfets)], vec![group("sources", Well::Nwell, pfets)]],
         shielded: Vec::new(),
         guard_columns: false,
+        parallel: Vec::new(),
     }
 }
 

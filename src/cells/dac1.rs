@@ -250,6 +250,7 @@ pub fn cell(dac: &Dac1) -> Cell {
         shelves,
         shielded: vec!["outp".to_string(), "outn".to_string()],
         guard_columns: false,
+        parallel: Vec::new(),
     }
 }
 

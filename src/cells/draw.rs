@@ -212,7 +212,7 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     let outline = outline_of(&placed);
 
     let ports: Vec<String> = cell.ports.iter().map(|p| p.name.clone()).collect();
-    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP, &cell.shielded, cell.guard_columns)?;
+    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP, &cell.shielded, cell.guard_columns, &cell.parallel)?;
     layout.append(&routing.layout, 0, 0);
 
     // The shield's plane is tied to the outer ring by met1 up both sides.

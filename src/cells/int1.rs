@@ -75,6 +75,7 @@ pub fn cell() -> Cell {
         shelves: Vec::new(),
         shielded: vec!["outp".to_string(), "outn".to_string()],
         guard_columns: true,
+        parallel: Vec::new(),
     }
 }
 

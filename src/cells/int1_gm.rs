@@ -286,6 +286,8 @@ pub fn cell(sizes: &Sizes) -> Cell {
         shelves: shelves(groups, limit),
         shielded: vec!["outp".to_string(), "outn".to_string()],
         guard_columns: true,
+        // Wiring in series with R_deg and the load resistors
+        parallel: ["ns1", "ns2", "ntail", "np1", "np2", "vdd"].iter().map(|n| n.to_string()).collect(),
     }
 }
 

@@ -177,6 +177,9 @@ pub struct Cell {
     // whether their columns get grounded neighbours too
     pub shielded: Vec<String>,
     pub guard_columns: bool,
+    // nets whose straps rise on up to PARALLEL_COLUMNS columns each, for low
+    // wire resistance
+    pub parallel: Vec<String>,
 }
 
 impl Cell {

@@ -18,6 +18,7 @@ use std::collections::BTreeMap;
 const VIA1_LAND: i64 = VIA1_SIZE + 2 * VIA1_ENCLOSE;
 pub const COLUMN_WIDTH: i64 = VIA1_LAND;
 pub const COLUMN_PITCH: i64 = 500;
+pub const PARALLEL_COLUMNS: usize = 8;
 pub const TRACK_WIDTH: i64 = 400;
 pub const TRACK_PITCH: i64 = 800;
 const _: () = assert!(COLUMN_WIDTH >= MET2_WIDTH && COLUMN_PITCH - COLUMN_WIDTH >= MET2_SPACE);
@@ -92,7 +93,7 @@ fn columns_on(terminal: &Terminal, origin: i64) -> Vec<i64> {
 // hops of shielded nets need a free column between the hops of two nets.
 // With guard columns a shielded strap chooses last and also takes the
 // columns on both sides of its own, which carry its grounded neighbours.
-fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guard_columns: bool) -> Result<Vec<Drop>, String> {
+fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guard_columns: bool, parallel: &[String]) -> Result<Vec<Drop>, String> {
     let is_shielded = |terminal: &Terminal| shielded.contains(&terminal.net);
     let mut order: Vec<usize> = (0..terminals.len()).collect();
     order.sort_by_key(|&i| (guard_columns && is_shielded(&terminals[i]), columns_on(&terminals[i], origin).len(), terminals[i].rect.x0, terminals[i].rect.y0));
@@ -130,6 +131,52 @@ fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guar
             }
         }
     }
+    // Straps of the parallel nets then take more columns in turns, each a
+    // via1 and a met2 riser in parallel with the first, and each the column
+    // farthest from its own, so the risers spread along the strap. Where no
+    // column on the strap is free, the riser of another net moves aside to a
+    // free column on its own strap. The turns keep a long strap low in the
+    // cell from taking every column above the short ones.
+    let joined = |t: &Terminal| terminals.iter().filter(|other| other.net == t.net).count() > 1;
+    let mut extra: Vec<(usize, Vec<i64>)> = terminals
+        .iter()
+        .enumerate()
+        .filter(|(_, t)| parallel.contains(&t.net) && !is_shielded(t) && joined(t))
+        .map(|(i, t)| (i, drops.iter().filter(|d| d.strap == t.rect && d.net == t.net).map(|d| d.column).collect()))
+        .collect();
+    extra.sort_by_key(|(i, _)| (columns_on(&terminals[*i], origin).len(), terminals[*i].rect.x0, terminals[*i].rect.y0));
+    for _ in 1..PARALLEL_COLUMNS {
+        for (i, own) in extra.iter_mut() {
+            let terminal = &terminals[*i];
+            let spread = |c: &i64| own.iter().map(|o| (c - o).abs()).min().unwrap_or(0);
+            let mut candidates: Vec<i64> = columns_on(terminal, origin).into_iter().filter(|c| !own.contains(c)).collect();
+            candidates.sort_by_key(|c| (std::cmp::Reverse(spread(c)), *c));
+            let free = candidates.iter().copied().find(|c| !taken.contains(c));
+            let moved = || {
+                candidates.iter().find_map(|&c| {
+                    let index = drops.iter().position(|d| d.column == c && !parallel.contains(&d.net) && !shielded.contains(&d.net))?;
+                    let strap = Terminal { net: drops[index].net.clone(), rect: drops[index].strap };
+                    let (centre, _) = strap.rect.centre();
+                    let aside = columns_on(&strap, origin).into_iter().filter(|k| !taken.contains(k)).min_by_key(|k| ((k - centre).abs(), *k))?;
+                    Some((c, index, aside))
+                })
+            };
+            let column = match free {
+                Some(c) => c,
+                None => match moved() {
+                    Some((c, index, aside)) => {
+                        drops[index].column = aside;
+                        taken.insert(aside);
+                        c
+                    }
+                    None => continue,
+                },
+            };
+            taken.insert(column);
+            own.push(column);
+            drops.push(Drop { net: terminal.net.clone(), column, strap: terminal.rect });
+        }
+    }
     drops.sort_by(|a, b| (a.net.as_str(), a.column).cmp(&(b.net.as_str(), b.column)));
     Ok(drops)
 }
@@ -144,8 +191,16 @@ fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guar
 // Shielded nets have no track: their columns rise past every track, hop on
 // met3 over the lines below their own, and land on a met2 line of the shield
 // at the top of the channel.
-pub fn route(terminals: &[Terminal], ports: &[String], area: Rect, channel_y0: i64, shielded: &[String], guard_columns: bool) -> Result<Routing, String> {
-    let drops = choose_columns(terminals, area.x0, shielded, guard_columns)?;
+pub fn route(
+    terminals: &[Terminal],
+    ports: &[String],
+    area: Rect,
+    channel_y0: i64,
+    shielded: &[String],
+    guard_columns: bool,
+    parallel: &[String],
+) -> Result<Routing, String> {
+    let drops = choose_columns(terminals, area.x0, shielded, guard_columns, parallel)?;
 
     let mut nets: Vec<String> = Vec::new();
     for port in ports {
@@ -275,7 +330,7 @@ mod tests {
     #[test]
     fn columns_are_unique_and_inside_straps() {
         let terminals = vec![strap("a", 0, 2000, 0), strap("b", 0, 2000, 1000), strap("a", 500, 1300, 2000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
         let mut columns: Vec<i64> = routing.drops.iter().map(|d| d.column).collect();
         for drop in &routing.drops {
             let (low, high) = Terminal { net: drop.net.clone(), rect: drop.strap }.via_span();
@@ -288,23 +343,43 @@ mod tests {
     }
 
     #[test]
+    fn parallel_nets_take_free_columns() {
+        let terminals = vec![strap("a", 0, 3000, 0), strap("b", 0, 1000, 1000), strap("b", 0, 1500, 1500), strap("a", 0, 3000, 2000)];
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &["a".to_string()]).unwrap();
+        let a: Vec<i64> = routing.drops.iter().filter(|d| d.net == "a").map(|d| d.column).collect();
+        let b: Vec<i64> = routing.drops.iter().filter(|d| d.net == "b").map(|d| d.column).collect();
+        assert_eq!(a, vec![1500, 2000, 2500]);
+        assert_eq!(b, vec![500, 1000]);
+    }
+
+    #[test]
+    fn another_riser_moves_aside_for_a_parallel_net() {
+        let terminals = vec![strap("c", 0, 3000, 0), strap("a", 250, 1750, 1000), strap("a", 500, 1500, 2000), strap("c", 0, 3000, 3000)];
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &["a".to_string()]).unwrap();
+        let a: Vec<i64> = routing.drops.iter().filter(|d| d.net == "a").map(|d| d.column).collect();
+        let c: Vec<i64> = routing.drops.iter().filter(|d| d.net == "c").map(|d| d.column).collect();
+        assert_eq!(a, vec![500, 1000, 1500]);
+        assert_eq!(c, vec![2000, 2500]);
+    }
+
+    #[test]
     fn crowded_strap_fails_with_its_net() {
         let terminals = vec![strap("a", 0, 600, 0), strap("b", 0, 600, 1000)];
-        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false).unwrap_err();
+        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
         assert!(error.contains("no free column"), "{}", error);
     }
 
     #[test]
     fn port_without_strap_fails() {
         let terminals = vec![strap("a", 0, 2000, 0)];
-        let error = route(&terminals, &["vdd".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false).unwrap_err();
+        let error = route(&terminals, &["vdd".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
         assert!(error.contains("port vdd"), "{}", error);
     }
 
     #[test]
     fn tracks_of_different_nets_keep_spacing() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("a", 0, 3000, 1000), strap("b", 0, 3000, 2000), strap("b", 0, 3000, 3000)];
-        let routing = route(&terminals, &["b".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false).unwrap();
+        let routing = route(&terminals, &["b".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
         let a = routing.tracks["a"];
         let b = routing.tracks["b"];
         assert!(a.y0 - b.y1 >= 300 || b.y0 - a.y1 >= 300);
@@ -313,7 +388,7 @@ mod tests {
     fn shielded_routing(guard_columns: bool) -> Routing {
         let terminals = vec![strap("outp", 0, 5000, 0), strap("outn", 0, 5000, 1000), strap("vss", 0, 5000, 2000), strap("vss", 0, 5000, 3000)];
         let ports: Vec<String> = ["outp", "outn", "vss"].iter().map(|p| p.to_string()).collect();
-        route(&terminals, &ports, Rect::new(0, 0, 6000, 6000), 4000, &ports[..2], guard_columns).unwrap()
+        route(&terminals, &ports, Rect::new(0, 0, 6000, 6000), 4000, &ports[..2], guard_columns, &[]).unwrap()
     }
 
     #[test]
@@ -359,7 +434,7 @@ mod tests {
     #[test]
     fn shielded_net_must_be_a_port() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("a", 0, 3000, 1000)];
-        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &["a".to_string()], false).unwrap_err();
+        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &["a".to_string()], false, &[]).unwrap_err();
         assert!(error.contains("not a port"), "{}", error);
     }
 }
