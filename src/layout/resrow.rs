@@ -19,6 +19,7 @@ pub const MIN_L: i64 = 2000;
 pub const MAX_L: i64 = 25_000;
 pub const SEGMENT_PITCH: i64 = RES_WIDTH + RES_SPACE;
 pub const HEAD_STRAPS: usize = ((RES_HEAD + STRAP_GAP) / STRAP_PITCH) as usize;
+pub const PAD_REACH: i64 = (RES_SPACE - MET1_SPACE) / 2;
 
 impl ResRow {
     pub fn new(l_nm: i64, segments: &[(&str, &str)]) -> ResRow {
@@ -50,18 +51,31 @@ pub fn res_row(row: &ResRow) -> Block {
 
     let top_order = distinct(row.segments.iter().map(|s| s.0.clone()));
     let bottom_order = distinct(row.segments.iter().map(|s| s.1.clone()));
-    // Straps span the row's rpm outline, so that a row of one piece still
-    // leaves the router room for more than one via column.
-    let top_strap = |k: usize| {
-        let (y0, y1) = strap_span(top_order.len(), k);
-        Rect::new(-RPM_ENCLOSE_POLY, l + y0, row_width + RPM_ENCLOSE_POLY, l + y1)
+    // A side whose pieces each have a net of their own gets a pad over each
+    // head; a side with shared nets gets straps across the row. Straps and
+    // the outer pads reach the row's rpm outline, so that a row of one piece
+    // still leaves the router room for more than one via column.
+    let pads = |order: &[String]| order.len() == row.segments.len();
+    let pad_x = |index: usize| {
+        let x0 = index as i64 * SEGMENT_PITCH;
+        let left = if index == 0 { RPM_ENCLOSE_POLY } else { PAD_REACH };
+        let right = if index + 1 == row.segments.len() { RPM_ENCLOSE_POLY } else { PAD_REACH };
+        (x0 - left, x0 + RES_WIDTH + right)
     };
-    let bottom_strap = |k: usize| {
-        let (y0, y1) = strap_span(bottom_order.len(), k);
-        Rect::new(-RPM_ENCLOSE_POLY, -y1, row_width + RPM_ENCLOSE_POLY, -y0)
+    let top_strap = |index: usize| {
+        let net = &row.segments[index].0;
+        let (x0, x1) = if pads(&top_order) { pad_x(index) } else { (-RPM_ENCLOSE_POLY, row_width + RPM_ENCLOSE_POLY) };
+        let (y0, y1) = if pads(&top_order) { strap_span(1, 0) } else { strap_span(top_order.len(), top_order.iter().position(|n| n == net).unwrap()) };
+        Rect::new(x0, l + y0, x1, l + y1)
+    };
+    let bottom_strap = |index: usize| {
+        let net = &row.segments[index].1;
+        let (x0, x1) = if pads(&bottom_order) { pad_x(index) } else { (-RPM_ENCLOSE_POLY, row_width + RPM_ENCLOSE_POLY) };
+        let (y0, y1) = if pads(&bottom_order) { strap_span(1, 0) } else { strap_span(bottom_order.len(), bottom_order.iter().position(|n| n == net).unwrap()) };
+        Rect::new(x0, -y1, x1, -y0)
     };
 
-    for (index, (top, bottom)) in row.segments.iter().enumerate() {
+    for index in 0..row.segments.len() {
         let x0 = index as i64 * SEGMENT_PITCH;
         let x1 = x0 + RES_WIDTH;
         let centre = x0 + RES_WIDTH / 2;
@@ -74,11 +88,11 @@ pub fn res_row(row: &ResRow) -> Block {
             layout.rect(LICON1, Rect::new(centre + RES_SLOT_OFFSET, y0, centre + RES_SLOT_OFFSET + RES_SLOT_WIDTH, y1));
         }
 
-        let target = top_strap(top_order.iter().position(|n| n == top).unwrap());
+        let target = top_strap(index);
         layout.rect(LI1, Rect::new(x0, l - LI_ENCLOSE_LICON_DIR, x1, target.y1.max(l + RES_HEAD)));
         mcon_array(&mut layout, mcon_area(x0, x1, target));
 
-        let target = bottom_strap(bottom_order.iter().position(|n| n == bottom).unwrap());
+        let target = bottom_strap(index);
         layout.rect(LI1, Rect::new(x0, target.y0.min(-RES_HEAD), x1, LI_ENCLOSE_LICON_DIR));
         mcon_array(&mut layout, mcon_area(x0, x1, target));
     }
@@ -89,12 +103,16 @@ pub fn res_row(row: &ResRow) -> Block {
     layout.rect(PSDM, poly.grown(RES_PSDM_ENCLOSE_POLY));
     layout.rect(NPC, poly.grown(RES_NPC_ENCLOSE_POLY));
 
-    let mut terminals: Vec<Terminal> = Vec::new();
-    for (k, net) in top_order.iter().enumerate() {
-        terminals.push(strap(&mut layout, net, top_strap(k)));
+    let mut straps: Vec<(String, Rect)> = Vec::new();
+    for (index, (top, _)) in row.segments.iter().enumerate() {
+        straps.push((top.clone(), top_strap(index)));
     }
-    for (k, net) in bottom_order.iter().enumerate() {
-        terminals.push(strap(&mut layout, net, bottom_strap(k)));
+    for (index, (_, bottom)) in row.segments.iter().enumerate() {
+        straps.push((bottom.clone(), bottom_strap(index)));
+    }
+    let mut terminals: Vec<Terminal> = Vec::new();
+    for (net, rect) in distinct_straps(straps) {
+        terminals.push(strap(&mut layout, &net, rect));
     }
     Block::new(layout, terminals)
 }
@@ -116,6 +134,16 @@ fn strap_span(nets: usize, k: usize) -> (i64, i64) {
     }
 }
 
+fn distinct_straps(straps: Vec<(String, Rect)>) -> Vec<(String, Rect)> {
+    let mut kept: Vec<(String, Rect)> = Vec::new();
+    for strap in straps {
+        if !kept.contains(&strap) {
+            kept.push(strap);
+        }
+    }
+    kept
+}
+
 // Mcons under a strap keep their met1 inside it, so a tall strap with rows
 // of mcons keeps m1.2 to the next one.
 fn mcon_area(x0: i64, x1: i64, strap: Rect) -> Rect {
@@ -123,6 +151,7 @@ fn mcon_area(x0: i64, x1: i64, strap: Rect) -> Rect {
 }
 
 const _: () = assert!(HEAD_STRAPS >= 1);
+const _: () = assert!(PAD_REACH % GRID == 0 && PAD_REACH >= 0);
 const _: () = assert!(STRAP_HEIGHT - 2 * MET1_ENCLOSE_MCON_DIR >= MCON_SIZE);
 
 #[cfg(test)]
@@ -154,8 +183,25 @@ mod tests {
         let metal: Vec<Rect> = few.layout.shapes.iter().filter(|s| s.layer == MET1).map(|s| s.rect).collect();
         assert!(metal.iter().all(|m| few.terminals.iter().any(|t| t.rect.contains(m))), "mcon met1 outside its strap");
 
-        let many = res_row(&ResRow::new(l, &[("a", "m"), ("b", "m"), ("c", "m"), ("d", "m"), ("e", "m")]));
+        let many = res_row(&ResRow::new(l, &[("a", "m"), ("b", "m"), ("c", "m"), ("d", "m"), ("e", "m"), ("a", "m")]));
         assert!(many.terminals.iter().filter(|t| t.net != "m").all(|t| t.rect.y0 >= l + RES_HEAD));
+    }
+
+    #[test]
+    fn pieces_with_nets_of_their_own_get_pads() {
+        let l = 10_000;
+        let block = res_row(&ResRow::new(l, &[("a", "m"), ("b", "m"), ("c", "m")]));
+        let pads: Vec<&Terminal> = block.terminals.iter().filter(|t| t.net != "m").collect();
+        assert_eq!(pads.len(), 3);
+        for (index, pad) in pads.iter().enumerate() {
+            let x0 = index as i64 * SEGMENT_PITCH;
+            assert!(pad.rect.contains(&Rect::new(x0, l, x0 + RES_WIDTH, l + RES_HEAD)));
+        }
+        for pair in pads.windows(2) {
+            assert!(pair[1].rect.x0 - pair[0].rect.x1 >= MET1_SPACE);
+        }
+        assert_eq!(pads[0].rect.x0, -RPM_ENCLOSE_POLY);
+        assert_eq!(pads[2].rect.x1, 2 * SEGMENT_PITCH + RES_WIDTH + RPM_ENCLOSE_POLY);
     }
 
     #[test]
