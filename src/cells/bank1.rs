@@ -159,6 +159,7 @@ pub fn cell(plan: &Plan) -> Cell {
         shelves: vec![vec![group("capacitors", capacitors)], vec![group("switches", switches)]],
         shielded: vec!["outp".to_string(), "outn".to_string()],
         guard_columns: true,
+        parallel: Vec::new(),
     }
 }
 
