@@ -9,7 +9,7 @@ int1_gm transconductance and output resistance with outputs held
 .param vin_cm  = 1.25
 .param vout_cm = 1.10
 .param vref    = 1.0
-.param iu_ratio = 2.2686
+.param iu_ratio = 2.2849
 
 * ----------------------------------------------------------------------------
 * Supply, inputs and held outputs

@@ -11,7 +11,7 @@ int1_gm third harmonic of the output current with outputs held
 .param vref    = 1.0
 .param vin_pk  = 50m
 .param fin     = 1Meg
-.param iu_ratio = 2.2686
+.param iu_ratio = 2.2849
 
 * time grid and window
 .param nstep   = 500
