@@ -124,8 +124,10 @@ The findings and their coverage are given in the following table.
        drawn range, 0.696 to 1.4665 of C_d for the bank alone, does not cover the factors recomputed with the
        unit's own cap corners (0.736 to 1.393 at commit b570068), and its unit test ``range_fails_just_outside``
        (src/sizing/bank.rs) holds that check. On the extracted int1 the trim_tt bench finds the code at tt
-       (finding E5). There it is 0, so the range below tt is used up. The ac bench with the trim search (rows ugf
-       and ugf_tuned) is not built yet.
+       (finding E5). In the first drawing it was 0, so the range below tt was used up. Since the centring of
+       commit 8d56c1a it is 12.37 with a step of 0.02485 of C_d (finding F3), and ``cirquil centring`` requires it
+       within two codes of 12 in .ci/run. The ac bench with the trim search (rows ugf and ugf_tuned) is not built
+       yet.
    * - B5
      - Three error paths failed. idd printed as i(vdd) was negative and failed its maximum. An mc sample that lost
        its f_u measure voided the run instead of counting as 0. The no-loop-delay patch set a3 = 0, which a later
@@ -369,15 +371,17 @@ The findings and their coverage are given in the following table.
        the cell's output capacitance moves the code lower.
      - minor
      - The code at tt is read from the extracted int1 (section 3.7).
-     - The trim_tt bench (benches/trim_tt.sp) runs at tt on int1 extracted with wire resistance, as a design study.
-       In the CI run of commit a3e24af its first operating point failed dynamic and true gmin stepping, so .ci/run
-       does not run it. It
-       holds the outputs at DC through inductors, reads C_d at every code from the impedance at f_u, and prints
-       the code whose Gm1/(2 pi C_d) lies nearest f_u. In the design-study run of commit b570068 C_d is 6.274 pF at
-       code 0 and 11.489 pF at code 31, against 4.761 and 10.032 pF for the bank alone, and with Gm1 at 140.43 uS
-       the code at tt is 0 (f_u 3.5625 MHz), so the trim keeps no code below tt (datasheet, section 17.3).
-       Centring the bank on the extracted int1 is not done yet. tests/benches.rs checks the bench on stand-ins of
-       known capacitance, with the code inside the trim and at both of its ends.
+     - The trim_tt bench (benches/trim_tt.sp) runs at tt on int1 extracted with wire resistance. It holds the
+       outputs at DC through inductors, reads C_d at codes 0 and 31 from the impedance at f_u, and prints the code
+       whose Gm1/(2 pi C_d) lies nearest f_u. In the design-study run of commit b570068 the code at tt was 0 (C_d
+       6.274 pF at code 0 and 11.489 pF at code 31, Gm1 140.43 uS), so the trim kept no code below tt. Its first
+       operating point, which had failed gmin stepping in the CI run of commit a3e24af, converges directly since
+       the shunt of commit d390673 (datasheet, section 17.3), and .ci/run runs the bench at tt again.
+       ``cirquil centre`` centres the bank on its runs and the op runs (finding F3), and ``cirquil centring``
+       requires the code at tt within two codes of 12 in .ci/run. At commit 8d56c1a the code is 12.37 (C_d
+       4.5606 pF at code 0 and 9.6331 pF at code 31, Gm1 147.49 uS, datasheet, section 17.4). tests/benches.rs
+       checks the bench on stand-ins of known capacitance, with the code inside the trim and at both of its
+       ends.
    * - E7
      - The summing node was not shielded inside int1_gm, where outp and outn ran as met3 tracks beside other nets.
      - minor
@@ -449,3 +453,60 @@ The cases of the second review are given in the following table.
      - The DAC1 level table gives the logic levels of dac_a and dac_b (1 sinks from outn). The DAC1 full-scale check
        drives the ports and tests the sign of the change in x1 (pending rows cirquil:step:generator:dac1_polarity
        and cirquil:step:benches:dac1_sign).
+
+5 Findings of the review of the centring and CI revision
+=======================================================
+
+The design review of the architecture, section 5, lists the findings of a review of the plan as revised after the
+first drawing of int1 (centring on the extraction, the extracted operating point, the layout check and the CI
+budget). Findings F1, F3 and F4 are given below in the form of the first table. F2 concerns the own layout check of
+the guard rings, which is not built yet, and comes with it.
+
+The findings and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 9 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - 16 hd3 transients of 8,000 steps on the extracted int1, with the stages before signoff at 23.1 min on two
+       cores, would leave about 4 min of the 60 in hand, and the ac bench was counted as 24 runs where section 6.1
+       runs up to 32.
+     - serious
+     - Short hd3 from the operating point, the stages before signoff budgeted at their measured time less the
+       replaced int1_gm benches, ac counted as 32 runs, CI measured on two cores once the operating point converges
+       and before the next bench is added (section 7).
+     - The operating point of int1 with wire resistance converges without gmin or source stepping at every corner
+       since commit d390673 (a shunt of 1e12 Ohm with KLU, and node sets at vcm where the outputs are free,
+       datasheet section 17.3). On the same netlists the op bench takes 14.3 to 16.4 s a corner with the shunt,
+       where without it the run at ff_hot_1v62 took 91 s and those at ff_cold, sf and fs found no operating point
+       in 20 minutes of CPU. .ci/run prints its stage times, and the whole CI is measured on two cores under
+       ``env -i`` with an empty HOME (the closing note of the issue that closed this finding gives the figures).
+       The short hd3 bench comes with the hd3 bench of int1, not built yet.
+   * - F3
+     - Centring that changes only the fixed units keeps the step at 0.168 pF of C_d per code while C_d at tt falls
+       to 6.27 pF, 2.7 % of C_d at tt and 3.3 % at code 5, past the plan's 0.025.
+     - minor
+     - The centring step resizes the unit capacitor with the fixed units, keeping the step at most 0.025 of the
+       centred C_d (section 3.8).
+     - ``cirquil centre`` (src/sizing/centring.rs) sizes the unit so one code moves C_d by 0.0248 of Gm1/(2 pi f_u)
+       with the trim's measured share, and fails past 0.025. ``cirquil centring`` (src/checks/centring.rs) requires
+       the step at most 0.025 of C_d on the trim_tt run in .ci/run. Its unit tests take a step of 0.0249 and one of
+       0.0251, codes 0.01 inside and outside two codes on each side, and missing or garbled runs. At commit 8d56c1a
+       the unit is 12.68 um (0.32922 pF) and the step 0.02485 of C_d, from three passes (datasheet, section 17.4).
+   * - F4
+     - Centring takes the code-0 common-mode load from about 12.5 to 8.5 pF on each output, and with the CMFB of
+       the first drawing the overshoot at ff_cold, code 0, rises from about 10 % to about 17 %.
+     - minor
+     - The CMFB is sized on the centred fixed units and the extracted cell capacitance, and the centring loop ends
+       only when the code-0 common-mode step holds its target at every corner (section 3.8).
+     - On the bank of the first centring pass the CMFB of the first drawing overshot 12.20 to 17.40 % at code 0
+       (ss_cold the most, capacitance-only extraction, design-study run). The Y-to-tail ratio is now 3, with a
+       diode of four fingers (src/sizing/int1_gm.rs), and at commit 8d56c1a the overshoot is 4.68 to 7.60 % at
+       code 0 and 0 at code 31 (-0.0097 % at tt, datasheet section 13). The cmstep bench runs at every corner in
+       .ci/run on the capacitance-only extraction, and ``cirquil targets`` requires at most 10 % at both codes.

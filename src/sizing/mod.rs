@@ -113,6 +113,7 @@ pub fn size_with_dac1(
     let setting = dac1::Setting { kit, corners: &corners, tt_resistor: tt.resistor, copy: &copy, matching, folder: work.join("dac1"), jobs };
     let (mut dac, dac_log) = dac1::size(&setting)?;
     if let Some(c) = centred {
+        outcome.sizes.bench.set_by = format!("DAC1's copy ratio from the centring of pass {}; the bench copies IREF as DAC1's units do", c.pass);
         dac.set_by = format!(
             "I_u/IREF {:.4} from the centring of pass {}: the op bench on int1 as extracted gave I_FS/(Gm1 V_FS) of {:.4} ({}) to {:.4} ({}) with {:.4}, scaled so both ends lie equally far from a1/b1 ({})",
             c.copy_ratio, c.pass, c.measured.fs_least, c.measured.fs_least_at, c.measured.fs_greatest, c.measured.fs_greatest_at, c.drawn.copy_ratio, c.run

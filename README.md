@@ -37,7 +37,10 @@ The crates gds21 and lef21 are used at the versions named above, which crates.io
 `signoff run signoff/int1.toml` judges what `make` has built: DRC, LVS, extraction, the LEF abstract, the committed
 views and the specification rows on the extracted netlist. The top cell int1 is extracted with wire resistance
 (parasitics "rc"), its parts int1_gm, dac1, bank1 and bias1 with capacitance only. The benches of int1 set
-ngspice's KLU solver, which ngspice 45 does not offer for noise analysis. Only a run whose last line is SIGNOFF PASS is signed off.
+ngspice's KLU solver, which ngspice 45 does not offer for noise analysis, with a shunt of 1e12 Ohm from every node to
+ground (`option rshunt`), without which KLU went through gmin stepping at every operating point of int1 with wire
+resistance (datasheet, section 17.3). The benches whose outputs are free (swing, cmstep) start from the outputs at
+vcm through a node set. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, step, cell and
 fault of the specification that is not met or not built yet. The specification itself is the locked file
 signoff/int1.limits.toml.
@@ -46,7 +49,7 @@ While designing, a single bench runs with `signoff sim signoff/int1.toml BENCH -
 bench on the extracted netlist at all eight corners and keeps each run's folder under build/ci. The op bench is run
 once, by `signoff run` for the stretch row idd, and .ci/run reads its figures from signoff's run folders. The
 benches of int1 hold DAC1 at word 0 and load the outputs with the drawn bank. The benches of int1_gm alone sink I_u
-(DAC1's copy ratio, 2.2686 IREF, 22.69 uA at tt) from each output with a bench current source, and the DAC1
+(DAC1's copy ratio, 2.2849 IREF, 22.85 uA at tt) from each output with a bench current source, and the DAC1
 benches hold the outputs with bench sources. The benches are listed in the following table.
 
 | bench | figures | use |
@@ -56,8 +59,8 @@ benches hold the outputs with bench sources. The benches are listed in the follo
 | gm_noise | vn_1mhz_nv, gm1_ac_us, iout_1mhz_pa | input-referred noise at 1 MHz with the outputs held, Gm1 of the same ac run, output current noise |
 | gm_hd3 | hd3_dbc, i1_ua | third harmonic of the output current for 200 mVpp differential at 1 MHz, outputs held, taken as exact sums over two periods |
 | swing | cm_rest_mv, cm_shift_mv, out_high_v, out_low_v | output common mode of int1 with the outputs free at the swing ends |
-| cmstep | cm_step_code0_mv, cm_overshoot_code0_pct, cm_step_code31_mv, cm_overshoot_code31_pct | common-mode loop step of int1 at trim codes 0 and 31 set on its trim ports; .ci/run runs it on int1 extracted with capacitances only, as each corner takes about 20 minutes of ngspice with wire resistance |
-| trim_tt | gm1_us, cd_code0_pf, cd_code31_pf, trim_code_tt, cd_code_tt_pf, fu_code_tt_mhz | int1 at tt: C_d at codes 0 and 31 from the impedance at f_u, the code that their line puts nearest Gm1/(2 pi f_u), and C_d and f_u at that code (a design-study bench, not run by .ci/run, whose first operating point did not converge there) |
+| cmstep | cm_step_code0_mv, cm_overshoot_code0_pct, cm_step_code31_mv, cm_overshoot_code31_pct | common-mode loop step of int1 at trim codes 0 and 31 set on its trim ports; .ci/run runs it on int1 extracted with capacitances only, as each corner's two transients take tens of minutes of ngspice with wire resistance |
+| trim_tt | gm1_us, cd_code0_pf, cd_code31_pf, trim_code_tt, cd_code_tt_pf, fu_code_tt_mhz | int1 at tt: C_d at codes 0 and 31 from the impedance at f_u, the code that their line puts nearest Gm1/(2 pi f_u), and C_d and f_u at that code; .ci/run runs it at tt for the centring check |
 | dac1_fs | gm1_us, ifs_ua, fs_ratio, x1_sign_plus, x1_sign_minus, iref_ua | int1_gm and dac1 with the outputs held: Gm1 from a 1 mV input step, DAC1 full scale from words +1 and -1, I_FS/(Gm1 V_FS), and the sign of the change of x1 at words +1 and -1 |
 | dac1_switch | iu_ua, dq_plus_pct, dq_minus_pct, charge_error_pct, asymmetry_pct, delay_ps | dac1 alone with the outputs held, the word toggling at 64 MHz: the x1 charge of a period just after a change against a held one (run at tt and ss_cold only) |
 
@@ -118,7 +121,7 @@ chosen unit's sigma must lie within 30 % of a Pelgrom estimate from the kit's ma
 are then tuned on the drawn dac1 netlist at tt, and the gate-line pole is measured at every corner and must lie
 below 50 kHz.
 
-The bank is sized last. Its unit is a square cap_mim_m3_1 of the trim LSB by the kit's own area and edge terms at
+The bank is sized last. Without a centring, its unit is a square cap_mim_m3_1 of the trim LSB by the kit's own area and edge terms at
 tt, the trim bits are 1, 2, 4, 8 and 16 units on each output to vss, the floating part an antiparallel pair of one
 unit each way, and the fixed part the whole number of units on each output that brings code 0 nearest 0.70 of C_d.
 Each bit's switch is nfet_01v8 fingers at L = 0.5 um, one finger a unit, of the least width whose zero
@@ -127,11 +130,25 @@ above 100 f_u at every corner. The command prints R_on, C and the zero of each b
 constants. `cirquil build` draws every cell from sizing.toml and places them in int1, and prints each cell's size
 and its area by part, so `cirquil size` followed by `make` rebuilds every view from the specification alone.
 
-Two further commands judge the drawn cell on its bench runs, and .ci/run runs both.
+The schematic sizing sees neither the drawn cell's own output capacitance nor its wiring, so the bank and DAC1's
+copy ratio are centred on int1 as extracted with wire resistance (architecture, section 3.8) with one command.
+
+    cirquil centre specs/reference.toml --runs DIR --run TEXT   # specs/reference.centring.toml from DIR's runs
+
+It reads the op runs at every corner and the trim_tt run at tt in DIR (files op_CORNER.txt and trim_tt_tt.txt, each
+holding the bench's line as .ci/run keeps it) and the sizing.toml that built them, and writes the unit's side, the
+fixed units on each output and DAC1's copy ratio, with TEXT naming the runs. The unit moves C_d by 0.0248 of
+Gm1/(2 pi f_u) a code, the fixed units put that C_d at code 12, and the copy ratio places the least and greatest
+I_FS/(Gm1 V_FS) of the corners equally far from a1/b1. `cirquil size` reads the file when it is present, so the
+loop is `cirquil centre`, `cirquil size`, `make`, the two benches again, until the code at tt moves by less than
+one code (three passes at commit 8d56c1a, datasheet section 17.4). The file is committed with its generator.
+
+Further commands judge the drawn cell on its bench runs, and .ci/run runs them.
 
     cirquil prediction [--runs build/ci]   # predictions against the gm and gm_noise runs
     cirquil targets [--runs build/ci]      # sizing targets at every corner
     cirquil fullscale [--runs build/ci] [--bench op]   # DAC1 full scale and sign against Gm1 at every corner
+    cirquil centring [--runs build/ci]     # code and step at tt, full scale of int1 at every corner
 
 `cirquil prediction` compares the predicted Gm1, gain and noise with the gm and gm_noise runs on the extracted
 netlist at the same corner, within 15 % (1.5 dB for the gain), names the worst corner of each figure, and checks
@@ -139,10 +156,15 @@ that the nominal C_d, centred on the predicted Gm1 at tt, lies within 5 % of the
 judges the sizing's targets at every corner, which are tighter than the specification's rows: noise of at most
 28 nV/rtHz at 1 MHz, 2 Gm1 r_out of at least 46 dB, HD3 of at most -65 dBc, and a common-mode step overshoot of at
 most 10 % at trim codes 0 and 31. A missed target fails unless it is listed under cirquil:miss. `cirquil
-fullscale` requires I_FS/(Gm1 V_FS) within 3 % of a1/b1 and the right sign of x1's change at words +1 and -1 at
-every corner of the dac1_fs runs (int1_gm and dac1 side by side) or, with `--bench op`, of the op runs (int1 as
-extracted), with misses listed under cirquil:miss. For dac1_fs it compares the figure at tt with IREF times the
-copy ratio over Gm1 V_FS, within 1 %. The sizes, the predictions and the bench figures are given in the datasheet.
+fullscale` requires the right sign of x1's change at words +1 and -1 and I_FS/(Gm1 V_FS) within 3 % of its
+reference at every corner of the dac1_fs runs (int1_gm and dac1 side by side) or, with `--bench op`, of the op runs
+(int1 as extracted), with misses listed under cirquil:miss. The reference is a1/b1 for the op runs, and for dac1_fs
+the copy ratio times IREF over Gm1 V_FS of the sizing's gm run at tt, which is a1/b1 unless a centring on int1 as
+extracted sets the copy ratio. For dac1_fs it also compares the figure at tt with IREF times the copy ratio over
+Gm1 V_FS of the bench, within 1 %. `cirquil centring` requires the code at tt, from the trim_tt run's C_d at codes 0
+and 31 and Gm1, within two codes of the nominal code 12, one code's step at most 0.025 of Gm1/(2 pi f_u), the
+bench's own code equal to the rounded code of its figures, and I_FS/(Gm1 V_FS) of signoff's op runs within 3 % of
+a1/b1 at every corner. The sizes, the predictions and the bench figures are given in the datasheet.
 
 ## 6 Own checks
 
@@ -160,7 +182,8 @@ point with DAC1 at word 0, on the built schematic netlists, with the corners rea
 | `cirquil targets` | .ci/run | the sizing's targets at every corner |
 | tests/swing.rs (DAC1 cases) | `make test` | DAC1's sinks and steering switches saturated at words +1, 0 and -1 with both outputs at the lowest and at the highest level of the swing cases, every corner; its bias devices once a corner; the room below and above VSW |
 | tests/dac1.rs | `make test` | the level table traced through the committed and the built dac1 netlist (dac_a = 1 steers unit A to outn, dac_b = 1 unit B), and the full-scale bench's V_FS |
-| `cirquil fullscale` | .ci/run | DAC1's sign and I_FS/(Gm1 V_FS) within 3 % of a1/b1 at every corner, on the dac1_fs runs with the hand calculation at tt, and on int1's op runs from signoff run |
+| `cirquil fullscale` | .ci/run | DAC1's sign and I_FS/(Gm1 V_FS) within 3 % of its reference at every corner, on the dac1_fs runs with the hand calculation at tt |
+| `cirquil centring` | .ci/run | the code at tt within two codes of 12 and the step at most 0.025 of C_d (trim_tt at tt), and I_FS/(Gm1 V_FS) within 3 % of a1/b1 at every corner on int1's op runs from signoff run |
 | tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
 | tests/hd3_check.py | .ci/run | HD3 recomputed with numpy from the gm_hd3 bench's window, within 1 dB |
 
@@ -175,7 +198,7 @@ The repository is laid out as in the following table.
 
 | path | holds |
 |---|---|
-| specs/ | loop specifications, the reference one first |
+| specs/ | loop specifications, the reference one first, and the centring of its bank and DAC1 on int1 as extracted (generated by `cirquil centre`) |
 | src/spec.rs, src/loopfilter/ | the specification reader, impulse invariance, the coefficient solver, the behavioural loop |
 | src/gmid/ | the gm/ID sweep decks, wrdata reader, typed tables, lookups and the regeneration check |
 | tables/ | committed gm/ID tables, generated by `cirquil gmid` |

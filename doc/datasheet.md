@@ -9,9 +9,11 @@ that file (src/cells/) into SPICE, GDS and LEF, and places the four parts in int
 13 describe int1_gm, section 14 DAC1, section 15 the bank and bias1, and sections 16 and 17 int1 as drawn and as
 extracted with wire resistance.
 
-The op, swing, cmstep and trim_tt benches run on int1 with DAC1 at word 0 and the drawn bank. The gm, gm_noise and
-gm_hd3 benches still run on int1_gm alone and sink I_u = 2.2686 IREF (22.69 uA at tt) from each output with a bench
-current source, as the two DAC1 units do at every word.
+The op, swing, cmstep and trim_tt benches run on int1 with DAC1 at word 0 and the drawn bank. The bank's unit and
+fixed units and DAC1's copy ratio are centred on int1 as extracted with wire resistance by `cirquil centre`, which
+writes specs/reference.centring.toml from the op and trim_tt runs, and `cirquil size` reads that file (section 17.4).
+The gm, gm_noise and gm_hd3 benches still run on int1_gm alone and sink I_u = 2.2849 IREF (22.85 uA at tt) from each
+output with a bench current source, as the two DAC1 units do at every word.
 
 ## 1 Design
 
@@ -119,8 +121,8 @@ that set each size, at tt, and resistor values are at tt.
 | M1, M2 | nfet_01v8 | 2 | 29 each | I_D of 95.5 uA at gm/ID 16.5 /V (0.659 uA/um), L of 2 um for flicker and area |
 | M1c, M2c | nfet_01v8 | 0.5 | 95 each | I_D at gm/ID 23 /V in weak inversion, so the low output needs only 0.1 V across the cascode |
 | M5f | nfet_01v8 | 1 | 48 | 60 % of the tail current of 201.1 uA (2 I_D and the replica's IREF), mirrored from M8 (0.946 of the ratio at the tail node's 0.247 V) |
-| M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 4 for the steered 87.6 uA, a CMFB conductance of 1.27 mS (33 mV of shift for a 42 uA pull) |
-| M16 | nfet_01v8 | 0.5 | 3 | keeps M5c near weak inversion when the push raises its current |
+| M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 3 for the steered 87.3 uA, a CMFB conductance of 0.96 mS (44 mV of shift for a 42 uA pull) |
+| M16 | nfet_01v8 | 0.5 | 4 | keeps M5c near weak inversion when the push raises its current |
 | M8 | nfet_01v8 | 1 | 4 | IREF of 10 uA in weak inversion, at the length of the fixed tail |
 | M7 | nfet_01v8 | 1 | 4 | 1:1 copy of IREF into the load diode |
 | M17 | nfet_01v8 | 1 | 4 | 1:1 copy of IREF into the replica feed |
@@ -133,14 +135,14 @@ that set each size, at tt, and resistor values are at tt.
 | M20 | nfet_01v8 | 2 | 8 | diode of the CMFB tails |
 | M9, M10, M12, M13 | nfet_01v8 | 1 | 4 each | 60 uA each at gm/ID 12 /V, weak inversion at VCM |
 | M11a, M11b, M14a, M14b | nfet_01v8 | 2 | 24 each | 60 uA each, half of each pair's tail |
-| M15 | pfet_01v8 | 6 | 163 | the vcm sides of both pairs (110.3 uA) and the 23.78 uA of M16, so the pairs balance at VCM |
+| M15 | pfet_01v8 | 6 | 173 | the vcm sides of both pairs (110.3 uA) and the 31.59 uA of M16, so the pairs balance at VCM |
 | RD1, RD2 | res_high_po | | 9.76 um each, 2525.7 Ohm | I_D R_deg/2 = 0.245 V, so gm R_deg/2 = 3.96 for the HD3 target |
 | RX1, RX2 | res_high_po | | 3 x 24.38 um each, 17,678 Ohm | 7 R_deg/2, which places the replica on the pair's source common mode (R_eff 4420 Ohm with R_deg) |
 | RSH | res_high_po | | 4 x 19.70 um, 19,260 Ohm | IREF (R_sense/2 + R_shift) = 0.281 V, the pair's drain above its source common mode, which centres the cascode gate window with full-scale input (section 11) |
 | RL1, RL2 | res_high_po | | 2 x 3.135 um in parallel each, 500.0 Ohm | 0.06 V at I_D + I_u |
 | RB | res_high_po | | 24.845 um, 6000 Ohm | load ratio 12 times R_load |
 | RT | res_high_po | | 11.82 um, 3000 Ohm | R_bias / 2 |
-| RY | res_high_po | | 2 x 2.68 um in parallel, 447.6 Ohm | R_bias IREF / I_Y, with I_Y = 134.1 uA |
+| RY | res_high_po | | 2 x 2.465 um in parallel, 422.8 Ohm | R_bias IREF / I_Y, with I_Y = 141.9 uA |
 | RS1, RS2 | res_high_po | | 13.99 um each, 3500 Ohm | 0.42 V across the 120 uA pair tail, so each CMFB pair stays linear over the output swing |
 
 Gm1 follows from the noise. `cirquil size` raises the load ratio (the load current over IREF) from 10 until the
@@ -151,10 +153,12 @@ at a ratio of 11. The search runs at the I_u of the predicted Gm1. At DAC1's cop
 less I_u, so the lower I_u of V_FS = 0.15 V leaves more of each load current to the pair, and the ratio fell from 14
 to 12.
 
-The drawing adds a dummy that sizing.toml does not hold: MD1 (two fingers at the ends of the pair's row). The
-bench's I_u of 22.69 uA comes from DAC1's copy ratio, which is taken from the Gm1 that the gm bench gives for the
-sized netlist at tt (section 14.2), no longer from the predicted Gm1. It is Gm1 V_FS with Gm1 = 151.24 uS and
-V_FS = 0.15 V, and the benches copy it as 2.2686 IREF.
+The rows M5c, M16, M15 and RY are those that `cirquil size` wrote at commit 8d56c1a, where the CMFB steers the tail
+through a Y-to-tail ratio of 3 from a diode of four fingers (section 13). The other rows keep the same sizes at that
+commit, and the currents in their last column move by at most 0.3 uA. The drawing adds a dummy that sizing.toml does
+not hold: MD1 (two fingers at the ends of the pair's row). The bench's I_u of 22.85 uA comes from DAC1's copy ratio of
+2.2849 IREF, which the centring sets from int1 as extracted with wire resistance (section 17.4). On the schematic
+netlist the gm bench gives Gm1 = 151.5 uS at tt, for which Gm1 V_FS would be 2.2727 IREF.
 
 ## 4 Capacitors
 
@@ -231,26 +235,27 @@ forces 1.0 V across a res_high_po R_ref and an ideal current-controlled source c
 ground. It also reads Gm1 from a 2 mV input step and DAC1's full scale (section 14.4). `signoff run` runs it at
 every corner for the stretch row idd (at most 800 uA), and .ci/run reads its figures from signoff's run folders.
 The supply and reference currents and Gm1 on int1 extracted with wire resistance are given in the following table,
-each made by `signoff sim signoff/int1.toml op --corner NAME` in a design-study run on the cells of commit b570068, the same decks that `signoff run`
-runs.
+each made by `signoff sim signoff/int1.toml op --corner NAME` in a design-study run on the cells of commit 8d56c1a
+(the last pass of the centring), the same decks that `signoff run` runs.
 
 | corner | idd_ua | iref_ua | gm1_us |
 |---|---|---|---|
-| tt | 568.66 | 9.9999 | 140.43 |
-| ss_1v62 | 545.08 | 10.078 | 140.44 |
-| ss_cold | 612.84 | 12.17 | 169.78 |
-| ss_hot | 485.82 | 8.5658 | 118.95 |
-| ff_cold | 676.03 | 11.981 | 169.68 |
-| ff_hot_1v62 | 484.91 | 8.4331 | 117.86 |
-| sf | 568.01 | 9.9999 | 140.6 |
-| fs | 569.22 | 9.9999 | 140.29 |
+| tt | 598.41 | 9.9999 | 147.49 |
+| ss_1v62 | 573.32 | 10.078 | 147.43 |
+| ss_cold | 649.15 | 12.17 | 179.25 |
+| ss_hot | 508.38 | 8.5658 | 124.34 |
+| ff_cold | 717.1 | 11.981 | 179.31 |
+| ff_hot_1v62 | 507.31 | 8.4331 | 123.17 |
+| sf | 597.58 | 9.9999 | 147.74 |
+| fs | 599.13 | 9.9999 | 147.23 |
 
-The supply current includes both DAC1 units and bias1, and it is largest at ff_cold (676.03 uA) and lowest at
+The supply current includes both DAC1 units and bias1, and it is largest at ff_cold (717.1 uA) and lowest at
 ff_hot_1v62, all within the stretch row's 800 uA. Note that iref moves against R_ref over the res_high_po corners
 (12.17 uA at ss_cold, where the resistors are low, and 8.43 uA at ff_hot_1v62, where they are high), as the bench
-reference intends, so that the bias tracks R_deg. Gm1 on int1 is about 7 % below that of int1_gm on its
-capacitance-only extraction (151.24 uS at tt in the CI run of commit ffb0d39), because the extraction now carries
-the resistance of the wiring in the degeneration path (section 17.2).
+reference intends, so that the bias tracks R_deg. Gm1 on int1 is 2.47 % below that of int1 on its
+capacitance-only extraction (151.23 uS at tt, design-study run on the cells of commit 8d56c1a), because the extraction
+carries the resistance of the wiring in the degeneration path (section 17.2). Every operating point of these runs
+converges directly, without gmin or source stepping (section 17.3).
 
 ## 7 Transconductance and output resistance
 
@@ -360,8 +365,9 @@ Every target is met at every corner, so all 40 cases pass. The two HD3 misses of
 their rows (cirquil:miss:target_hd3_ss_hot and cirquil:miss:target_hd3_ff_hot_1v62) are dropped from
 signoff/pending. The least HD3 margin is now 1.19 dB, at ss_hot (section 9 gives the cause). The largest
 common-mode overshoot is 6.41 % at code 0 at ss_hot, against 5.74 % before the resize. Since commit 956b54d the
-cmstep bench runs on int1 with the drawn bank, where the largest overshoot is 7.18 % at code 0 at ss_cold (section
-13), and the other targets are still judged on int1_gm alone.
+cmstep bench runs on int1 with the drawn bank. With the bank centred at commit 8d56c1a and capacitance-only
+extraction the largest overshoot is 7.60 % at code 0 at ss_cold (section 13), and the other targets are still
+judged on int1_gm alone.
 
 ## 11 Cascode gate window
 
@@ -429,6 +435,12 @@ below the gate at ff_hot_1v62 (78 mV at rest against 9 mV with the disturbance p
 side that takes the input's high half follows the input, while the replica holds the gate on the sources' common
 mode. At ss_cold the window is 63 mV wide, and the feed M21 keeps 30 to 51 mV.
 
+On int1 with DAC1 in place, the centred copy ratio (I_u = 2.2849 IREF) and the CMFB's Y-to-tail ratio of 3, the
+common window that tests/swing.rs printed at commit 8d56c1a is 21 mV below the gate (M1) to 45 mV above it (M21) at
+ss_cold, and 6 mV below the gate (M1) to -1 mV above it (M2c) at ff_hot_1v62. The cascodes of the low output at
+full-scale input with the disturbance pulled fall 1.1 mV short there, so the window at ff_hot_1v62 is closed by
+1 mV and is listed under cirquil:miss:window_ff_hot_1v62 (section 12). No margin was eased to open it.
+
 ### 11.2 Levers
 
 The cell sized at V_FS = 0.25 V (commit b64ba28) had no window with the inputs at full scale: at ff_hot_1v62 the
@@ -477,22 +489,24 @@ The swing bench (benches/swing.sp) runs on int1 with DAC1 at word 0, so each out
 It leaves the outputs free, forces the differential output with a floating source between outp and outn (0 and
 +-0.18 V, that is +-0.09 V per side) and pushes 21 uA into each output as a load-to-tail mismatch would. The output
 common mode on int1 extracted with wire resistance is given in the following table, each figure made by
-`signoff sim signoff/int1.toml swing --corner NAME` in a design-study run on the cells of commit b570068.
+`signoff sim signoff/int1.toml swing --corner NAME` in a design-study run on the cells of commit 8d56c1a.
 
 | corner | cm_rest_mv | cm_shift_mv | out_high_v | out_low_v |
 |---|---|---|---|---|
-| tt | 72.379 | 0.6917 | 1.2631 | 1.0829 |
-| ss_1v62 | 65.992 | 0.5429 | 1.2565 | 1.0764 |
-| ss_cold | 52.468 | 0.4596 | 1.2429 | 1.0628 |
-| ss_hot | 76.772 | 0.6139 | 1.2674 | 1.0873 |
-| ff_cold | 67.416 | 0.6013 | 1.258 | 1.0778 |
-| ff_hot_1v62 | 77.759 | 0.6515 | 1.2684 | 1.0883 |
-| sf | 70.42 | 0.6873 | 1.2611 | 1.081 |
-| fs | 75.051 | 0.7 | 1.2657 | 1.0856 |
+| tt | 88.108 | 0.9378 | 1.2791 | 1.0989 |
+| ss_1v62 | 79.505 | 0.7799 | 1.2703 | 1.0901 |
+| ss_cold | 63.335 | 0.6677 | 1.254 | 1.0737 |
+| ss_hot | 93.013 | 0.6801 | 1.2837 | 1.1036 |
+| ff_cold | 83.846 | 0.8764 | 1.2747 | 1.0945 |
+| ff_hot_1v62 | 93.398 | 0.7292 | 1.2841 | 1.104 |
+| sf | 83.979 | 0.9021 | 1.2749 | 1.0947 |
+| fs | 94.118 | 1.2926 | 1.2854 | 1.1049 |
 
-At rest the common mode sits 52.5 to 77.8 mV above vcm, the shift that the 42 uA of pushed disturbance needs, against
-38.4 to 63.8 mV on int1_gm with bench sinks and capacitance-only extraction (CI run of commit b23c56b). The swing
-itself moves the common mode by 0.70 mV at most. The swing bench runs with the inputs at rest, and the cases with
+At rest the common mode sits 63.3 to 94.1 mV above vcm, the shift that the 42 uA of pushed disturbance needs. With
+the Y-to-tail ratio of 4 it was 52.5 to 77.8 mV (design-study run on the cells of commit b570068), and the ratio of
+3 that the centred bank needs (section 13) lowers the CMFB's conductance by a quarter. The swing itself moves the
+common mode by 1.29 mV at most. Each operating point of these runs starts from the outputs at vcm (a node set that
+is released) and converges without gmin stepping. The swing bench runs with the inputs at rest, and the cases with
 full-scale input are those of the saturation test below.
 
 The tests swing_tt to swing_fs (tests/swing.rs, one a corner) run the swing bench's point on the built schematic
@@ -500,26 +514,31 @@ netlists of int1 at every corner in the 18 cases of section 11 (inputs at rest a
 polarities, both swing ends, the disturbance pushed, off and pulled, DAC1 at word 0), and require every transistor
 of int1_gm, of DAC1 (less its inverters, MOS capacitors and the two switches that are off at word 0) and of bias1 to
 keep vds 50 mV above vdsat, or vds above 0.1 V where vgs is below the threshold. The least margin beyond that rule
-in each case is given in the following table, as tests/swing.rs printed it at commit b570068. Each entry is the
+in each case is given in the following table, as tests/swing.rs printed it at commit 8d56c1a. Each entry is the
 least over both swing ends and, at full scale, over both polarities, and where two devices are named they limit in
 mirrored cases.
 
 | corner | rest, pushed | rest, off | rest, pulled | full scale, pushed | full scale, off | full scale, pulled |
 |---|---|---|---|---|---|---|
-| tt | 33 mV (M5c) | 110 mV (M5c) | 85 mV (M11a, M14a) | 28 mV (M1, M2) | 43 mV (M1, M2) | 61 mV (M1, M2) |
-| ss_1v62 | 38 mV (M5c) | 55 mV (M21) | 42 mV (M21) | 10 mV (M1, M2) | 26 mV (M1, M2) | 40 mV (M21) |
-| ss_cold | 43 mV (M5c) | 57 mV (M21) | 46 mV (M21) | 20 mV (M1, M2) | 32 mV (M1, M2) | 45 mV (M21) |
-| ss_hot | 34 mV (M5c) | 55 mV (M21) | 38 mV (M21) | 1 mV (M1, M2) | 20 mV (M1, M2) | 36 mV (M21) |
-| ff_cold | 31 mV (M5c) | 93 mV (M5c) | 84 mV (M11a, M14a) | 32 mV (M5c) | 66 mV (M1, M2) | 79 mV (M1, M2) |
-| ff_hot_1v62 | 60 mV (M5c) | 52 mV (M10, M13) | -0.1 mV (M10, M13) | 6 mV (M1, M2) | 24 mV (M1, M2) | -0.2 mV (M10, M13) |
-| sf | 59 mV (M5c) | 110 mV (M1, M2) | 66 mV (M1c, M2c) | 27 mV (M1, M2) | 42 mV (M1, M2) | 52 mV (M1c, M2c) |
-| fs | 7 mV (M5c) | 85 mV (M5c) | 61 mV (M11a, M14a) | 8 mV (M5c) | 44 mV (M1, M2) | 61 mV (M11a, M14a) |
+| tt | 34 mV (M5c) | 111 mV (M5c) | 74 mV (M1c, M2c) | 28 mV (M1, M2) | 43 mV (M1, M2) | 60 mV (M1, M2, M1c, M2c) |
+| ss_1v62 | 38 mV (M5c) | 55 mV (M21) | 42 mV (M21) | 11 mV (M1, M2) | 26 mV (M1, M2) | 40 mV (M21) |
+| ss_cold | 44 mV (M5c) | 57 mV (M21) | 46 mV (M21) | 21 mV (M1, M2) | 32 mV (M1, M2) | 45 mV (M21) |
+| ss_hot | 34 mV (M5c) | 55 mV (M21) | 38 mV (M21) | 2 mV (M1, M2) | 20 mV (M1, M2) | 28 mV (M1c, M2c) |
+| ff_cold | 32 mV (M5c) | 94 mV (M5c) | 77 mV (M11a, M14a) | 32 mV (M5c) | 66 mV (M1, M2) | 77 mV (M11a, M14a) |
+| ff_hot_1v62 | 61 mV (M5c) | 52 mV (M10, M13) | -0.0 mV (M10, M13) | 6 mV (M1, M2) | 24 mV (M1, M2) | -1.1 mV (M1c, M2c) |
+| sf | 59 mV (M5c) | 111 mV (M1, M2) | 51 mV (M1c, M2c) | 27 mV (M1, M2) | 42 mV (M1, M2) | 36 mV (M1c, M2c) |
+| fs | 8 mV (M5c) | 85 mV (M5c) | 52 mV (M11a, M14a) | 9 mV (M5c) | 44 mV (M1, M2) | 52 mV (M11a, M14a) |
 
-The least margin with DAC1 in place is -0.2 mV, at the CMFB pairs M10 and M13 at ff_hot_1v62 with the disturbance
-pulled, where their drains on node Y sit one diode voltage of M16 above ground. With the bench sinks they kept
-2 mV there (CI run of commit b23c56b). The six cases at ff_hot_1v62 with the disturbance pulled fail by 0.1 to
-0.2 mV and are listed under cirquil:miss. The next are 1 mV at the pair at ss_hot with full-scale input and 7 mV at
-the steered tail M5c at fs with the disturbance pushed. Every other case keeps its margin. After the swing cases
+The least margin with DAC1 in place is -1.1 mV, at the cascodes M1c and M2c at ff_hot_1v62 with full-scale input
+and the disturbance pulled. In the same six cases at ff_hot_1v62 with the disturbance pulled the CMFB pairs M10 and
+M13, whose drains on node Y sit one diode voltage of M16 above ground, fall less than 0.1 mV short. With the
+Y-to-tail ratio of 4 and I_u = 2.2686 IREF the pairs fell 0.1 to 0.2 mV short there and the cascodes kept 1 mV
+(commit b570068). The six cases are listed under cirquil:miss with their figures, and so is the cascode gate window
+at ff_hot_1v62, which the same cases close from above (section 11). In a design study on the sizes of the first
+centring pass (I_u = 2.1485 IREF) with the ratio of 3 and a diode of three fingers, the pairs kept their margin at
+ff_hot_1v62, but the steered tail M5c, then of nine fingers, fell 6 mV short at fs with the disturbance pushed.
+With four diode fingers M5c keeps twelve fingers. The next margins are 2 mV at the pair at ss_hot with full-scale
+input and 8 mV at M5c at fs with the disturbance pushed. Every other case keeps its margin. After the swing cases
 each corner also runs DAC1 with int1_gm at words +1, 0 and -1 with both outputs held at the lowest and highest
 output of those cases (section 14.3), and the room of DAC1's bias devices is at least 58 mV (MK at ss_cold). The
 own check `cirquil saturation` and tests/saturation.rs apply the same rule at the op bench's point on int1 at tt
@@ -528,32 +547,41 @@ and ss_cold.
 ## 13 Common-mode step
 
 The cmstep bench (benches/cmstep.sp) runs on int1 with DAC1 at word 0 and the outputs free, loaded by the drawn
-bank, and steps the reference vcm by 10 mV at 0.5 us. It sets code 0 and then code 31 on the trim ports. Each
-output has 24 units (8.16 pF) to vss, an antiparallel pair of units lies between the outputs, and code 31 adds
-31 units (10.54 pF) to vss on each side (section 15.1). The overshoot of the output common mode over its own step at
-both codes on int1 extracted with wire resistance is given in the following table, each figure made by
-`signoff sim signoff/int1.toml cmstep --corner NAME` in a design-study run on the cells of commit b570068. On
-that extraction each corner's two transients take about 20 minutes of ngspice, so .ci/run runs the cmstep bench on
-int1 extracted with capacitances only (a copy of signoff/int1.toml with parasitics "c" for int1), where the
-overshoot at code 0 at tt is 5.32 % against 4.52 % here (section 17.2), and `cirquil targets` judges those runs.
+bank, and steps the reference vcm by 10 mV at 0.5 us. It sets code 0 and then code 31 on the trim ports. With the
+bank centred on int1 as extracted (section 15.1), each output has 15 units (4.94 pF) to vss, an antiparallel pair of
+units lies between the outputs, and code 31 adds 31 units (10.21 pF) to vss on each side. The operating point
+starts from the outputs at vcm (a node set that is released). On the extraction with wire resistance the two
+transients of a corner take tens of minutes of ngspice, so .ci/run runs the cmstep bench on int1 extracted with
+capacitances only (a copy of signoff/int1.toml with parasitics "c" for int1), and `cirquil targets` judges those
+runs. The overshoot of the output common mode over its own step at both codes on that extraction is given in the
+following table, each figure made by `signoff sim` in a design-study run on the cells of commit 8d56c1a.
 
 | corner | cm_step_code0_mv | cm_overshoot_code0_pct | cm_step_code31_mv | cm_overshoot_code31_pct |
 |---|---|---|---|---|
-| tt | 10.387 | 4.5153 | 10.385 | 0 |
-| ss_1v62 | 10.378 | 5.1937 | 10.376 | 0 |
-| ss_cold | 10.465 | 7.1763 | 10.463 | 0 |
-| ss_hot | 10.287 | 3.937 | 10.283 | 0 |
-| ff_cold | 10.488 | 5.225 | 10.487 | 0 |
-| ff_hot_1v62 | 10.15 | 3.4286 | 10.147 | 0 |
-| sf | 10.319 | 4.3512 | 10.318 | 0 |
-| fs | 10.448 | 4.8048 | 10.446 | 0 |
+| tt | 10.362 | 5.5974 | 10.361 | -0.0097 |
+| ss_1v62 | 10.359 | 6.1396 | 10.357 | 0 |
+| ss_cold | 10.437 | 7.598 | 10.435 | 0 |
+| ss_hot | 10.28 | 5.0876 | 10.276 | 0 |
+| ff_cold | 10.431 | 5.9438 | 10.429 | 0 |
+| ff_hot_1v62 | 10.173 | 4.6791 | 10.169 | 0 |
+| sf | 10.308 | 5.4812 | 10.307 | 0 |
+| fs | 10.41 | 5.8021 | 10.408 | 0 |
 
-Code 0 leaves the least capacitance to vss and gives the most overshoot, 7.18 % at ss_cold, against the 10 % of the
-second review's case 2 and the target of `cirquil targets`. With bench capacitors of the sized values (9.194 pF to vss
-and 0.192 pF floating) on int1_gm it was 4.31 to 6.41 % (CI run of commit b23c56b). The drawn bank has 1.03 pF less
-to vss on each side, and the extracted output capacitance and wiring add to it. At code 31 the overshoot is 0 at
-every corner, because the largest value of the common mode after the step is its value at the end of the window
-(1.9 us).
+Code 0 leaves the least capacitance to vss and gives the most overshoot, 7.60 % at ss_cold, against the 10 % of the
+second review's case 2 and the target of `cirquil targets`. At code 31 the largest value of the common mode after the
+step is its value at the end of the window (1.9 us), so the overshoot is 0; at tt the window's largest sample lies
+0.001 mV under the value interpolated at its end, which prints as -0.0097 %.
+
+Centring takes the code-0 load on each output from 24 units (8.16 pF) with about 3 pF of the cell's own to 15 units
+with about 2.9 pF (twice the cell's own C_d of section 17.4, taken as grounded), that is from about 11.2 to 7.8 pF.
+The CMFB as first sized, which steers the tail through a Y-to-tail ratio of 4, then rang more, as review finding F4
+foresaw. With the bank of the first centring pass (unit 12.385 um, 14 units to vss, capacitance-only extraction,
+design-study run) it overshot 12.20 % (ff_hot_1v62) to 17.40 % (ss_cold) at code 0 and at most 1.30 %
+at code 31. The CMFB is therefore sized on the centred load: a Y-to-tail ratio of 3 lowers its crossover by a
+quarter, and the diode M16 has four fingers so that M5c keeps twelve fingers and its margin at fs (section 12). The
+ratio of 3 with three diode fingers overshot 5.56 to 8.70 % at code 0 on the same bank. The price is the DC shift
+of the common mode under the 42 uA pull, 44 mV where the ratio of 4 gave 33 mV, which section 12 shows at the swing
+ends.
 
 ## 14 DAC1
 
@@ -589,6 +617,13 @@ the bench sinks at the ratio found so far, and takes I_u = (a1/b1) Gm1 V_FS over
 settles. It then predicts int1_gm again at that ratio and runs the gm bench again if a device moved. With a1/b1 =
 1, Gm1 = 151.24 uS and IREF = 10.000 uA at tt, I_u is 22.69 uA and the copy ratio 2.2686, against the predicted
 2.2975 of the earlier sizes. The bench sinks of the int1_gm benches carry the same ratio.
+
+With the centring file present (section 17.4) the copy ratio is the centring's instead, 2.2849 IREF at commit
+8d56c1a (I_u = 22.85 uA), which places the least and the greatest I_FS/(Gm1 V_FS) of int1 as extracted equally far
+from a1/b1 (section 14.4). The gm bench on the schematic netlist then gives Gm1 = 151.5 uS and the copy ratio 2.2727,
+so the centred ratio lies 0.5 % above the schematic's; int1_gm is sized at the centred ratio, and its bench sinks
+carry it. At the centred I_u the unit's Monte Carlo picks the same unit, with sigma 0.346 % against Pelgrom
+0.352 %, and RR and RK are tuned to 20,830 Ohm. The table below gives the sizes of commit ffb0d39.
 
 The unit sink is the least gate area whose Monte Carlo sigma at tt is at most 0.35 %, the sizing's target against
 the specification's 0.5 %. The degeneration is fixed first at a drop of 0.2 V at I_u (RA, RB of 8817 Ohm). Each
@@ -670,14 +705,18 @@ W 5 um, L 1 um (lower gate line) gave it room.
 
 ### 14.4 Full scale and sign
 
-The dac1_fs bench (benches/dac1_fs.sp) holds both outputs at 1.10 V and feeds int1_gm and dac1 each from its own
-copy of the bench reference. It reads Gm1 from a 1 mV differential input step at word 0, the full scale I_FS as a
-quarter of the change of i(outn) - i(outp) from word -1 to word +1 (each unit moves between the outputs), the
-ratio I_FS/(Gm1 V_FS), and the sign of the change of x1 = v(outn) - v(outp) from word 0 to words +1 and -1, as the
-sign of the change of the current that charges x1. `cirquil fullscale` requires the ratio within 3 % of a1/b1 and
-signs of -1 and +1 at every corner (finding A10), and compares the ratio at tt with the hand figure 2.2686 IREF /
-(Gm1 V_FS) within 1 %. The figures on the extracted netlists, each made by `signoff sim signoff/int1.toml dac1_fs
---corner NAME` in the CI run of commit ffb0d39, are given in the following table.
+The dac1_fs bench (benches/dac1_fs.sp) holds both outputs at 1.10 V and feeds int1_gm and dac1 each from its own copy
+of the bench reference. It reads Gm1 from a 1 mV differential input step at word 0, the full scale I_FS as a quarter
+of the change of i(outn) - i(outp) from word -1 to word +1 (each unit moves between the outputs), the ratio I_FS/(Gm1
+V_FS), and the sign of the change of x1 = v(outn) - v(outp) from word 0 to words +1 and -1, as the sign of the change
+of the current that charges x1. `cirquil fullscale` requires signs of -1 and +1 at every corner and the ratio within 3
+% of its reference, and compares the ratio at tt with the hand figure (copy ratio) IREF / (Gm1 V_FS) within 1 %. The
+reference is the copy ratio times IREF over Gm1 V_FS, with Gm1 and IREF of the sizing's gm run at tt. Without a
+centring it equals a1/b1 (finding A10). With the centring the copy ratio is set on int1 as extracted with wire
+resistance, where the full scale is judged against a1/b1 (below), and beside int1_gm on its capacitance-only
+extraction the reference is 2.2849 x 10.0 uA / (151.5 uS x 0.15 V) = 1.0055 at commit 8d56c1a. The figures on the
+extracted netlists, each made by `signoff sim signoff/int1.toml dac1_fs --corner NAME` in the CI run of commit
+ffb0d39, are given in the following table.
 
 | corner | gm1_us | ifs_ua | fs_ratio | error | x1_sign_plus | x1_sign_minus |
 |---|---|---|---|---|---|---|
@@ -697,25 +736,27 @@ table asks. tests/dac1.rs traces the level table through the committed and the b
 tests/benches.rs checks the bench's arithmetic on ideal stand-ins, one of them of the wrong sense.
 
 On int1 the op bench reads the same figures with DAC1 fed through bias1 and int1 extracted with wire resistance
-(section 6), and `cirquil fullscale --bench op` judges them from signoff's op runs. They are given in the following
-table, from the op runs at commit b570068 of section 6.
+(section 6), and `cirquil centring` requires the ratio within 3 % of a1/b1 at every corner from signoff's op runs
+(section 17.4). They are given in the following table, from the op runs at commit 8d56c1a of section 6.
 
 | corner | gm1_us | ifs_ua | fs_ratio | error | x1_sign_plus | x1_sign_minus |
 |---|---|---|---|---|---|---|
-| tt | 140.43 | 22.247 | 1.0561 | +5.61 % | -1 | 1 |
-| ss_1v62 | 140.44 | 21.881 | 1.0387 | +3.87 % | -1 | 1 |
-| ss_cold | 169.78 | 25.771 | 1.0119 | +1.19 % | -1 | 1 |
-| ss_hot | 118.95 | 18.882 | 1.0582 | +5.82 % | -1 | 1 |
-| ff_cold | 169.68 | 26.831 | 1.0542 | +5.42 % | -1 | 1 |
-| ff_hot_1v62 | 117.86 | 18.712 | 1.0585 | +5.85 % | -1 | 1 |
-| sf | 140.6 | 22.229 | 1.054 | +5.40 % | -1 | 1 |
-| fs | 140.29 | 22.261 | 1.0579 | +5.79 % | -1 | 1 |
+| tt | 147.49 | 22.565 | 1.02 | +2.00 % | -1 | 1 |
+| ss_1v62 | 147.43 | 22.194 | 1.0036 | +0.36 % | -1 | 1 |
+| ss_cold | 179.25 | 26.181 | 0.97372 | -2.63 % | -1 | 1 |
+| ss_hot | 124.34 | 19.128 | 1.0256 | +2.56 % | -1 | 1 |
+| ff_cold | 179.31 | 27.261 | 1.0135 | +1.35 % | -1 | 1 |
+| ff_hot_1v62 | 123.17 | 18.955 | 1.0259 | +2.59 % | -1 | 1 |
+| sf | 147.74 | 22.547 | 1.0174 | +1.74 % | -1 | 1 |
+| fs | 147.23 | 22.58 | 1.0224 | +2.24 % | -1 | 1 |
 
-The sign holds at every corner, but the ratio lies 3.9 to 5.9 % above a1/b1 at seven corners and 1.2 % at ss_cold.
-Gm1 is about 7 % lower than on the capacitance-only extraction, while I_FS is about 2 % lower than the copy ratio
-sets, 1.6 % of it from bias1 (section 15.2). The seven corners past 3 % are listed under cirquil:miss. The copy
-ratio is set from Gm1 on the schematic netlist, and setting it from Gm1 on int1 as extracted with wire resistance,
-or lowering that resistance (section 17.2), is the open step.
+The sign holds at every corner, and the ratio lies within -2.63 % (ss_cold) to +2.59 % (ff_hot_1v62) of a1/b1. The
+seven misses of the first drawing, 3.9 to 5.9 % above a1/b1 at every corner but ss_cold, are closed. The spread over
+the corners is set by DAC1's own copy of IREF, not by Gm1: I_FS/IREF is 2.2565 at tt and 2.1513 at ss_cold (-4.7 %),
+against -2.4 % at ss_1v62, -1.0 % at ss_hot, -0.4 % at ff_hot_1v62 and +0.8 % at ff_cold, while Gm1 follows IREF over
+the corners to within 2 %. The copy falls most at ss and 1.62 V. The centring therefore places the copy ratio so that
+both ends of the spread lie equally far from a1/b1, about 2.6 % each, which leaves 0.4 % of the 3 % (section 17.4).
+The spread is what the next revision of DAC1's reference must narrow.
 
 ### 14.5 Switching at 64 MHz
 
@@ -743,26 +784,30 @@ that follow the 100 ps edges read 0.64 % and 50 ps on the same bench (tests/benc
 
 ### 15.1 Bank
 
-bank1 holds the integrating capacitance of both outputs in one array of equal cap_mim_m3_1 units. `cirquil size`
-takes the unit as the trim LSB by the kit's own area and edge terms at tt, and counts every part in whole units.
-The bank as drawn is given in the following table, as `cirquil size` printed it in the CI run of commit b570068.
+bank1 holds the integrating capacitance of both outputs in one array of equal cap_mim_m3_1 units. Without a
+centring, `cirquil size` takes the unit as the trim LSB by the kit's own area and edge terms at tt and the fixed part
+as the whole number of units that brings code 0 nearest 0.70 of the schematic's C_d. With the centring file of
+section 17.4 present, the unit and the fixed units are the centring's. The bank as drawn at commit 8d56c1a is given
+in the following table, as `cirquil size` printed it in the last pass of the centring.
 
 | item | value | set by |
 |---|---|---|
-| unit | 12.89 um square, 0.34008 pF at tt | the trim LSB of section 4 |
+| unit | 12.68 um square, 0.32922 pF at tt | one code moves C_d by 0.0248 of the centred C_d (section 17.4) |
 | trim, each output to vss | 1, 2, 4, 8 and 16 units (trim0 to trim4) | the binary trim of the architecture, section 3.7 |
 | floating part | two units, one from outp to outn and one from outn to outp | the antiparallel pair of the architecture, section 3.2 |
-| fixed part, each output to vss | 24 units (8.16 pF) | the whole number that brings code 0 nearest 0.70 of C_d |
-| code 0 and code 31, bank alone | 0.696 and 1.4665 of C_d = 6.841 pF | covers the 0.736 (ff_hot_1v62) to 1.393 (ff_cold) that the corners need with the unit's own cap corners |
-| plates | 112 units, 18,609 um2, and 48 dummy units | |
+| fixed part, each output to vss | 15 units (4.94 pF) | the code at tt at 12 of 31, with the cell's own capacitance counted |
+| code 0 and code 31, with the cell | 0.6937 and 1.4639 of the centred C_d = 6.584 pF | covers the 0.736 (ff_hot_1v62) to 1.393 (ff_cold) that the corners need with the unit's own cap corners |
+| plates | 94 units, 15,114 um2, and 50 dummy units | |
 
-The sized fixed part of section 4 (9.194 pF and 0.192 pF floating) is not a whole number of units, so the fixed
-part to vss is smaller by 1.03 pF on each side and the floating part larger. The array has 14 rows of 8 columns
-inside a ring of dummy units, 16 by 10 units in all. Each column holds units of one output, and the columns stand
-in pairs p n, n p, p n, n p, each pair holding the same part of either side, so both sides share one centroid.
-Each side's columns are filled from the largest bit down to the fixed part. The top plates join on
-met4 over the column gaps, and the bottom plates of a bit run on met2 under the array to its straps. A dummy has
-both plates on vss.
+The first drawing had 24 fixed units of 12.89 um (0.34008 pF), 112 units and 18,609 um2 of plate. The array has
+10 rows of 10 columns inside a ring of dummy units, 12 by 12 units in all. The rows are the least number that is
+at least twice the columns of a side, and dummy units fill the six empty places. The earlier rule, which took the
+fewest empty places first, gave the bank of the first centring pass 23 rows of 4 columns, whose top-plate straps
+left the router no free column. Each column holds units of one
+output, and the columns stand in pairs p n, n p, p n, each pair holding the same part of either side, so both
+sides share one centroid. Each side's columns are filled from the largest bit down to the fixed part. The top
+plates join on met4 over the column gaps, and the bottom plates of a bit run on met2 under the array to its straps.
+A dummy has both plates on vss.
 
 Each trim bit is switched at its bottom plate by an nfet_01v8 to vss, with one finger of W 4 um and L 0.5 um for
 each unit, so R_on C is the same for every bit. `cirquil size` takes the least finger width whose zero
@@ -772,14 +817,14 @@ corner is given in the following table, as `cirquil size` printed it in the same
 
 | bit | units | fingers | C at ss_hot | R_on at ss_hot | zero | zero with R_on x 1.5 |
 |---|---|---|---|---|---|---|
-| 0 | 1 | 1 | 0.3847 pF | 757.6 Ohm | 546.1 MHz, 153.2 f_u | 102.1 f_u |
-| 1 | 2 | 2 | 0.7695 pF | 378.8 Ohm | 546.1 MHz, 153.2 f_u | 102.1 f_u |
-| 2 | 4 | 4 | 1.5390 pF | 189.4 Ohm | 546.1 MHz, 153.2 f_u | 102.1 f_u |
-| 3 | 8 | 8 | 3.0779 pF | 94.7 Ohm | 546.1 MHz, 153.2 f_u | 102.1 f_u |
-| 4 | 16 | 16 | 6.1558 pF | 47.3 Ohm | 546.1 MHz, 153.2 f_u | 102.1 f_u |
+| 0 | 1 | 1 | 0.3725 pF | 757.6 Ohm | 563.9 MHz, 158.2 f_u | 105.5 f_u |
+| 1 | 2 | 2 | 0.7451 pF | 378.8 Ohm | 563.9 MHz, 158.2 f_u | 105.5 f_u |
+| 2 | 4 | 4 | 1.4901 pF | 189.4 Ohm | 563.9 MHz, 158.2 f_u | 105.5 f_u |
+| 3 | 8 | 8 | 2.9803 pF | 94.7 Ohm | 563.9 MHz, 158.2 f_u | 105.5 f_u |
+| 4 | 16 | 16 | 5.9605 pF | 47.3 Ohm | 563.9 MHz, 158.2 f_u | 105.5 f_u |
 
 ss_hot sets the width (R_on of one finger 757.6 Ohm, against 332.5 Ohm at ff_cold). A finger of 3.75 um gives
-95.3 f_u there with the factor of 1.5. The switches of a side stand in one island on shared sources, the largest
+98.4 f_u there with the factor of 1.5. The switches of a side stand in one island on shared sources, the largest
 bit first, and the two islands form one row in a p-tap ring above the array.
 
 ### 15.2 Reference split
@@ -837,21 +882,25 @@ int1 places int1_gm, dac1 and bank1 side by side with their tops level, so their
 lines, guards and plane across the 2 um gaps. bias1 stands under dac1. Every port track of a part rises on met4 to
 its net's met3 track in int1's channel above all parts, each riser in a column of its own, and int1's ports are
 labelled on those tracks and on the shield lines. The labels of the parts are left out, since int1_gm and dac1 each
-label their own reference input iref. The sizes and the area by part that `cirquil build` printed in the CI run of
-commit b570068 are given in the following table. The parts are the outlines of the transistor rows, the resistor
-rows and the MiM arrays, each group's ring with its clearance, the routing channels, and the rest (gaps between
-groups and shelves, the outer rings, and the room under dac1 and bank1).
+label their own reference input iref. The sizes and the area by part that `cirquil build` printed at commit 8d56c1a
+(the last pass of the centring) are given in the following table. The parts are the outlines of the transistor rows,
+the resistor rows and the MiM arrays, each group's ring with its clearance, the routing channels, and the rest (gaps
+between groups and shelves, the outer rings, and the room under dac1 and bank1).
 
 | cell | size (um) | total | transistor rows | resistor rows | MiM arrays | rings | routing | rest |
 |---|---|---|---|---|---|---|---|---|
-| int1_gm | 194.8 x 281.1 | 54,762 | 29,357 | 871 | 0 | 8,234 | 5,105 | 11,195 |
-| dac1 | 150.0 x 132.3 | 19,852 | 3,182 | 7,214 | 0 | 2,916 | 3,210 | 3,330 |
-| bank1 | 151.0 x 273.6 | 41,318 | 658 | 0 | 34,620 | 792 | 2,628 | 2,620 |
+| int1_gm | 201.1 x 278.4 | 56,004 | 29,862 | 795 | 0 | 8,373 | 5,270 | 11,704 |
+| dac1 | 150.0 x 132.3 | 19,851 | 3,182 | 7,147 | 0 | 2,982 | 3,210 | 3,330 |
+| bank1 | 175.7 x 216.8 | 38,092 | 658 | 0 | 30,651 | 736 | 3,057 | 2,990 |
 | bias1 | 66.8 x 28.8 | 1,923 | 592 | 0 | 0 | 179 | 320 | 831 |
-| int1 | 499.9 x 296.2 | 148,046 | 33,789 | 8,085 | 34,620 | 12,122 | 18,062 | 41,368 |
+| int1 | 530.9 x 293.5 | 155,833 | 34,294 | 7,943 | 30,651 | 12,270 | 19,078 | 51,597 |
 
-The stretch row area allows 40,000 um2 for int1, which is 3.7 times smaller. The MiM array alone (34,620 um2, of
-which 18,609 um2 are working plates) and int1_gm's transistor rows (29,357 um2) each take most of it. The bank
+int1_gm is 6.3 um wider than at commit b570068, because the straps of its degeneration, load-resistor and supply
+nets rise on up to eight parallel columns each (section 17.2), and bank1 is wider and shorter, because its array is
+now 12 by 12 units.
+
+The stretch row area allows 40,000 um2 for int1, which is 3.9 times smaller. The MiM array alone (30,651 um2, of
+which 15,114 um2 are working plates) and int1_gm's transistor rows (29,862 um2) each take most of it. The bank
 stands beside the devices, as the architecture's section 4 allows for the first release, because its bottom plate
 is met3, on which every cell routes its tracks.
 
@@ -859,77 +908,197 @@ is met3, on which every cell routes its tracks.
 
 ### 17.1 Extraction
 
-signoff extracts int1 flat with parasitics "rc", and every bench of int1 runs on that netlist. At commit b570068 it
-holds 43,318 resistors and 5,577 capacitors, 26,985 of the resistors on vss and 7,540 on vdd. In a design study,
-a flat int1 with the rings' cuts at the least pitch had 192,145 resistors, and its op bench took about 6 minutes of ngspice for two
-operating points with ngspice's default sparse solver. With a cut every 3 um in the rings and KLU set in the
-control block of each bench of int1, an operating point of int1 takes seconds. ngspice 45 refuses noise analysis
-with KLU, so the benches of int1_gm keep the default solver.
+signoff extracts int1 flat with parasitics "rc", and every bench of int1 runs on that netlist. In a design study, a
+flat int1 with the rings' cuts at the least pitch had 192,145 resistors, against 43,318 with a cut every 3 um. The
+netlist that ngspice reads (cells.spice of a run folder) is counted by net class in the following table, for the
+first drawing (op run at tt on the cells of commit d390673) and for the drawing centred at commit 8d56c1a. A
+resistor is counted under the net of its terminals, and the parts' inner nets under their part.
 
-### 17.2 Against capacitance-only extraction
-
-The same benches on int1 extracted with capacitances only (parasitics "c", a copy of signoff/int1.toml in a design
-study) and with wire resistance, both at tt and commit b570068, are given in the following table.
-
-| figure | capacitance only | with wire resistance | change |
-|---|---|---|---|
-| Gm1 (op) | 150.95 uS | 140.43 uS | -6.97 % |
-| idd (op) | 606.42 uA | 568.66 uA | -6.23 % |
-| I_FS (op) | 22.319 uA | 22.247 uA | -0.32 % |
-| I_FS/(Gm1 V_FS) (op) | 0.98571 | 1.0561 | +7.14 % |
-| CM step overshoot at code 0 (cmstep) | 5.3236 % | 4.5153 % | -0.81 points |
-| CM step overshoot at code 31 (cmstep) | 0 % | 0 % | none |
-
-At DC the capacitance-only netlist gives the schematic's figures. Gm1 falls because the wiring adds resistance in
-series with the degeneration. In a design study on int1_gm extracted alone with wire resistance, whose Gm1 was
-140.78 uS against 151.24 uS, setting the wiring resistors of the pair's sources (ns1, ns2) to 1 mOhm gave back
-4.1 uS, those of the tail node 1.5 uS, those of both with the sense resistors' nets 5.8 uS, and those of every net
-10.5 uS, that is all of it. The shortest path from RD1's terminal to the pair's nearest source runs through about
-157 to 184 Ohm of wiring, most of it at the resistor's head and at the finger, against the 2,526 Ohm of RD1. The
-supply current falls because the wiring between the load resistors RL1, RL2 and the loads' sources adds to their
-degeneration (the shortest path from RL1a to a source of M3 runs through 374 to 667 Ohm of wiring, each finger
-through its own part of it), so the loads carry less. The overshoot of the common-mode step at code 0 falls from
-5.32 to 4.52 %, and at code 31 it stays 0.
-
-### 17.3 Trim code at tt
-
-The trim_tt bench (benches/trim_tt.sp), a design-study bench that .ci/run does not run (in the CI run of commit
-a3e24af its first operating point failed dynamic and true gmin stepping), holds the outputs at DC through inductors, feeds a unit current into outn
-and out of outp at f_u, and reads C_d from the impedance at codes 0 and 31 and at the code that their line puts
-nearest Gm1/(2 pi f_u), Gm1 being read in the same deck as in the op bench. Its figures at tt in the design-study
-run of commit b570068 are given in the following table, against the bank alone.
-
-| figure | int1 extracted | bank alone |
+| net class | resistors, first drawing | resistors, commit 8d56c1a |
 |---|---|---|
-| C_d at code 0 | 6.274 pF | 4.761 pF |
-| C_d at code 31 | 11.489 pF | 10.032 pF |
-| Gm1 | 140.43 uS | 153.2 uS predicted, 151.24 uS on int1_gm |
-| code nearest f_u | 0 | 12 |
-| f_u at that code | 3.5625 MHz | |
+| vss | 26,985 | 26,455 |
+| vdd | 7,540 | 8,159 |
+| int1_gm inner nets | 5,855 | 6,454 |
+| outp, outn | 1,574 | 1,518 |
+| dac1 inner nets | 481 | 479 |
+| bias1 and the reference nets | 271 | 273 |
+| bank1 inner nets | 191 | 189 |
+| other ports | 348 | 348 |
+| unnamed nets | 75 | 75 |
+| all | 43,320 (5,586 capacitors) | 43,950 (5,519 capacitors) |
 
-The cell's own output capacitance (junctions of the loads, cascodes and DAC1 switches, the wiring, and at code 0
-the trim capacitors in series with their switches' drains) adds about 1.5 pF to C_d, and Gm1 is 7 % below the value
-that the bank was centred on. Both move the code down, as finding E5 foresaw, and at tt code 0 already gives f_u
-(0.07 % below 3.5651 MHz). The trim then has no room below tt, where ss_hot and ff_hot_1v62 need 0.752 and 0.744
-of nominal. The bank must be centred on the extracted Gm1 and output capacitance, as the architecture's section 3.5
-asks, with fewer fixed units. This is not done yet, and the ac bench of rows ugf and ugf_tuned, which would show it
-at every corner, is not built.
+The vss net dominates. Its 26,985 resistors of the first drawing join only 1,587 nodes, and most of those nodes carry
+ten resistors or more, so the net is a dense mesh whose values run from 1 mOhm to 1e14 Ohm. Of all resistors, 227
+lie below 0.1 Ohm and 27,388 above 10 kOhm in the first drawing (179 and 27,686 at commit 8d56c1a). The parallel
+straps of section 17.2 add resistors on vdd and in int1_gm.
+
+### 17.2 Wiring in series with R_deg and the loads
+
+The same op bench on int1 extracted with capacitances only (parasitics "c", a copy of signoff/int1.toml) and with
+wire resistance, both at tt, is given in the following table for the first drawing (commit b570068) and the
+drawing centred at commit 8d56c1a. At DC the capacitance-only netlist gives the schematic's figures.
+
+| figure | first drawing, c | first drawing, rc | change | commit 8d56c1a, c | commit 8d56c1a, rc | change |
+|---|---|---|---|---|---|---|
+| Gm1 | 150.95 uS | 140.43 uS | -6.97 % | 151.23 uS | 147.49 uS | -2.47 % |
+| idd | 606.42 uA | 568.66 uA | -6.23 % | 614.33 uA | 598.41 uA | -2.59 % |
+
+The wiring in series with the degeneration halves RD1, RD2 (2,526 Ohm each) and with the load resistors RL1, RL2
+was measured on the .res.ext file of Magic's resistance extraction as a graph, by the shortest path from the
+resistor's terminal to the nearest source of the pair or load, and by the effective resistance from the terminal to
+all those sources tied together (the fingers conduct in parallel). The head of a res_high_po piece was split from
+the rest by extracting one resistor clipped out of the GDS with the same Magic settings. The shortest path from
+RD1's terminal to the pair in the first drawing is split in the following table.
+
+| part of the path | Ohm |
+|---|---|
+| head (poly head, licon slots and the li1 over them), which the kit's rhead already counts | 34.7 |
+| li1 from the head to the strap, and the mcons | 5.7 |
+| met1 strap to the via | 0.4 |
+| via1, met2 riser of 61 um and via2 up to the track | 31.9 |
+| riser of 21 um down to the pair | 18.1 |
+| the pair's met1 strap | 13.4 |
+| finger (mcon, li1, licon, diffusion) | 44.5 |
+| all | 148.5 |
+
+The effective resistance from the terminal was 101.8 Ohm for RD1 and 95.2 Ohm for RD2, and 81.2 Ohm lay between
+RD1 and RD2 at the tail node, two heads of about 40.6 Ohm each. For the loads it was 89.6 Ohm (np1) and 88.4 Ohm
+(np2), of which 41.6 Ohm lay between the terminal and its strap. The drawing now puts up to four straps of a
+resistor row directly over the heads, with each piece's mcons over its own licon slots, gives a row side whose
+pieces each have a net of their own one pad over each head, and lets the straps of ns1, ns2, ntail, np1, np2 and
+vdd in int1_gm rise on up to eight parallel columns each. With that the effective resistance is 27.1 Ohm for RD1,
+29.3 Ohm for RD2, 2.0 Ohm between them at the tail node, and 20.2 Ohm (np1) and 25.1 Ohm (np2) for the loads. Most
+of what remains for R_deg lies in the two risers from its pad, because that row of two pieces has room for six
+columns, shared by three nets.
+
+Note that part of this gain is how Magic counts rather than less metal. With the mcons standing over the licon slots,
+Magic no longer counts the head contact of about 35 Ohm, which the kit's rhead already holds, so the extraction stops
+counting it twice. The rest, the risers, straps and tail-node path, is drawn wiring that the change shortened. In the
+final drawing, shorting the wiring of node Y (ny, nyp) gives Gm1 2.42 uS more, and that of ns1, ns2 and ntail
+1.37 uS more. One figure became worse. The output current at zero input (outputs held, the op bench's first point)
+moved from -46 nA to -120 nA, because the load paths are now unequal (20.2 against 25.1 Ohm); capacitance-only
+extraction gives about 0. DAC1, whose resistors use the same rows, moved its full scale at tt from 22.242 to
+22.405 uA before the centring.
+
+### 17.3 Operating point
+
+Every operating point of int1 with wire resistance went through gmin stepping in the first drawing, and the op
+bench took 640 s for eight corners in the CI run of commit 5390572. The cause lies in the analysis, not in the
+circuit. KLU, at ngspice's default settings, fails Newton's first 100 iterations on this netlist from a cold start,
+and only the gmin that the stepping adds to every node lets it converge. One operating point of the op deck at tt
+on the first drawing, in design-study runs with one thread, is given in the following table.
+
+| solver and options | Newton iterations | analysis time | stepping |
+|---|---|---|---|
+| KLU | 174 | 20 to 22 s | dynamic gmin |
+| KLU, resistors below 1 Ohm raised to 1 Ohm, or above 1 MOhm removed | 174 | 16 to 51 s | dynamic gmin |
+| KLU, relative pivot threshold 0.5 or 1 | 174 | 32 to 43 s | dynamic gmin |
+| KLU, reltol 1e-2 or vntol 1e-5 | 167 to 172 | 20 s | dynamic gmin |
+| KLU, pieces of vss merged into one node | 21 | 0.55 s | none |
+| default sparse solver | 21 | 35 s (16.5 s ordering, 15.7 s factoring) | none |
+| KLU, shunt of 1e12 Ohm from every node to ground (rshunt) | 21 | 1.6 s | none |
+| KLU, shunt of 1e14 Ohm | 21 | 1.6 s | none |
+
+Neither the smallest nor the largest wiring resistors, nor the tolerances, are the cause. A pivot threshold of 0.1
+converged on one extraction and not on a second one of the same layout, whose nodes Magic had numbered otherwise.
+The dense vss mesh of section 17.1 is where KLU fails, and ngspice's own sparse solver converges directly but orders
+and factors slowly. A shunt of 1e12 Ohm gives every node a conductance of its own to ground, and then KLU converges
+in the same 21 iterations as the sparse solver. The shunts draw about 30 nA from the 568.66 uA supply (idd
+568.67 uA), and Gm1 agrees with the sparse solver's to 0.2 ppm. Each bench of int1 therefore sets
+`option rshunt=1e12` beside `option klu`, with the reason in a comment. No element is added to a cell.
+
+With the outputs free (swing, cmstep) the operating point still went through gmin stepping with the shunt (379
+iterations at tt for cmstep), because the differential mode is an integrator. Those benches give the outputs a
+node set at vcm, which ngspice releases before the final solution. The cmstep operating point at tt then converged
+in 23 iterations, and swing's three operating points at tt in 72 with the same figures to four digits.
+
+The op bench at every corner, without and with the shunt, on the same netlists (design-study runs on the cells of
+the first centring pass, which has the first drawing's wiring, three runs at a time with one thread each) took the
+times in the following table.
+
+| corner | KLU alone | KLU with the shunt |
+|---|---|---|
+| tt | not run | 15.3 s, 84 iterations |
+| ss_1v62 | not run | 14.9 s, 84 iterations |
+| ss_cold | not run | 15.0 s, 85 iterations |
+| ss_hot | not run | 15.2 s, 80 iterations |
+| ff_cold | no operating point after 20 min of CPU (dynamic gmin, true gmin and source stepping failed, then pseudo-transient) | 15.5 s, 88 iterations |
+| ff_hot_1v62 | 91.0 s, 630 iterations, dynamic gmin stepping | 14.4 s, 78 iterations |
+| sf | no operating point after 20 min of CPU (as ff_cold) | 14.3 s, 80 iterations |
+| fs | no operating point after 20 min of CPU (as ff_cold) | 16.4 s, 86 iterations |
+
+Each time holds the four operating points of the bench and about 6 s of model and netlist loading. The runs without
+the shunt at ff_cold, sf and fs were stopped, and those at the other four corners were not started. With the shunt
+and the node sets, the logs of the op and swing benches at all eight corners, of trim_tt at tt, and of cmstep at all
+eight corners on the capacitance-only extraction and at tt with wire resistance, show no gmin or source stepping
+(design-study runs on the cells of commit 8d56c1a).
+
+### 17.4 Centring
+
+The schematic sizing sees neither the cell's own output capacitance nor the wiring, so `cirquil centre` closes the
+sizing on the extraction (architecture, section 3.8). It reads the op runs of int1 at every corner and the trim_tt
+run at tt, and the bank and copy ratio of the sizing.toml that built them, and writes the unit's side, the fixed
+units on each output and DAC1's copy ratio into specs/reference.centring.toml, with the run it came from and the
+figures it used. `cirquil size` reads that file when it is present.
+
+The step works as follows. The target C_d is Gm1/(2 pi f_u) with Gm1 of the op run at tt. The cell's own C_d is the
+trim_tt run's C_d at code 0 less the drawn bank's code 0, (fixed/2 + 2) units. The trim's share is the measured step
+per code, (C_d at code 31 - C_d at code 0)/31, over the drawn half unit. The new unit moves C_d by 0.0248 of the
+target per code, and the fixed units are the whole number that puts the target at code 12, where the bank's line
+crosses 1.0 of C_d. The copy ratio is scaled by 2 a1/b1 over the sum of the least and greatest I_FS/(Gm1 V_FS) of
+the op runs, so both ends of the corners' spread lie equally far from a1/b1. The step fails when the spread is wider
+than +-3 %, when the trim's share lies outside 0.8 to 1.1 of the drawn step, or when no fixed unit fits.
+
+The passes are given in the following table. Pass 1 ran on the first drawing, passes 2 and 3 on the drawing with the
+shortened wiring of section 17.2. Each pass's runs were made on the bank and copy ratio of the pass before.
+
+| pass | runs on | Gm1 at tt | C_d code 0, code 31 | cell's own C_d | code at tt | unit | fixed units | copy ratio | code predicted |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | commit d390673 | 140.43 uS | 6.2657, 11.489 pF | 1.5046 pF | 0.02 | 12.385 um, 0.31425 pF | 14 | 2.1920 | 12.44 |
+| 2 | commit 9933c85, bank of pass 1 | 147.32 uS | 4.2369, 9.0797 pF | 1.4087 pF | 14.98 | 12.67 um, 0.3287 pF | 16 | 2.2802 | 11.51 |
+| 3 | commit 9933c85, bank of pass 2 | 147.49 uS | 4.7267, 9.7902 pF | 1.4397 pF | 11.37 | 12.68 um, 0.32922 pF | 15 | 2.2849 | 12.33 |
+| result | commit 8d56c1a, bank of pass 3 | 147.49 uS | 4.5606, 9.6331 pF | | 12.37 | | | | |
+
+On the same drawing the code moved from its prediction by 0.74 codes after pass 1 (13.18 on the first drawing's
+wiring), by 0.14 after pass 2 and by 0.04 after pass 3. The shorter wiring between passes 1 and 2 raised Gm1 from
+141.54 to 147.32 uS (+4.1 %, with the CMFB of section 13 in both) and so moved the code from 13.40 to 14.98. The
+centring took three passes. The figures of int1 at tt centred at commit 8d56c1a (trim_tt and op runs of section 6) are
+given in the following table.
+
+| figure | value |
+|---|---|
+| Gm1 (held outputs) | 147.49 uS |
+| target C_d, Gm1/(2 pi f_u) | 6.5844 pF |
+| C_d at code 0 and code 31 | 4.5606 and 9.6331 pF (0.6926 and 1.4630 of the target) |
+| code at tt | 12.37 (the bench rounds to 12), against the nominal 12 |
+| C_d and f_u at code 12 | 6.5566 pF, 3.580 MHz |
+| step | 0.16363 pF a code, 0.02485 of the target |
+| I_FS/(Gm1 V_FS) | -2.63 % (ss_cold) to +2.59 % (ff_hot_1v62) of a1/b1 |
+
+`cirquil centring` reads the trim_tt run at tt and signoff's op runs at every corner from build/ci and requires the
+code at tt within two codes of the nominal code 12, the step at most 0.025 of the target C_d, the bench's own code
+equal to the rounded code of its figures, and I_FS/(Gm1 V_FS) within 3 % of a1/b1 at every corner. .ci/run runs
+trim_tt at tt and then this check, so a stale centring file fails CI. The centring's own model of C_d agrees with
+the run at code 0. The bank's 15 fixed and 2 floating units give (7.5 + 2) x 0.32922 = 3.1276 pF of C_d, and the
+cell's own 1.4397 pF, taken from the runs of pass 3, brings that to 4.567 pF against the 4.5606 pF of the trim_tt
+run, 0.14 % apart.
 
 ## 18 Open items
 
 The rows of the specification (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield) need their benches on int1, which
-are not built, so the run ends SIGNOFF OPEN. The stretch row idd is met at every corner (485 to 676 uA against
-800 uA, section 6), and the stretch row area is missed (148,046 um2 against 40,000 um2, section 16.3).
+are not built, so the run ends SIGNOFF OPEN. The stretch row idd is met at every corner (507 to 717 uA against
+800 uA, section 6), and the stretch row area is missed (155,833 um2 against 40,000 um2, section 16.3).
 signoff/pending lists every open item.
 
-Extraction with wire resistance moves int1 in two ways that its sizing does not yet follow (section 17). Gm1
-falls by 7 %, so DAC1's full scale lies 3.9 to 5.9 % above a1/b1 at seven corners (section 14.4, listed under
-cirquil:miss). The cell's own output capacitance and the lower Gm1 put the trim code at tt at 0, which leaves the
-hot corners no code below it (section 17.3). The remedies are to set DAC1's copy ratio and to centre the bank on
-int1 as extracted with wire resistance, and to lower the wiring resistance of the degeneration and load resistors.
+The bank and DAC1's copy ratio are centred on int1 as extracted with wire resistance (section 17.4). The code at tt
+is 12.37 of 31 and the full scale lies within -2.63 to +2.59 % of a1/b1. The full scale keeps only 0.4 % of its 3 %,
+because DAC1's copy of IREF falls 4.7 % at ss_cold against tt (section 14.4). The wiring in series with R_deg now
+costs 2.47 % of Gm1, against 6.97 % before (section 17.2), and the load paths differ by 4.9 Ohm, which gives an
+output current of -120 nA at zero input.
 
 DAC1 has one further weak point. The steering moves the current about 0.75 ns after the input edge (section 14.5),
-which adds to the loop's excess delay. bias1 feeds DAC1 1.6 % less than its copy ratio sets at tt.
+which adds to the loop's excess delay. bias1 and the wiring feed DAC1 1.2 % less than its copy ratio sets at tt
+(22.565 against 22.849 uA), which the centring takes into the copy ratio.
 
 The summing node is shielded on its lines and, in int1_gm, between grounded columns. Its columns over the device
 rows have no grounded met1 below them, and in dac1 and bank1 no grounded neighbours (section 16.2, pending row
@@ -942,7 +1111,9 @@ V_FS = 0.25 V gave 74.0 dB at ff_hot_1v62 (24.94 nV/rtHz, CI run of commit 3af83
 second release asks for 70 dB of peak SNDR from the whole loop, so the noise of integrator 1 will need to fall (a
 higher Gm1) before that row can be met.
 
-The margins of section 12 are short or thin in three places. The CMFB pairs M10 and M13 at ff_hot_1v62 with the
-disturbance pulled fall 0.2 mV short with DAC1 in place (listed under cirquil:miss), the pair at ss_hot with
-full-scale input keeps 1 mV, and the steered tail M5c at fs keeps 7 mV. The tests run on the schematic netlists,
-so the extracted cell and mismatch can take more away.
+The margins of section 12 are short or thin in three places. At ff_hot_1v62 with the disturbance pulled, the
+cascodes M1c and M2c fall 1.1 mV short at full-scale input and the CMFB pairs M10 and M13 less than 0.1 mV short,
+and the cascode gate window there is closed by 1 mV (listed under cirquil:miss). The pair at ss_hot with full-scale
+input keeps 2 mV, and the steered tail M5c at fs keeps 8 mV. The tests run on the schematic netlists, so the
+extracted cell and mismatch can take more away. The CMFB's Y-to-tail ratio of 3 that the centred bank needs raises
+the common mode's rest level under the pushed disturbance to 63 to 94 mV above vcm (section 12).
