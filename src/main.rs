@@ -5,7 +5,7 @@
 use cirquil::cells::draw::{self, Drawn};
 use cirquil::cells::{bank1, bias1, dac1, int1, int1_gm, lef, Cell};
 use cirquil::layout::gds;
-use cirquil::checks::{centring, fullscale, misses, prediction, saturation, targets};
+use cirquil::checks::{centring, convergence, fullscale, misses, prediction, saturation, targets};
 use cirquil::loopfilter::{behaviour, coefficients};
 use cirquil::gmid::{self, grid};
 use cirquil::sizing;
@@ -49,6 +49,9 @@ const USAGE: &str = "usage:
   cirquil centring [--runs DIR]            require the code at tt within 2 codes of the nominal code, a
          [--sizing FILE]                   step of at most 0.025 of C_d (trim_tt at tt) and I_FS/(Gm1 V_FS)
                                            within 3 % of a1/b1 at every corner (op) from the runs in DIR
+  cirquil convergence [--runs DIR]         require every operating point of the op, swing and cmstep runs at
+                                           every corner and of the trim_tt run at tt in DIR (build/ci) to
+                                           converge without gmin or source stepping
   cirquil help                             this text";
 
 // ----------------------------------------------------------------------------
@@ -432,6 +435,25 @@ fn check_centring(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+// [--runs DIR]
+fn check_convergence(args: &[String]) -> Result<(), String> {
+    let (runs, _) = runs_and_sizing(args)?;
+    let corners = corners::load(Path::new(sizing::LIMITS))?;
+    let mut logs = Vec::new();
+    for bench in ["op", "swing", "cmstep"] {
+        for corner in &corners {
+            logs.push(runs.join(format!("{}_{}", bench, corner.name)).join("run.log"));
+        }
+    }
+    logs.push(runs.join(format!("{}_{}", centring::BENCH, centring::CORNER)).join("run.log"));
+    let found: Vec<String> = logs.iter().flat_map(|log| convergence::read(log)).collect();
+    if !found.is_empty() {
+        return Err(format!("convergence check failed:\n{}", found.join("\n")));
+    }
+    println!("convergence PASS: {} logs of int1's benches, every operating point without gmin or source stepping", logs.len());
+    Ok(())
+}
+
 // SPEC [--out DIR]
 fn spec_arguments(command: &str, args: &[String]) -> Result<(PathBuf, Option<PathBuf>), String> {
     let mut spec_path = None;
@@ -610,6 +632,7 @@ fn run(args: &[String]) -> Result<(), String> {
         Some("fullscale") => check_fullscale(&args[1..]),
         Some("centre") => run_centre(&args[1..]),
         Some("centring") => check_centring(&args[1..]),
+        Some("convergence") => check_convergence(&args[1..]),
         Some("gmid") => run_gmid(&args[1..]),
         Some("gmid-at") => gmid_at(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {

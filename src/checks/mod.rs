@@ -4,6 +4,7 @@
 
 pub mod cases;
 pub mod centring;
+pub mod convergence;
 pub mod fullscale;
 pub mod misses;
 pub mod prediction;

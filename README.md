@@ -183,6 +183,7 @@ point with DAC1 at word 0, on the built schematic netlists, with the corners rea
 | tests/swing.rs (DAC1 cases) | `make test` | DAC1's sinks and steering switches saturated at words +1, 0 and -1 with both outputs at the lowest and at the highest level of the swing cases, every corner; its bias devices once a corner; the room below and above VSW |
 | tests/dac1.rs | `make test` | the level table traced through the committed and the built dac1 netlist (dac_a = 1 steers unit A to outn, dac_b = 1 unit B), and the full-scale bench's V_FS |
 | `cirquil fullscale` | .ci/run | DAC1's sign and I_FS/(Gm1 V_FS) within 3 % of its reference at every corner, on the dac1_fs runs with the hand calculation at tt |
+| `cirquil convergence` | .ci/run | every operating point of the op, swing and cmstep runs at every corner and of the trim_tt run at tt converges without gmin or source stepping (no such note of ngspice in the run's log, which must show a finished analysis) |
 | `cirquil centring` | .ci/run | the code at tt within two codes of 12 and the step at most 0.025 of C_d (trim_tt at tt), and I_FS/(Gm1 V_FS) within 3 % of a1/b1 at every corner on int1's op runs from signoff run |
 | tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
 | tests/hd3_check.py | .ci/run | HD3 recomputed with numpy from the gm_hd3 bench's window, within 1 dB |
