@@ -485,9 +485,10 @@ The findings and their coverage are given in the following table.
        since commit d390673 (a shunt of 1e12 Ohm with KLU, and node sets at vcm where the outputs are free,
        datasheet section 17.3). On the same netlists the op bench takes 14.3 to 16.4 s a corner with the shunt,
        where without it the run at ff_hot_1v62 took 91 s and those at ff_cold, sf and fs found no operating point
-       in 20 minutes of CPU. .ci/run prints its stage times, and the whole CI is measured on two cores under
-       ``env -i`` with an empty HOME (the closing note of the issue that closed this finding gives the figures).
-       The short hd3 bench comes with the hd3 bench of int1, not built yet.
+       in 20 minutes of CPU. .ci/run prints its stage times. The CI run of commit ba5c478 on a clean clone, on
+       two cores under ``env -i`` with an empty HOME, took 678 s in all, of which ``signoff run`` took 125 s
+       (drc, lvs, pex, lef, the op bench at eight corners and the fault). The short hd3 bench comes with the hd3
+       bench of int1, not built yet.
    * - F3
      - Centring that changes only the fixed units keeps the step at 0.168 pF of C_d per code while C_d at tt falls
        to 6.27 pF, 2.7 % of C_d at tt and 3.3 % at code 5, past the plan's 0.025.

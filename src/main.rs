@@ -314,7 +314,7 @@ fn check_fullscale(args: &[String]) -> Result<(), String> {
         points.push(point);
     }
     let worst = fullscale::worst(&points, a1_over_b1).ok_or("full-scale check: no corners")?;
-    println!("worst {:+.2} % at {} against a1/b1 = {} within {} %", worst.error(a1_over_b1) * 100.0, worst.corner, a1_over_b1, fullscale::TOLERANCE * 100.0);
+    println!("worst {:+.2} % at {} against the reference {:.5} within {} %", worst.error(a1_over_b1) * 100.0, worst.corner, a1_over_b1, fullscale::TOLERANCE * 100.0);
     // int1 feeds DAC1 through its bias split, so the hand figure from the
     // bench's IREF holds for the dac1_fs bench alone.
     if bench == fullscale::BENCHES[0] {

@@ -570,7 +570,10 @@ following table, each figure made by `signoff sim` in a design-study run on the 
 Code 0 leaves the least capacitance to vss and gives the most overshoot, 7.60 % at ss_cold, against the 10 % of the
 second review's case 2 and the target of `cirquil targets`. At code 31 the largest value of the common mode after the
 step is its value at the end of the window (1.9 us), so the overshoot is 0; at tt the window's largest sample lies
-0.001 mV under the value interpolated at its end, which prints as -0.0097 %.
+0.001 mV under the value interpolated at its end, which prints as -0.0097 %. On int1 extracted with wire resistance
+the same bench at tt (design-study run on the cells of commit 8d56c1a, 15 minutes of ngspice for the two transients,
+its operating point without gmin stepping) gives 5.71 % at code 0 and 0 at code 31, against 5.60 % and -0.0097 %
+with capacitances only.
 
 Centring takes the code-0 load on each output from 24 units (8.16 pF) with about 3 pF of the cell's own to 15 units
 with about 2.9 pF (twice the cell's own C_d of section 17.4, taken as grounded), that is from about 11.2 to 7.8 pF.
