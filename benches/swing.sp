@@ -62,7 +62,7 @@ set num_threads=1
 * first 100 iterations and every operating point fell back on gmin
 * stepping. A shunt of 1e12 Ohm from every node to ground gives each node
 * a diagonal of its own; the operating point then converges directly in
-* about 20 iterations, and the shunts draw some 30 nA from a 568 uA supply.
+* about 20 iterations, and the shunts draw some 30 nA of the supply current.
 option klu
 option rshunt=1e12
 

@@ -44,8 +44,9 @@ const USAGE: &str = "usage:
                                            in DIR (build/ci), misses listed in signoff/pending, and
                                            for dac1_fs compare the tt figure with IREF times the copy ratio
   cirquil centre SPEC [--runs DIR]         centre the bank and DAC1's copy ratio on int1 as extracted from
-         [--sizing FILE] --run TEXT        the op and trim_tt runs at tt in DIR (build/ci) and write
-                                           SPEC-NAME.centring.toml beside SPEC, naming the run TEXT
+         [--sizing FILE] --run TEXT        the op runs at every corner and the trim_tt run at tt in DIR
+                                           (build/ci) and write SPEC-NAME.centring.toml beside SPEC,
+                                           naming the runs TEXT
   cirquil centring [--runs DIR]            require the code at tt within 2 codes of the nominal code, a
          [--sizing FILE]                   step of at most 0.025 of C_d (trim_tt at tt) and I_FS/(Gm1 V_FS)
                                            within 3 % of a1/b1 at every corner (op) from the runs in DIR
@@ -298,14 +299,13 @@ fn check_fullscale(args: &[String]) -> Result<(), String> {
     let mut errors = Vec::new();
     println!("{} runs", bench);
     println!("{:<12} {:>8} {:>8} {:>9} {:>8} {:>6} {:>6}", "corner", "Gm1 uS", "I_FS uA", "ratio", "error %", "+1", "-1");
-    for corner in &corners {
-        let point = fullscale::read(&runs, &bench, &corner.name)?;
+    for point in fullscale::read_all(&runs, &bench, &corners)? {
         println!(
             "{:<12} {:>8.2} {:>8.3} {:>9.5} {:>+8.2} {:>6} {:>6}",
             point.corner, point.gm1_us, point.ifs_ua, point.ratio, point.error(a1_over_b1) * 100.0, point.sign_plus, point.sign_minus
         );
         let found = fullscale::faults(&point, a1_over_b1);
-        let case = format!("fullscale_{}_{}", bench, corner.name);
+        let case = format!("fullscale_{}_{}", bench, point.corner);
         match misses::judge(&listed, &case, found.is_empty(), &found.join("; ")) {
             Ok(misses::Verdict::KnownMiss) => println!("known miss {}: {}", case, found.join("; ")),
             Ok(misses::Verdict::Passed) => {}
@@ -357,12 +357,10 @@ fn run_centre(args: &[String]) -> Result<(), String> {
     let (runs, sizing_path) = runs_and_sizing(&rest)?;
     let sizes = sizing::sizes::load(&sizing_path)?;
     let bank = sizes.bank()?;
-    let op = fullscale::read(&runs, "op", centring::CORNER)?;
+    let points = fullscale::read_all(&runs, "op", &corners::load(Path::new(sizing::LIMITS))?)?;
+    let op = points.iter().find(|p| p.corner == centring::CORNER).ok_or("centre needs the op run at tt")?;
     let trim = centring::read(&runs)?;
-    let mut ratios = Vec::new();
-    for corner in corners::load(Path::new(sizing::LIMITS))? {
-        ratios.push((corner.name.clone(), fullscale::read(&runs, "op", &corner.name)?.ratio));
-    }
+    let ratios: Vec<(String, f64)> = points.iter().map(|p| (p.corner.clone(), p.ratio)).collect();
     let (least, greatest) = sizing::centring::spread(&ratios)?;
     let drawn = sizing::centring::Drawn {
         unit_pf: bank.unit_pf,
@@ -419,12 +417,10 @@ fn check_centring(args: &[String]) -> Result<(), String> {
     );
     errors.extend(centring::faults(&trim, sizes.f_u_hz));
 
-    let mut points = Vec::new();
-    for corner in &corners {
-        let point = fullscale::read(&runs, "op", &corner.name)?;
+    let points = fullscale::read_all(&runs, "op", &corners)?;
+    for point in &points {
         println!("op {:<12} Gm1 {:>8.2} uS, I_FS {:>8.3} uA, I_FS/(Gm1 V_FS) {:.5} ({:+.2} %)", point.corner, point.gm1_us, point.ifs_ua, point.ratio, point.error(a1_over_b1) * 100.0);
-        errors.extend(fullscale::faults(&point, a1_over_b1));
-        points.push(point);
+        errors.extend(fullscale::faults(point, a1_over_b1));
     }
     let worst = fullscale::worst(&points, a1_over_b1).ok_or("centring check: no corners")?;
     println!("worst full scale {:+.2} % at {}", worst.error(a1_over_b1) * 100.0, worst.corner);

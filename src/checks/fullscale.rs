@@ -3,6 +3,7 @@
 // ============================================================================
 
 use super::prediction::{parse_run, read_run, Run};
+use crate::corners::Corner;
 use std::path::Path;
 
 // int1_gm with DAC1 beside it, or int1 whole through the op bench
@@ -43,6 +44,11 @@ impl Point {
 
 pub fn read(runs: &Path, bench: &str, corner: &str) -> Result<Point, String> {
     Point::from_run(&read_run(runs, bench, corner)?, corner)
+}
+
+// The bench's point at every corner, in the corners' order
+pub fn read_all(runs: &Path, bench: &str, corners: &[Corner]) -> Result<Vec<Point>, String> {
+    corners.iter().map(|corner| read(runs, bench, &corner.name)).collect()
 }
 
 pub fn parse(text: &str, bench: &str, corner: &str) -> Result<Point, String> {

@@ -4,6 +4,7 @@
 
 use super::bank::Mim;
 use crate::banner::banner;
+use crate::checks::fullscale::TOLERANCE as FULL_SCALE_TOLERANCE;
 use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
@@ -19,8 +20,6 @@ pub const CODE31_RATIO: f64   = 1.47;
 pub const CODES: u32          = 31;
 pub const FLOATING_UNITS: u32 = 2;
 pub const STEP_LIMIT: f64     = 0.025;
-// I_FS/(Gm1 V_FS) against a1/b1 at every corner
-pub const FULL_SCALE_TOLERANCE: f64 = 0.03;
 
 // Share of the drawn step that the trim really moves C_d by, as the runs
 // give it; outside this the trim does not act as drawn.
