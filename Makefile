@@ -101,7 +101,7 @@ gmid-check: $(CIRQUIL) python
 test: all python coefficient-check loop gmid-check
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py \
-	  tests/test_noise_check.py tests/test_hd3_check.py
+	  tests/test_noise_check.py tests/test_hd3_check.py tests/test_coupling.py
 
 signoff: all
 	signoff run signoff/int1.toml
