@@ -9,7 +9,7 @@ use super::floorplan::{
 use super::{ports, Cell, Device, DeviceKind, Direction, Row, Slot, Well};
 use crate::layout::mosrow::SD_WIDTH;
 use crate::layout::resrow::SEGMENT_PITCH;
-use crate::layout::rules::RES_HEAD;
+use crate::layout::rules::{GRID, RES_HEAD};
 use crate::sizing::sizes::{FetSize, Sizes};
 
 // ----------------------------------------------------------------------------
@@ -31,6 +31,19 @@ fn nfet(group: &str, name: &str, nets: [&str; 3], size: &FetSize) -> Device {
 
 fn pfet(group: &str, name: &str, nets: [&str; 3], size: &FetSize) -> Device {
     fet(DeviceKind::Pfet, group, name, nets, W_P, size.l_nm, size.fingers)
+}
+
+// An odd finger count can't split into equal halves about the row's centre,
+// so the pair is drawn with one finger more at the same total width, on the
+// 5 nm grid. M1 and M2 then share their gate centroid exactly.
+fn even_fingers(w_nm: i64, fingers: u32) -> (i64, u32) {
+    if fingers % 2 == 0 {
+        return (w_nm, fingers);
+    }
+    let even = fingers + 1;
+    let total = w_nm * fingers as i64;
+    let w = (2 * total + even as i64 * GRID).div_euclid(2 * even as i64 * GRID) * GRID;
+    (w, even)
 }
 
 // ----------------------------------------------------------------------------
@@ -110,9 +123,11 @@ pub fn cell(sizes: &Sizes) -> Cell {
     let load = "Degenerated pfet loads and their bias";
     let feed = "Cascode gate feed and its replica";
     let cmfb = "CMFB with degenerated pairs, node Y and its source";
+    let (w_pair, pair_fingers) = even_fingers(W_N, f("pair").fingers);
+    let l_pair = f("pair").l_nm;
     let mut devices = vec![
-        nfet(pair, "M1", ["nd1", "inp", "ns1"], f("pair")),
-        nfet(pair, "M2", ["nd2", "inn", "ns2"], f("pair")),
+        fet(DeviceKind::Nfet, pair, "M1", ["nd1", "inp", "ns1"], w_pair, l_pair, pair_fingers),
+        fet(DeviceKind::Nfet, pair, "M2", ["nd2", "inn", "ns2"], w_pair, l_pair, pair_fingers),
         nfet(pair, "M1c", ["outp", "ncas", "nd1"], f("cascode")),
         nfet(pair, "M2c", ["outn", "ncas", "nd2"], f("cascode")),
     ];
@@ -160,19 +175,18 @@ pub fn cell(sizes: &Sizes) -> Cell {
 
     // Pair rows alternate M1-M2-M2-M1 and M2-M1-M1-M2, each with a dummy
     // finger at both ends on the drain the row ends with.
-    let l_pair = f("pair").l_nm;
-    let count = rows_needed(2 * f("pair").fingers, l_pair, span);
-    let pair_rows: Vec<Row> = shares(f("pair").fingers, count)
+    let count = rows_needed(2 * pair_fingers, l_pair, span);
+    let pair_rows: Vec<Row> = shares(pair_fingers, count)
         .into_iter()
         .enumerate()
         .map(|(k, fingers)| {
             let (outer, inner, end) = if k % 2 == 0 { ("M1", "M2", "MD1") } else { ("M2", "M1", "MD2") };
-            mos_row(n, l_pair, with_ends(end, symmetric(&[(outer, fingers), (inner, fingers)], &[])))
+            Row::Mos { w_nm: w_pair, l_nm: l_pair, islands: with_ends(end, symmetric(&[(outer, fingers), (inner, fingers)], &[])) }
         })
         .collect();
-    devices.push(dummy(DeviceKind::Nfet, "MD1", "nd1", W_N, l_pair, 2 * count.div_ceil(2) as u32));
+    devices.push(dummy(DeviceKind::Nfet, "MD1", "nd1", w_pair, l_pair, 2 * count.div_ceil(2) as u32));
     if count > 1 {
-        devices.push(dummy(DeviceKind::Nfet, "MD2", "nd2", W_N, l_pair, 2 * (count / 2) as u32));
+        devices.push(dummy(DeviceKind::Nfet, "MD2", "nd2", w_pair, l_pair, 2 * (count / 2) as u32));
     }
 
     // Cascodes, with their replica between the halves when L allows
@@ -318,6 +332,20 @@ mod tests {
         assert_eq!(nets(&cell, "M21"), ["ncas", "nfd", "vdd", "vdd"]);
         assert_eq!(cell.device("M3").unwrap().fingers, 192);
         assert!(cell.shelves.iter().flatten().all(|g| g.side_by_side || g.rows.len() <= ROWS_PER_RING));
+    }
+
+    #[test]
+    fn pair_fingers_are_even_at_the_same_width() {
+        assert_eq!(even_fingers(5000, 29), (4835, 30));
+        assert_eq!(even_fingers(5000, 28), (5000, 28));
+        assert_eq!(even_fingers(5000, 1), (2500, 2));
+        let cell = cell(&reference());
+        let sized = reference().fet("pair").fingers as i64 * W_N;
+        for name in ["M1", "M2"] {
+            let device = cell.device(name).unwrap();
+            assert_eq!(device.fingers % 2, 0);
+            assert!((device.w_nm * device.fingers as i64 - sized).abs() * 200 <= sized, "{} drawn {} x {} nm against {} nm", name, device.fingers, device.w_nm, sized);
+        }
     }
 
     #[test]
