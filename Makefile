@@ -13,7 +13,7 @@ COEFFS  := $(BUILD)/reference/coefficients.toml
 SIZING  := $(BUILD)/reference/sizing.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all tool python views coefficients coefficient-check loop size gmid gmid-check test signoff clean
+.PHONY: all tool python views coefficients coefficient-check loop size gmid gmid-check layout-check test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -95,10 +95,19 @@ gmid-check: $(CIRQUIL) python
 	$(PYTHON) tests/gmid_check.py tables/sky130A
 
 # ----------------------------------------------------------------------------
+# Layout check
+# ----------------------------------------------------------------------------
+
+# Rings, centroids and the summing node's shield of the drawn int1. The
+# build is not a prerequisite, so a fault's copy is judged as it was built.
+layout-check:
+	$(PYTHON) tests/layout_check.py $(BUILD)/int1/int1.gds
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: all python coefficient-check loop gmid-check
+test: all python coefficient-check loop gmid-check layout-check
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py \
 	  tests/test_noise_check.py tests/test_hd3_check.py tests/test_coupling.py
