@@ -47,7 +47,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 	$(PYTHON) -m pip --version >/dev/null 2>&1 || { rm -rf $(VENV) && python3 -m venv $(VENV); }
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r tests/requirements.txt
 endif
-	$(PYTHON) -c 'import numpy, scipy, sympy'
+	$(PYTHON) -c 'import numpy, scipy, sympy, klayout.db'
 
 # ----------------------------------------------------------------------------
 # Loop
@@ -101,7 +101,7 @@ gmid-check: $(CIRQUIL) python
 test: all python coefficient-check loop gmid-check
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest -v tests/test_coefficients_check.py tests/test_gmid_check.py \
-	  tests/test_noise_check.py tests/test_hd3_check.py
+	  tests/test_noise_check.py tests/test_hd3_check.py tests/test_layout_check.py
 
 signoff: all
 	signoff run signoff/int1.toml
