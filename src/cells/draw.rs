@@ -114,7 +114,7 @@ fn draw_row(cell: &Cell, row: &Row, well: Well) -> Result<Block, String> {
                 }
                 grid.push(row);
             }
-            mim_array(*side_nm, &grid)
+            mim_array(*side_nm, &grid, &cell.shielded)
         }
     }
 }
