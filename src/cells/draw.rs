@@ -2,15 +2,16 @@
 // cells/draw.rs -- floorplan of a cell struct into one flat layout
 // ============================================================================
 
-use super::{Cell, Group, Row, Slot, Well};
+use super::{Cell, Direction, Group, Row, Slot, Well};
 use crate::layout::block::{Block, Terminal, RING_CLEARANCE};
-use crate::layout::layers::{CAPM, MET1, PR_BOUNDARY};
+use crate::layout::layers::{CAPM, MET1, PR_BOUNDARY, VIA1};
 use crate::layout::mosrow::{mos_row, Island, MosKind, MosRow};
 use crate::layout::mim::mim_array;
 use crate::layout::resrow::{res_row, ResRow};
 use crate::layout::ring::{tap_ring, TapKind, RING_WIDTH};
-use crate::layout::route::{route, Routing};
-use crate::layout::rules::{IMPLANT_ENCLOSE_DIFF, IMPLANT_SPACE};
+use crate::layout::route::{route, Routing, COLUMN_PITCH, COLUMN_WIDTH};
+use crate::layout::rules::{IMPLANT_ENCLOSE_DIFF, IMPLANT_SPACE, MET1_WIDE_SPACE};
+use crate::layout::underlay::{underlay, Metal};
 use crate::layout::{Layout, Rect};
 
 // Rows stacked in one ring keep the widest same-kind gap (rpm.2), and rings
@@ -174,6 +175,23 @@ fn clear_of_capacitors(cell: &str, terminals: Vec<Terminal>, layout: &Layout) ->
     Ok(kept)
 }
 
+// Met1 of the placed blocks with its net where known: a ring's met1 is on
+// the ring's net, and a row's on the net of the strap that it touches.
+fn block_metal(blocks: &[Block], ground: &str) -> Vec<Metal> {
+    let mut metal = Vec::new();
+    for block in blocks {
+        let ring = block.layout.name.ends_with("_ring");
+        for shape in block.layout.shapes.iter().filter(|s| s.layer == MET1) {
+            let net = match ring {
+                true => block.terminals.first(),
+                false => block.terminals.iter().find(|t| t.rect.touches(&shape.rect)),
+            };
+            metal.push(Metal { rect: shape.rect, grounded: net.is_some_and(|t| t.net == ground) });
+        }
+    }
+    metal
+}
+
 // Shelves are stacked from the bottom up, and the groups of a shelf stand
 // side by side from the left.
 pub fn draw(cell: &Cell) -> Result<Drawn, String> {
@@ -216,10 +234,27 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     layout.append(&routing.layout, 0, 0);
 
     // The shield's plane is tied to the outer ring by met1 up both sides.
+    // Below the columns of the shielded nets grounded met1 fills every
+    // stretch that other nets' met1 leaves free. It stops the wide spacing
+    // short of the plane: Magic's met1.3a asks that spacing between pieces
+    // attached to the plane.
     if let Some(shield) = &routing.shield {
+        let ground = cell.ports.iter().find(|p| p.direction == Direction::Ground).map_or("vss", |p| p.name.as_str());
+        let mut metal = block_metal(&placed, ground);
+        metal.push(Metal { rect: shield.plane, grounded: true });
         let ring = outline.grown(-OUTER_IMPLANT);
         for x0 in [ring.x0, ring.x1 - RING_WIDTH] {
-            layout.rect(MET1, Rect::new(x0, ring.y1 - RING_WIDTH, x0 + RING_WIDTH, shield.plane.y0 + RING_WIDTH));
+            let tie = Rect::new(x0, ring.y1 - RING_WIDTH, x0 + RING_WIDTH, shield.plane.y0 + RING_WIDTH);
+            layout.rect(MET1, tie);
+            metal.push(Metal { rect: tie, grounded: true });
+        }
+        let bands: Vec<Rect> = shield.columns.iter().map(|c| Rect::new(c.x0 - COLUMN_PITCH, c.y0, c.x1 + COLUMN_PITCH, shield.plane.y0 - MET1_WIDE_SPACE)).collect();
+        let fill = underlay(&bands, COLUMN_WIDTH / 2, &metal, &shield.sides);
+        for piece in &fill.pieces {
+            layout.rect(MET1, *piece);
+        }
+        for via in &fill.vias {
+            layout.rect(VIA1, *via);
         }
     }
 

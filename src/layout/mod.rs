@@ -12,6 +12,7 @@ pub mod resrow;
 pub mod ring;
 pub mod route;
 pub mod rules;
+pub mod underlay;
 
 // ----------------------------------------------------------------------------
 // Geometry in nanometres

@@ -48,13 +48,16 @@ pub struct Drop {
 }
 
 // Lines of the shielded nets and the grounded lines between them, bottom
-// to top, and the met1 plane below them
+// to top, the met1 plane below them, and the met2 columns of the shielded
+// nets with the grounded columns beside them
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Shield {
     pub lines: BTreeMap<String, Rect>,
     pub guards: Vec<Rect>,
     pub hops: Vec<Rect>,
     pub plane: Rect,
+    pub columns: Vec<Rect>,
+    pub sides: Vec<Rect>,
 }
 
 impl Shield {
@@ -64,6 +67,8 @@ impl Shield {
             guards: self.guards.iter().map(|r| r.moved(dx, dy)).collect(),
             hops: self.hops.iter().map(|r| r.moved(dx, dy)).collect(),
             plane: self.plane.moved(dx, dy),
+            columns: self.columns.iter().map(|r| r.moved(dx, dy)).collect(),
+            sides: self.sides.iter().map(|r| r.moved(dx, dy)).collect(),
         }
     }
 }
@@ -279,7 +284,7 @@ pub fn route(
             routing.layout.label(MET2_PIN, net, area.x0 + LINE_WIDTH / 2, y);
             shield.lines.insert(net.clone(), rect);
             for drop in drops.iter().filter(|d| &d.net == net) {
-                column(&mut routing.layout, drop, hop_y);
+                shield.columns.push(column(&mut routing.layout, drop, hop_y));
                 let x = drop.column;
                 let hop = Rect::new(x - TRACK_WIDTH / 2, hop_y - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2);
                 routing.layout.rect(MET3, hop);
@@ -289,7 +294,9 @@ pub fn route(
                 let guard_top = shield.guards[0].y0;
                 let sides = if guard_columns { vec![x - COLUMN_PITCH, x + COLUMN_PITCH] } else { Vec::new() };
                 for side in sides {
-                    routing.layout.rect(MET2, Rect::new(side - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, side + COLUMN_WIDTH / 2, guard_top + LINE_WIDTH / 2));
+                    let rect = Rect::new(side - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, side + COLUMN_WIDTH / 2, guard_top + LINE_WIDTH / 2);
+                    routing.layout.rect(MET2, rect);
+                    shield.sides.push(rect);
                 }
             }
         }
@@ -307,12 +314,14 @@ pub fn route(
 }
 
 // via1 on the strap, the met2 column up to y, and a via2 there
-fn column(layout: &mut Layout, drop: &Drop, y: i64) {
+fn column(layout: &mut Layout, drop: &Drop, y: i64) -> Rect {
     let (_, strap_y) = drop.strap.centre();
     let x = drop.column;
+    let rect = Rect::new(x - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, x + COLUMN_WIDTH / 2, y + VIA2_SIZE / 2 + VIA2_ENCLOSE);
     layout.rect(VIA1, Rect::centred(x, strap_y, VIA1_SIZE, VIA1_SIZE));
-    layout.rect(MET2, Rect::new(x - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, x + COLUMN_WIDTH / 2, y + VIA2_SIZE / 2 + VIA2_ENCLOSE));
+    layout.rect(MET2, rect);
     layout.rect(VIA2, Rect::centred(x, y, VIA2_SIZE, VIA2_SIZE));
+    rect
 }
 
 // ----------------------------------------------------------------------------
