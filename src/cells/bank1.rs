@@ -147,7 +147,7 @@ pub fn cell(plan: &Plan) -> Cell {
         slots
     };
     let islands = vec![side_island("p"), mirrored(side_island("n"))];
-    let switches = Row::Mos { w_nm: plan.switch_w_nm, l_nm: plan.switch_l_nm, islands };
+    let switches = Row::Mos { w_nm: plan.switch_w_nm, l_nm: plan.switch_l_nm, islands, straps_nm: 0 };
     let capacitors = Row::Mim { side_nm: plan.side_nm, units: grid };
     let group = |name: &str, row: Row| Group { name: name.to_string(), well: Well::Substrate, rows: vec![row], side_by_side: false, tie: None };
 

@@ -11,7 +11,7 @@ fn device(kind: DeviceKind, name: &str, nets: [&str; 3], size: &DacFet) -> super
 }
 
 fn row(size: &DacFet, islands: Vec<Vec<super::Slot>>) -> Row {
-    Row::Mos { w_nm: size.w_nm, l_nm: size.l_nm, islands }
+    Row::Mos { w_nm: size.w_nm, l_nm: size.l_nm, islands, straps_nm: 0 }
 }
 
 fn part<'a>(sizes: &'a [DacFet], name: &str) -> &'a DacFet {

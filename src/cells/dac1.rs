@@ -7,10 +7,13 @@ use super::floorplan::{
     RING_EXTRA, ROW_EXTRA,
 };
 use super::{ports, Cell, Device, DeviceKind, Direction, Group, Row, Slot, Well};
+use crate::layout::block::VIA_MARGIN;
 use crate::layout::mosrow::SD_WIDTH;
 use crate::layout::resrow::SEGMENT_PITCH;
+use crate::layout::route::COLUMN_PITCH;
 use crate::layout::rules::{RES_HEAD, RES_WIDTH};
 use crate::sizing::sizes::{Dac1, DacFet, ResSize};
+use std::collections::BTreeSet;
 
 // ----------------------------------------------------------------------------
 // Levels
@@ -52,7 +55,7 @@ fn resistor_dummy(name: &str, l_nm: i64) -> Device {
 // ----------------------------------------------------------------------------
 
 fn row(size: &DacFet, islands: Vec<Vec<Slot>>) -> Row {
-    Row::Mos { w_nm: size.w_nm, l_nm: size.l_nm, islands }
+    Row::Mos { w_nm: size.w_nm, l_nm: size.l_nm, islands, straps_nm: 0 }
 }
 
 // A pair with a shared source: one island with the source in the middle
@@ -76,6 +79,31 @@ fn resistor_row(size: &ResSize, dummies: &[&str]) -> Row {
         segments.push(last.to_string());
     }
     Row::Res { w_nm: RES_WIDTH, l_nm: size.l_nm, segments }
+}
+
+// The steering row's straps carry outp and outn, whose columns each take
+// the columns on both sides for their grounded neighbours. The straps are
+// drawn long enough for a column of every net of the row, those two more
+// on each shielded net, and a third as many again for the columns that
+// rise through the row from the shelves below.
+fn strap_room(devices: &[Device], islands: &[Vec<Slot>]) -> i64 {
+    let mut diffusion: BTreeSet<&str> = BTreeSet::new();
+    let mut gates: BTreeSet<&str> = BTreeSet::new();
+    for slot in islands.iter().flatten() {
+        let device = devices.iter().find(|d| d.name == slot.device).expect("device of the slot");
+        diffusion.extend([device.net("d"), device.net("s")]);
+        gates.insert(device.net("g"));
+    }
+    let shielded = diffusion.iter().filter(|n| ["outp", "outn"].contains(n)).count();
+    let columns = (diffusion.len() + gates.len() + 2 * shielded) * 4 / 3;
+    columns as i64 * COLUMN_PITCH + 2 * VIA_MARGIN
+}
+
+// Net of the diffusion on the given side of a finger
+fn outer_net(devices: &[Device], slot: &Slot, left: bool) -> String {
+    let device = devices.iter().find(|d| d.name == slot.device).expect("device of the slot");
+    let terminal = if slot.flipped == left { "d" } else { "s" };
+    device.net(terminal).to_string()
 }
 
 // Rows are cut at the side of a square of the devices' estimated area.
@@ -165,11 +193,10 @@ pub fn cell(dac: &Dac1) -> Cell {
     let n = Well::Substrate;
     let p = Well::Nwell;
 
-    // Units A and B in ABBA halves round the reference and its copy, one
-    // dummy finger at each end on unit A's drain
+    // Units A and B in ABBA halves, one dummy finger at each end on unit A's
+    // drain. The ring round them holds nothing else.
     let half = |fingers: u32| (fingers / 2) as usize;
     assert!(unit.fingers >= 2, "dac1: a unit of {} finger has no common-centroid halves", unit.fingers);
-    let reference_fingers = f("reference").fingers as usize;
     let unit_row = row(
         unit,
         with_ends(
@@ -177,8 +204,6 @@ pub fn cell(dac: &Dac1) -> Cell {
             vec![
                 island("MA", half(unit.fingers)),
                 island("MB", half(unit.fingers)),
-                island("MR", reference_fingers),
-                island("MK", reference_fingers),
                 mirrored(island("MB", unit.fingers as usize - half(unit.fingers))),
                 mirrored(island("MA", unit.fingers as usize - half(unit.fingers))),
             ],
@@ -186,12 +211,27 @@ pub fn cell(dac: &Dac1) -> Cell {
     );
     let unit_rows = vec![unit_row];
 
+    // Reference diode and its copy in a ring of their own, a dummy finger
+    // on the outer diffusion at each end
+    let reference_fingers = f("reference").fingers as usize;
+    let mut reference_islands = vec![mirrored(island("MR", reference_fingers)), island("MK", reference_fingers)];
+    let ends = [outer_net(&devices, &reference_islands[0][0], true), outer_net(&devices, reference_islands[1].last().unwrap(), false)];
+    for (name, net) in [("MDR", &ends[0]), ("MDK", &ends[1])] {
+        devices.push(dummy(DeviceKind::Nfet, name, net, f("reference").w_nm, f("reference").l_nm, 1));
+    }
+    reference_islands[0].insert(0, Slot { device: "MDR".to_string(), flipped: false });
+    reference_islands[1].push(Slot { device: "MDK".to_string(), flipped: false });
+    let reference_rows = vec![row(f("reference"), reference_islands)];
+
     // Steering pairs with the replica switch between them, then the drivers
     let switch = f("switch").fingers as usize;
-    let switch_row = row(
-        f("switch"),
-        [pair("MSAp", "MSAn", switch), vec![island("MSR", f("replica_switch").fingers as usize)], pair("MSBp", "MSBn", switch)].concat(),
-    );
+    let switch_islands = [pair("MSAp", "MSAn", switch), vec![island("MSR", f("replica_switch").fingers as usize)], pair("MSBp", "MSBn", switch)].concat();
+    let switch_row = Row::Mos {
+        w_nm: f("switch").w_nm,
+        l_nm: f("switch").l_nm,
+        straps_nm: strap_room(&devices, &switch_islands),
+        islands: switch_islands,
+    };
     let drivers_n = f("driver_n").fingers as usize;
     let driver_n_row = row(f("driver_n"), [pair("MNAp", "MNAn", drivers_n), pair("MNBp", "MNBn", drivers_n)].concat());
     let drivers_p = f("driver_p").fingers as usize;
@@ -224,6 +264,7 @@ pub fn cell(dac: &Dac1) -> Cell {
         tie: tie.map(str::to_string),
     };
     let mut top = rings("units", n, unit_rows);
+    top.extend(rings("reference", n, reference_rows));
     top.push(beside("steering", n, vec![switch_row, driver_n_row], None));
     top.push(beside("drivers", p, vec![driver_p_row], Some("vsw")));
     top.push(beside("feed", p, vec![feed_row], None));
@@ -249,7 +290,7 @@ pub fn cell(dac: &Dac1) -> Cell {
         devices,
         shelves,
         shielded: vec!["outp".to_string(), "outn".to_string()],
-        guard_columns: false,
+        guard_columns: true,
         parallel: Vec::new(),
     }
 }
@@ -293,6 +334,45 @@ mod tests {
         assert_eq!(nets(&cell, "MSAn"), ["outn", "gan", "xa", "vss"]);
         assert_eq!(nets(&cell, "MPAn"), ["gan", "dac_ab", "vsw", "vsw"]);
         assert_eq!(nets(&cell, "MSR"), ["vsw", "vsw", "xr", "vss"]);
+    }
+
+    fn devices_of(group: &Group) -> Vec<&str> {
+        group.rows.iter().flat_map(|row| match row {
+            Row::Mos { islands, .. } => islands.iter().flatten().map(|s| s.device.as_str()).collect::<Vec<_>>(),
+            _ => Vec::new(),
+        }).collect()
+    }
+
+    #[test]
+    fn units_stand_alone_in_their_ring_in_common_centroid() {
+        for unit_fingers in [6, 4, 8] {
+            let mut dac = reference();
+            dac.fet.iter_mut().find(|f| f.part == "unit").unwrap().fingers = unit_fingers;
+            let cell = cell(&dac);
+            let groups: Vec<&Group> = cell.shelves.iter().flatten().filter(|g| devices_of(g).iter().any(|d| ["MA", "MB"].contains(d))).collect();
+            assert_eq!(groups.len(), 1);
+            let order = devices_of(groups[0]);
+            assert!(order.iter().all(|d| ["MA", "MB", "MDU"].contains(d)), "{:?}", order);
+            assert_eq!((order[0], order[order.len() - 1]), ("MDU", "MDU"));
+            let centroid = |name: &str| {
+                let at: Vec<usize> = order.iter().enumerate().filter(|(_, d)| **d == name).map(|(k, _)| k).collect();
+                at.iter().sum::<usize>() as f64 / at.len() as f64
+            };
+            assert_eq!(centroid("MA"), centroid("MB"));
+            assert_eq!(centroid("MA"), (order.len() - 1) as f64 / 2.0);
+        }
+    }
+
+    #[test]
+    fn reference_and_its_copy_have_a_ring_beside_the_units() {
+        let cell = cell(&reference());
+        let shelf = cell.shelves.iter().find(|shelf| shelf.iter().any(|g| g.name == "units")).unwrap();
+        let names: Vec<&str> = shelf.iter().map(|g| g.name.as_str()).collect();
+        assert_eq!(&names[..2], ["units", "reference"]);
+        let order = devices_of(&shelf[1]);
+        assert!(order.iter().all(|d| ["MR", "MK", "MDR", "MDK"].contains(d)), "{:?}", order);
+        assert_eq!((order[0], order[order.len() - 1]), ("MDR", "MDK"));
+        cell.check().unwrap();
     }
 
     #[test]

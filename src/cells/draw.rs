@@ -89,13 +89,13 @@ fn island_nets(cell: &Cell, slots: &[Slot]) -> Result<Island, String> {
 
 fn draw_row(cell: &Cell, row: &Row, well: Well) -> Result<Block, String> {
     match row {
-        Row::Mos { w_nm, l_nm, islands } => {
+        Row::Mos { w_nm, l_nm, islands, straps_nm } => {
             let kind = match well {
                 Well::Substrate => MosKind::Nfet,
                 Well::Nwell => MosKind::Pfet,
             };
             let islands = islands.iter().map(|slots| island_nets(cell, slots)).collect::<Result<Vec<_>, _>>()?;
-            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands }))
+            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands, straps_nm: *straps_nm }))
         }
         Row::Res { w_nm, l_nm, segments } => {
             let mut pairs = Vec::new();

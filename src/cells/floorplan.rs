@@ -181,9 +181,9 @@ pub fn rows_needed(fingers: u32, l_nm: i64, span: i64) -> usize {
 
 pub fn row_width(row: &Row) -> i64 {
     match row {
-        Row::Mos { l_nm, islands, .. } => {
+        Row::Mos { l_nm, islands, straps_nm, .. } => {
             let fingers: i64 = islands.iter().map(|island| island.len() as i64 * (l_nm + SD_WIDTH) + SD_WIDTH).sum();
-            fingers + (islands.len() as i64 - 1) * ISLAND_GAP
+            (fingers + (islands.len() as i64 - 1) * ISLAND_GAP).max(*straps_nm)
         }
         Row::Res { segments, .. } => segments.len() as i64 * SEGMENT_PITCH - RES_SPACE + 2 * RPM_ENCLOSE_POLY,
         Row::Mim { side_nm, units } => units.iter().map(Vec::len).max().unwrap_or(0) as i64 * crate::layout::mim::pitch(*side_nm),

@@ -56,7 +56,7 @@ fn common_l(sizes: &Sizes, parts: &[&str]) -> i64 {
 
 fn mos_row(well: Well, l_nm: i64, islands: Vec<Vec<Slot>>) -> Row {
     let w_nm = if well == Well::Nwell { W_P } else { W_N };
-    Row::Mos { w_nm, l_nm, islands }
+    Row::Mos { w_nm, l_nm, islands, straps_nm: 0 }
 }
 
 // Rows are cut at the side of a square of the estimated area, so the cell
@@ -300,6 +300,7 @@ mod tests {
     use super::*;
     use crate::cells::draw;
     use crate::cells::floorplan::ROWS_PER_RING;
+    use crate::cells::Group;
     use crate::sizing::sizes::parse;
 
     fn reference() -> Sizes {
@@ -318,6 +319,24 @@ mod tests {
         assert_eq!(nets(&cell, "M21"), ["ncas", "nfd", "vdd", "vdd"]);
         assert_eq!(cell.device("M3").unwrap().fingers, 192);
         assert!(cell.shelves.iter().flatten().all(|g| g.side_by_side || g.rows.len() <= ROWS_PER_RING));
+    }
+
+    #[test]
+    fn input_pair_has_one_ring_of_its_own() {
+        let cell = cell(&reference());
+        let holds = |group: &Group, names: &[&str]| {
+            group.rows.iter().any(|row| matches!(row, Row::Mos { islands, .. } if islands.iter().flatten().any(|s| names.contains(&s.device.as_str()))))
+        };
+        let groups: Vec<&Group> = cell.shelves.iter().flatten().filter(|g| holds(g, &["M1", "M2"])).collect();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].well, Well::Substrate);
+        for row in &groups[0].rows {
+            let Row::Mos { islands, .. } = row else { panic!("a row of another kind in the pair ring") };
+            assert!(islands.iter().flatten().all(|s| ["M1", "M2", "MD1", "MD2"].contains(&s.device.as_str())));
+            let first = islands.first().and_then(|i| i.first()).unwrap();
+            let last = islands.last().and_then(|i| i.last()).unwrap();
+            assert!(first.device.starts_with("MD") && last.device.starts_with("MD"));
+        }
     }
 
     #[test]

@@ -130,7 +130,8 @@ pub struct Slot {
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Row {
-    Mos { w_nm: i64, l_nm: i64, islands: Vec<Vec<Slot>> },
+    // straps_nm: least strap length, 0 for the row's own width
+    Mos { w_nm: i64, l_nm: i64, islands: Vec<Vec<Slot>>, straps_nm: i64 },
     Res { w_nm: i64, l_nm: i64, segments: Vec<String> },
     // MiM units by device name, rows from the bottom
     Mim { side_nm: i64, units: Vec<Vec<String>> },
@@ -213,7 +214,7 @@ impl Cell {
             for group in self.shelves.iter().flatten() {
                 for row in &group.rows {
                     let (kind_ok, size_ok, count) = match row {
-                        Row::Mos { w_nm, l_nm, islands } => {
+                        Row::Mos { w_nm, l_nm, islands, .. } => {
                             let count = islands
                                 .iter()
                                 .flatten()

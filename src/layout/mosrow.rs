@@ -24,12 +24,15 @@ pub struct Island {
     pub gate_nets: Vec<String>,
 }
 
+// Straps run the row's width, or straps_nm where that is longer, centred
+// on the row so the router finds more columns on them.
 #[derive(Clone, Debug, PartialEq)]
 pub struct MosRow {
     pub kind: MosKind,
     pub w_nm: i64,
     pub l_nm: i64,
     pub islands: Vec<Island>,
+    pub straps_nm: i64,
 }
 
 impl Island {
@@ -95,13 +98,14 @@ pub fn mos_row(row: &MosRow) -> Block {
     let row_width: i64 = row.islands.iter().map(|i| island_width(row, i)).sum::<i64>()
         + (row.islands.len() as i64 - 1) * ISLAND_GAP;
 
+    let reach = snap((row.straps_nm - row_width).max(0) / 2);
     let top_strap = |k: usize| {
         let y0 = w + STRAP_CLEARANCE + k as i64 * STRAP_PITCH;
-        Rect::new(0, y0, row_width, y0 + STRAP_HEIGHT)
+        Rect::new(-reach, y0, row_width + reach, y0 + STRAP_HEIGHT)
     };
     let bottom_strap = |k: usize| {
         let y1 = POLY_BOTTOM - STRAP_CLEARANCE - k as i64 * STRAP_PITCH;
-        Rect::new(0, y1 - STRAP_HEIGHT, row_width, y1)
+        Rect::new(-reach, y1 - STRAP_HEIGHT, row_width + reach, y1)
     };
 
     // Islands, left to right
@@ -194,6 +198,7 @@ mod tests {
                 Island::new(&["s1", "s1", "da", "s1", "db", "s1", "s1"], &["vss", "a", "a", "b", "b", "vss"]),
                 Island::new(&["s1", "vss", "s1"], &["bias", "bias"]),
             ],
+            straps_nm: 0,
         }
     }
 
@@ -238,6 +243,20 @@ mod tests {
         assert_eq!(moved.outline, block.outline.moved(1000, -2000));
         assert_eq!(moved.terminals[0].rect, block.terminals[0].rect.moved(1000, -2000));
         assert_eq!(moved.layout.shapes.len(), block.layout.shapes.len());
+    }
+
+    #[test]
+    fn long_straps_reach_past_the_row_on_both_sides() {
+        let short = mos_row(&demo_row(MosKind::Nfet));
+        let mut row = demo_row(MosKind::Nfet);
+        row.straps_nm = short.terminals[0].rect.width() + 4000;
+        let long = mos_row(&row);
+        for (a, b) in short.terminals.iter().zip(&long.terminals) {
+            assert_eq!((b.rect.x0, b.rect.x1), (a.rect.x0 - 2000, a.rect.x1 + 2000));
+            assert_eq!((b.rect.y0, b.rect.y1), (a.rect.y0, a.rect.y1));
+        }
+        assert_eq!(long.outline.width(), row.straps_nm);
+        assert_eq!(long.layout.bbox_of(DIFF), short.layout.bbox_of(DIFF));
     }
 
     #[test]

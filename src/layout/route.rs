@@ -96,12 +96,13 @@ fn columns_on(terminal: &Terminal, origin: i64) -> Vec<i64> {
 // Straps with the fewest free columns choose first, each taking the free
 // column nearest its centre, so short straps are not crowded out. The met3
 // hops of shielded nets need a free column between the hops of two nets.
-// With guard columns a shielded strap chooses last and also takes the
-// columns on both sides of its own, which carry its grounded neighbours.
+// With guard columns a shielded strap chooses after the other straps of
+// its length and also takes the columns on both sides of its own, which
+// carry its grounded neighbours.
 fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guard_columns: bool, parallel: &[String]) -> Result<Vec<Drop>, String> {
     let is_shielded = |terminal: &Terminal| shielded.contains(&terminal.net);
     let mut order: Vec<usize> = (0..terminals.len()).collect();
-    order.sort_by_key(|&i| (guard_columns && is_shielded(&terminals[i]), columns_on(&terminals[i], origin).len(), terminals[i].rect.x0, terminals[i].rect.y0));
+    order.sort_by_key(|&i| (columns_on(&terminals[i], origin).len(), guard_columns && is_shielded(&terminals[i]), terminals[i].rect.x0, terminals[i].rect.y0));
     let mut taken: std::collections::BTreeSet<i64> = std::collections::BTreeSet::new();
     let mut hops: BTreeMap<i64, String> = BTreeMap::new();
     let mut drops = Vec::new();
@@ -205,7 +206,14 @@ pub fn route(
     guard_columns: bool,
     parallel: &[String],
 ) -> Result<Routing, String> {
-    let drops = choose_columns(terminals, area.x0, shielded, guard_columns, parallel)?;
+    // A single strap of a net that is no port needs no wire, so it takes no
+    // column from the straps that do.
+    let wired: Vec<Terminal> = terminals
+        .iter()
+        .filter(|t| ports.contains(&t.net) || terminals.iter().filter(|other| other.net == t.net).count() > 1)
+        .cloned()
+        .collect();
+    let drops = choose_columns(&wired, area.x0, shielded, guard_columns, parallel)?;
 
     let mut nets: Vec<String> = Vec::new();
     for port in ports {
@@ -307,8 +315,6 @@ pub fn route(
         routing.shield = Some(shield);
     }
 
-    // Single straps of nets that are not ports need no wire.
-    routing.drops.retain(|d| nets.contains(&d.net) || shielded.contains(&d.net));
     routing.channel = Rect::new(area.x0, channel_y0, area.x1, top.max(channel_y0 + TRACK_PITCH));
     Ok(routing)
 }
@@ -374,8 +380,30 @@ mod tests {
     #[test]
     fn crowded_strap_fails_with_its_net() {
         let terminals = vec![strap("a", 0, 600, 0), strap("b", 0, 600, 1000)];
-        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
+        let ports = ["a".to_string(), "b".to_string()];
+        let error = route(&terminals, &ports, Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
         assert!(error.contains("no free column"), "{}", error);
+    }
+
+    #[test]
+    fn single_straps_of_inner_nets_take_no_column() {
+        let terminals = vec![strap("a", 0, 1000, 0), strap("b", 0, 1000, 1000), strap("c", 0, 3000, 2000), strap("c", 0, 3000, 3000)];
+        let routing = route(&terminals, &["a".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
+        assert!(routing.drops.iter().all(|d| d.net != "b"));
+        assert_eq!(routing.drops.len(), 3);
+    }
+
+    #[test]
+    fn shielded_straps_choose_before_longer_straps() {
+        // The long straps would take a column that the short outp strap
+        // needs beside its own if they chose first.
+        let terminals = vec![strap("v", 0, 6000, 0), strap("v", 0, 6000, 500), strap("outp", 1500, 3000, 1000)];
+        let ports: Vec<String> = ["outp", "v"].iter().map(|p| p.to_string()).collect();
+        let routing = route(&terminals, &ports, Rect::new(0, 0, 6000, 8000), 4000, &ports[..1], true, &[]).unwrap();
+        let v: Vec<i64> = routing.drops.iter().filter(|d| d.net == "v").map(|d| d.column).collect();
+        let outp: Vec<i64> = routing.drops.iter().filter(|d| d.net == "outp").map(|d| d.column).collect();
+        assert_eq!(outp.len(), 1);
+        assert!(v.iter().all(|c| outp.iter().all(|o| (c - o).abs() > COLUMN_PITCH)), "{:?} against {:?}", v, outp);
     }
 
     #[test]
