@@ -248,7 +248,15 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
             layout.rect(MET1, tie);
             metal.push(Metal { rect: tie, grounded: true });
         }
-        let bands: Vec<Rect> = shield.columns.iter().map(|c| Rect::new(c.x0 - COLUMN_PITCH, c.y0, c.x1 + COLUMN_PITCH, shield.plane.y0 - MET1_WIDE_SPACE)).collect();
+        let mut bands: Vec<Rect> = shield.columns.iter().map(|c| Rect::new(c.x0 - COLUMN_PITCH, c.y0, c.x1 + COLUMN_PITCH, shield.plane.y0 - MET1_WIDE_SPACE)).collect();
+        // Risers inside a block, such as a MiM array's bottom-plate risers,
+        // get met1 down to the ring's side below the block, which ties it.
+        for block in &placed {
+            for riser in block.risers.iter().filter(|r| cell.shielded.contains(&r.net)) {
+                let bottom = block.outline.y0 - RING_CLEARANCE - RING_WIDTH / 2;
+                bands.push(Rect::new(riser.rect.x0 - COLUMN_PITCH, bottom, riser.rect.x1 + COLUMN_PITCH, riser.rect.y1));
+            }
+        }
         let fill = underlay(&bands, COLUMN_WIDTH / 2, &metal, &shield.sides);
         for piece in &fill.pieces {
             layout.rect(MET1, *piece);

@@ -45,11 +45,14 @@ pub struct Terminal {
     pub rect: Rect,
 }
 
+// risers: met2 wires inside the block by net, such as a MiM array's
+// bottom-plate risers
 #[derive(Clone, Debug)]
 pub struct Block {
     pub layout: Layout,
     pub terminals: Vec<Terminal>,
     pub outline: Rect,
+    pub risers: Vec<Terminal>,
 }
 
 impl Terminal {
@@ -62,18 +65,14 @@ impl Terminal {
 impl Block {
     pub fn new(layout: Layout, terminals: Vec<Terminal>) -> Block {
         let outline = layout.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-        Block { layout, terminals, outline }
+        Block { layout, terminals, outline, risers: Vec::new() }
     }
 
     pub fn moved(&self, dx: i64, dy: i64) -> Block {
         let mut layout = Layout::new(&self.layout.name);
         layout.append(&self.layout, dx, dy);
-        let terminals = self
-            .terminals
-            .iter()
-            .map(|t| Terminal { net: t.net.clone(), rect: t.rect.moved(dx, dy) })
-            .collect();
-        Block { layout, terminals, outline: self.outline.moved(dx, dy) }
+        let shifted = |list: &[Terminal]| list.iter().map(|t| Terminal { net: t.net.clone(), rect: t.rect.moved(dx, dy) }).collect();
+        Block { layout, terminals: shifted(&self.terminals), outline: self.outline.moved(dx, dy), risers: shifted(&self.risers) }
     }
 }
 

@@ -316,13 +316,16 @@ pub fn mim_array(side_nm: i64, units: &[Vec<(String, String)>]) -> Result<Block,
         cursor = terminal.x1 + LANDING_CLEARANCE;
     }
 
+    let mut wires: Vec<Terminal> = Vec::new();
     for (i, net) in nets.iter().enumerate() {
         let track = track_y(i);
         let mut reach: Vec<i64> = Vec::new();
 
         // Bottom-plate risers up to the track
         for (_, riser_x, riser_y0) in risers.iter().filter(|(n, _, _)| n == net) {
-            layout.rect(MET2, Rect::new(riser_x - COLUMN_WIDTH / 2, *riser_y0, riser_x + COLUMN_WIDTH / 2, track + VIA2_SIZE / 2 + VIA2_ENCLOSE));
+            let rect = Rect::new(riser_x - COLUMN_WIDTH / 2, *riser_y0, riser_x + COLUMN_WIDTH / 2, track + VIA2_SIZE / 2 + VIA2_ENCLOSE);
+            layout.rect(MET2, rect);
+            wires.push(Terminal { net: net.clone(), rect });
             layout.rect(VIA2, Rect::centred(*riser_x, track, VIA2_SIZE, VIA2_SIZE));
             reach.push(*riser_x);
         }
@@ -347,7 +350,9 @@ pub fn mim_array(side_nm: i64, units: &[Vec<(String, String)>]) -> Result<Block,
         layout.rect(MET3, Rect::new(low - TRACK_WIDTH / 2, track - TRACK_WIDTH / 2, high + TRACK_WIDTH / 2, track + TRACK_WIDTH / 2));
     }
 
-    Ok(Block::new(layout, terminals))
+    let mut block = Block::new(layout, terminals);
+    block.risers = wires;
+    Ok(block)
 }
 
 // Shorted units tie the top plate to their own plate by a row of via3 in a
@@ -472,6 +477,21 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn bottom_plate_risers_are_listed_by_net() {
+        let block = mim_array(SIDE, &demo_units()).unwrap();
+        let met2 = rects(&block, MET2);
+        assert!(block.risers.iter().any(|r| r.net == "outn"));
+        for riser in &block.risers {
+            assert!(met2.contains(&riser.rect), "{} riser is no met2 shape", riser.net);
+            assert!(riser.rect.height() > SIDE / 2 && riser.rect.width() == COLUMN_WIDTH);
+        }
+        let units = demo_units();
+        let bottoms: std::collections::BTreeSet<&str> = units.iter().flatten().map(|u| u.1.as_str()).collect();
+        let listed: std::collections::BTreeSet<&str> = block.risers.iter().map(|r| r.net.as_str()).collect();
+        assert_eq!(listed, bottoms);
     }
 
     #[test]
