@@ -230,7 +230,8 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     let outline = outline_of(&placed);
 
     let ports: Vec<String> = cell.ports.iter().map(|p| p.name.clone()).collect();
-    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP, &cell.shielded, cell.guard_columns, &cell.parallel)?;
+    let ground = cell.ports.iter().find(|p| p.direction == Direction::Ground).map_or("vss", |p| p.name.as_str());
+    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP, &cell.shielded, ground, cell.guard_columns, &cell.parallel)?;
     layout.append(&routing.layout, 0, 0);
 
     // The shield's plane is tied to the outer ring by met1 up both sides.
@@ -239,7 +240,6 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     // short of the plane: Magic's met1.3a asks that spacing between pieces
     // attached to the plane.
     if let Some(shield) = &routing.shield {
-        let ground = cell.ports.iter().find(|p| p.direction == Direction::Ground).map_or("vss", |p| p.name.as_str());
         let mut metal = block_metal(&placed, ground);
         metal.push(Metal { rect: shield.plane, grounded: true });
         let ring = outline.grown(-OUTER_IMPLANT);

@@ -98,8 +98,10 @@ fn columns_on(terminal: &Terminal, origin: i64) -> Vec<i64> {
 // hops of shielded nets need a free column between the hops of two nets.
 // With guard columns a shielded strap chooses after the other straps of
 // its length and also takes the columns on both sides of its own, which
-// carry its grounded neighbours.
-fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guard_columns: bool, parallel: &[String]) -> Result<Vec<Drop>, String> {
+// carry its grounded neighbours. A shielded strap takes the free column
+// that crosses the least met1 of other nets above it (straps in the cell,
+// wired or not, other than ground), then the one nearest its centre.
+fn choose_columns(terminals: &[Terminal], straps: &[Terminal], ground: &str, origin: i64, shielded: &[String], guard_columns: bool, parallel: &[String]) -> Result<Vec<Drop>, String> {
     let is_shielded = |terminal: &Terminal| shielded.contains(&terminal.net);
     let mut order: Vec<usize> = (0..terminals.len()).collect();
     order.sort_by_key(|&i| (columns_on(&terminals[i], origin).len(), guard_columns && is_shielded(&terminals[i]), terminals[i].rect.x0, terminals[i].rect.y0));
@@ -115,8 +117,19 @@ fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guar
             (true, false) => !taken.contains(c) && sides(*c).iter().all(|k| hops.get(k).is_none_or(|net| *net == terminal.net)),
             (true, true) => !taken.contains(c) && sides(*c).iter().all(|k| !taken.contains(k)),
         };
+        let crossed = |c: i64| -> i64 {
+            straps
+                .iter()
+                .filter(|t| t.net != terminal.net && t.net != ground && t.rect.y0 >= terminal.rect.y1)
+                .filter(|t| t.rect.x0 < c + COLUMN_WIDTH / 2 && t.rect.x1 > c - COLUMN_WIDTH / 2)
+                .map(|t| t.rect.height())
+                .sum()
+        };
         let mut free: Vec<i64> = columns_on(terminal, origin).into_iter().filter(needs).collect();
-        free.sort_by_key(|c| ((c - centre).abs(), *c));
+        match is_shielded(terminal) {
+            true => free.sort_by_key(|c| (crossed(*c), (c - centre).abs(), *c)),
+            false => free.sort_by_key(|c| ((c - centre).abs(), *c)),
+        }
         match free.first() {
             Some(&column) => {
                 taken.insert(column);
@@ -203,6 +216,7 @@ pub fn route(
     area: Rect,
     channel_y0: i64,
     shielded: &[String],
+    ground: &str,
     guard_columns: bool,
     parallel: &[String],
 ) -> Result<Routing, String> {
@@ -213,7 +227,7 @@ pub fn route(
         .filter(|t| ports.contains(&t.net) || terminals.iter().filter(|other| other.net == t.net).count() > 1)
         .cloned()
         .collect();
-    let drops = choose_columns(&wired, area.x0, shielded, guard_columns, parallel)?;
+    let drops = choose_columns(&wired, terminals, ground, area.x0, shielded, guard_columns, parallel)?;
 
     let mut nets: Vec<String> = Vec::new();
     for port in ports {
@@ -345,7 +359,7 @@ mod tests {
     #[test]
     fn columns_are_unique_and_inside_straps() {
         let terminals = vec![strap("a", 0, 2000, 0), strap("b", 0, 2000, 1000), strap("a", 500, 1300, 2000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap();
         let mut columns: Vec<i64> = routing.drops.iter().map(|d| d.column).collect();
         for drop in &routing.drops {
             let (low, high) = Terminal { net: drop.net.clone(), rect: drop.strap }.via_span();
@@ -360,7 +374,7 @@ mod tests {
     #[test]
     fn parallel_nets_take_free_columns() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("b", 0, 1000, 1000), strap("b", 0, 1500, 1500), strap("a", 0, 3000, 2000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &["a".to_string()]).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &["a".to_string()]).unwrap();
         let a: Vec<i64> = routing.drops.iter().filter(|d| d.net == "a").map(|d| d.column).collect();
         let b: Vec<i64> = routing.drops.iter().filter(|d| d.net == "b").map(|d| d.column).collect();
         assert_eq!(a, vec![1500, 2000, 2500]);
@@ -370,7 +384,7 @@ mod tests {
     #[test]
     fn another_riser_moves_aside_for_a_parallel_net() {
         let terminals = vec![strap("c", 0, 3000, 0), strap("a", 250, 1750, 1000), strap("a", 500, 1500, 2000), strap("c", 0, 3000, 3000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &["a".to_string()]).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &["a".to_string()]).unwrap();
         let a: Vec<i64> = routing.drops.iter().filter(|d| d.net == "a").map(|d| d.column).collect();
         let c: Vec<i64> = routing.drops.iter().filter(|d| d.net == "c").map(|d| d.column).collect();
         assert_eq!(a, vec![500, 1000, 1500]);
@@ -381,14 +395,25 @@ mod tests {
     fn crowded_strap_fails_with_its_net() {
         let terminals = vec![strap("a", 0, 600, 0), strap("b", 0, 600, 1000)];
         let ports = ["a".to_string(), "b".to_string()];
-        let error = route(&terminals, &ports, Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
+        let error = route(&terminals, &ports, Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap_err();
         assert!(error.contains("no free column"), "{}", error);
+    }
+
+    #[test]
+    fn shielded_columns_cross_the_least_met1_of_other_nets() {
+        // Above the outp strap a strap of b covers its left part and a vss
+        // strap its right part; the column rises under the vss strap.
+        let terminals = vec![strap("outp", 0, 5000, 0), strap("b", 0, 2600, 1000), strap("vss", 2600, 5000, 1000), strap("outp", 0, 5000, 2000)];
+        let ports: Vec<String> = ["outp", "vss"].iter().map(|p| p.to_string()).collect();
+        let routing = route(&terminals, &ports, Rect::new(0, 0, 6000, 8000), 4000, &ports[..1], "vss", true, &[]).unwrap();
+        let low = routing.drops.iter().find(|d| d.net == "outp" && d.strap.y0 == 0).unwrap();
+        assert!(low.column > 2600 + COLUMN_WIDTH / 2, "column {}", low.column);
     }
 
     #[test]
     fn single_straps_of_inner_nets_take_no_column() {
         let terminals = vec![strap("a", 0, 1000, 0), strap("b", 0, 1000, 1000), strap("c", 0, 3000, 2000), strap("c", 0, 3000, 3000)];
-        let routing = route(&terminals, &["a".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
+        let routing = route(&terminals, &["a".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap();
         assert!(routing.drops.iter().all(|d| d.net != "b"));
         assert_eq!(routing.drops.len(), 3);
     }
@@ -399,7 +424,7 @@ mod tests {
         // needs beside its own if they chose first.
         let terminals = vec![strap("v", 0, 6000, 0), strap("v", 0, 6000, 500), strap("outp", 1500, 3000, 1000)];
         let ports: Vec<String> = ["outp", "v"].iter().map(|p| p.to_string()).collect();
-        let routing = route(&terminals, &ports, Rect::new(0, 0, 6000, 8000), 4000, &ports[..1], true, &[]).unwrap();
+        let routing = route(&terminals, &ports, Rect::new(0, 0, 6000, 8000), 4000, &ports[..1], "vss", true, &[]).unwrap();
         let v: Vec<i64> = routing.drops.iter().filter(|d| d.net == "v").map(|d| d.column).collect();
         let outp: Vec<i64> = routing.drops.iter().filter(|d| d.net == "outp").map(|d| d.column).collect();
         assert_eq!(outp.len(), 1);
@@ -409,14 +434,14 @@ mod tests {
     #[test]
     fn port_without_strap_fails() {
         let terminals = vec![strap("a", 0, 2000, 0)];
-        let error = route(&terminals, &["vdd".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
+        let error = route(&terminals, &["vdd".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap_err();
         assert!(error.contains("port vdd"), "{}", error);
     }
 
     #[test]
     fn tracks_of_different_nets_keep_spacing() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("a", 0, 3000, 1000), strap("b", 0, 3000, 2000), strap("b", 0, 3000, 3000)];
-        let routing = route(&terminals, &["b".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
+        let routing = route(&terminals, &["b".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap();
         let a = routing.tracks["a"];
         let b = routing.tracks["b"];
         assert!(a.y0 - b.y1 >= 300 || b.y0 - a.y1 >= 300);
@@ -425,7 +450,7 @@ mod tests {
     fn shielded_routing(guard_columns: bool) -> Routing {
         let terminals = vec![strap("outp", 0, 5000, 0), strap("outn", 0, 5000, 1000), strap("vss", 0, 5000, 2000), strap("vss", 0, 5000, 3000)];
         let ports: Vec<String> = ["outp", "outn", "vss"].iter().map(|p| p.to_string()).collect();
-        route(&terminals, &ports, Rect::new(0, 0, 6000, 6000), 4000, &ports[..2], guard_columns, &[]).unwrap()
+        route(&terminals, &ports, Rect::new(0, 0, 6000, 6000), 4000, &ports[..2], "vss", guard_columns, &[]).unwrap()
     }
 
     #[test]
@@ -471,7 +496,7 @@ mod tests {
     #[test]
     fn shielded_net_must_be_a_port() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("a", 0, 3000, 1000)];
-        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &["a".to_string()], false, &[]).unwrap_err();
+        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &["a".to_string()], "vss", false, &[]).unwrap_err();
         assert!(error.contains("not a port"), "{}", error);
     }
 }
