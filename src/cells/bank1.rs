@@ -149,14 +149,17 @@ pub fn cell(plan: &Plan) -> Cell {
     let islands = vec![side_island("p"), mirrored(side_island("n"))];
     let switches = Row::Mos { w_nm: plan.switch_w_nm, l_nm: plan.switch_l_nm, islands, straps_nm: 0 };
     let capacitors = Row::Mim { side_nm: plan.side_nm, units: grid };
-    let group = |name: &str, row: Row| Group { name: name.to_string(), well: Well::Substrate, rows: vec![row], side_by_side: false, tie: None };
+    // The array's straps of outp and outn lie at its left, so the switches
+    // stand at the right end of the shelf above, where the columns of the
+    // two nets rise past no row.
+    let group = |name: &str, row: Row, right: bool| Group { name: name.to_string(), well: Well::Substrate, rows: vec![row], side_by_side: false, tie: None, right };
 
     Cell {
         name: "bank1".to_string(),
         description: "integrating capacitor bank of integrator 1".to_string(),
         ports,
         devices,
-        shelves: vec![vec![group("capacitors", capacitors)], vec![group("switches", switches)]],
+        shelves: vec![vec![group("capacitors", capacitors, false)], vec![group("switches", switches, true)]],
         shielded: vec!["outp".to_string(), "outn".to_string()],
         guard_columns: true,
         parallel: Vec::new(),
@@ -208,6 +211,16 @@ mod tests {
         assert_eq!(rows_for(55), 11);
         assert_eq!(rows_for(46), 10);
         assert_eq!(rows_for(1), 1);
+    }
+
+    #[test]
+    fn switches_stand_at_the_right_clear_of_the_shielded_columns() {
+        let drawn = crate::cells::draw::draw(&cell(&plan())).unwrap();
+        let diffusion = drawn.layout.bbox_of(crate::layout::layers::DIFF).unwrap();
+        assert!(diffusion.x0 > drawn.boundary.width() / 2, "switches at x {}", diffusion.x0);
+        let shield = drawn.routing.shield.as_ref().unwrap();
+        assert!(!shield.columns.is_empty());
+        assert!(shield.columns.iter().all(|c| c.x1 < diffusion.x0), "a shielded column rises through the switches");
     }
 
     #[test]

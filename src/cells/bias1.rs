@@ -45,7 +45,7 @@ pub fn cell(sizes: &[DacFet]) -> Cell {
     let (sink_fingers, source_fingers) = (sink.fingers as usize, source.fingers as usize);
     let nfets = row(sink, with_ends("MDN", symmetric(&[("MB1", sink_fingers)], &[("MB2", sink_fingers)])));
     let pfets = row(source, with_ends("MDP", symmetric(&[("MB4", source_fingers), ("MB5", source_fingers)], &[("MB3", source_fingers)])));
-    let group = |name: &str, well: Well, row: Row| Group { name: name.to_string(), well, rows: vec![row], side_by_side: false, tie: None };
+    let group = |name: &str, well: Well, row: Row| Group { name: name.to_string(), well, rows: vec![row], side_by_side: false, tie: None, right: false };
 
     Cell {
         name: "bias1".to_string(),

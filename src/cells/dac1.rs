@@ -262,6 +262,7 @@ pub fn cell(dac: &Dac1) -> Cell {
         rows,
         side_by_side: true,
         tie: tie.map(str::to_string),
+        right: false,
     };
     let mut top = rings("units", n, unit_rows);
     top.extend(rings("reference", n, reference_rows));

@@ -193,7 +193,8 @@ fn block_metal(blocks: &[Block], ground: &str) -> Vec<Metal> {
 }
 
 // Shelves are stacked from the bottom up, and the groups of a shelf stand
-// side by side from the left.
+// side by side from the left, those marked right from the right end of the
+// widest shelf.
 pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     cell.check()?;
     let mut layout = Layout::new(&cell.name);
@@ -202,18 +203,26 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     let mut y = 0i64;
     let mut parts = Parts::default();
 
+    let mut drawn: Vec<Vec<(bool, Vec<Block>)>> = Vec::new();
     for shelf in &cell.shelves {
-        let mut x = 0i64;
+        drawn.push(shelf.iter().map(|group| Ok((group.right, draw_group(cell, group, &mut parts)?))).collect::<Result<_, String>>()?);
+    }
+    let span = |groups: &[&(bool, Vec<Block>)]| groups.iter().map(|(_, blocks)| outline_of(blocks).width() + RING_GAP).sum::<i64>();
+    let widest = drawn.iter().map(|shelf| span(&shelf.iter().collect::<Vec<_>>())).max().unwrap_or(0);
+    for shelf in drawn {
+        let right: Vec<&(bool, Vec<Block>)> = shelf.iter().filter(|(right, _)| *right).collect();
+        let mut left_x = 0i64;
+        let mut right_x = widest - span(&right);
         let mut top = y;
-        for group in shelf {
-            let blocks = draw_group(cell, group, &mut parts)?;
+        for (right, blocks) in shelf {
+            let x = if right { &mut right_x } else { &mut left_x };
             let width = outline_of(&blocks).width();
             for block in blocks {
-                let block = block.moved(x, y);
+                let block = block.moved(*x, y);
                 top = top.max(block.outline.y1);
                 placed.push(block);
             }
-            x += width + RING_GAP;
+            *x += width + RING_GAP;
         }
         y = top + RING_GAP;
     }

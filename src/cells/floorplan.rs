@@ -216,6 +216,7 @@ pub fn rings(name: &str, well: Well, rows: Vec<Row>) -> Vec<Group> {
             side_by_side: false,
             rows: chunk.to_vec(),
             tie: None,
+            right: false,
         })
         .collect()
 }
@@ -227,7 +228,7 @@ pub fn resistor_rings(rows: Vec<Row>, limit: i64) -> Vec<Group> {
         let fits = groups.last().is_some_and(|group| group_width(group) + RES_ROW_GAP + row_width(&row) <= limit);
         match groups.last_mut() {
             Some(group) if fits => group.rows.push(row),
-            _ => groups.push(Group { name: "resistors".to_string(), well: Well::Substrate, side_by_side: true, rows: vec![row], tie: None }),
+            _ => groups.push(Group { name: "resistors".to_string(), well: Well::Substrate, side_by_side: true, rows: vec![row], tie: None, right: false }),
         }
     }
     if groups.len() > 1 {

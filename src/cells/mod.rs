@@ -151,6 +151,8 @@ pub struct Group {
     pub side_by_side: bool,
     // an n-well tied to another net than vdd
     pub tie: Option<String>,
+    // placed at the right end of its shelf
+    pub right: bool,
 }
 
 impl Group {
