@@ -19,13 +19,17 @@ USAGE = "usage: layout_check.py GDS [--top CELL] (GDS of int1, flat; CELL defaul
 RING_DISTANCE  = 3.0     # ring hole beyond the group's diffusion, every side
 CENTROID_LIMIT = 0.005   # one grid step, x and y apart
 NEIGHBOUR_GAP  = 0.35    # reach of the side search from a shielded wire
-STRETCH_LIMIT  = 2.5     # longest unshielded stretch of outp or outn
+STRETCH_LIMIT  = 4.0     # longest unshielded stretch of outp or outn
 STRETCH_FLOOR  = 0.1     # shorter stretches are not listed
 
 # Four met1 straps of 0.34 um above a pair row and the ring clearance put the
 # drawn hole 2.4 um from the diffusion, so RING_DISTANCE leaves 0.6 um. A
 # column's met2 reaches 0.085 um beyond its via2, so the floor keeps these
-# ends out of the list.
+# ends out of the list. A column must cross the straps of other nets' rows
+# on its way up, and no grounded met1 fits between straps at the least
+# pitch: the deepest such stack, seven straps of 0.34 um at 0.48 um pitch in
+# int1_gm's pfet rings with the met1 spacing at both ends, is 3.775 um, so
+# STRETCH_LIMIT leaves 0.225 um.
 
 LAYER_TABLE = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 

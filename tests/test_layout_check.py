@@ -253,7 +253,7 @@ def small_int1(pair=None, pair_rows=None, units=None, pair_ring=True, pair_cut=F
         y0 = SHIELD_Y + 2 * k * (LINE + LINE_GAP)
         pieces = [(LEFT, RIGHT)] if k else [(LEFT, OUTP_X - COLUMN // 2 - GUARD), (OUTP_X + COLUMN // 2 + GUARD, RIGHT)]
         if k == 1 and signal_guard:
-            pieces = [(LEFT, 20000), (20150, 22850), (23000, RIGHT)]
+            pieces = [(LEFT, 20000), (20150, 24850), (25000, RIGHT)]
         for a, b in pieces:
             drawing.box("met2", a, y0, b, y0 + LINE)
         for x in (1000, 16000, 31000):
@@ -483,8 +483,8 @@ class Shield(LayoutCase):
 
     def test_signal_wire_in_a_guard_line_fails_both_lines(self):
         self.assert_fails(self.gds(small_int1(signal_guard=True)),
-                          "shield of outp: FAIL 3.000 um unshielded, line at y 13.900 um, x 20.000 to 23.000 um (upper side)",
-                          "shield of outn: FAIL 3.000 um unshielded, line at y 15.300 um, x 20.000 to 23.000 um (lower side)",
+                          "shield of outp: FAIL 5.000 um unshielded, line at y 13.900 um, x 20.000 to 25.000 um (upper side)",
+                          "shield of outn: FAIL 5.000 um unshielded, line at y 15.300 um, x 20.000 to 25.000 um (lower side)",
                           items=4)
 
     def test_shorted_outputs_fail(self):

@@ -2,15 +2,16 @@
 // cells/draw.rs -- floorplan of a cell struct into one flat layout
 // ============================================================================
 
-use super::{Cell, Group, Row, Slot, Well};
+use super::{Cell, Direction, Group, Row, Slot, Well};
 use crate::layout::block::{Block, Terminal, RING_CLEARANCE};
-use crate::layout::layers::{CAPM, MET1, PR_BOUNDARY};
+use crate::layout::layers::{CAPM, MET1, PR_BOUNDARY, VIA1};
 use crate::layout::mosrow::{mos_row, Island, MosKind, MosRow};
 use crate::layout::mim::mim_array;
 use crate::layout::resrow::{res_row, ResRow};
 use crate::layout::ring::{tap_ring, TapKind, RING_WIDTH};
-use crate::layout::route::{route, Routing};
-use crate::layout::rules::{IMPLANT_ENCLOSE_DIFF, IMPLANT_SPACE};
+use crate::layout::route::{route, Routing, COLUMN_PITCH, COLUMN_WIDTH};
+use crate::layout::rules::{IMPLANT_ENCLOSE_DIFF, IMPLANT_SPACE, MET1_WIDE_SPACE};
+use crate::layout::underlay::{underlay, Metal};
 use crate::layout::{Layout, Rect};
 
 // Rows stacked in one ring keep the widest same-kind gap (rpm.2), and rings
@@ -88,13 +89,13 @@ fn island_nets(cell: &Cell, slots: &[Slot]) -> Result<Island, String> {
 
 fn draw_row(cell: &Cell, row: &Row, well: Well) -> Result<Block, String> {
     match row {
-        Row::Mos { w_nm, l_nm, islands } => {
+        Row::Mos { w_nm, l_nm, islands, straps_nm } => {
             let kind = match well {
                 Well::Substrate => MosKind::Nfet,
                 Well::Nwell => MosKind::Pfet,
             };
             let islands = islands.iter().map(|slots| island_nets(cell, slots)).collect::<Result<Vec<_>, _>>()?;
-            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands }))
+            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands, straps_nm: *straps_nm, outermost: cell.shielded.clone() }))
         }
         Row::Res { w_nm, l_nm, segments } => {
             let mut pairs = Vec::new();
@@ -174,8 +175,26 @@ fn clear_of_capacitors(cell: &str, terminals: Vec<Terminal>, layout: &Layout) ->
     Ok(kept)
 }
 
+// Met1 of the placed blocks with its net where known: a ring's met1 is on
+// the ring's net, and a row's on the net of the strap that it touches.
+fn block_metal(blocks: &[Block], ground: &str) -> Vec<Metal> {
+    let mut metal = Vec::new();
+    for block in blocks {
+        let ring = block.layout.name.ends_with("_ring");
+        for shape in block.layout.shapes.iter().filter(|s| s.layer == MET1) {
+            let net = match ring {
+                true => block.terminals.first(),
+                false => block.terminals.iter().find(|t| t.rect.touches(&shape.rect)),
+            };
+            metal.push(Metal { rect: shape.rect, grounded: net.is_some_and(|t| t.net == ground) });
+        }
+    }
+    metal
+}
+
 // Shelves are stacked from the bottom up, and the groups of a shelf stand
-// side by side from the left.
+// side by side from the left, those marked right from the right end of the
+// widest shelf.
 pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     cell.check()?;
     let mut layout = Layout::new(&cell.name);
@@ -184,18 +203,26 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     let mut y = 0i64;
     let mut parts = Parts::default();
 
+    let mut drawn: Vec<Vec<(bool, Vec<Block>)>> = Vec::new();
     for shelf in &cell.shelves {
-        let mut x = 0i64;
+        drawn.push(shelf.iter().map(|group| Ok((group.right, draw_group(cell, group, &mut parts)?))).collect::<Result<_, String>>()?);
+    }
+    let span = |groups: &[&(bool, Vec<Block>)]| groups.iter().map(|(_, blocks)| outline_of(blocks).width() + RING_GAP).sum::<i64>();
+    let widest = drawn.iter().map(|shelf| span(&shelf.iter().collect::<Vec<_>>())).max().unwrap_or(0);
+    for shelf in drawn {
+        let right: Vec<&(bool, Vec<Block>)> = shelf.iter().filter(|(right, _)| *right).collect();
+        let mut left_x = 0i64;
+        let mut right_x = widest - span(&right);
         let mut top = y;
-        for group in shelf {
-            let blocks = draw_group(cell, group, &mut parts)?;
+        for (right, blocks) in shelf {
+            let x = if right { &mut right_x } else { &mut left_x };
             let width = outline_of(&blocks).width();
             for block in blocks {
-                let block = block.moved(x, y);
+                let block = block.moved(*x, y);
                 top = top.max(block.outline.y1);
                 placed.push(block);
             }
-            x += width + RING_GAP;
+            *x += width + RING_GAP;
         }
         y = top + RING_GAP;
     }
@@ -212,14 +239,31 @@ pub fn draw(cell: &Cell) -> Result<Drawn, String> {
     let outline = outline_of(&placed);
 
     let ports: Vec<String> = cell.ports.iter().map(|p| p.name.clone()).collect();
-    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP, &cell.shielded, cell.guard_columns, &cell.parallel)?;
+    let ground = cell.ports.iter().find(|p| p.direction == Direction::Ground).map_or("vss", |p| p.name.as_str());
+    let routing = route(&terminals, &ports, outline, outline.y1 + RING_GAP, &cell.shielded, ground, cell.guard_columns, &cell.parallel)?;
     layout.append(&routing.layout, 0, 0);
 
     // The shield's plane is tied to the outer ring by met1 up both sides.
+    // Below the columns of the shielded nets grounded met1 fills every
+    // stretch that other nets' met1 leaves free. It stops the wide spacing
+    // short of the plane: Magic's met1.3a asks that spacing between pieces
+    // attached to the plane.
     if let Some(shield) = &routing.shield {
+        let mut metal = block_metal(&placed, ground);
+        metal.push(Metal { rect: shield.plane, grounded: true });
         let ring = outline.grown(-OUTER_IMPLANT);
         for x0 in [ring.x0, ring.x1 - RING_WIDTH] {
-            layout.rect(MET1, Rect::new(x0, ring.y1 - RING_WIDTH, x0 + RING_WIDTH, shield.plane.y0 + RING_WIDTH));
+            let tie = Rect::new(x0, ring.y1 - RING_WIDTH, x0 + RING_WIDTH, shield.plane.y0 + RING_WIDTH);
+            layout.rect(MET1, tie);
+            metal.push(Metal { rect: tie, grounded: true });
+        }
+        let bands: Vec<Rect> = shield.columns.iter().map(|c| Rect::new(c.x0 - COLUMN_PITCH, c.y0, c.x1 + COLUMN_PITCH, shield.plane.y0 - MET1_WIDE_SPACE)).collect();
+        let fill = underlay(&bands, COLUMN_WIDTH / 2, &metal, &shield.sides);
+        for piece in &fill.pieces {
+            layout.rect(MET1, *piece);
+        }
+        for via in &fill.vias {
+            layout.rect(VIA1, *via);
         }
     }
 

@@ -69,7 +69,7 @@ fn common_l(sizes: &Sizes, parts: &[&str]) -> i64 {
 
 fn mos_row(well: Well, l_nm: i64, islands: Vec<Vec<Slot>>) -> Row {
     let w_nm = if well == Well::Nwell { W_P } else { W_N };
-    Row::Mos { w_nm, l_nm, islands }
+    Row::Mos { w_nm, l_nm, islands, straps_nm: 0 }
 }
 
 // Rows are cut at the side of a square of the estimated area, so the cell
@@ -181,7 +181,7 @@ pub fn cell(sizes: &Sizes) -> Cell {
         .enumerate()
         .map(|(k, fingers)| {
             let (outer, inner, end) = if k % 2 == 0 { ("M1", "M2", "MD1") } else { ("M2", "M1", "MD2") };
-            Row::Mos { w_nm: w_pair, l_nm: l_pair, islands: with_ends(end, symmetric(&[(outer, fingers), (inner, fingers)], &[])) }
+            Row::Mos { w_nm: w_pair, l_nm: l_pair, islands: with_ends(end, symmetric(&[(outer, fingers), (inner, fingers)], &[])), straps_nm: 0 }
         })
         .collect();
     devices.push(dummy(DeviceKind::Nfet, "MD1", "nd1", w_pair, l_pair, 2 * count.div_ceil(2) as u32));
@@ -314,6 +314,7 @@ mod tests {
     use super::*;
     use crate::cells::draw;
     use crate::cells::floorplan::ROWS_PER_RING;
+    use crate::cells::Group;
     use crate::sizing::sizes::parse;
 
     fn reference() -> Sizes {
@@ -345,6 +346,24 @@ mod tests {
             let device = cell.device(name).unwrap();
             assert_eq!(device.fingers % 2, 0);
             assert!((device.w_nm * device.fingers as i64 - sized).abs() * 200 <= sized, "{} drawn {} x {} nm against {} nm", name, device.fingers, device.w_nm, sized);
+        }
+    }
+
+    #[test]
+    fn input_pair_has_one_ring_of_its_own() {
+        let cell = cell(&reference());
+        let holds = |group: &Group, names: &[&str]| {
+            group.rows.iter().any(|row| matches!(row, Row::Mos { islands, .. } if islands.iter().flatten().any(|s| names.contains(&s.device.as_str()))))
+        };
+        let groups: Vec<&Group> = cell.shelves.iter().flatten().filter(|g| holds(g, &["M1", "M2"])).collect();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].well, Well::Substrate);
+        for row in &groups[0].rows {
+            let Row::Mos { islands, .. } = row else { panic!("a row of another kind in the pair ring") };
+            assert!(islands.iter().flatten().all(|s| ["M1", "M2", "MD1", "MD2"].contains(&s.device.as_str())));
+            let first = islands.first().and_then(|i| i.first()).unwrap();
+            let last = islands.last().and_then(|i| i.last()).unwrap();
+            assert!(first.device.starts_with("MD") && last.device.starts_with("MD"));
         }
     }
 

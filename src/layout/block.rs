@@ -68,12 +68,8 @@ impl Block {
     pub fn moved(&self, dx: i64, dy: i64) -> Block {
         let mut layout = Layout::new(&self.layout.name);
         layout.append(&self.layout, dx, dy);
-        let terminals = self
-            .terminals
-            .iter()
-            .map(|t| Terminal { net: t.net.clone(), rect: t.rect.moved(dx, dy) })
-            .collect();
-        Block { layout, terminals, outline: self.outline.moved(dx, dy) }
+        let shifted = |list: &[Terminal]| list.iter().map(|t| Terminal { net: t.net.clone(), rect: t.rect.moved(dx, dy) }).collect();
+        Block { layout, terminals: shifted(&self.terminals), outline: self.outline.moved(dx, dy) }
     }
 }
 
@@ -110,7 +106,7 @@ mod tests {
 
     #[test]
     fn written_gds_reads_back() {
-        let row = MosRow { kind: MosKind::Nfet, w_nm: 2000, l_nm: 500, islands: vec![Island::new(&["s", "d", "s"], &["g", "g"])] };
+        let row = MosRow { kind: MosKind::Nfet, w_nm: 2000, l_nm: 500, islands: vec![Island::new(&["s", "d", "s"], &["g", "g"])], straps_nm: 0, outermost: Vec::new() };
         let block = mos_row(&row).moved(3000, 4000);
         let path = std::env::temp_dir().join(format!("cirquil_block_{}.gds", std::process::id()));
         gds::write(&block.layout, &path).unwrap();

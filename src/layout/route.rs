@@ -48,13 +48,16 @@ pub struct Drop {
 }
 
 // Lines of the shielded nets and the grounded lines between them, bottom
-// to top, and the met1 plane below them
+// to top, the met1 plane below them, and the met2 columns of the shielded
+// nets with the grounded columns beside them
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Shield {
     pub lines: BTreeMap<String, Rect>,
     pub guards: Vec<Rect>,
     pub hops: Vec<Rect>,
     pub plane: Rect,
+    pub columns: Vec<Rect>,
+    pub sides: Vec<Rect>,
 }
 
 impl Shield {
@@ -64,6 +67,8 @@ impl Shield {
             guards: self.guards.iter().map(|r| r.moved(dx, dy)).collect(),
             hops: self.hops.iter().map(|r| r.moved(dx, dy)).collect(),
             plane: self.plane.moved(dx, dy),
+            columns: self.columns.iter().map(|r| r.moved(dx, dy)).collect(),
+            sides: self.sides.iter().map(|r| r.moved(dx, dy)).collect(),
         }
     }
 }
@@ -91,12 +96,15 @@ fn columns_on(terminal: &Terminal, origin: i64) -> Vec<i64> {
 // Straps with the fewest free columns choose first, each taking the free
 // column nearest its centre, so short straps are not crowded out. The met3
 // hops of shielded nets need a free column between the hops of two nets.
-// With guard columns a shielded strap chooses last and also takes the
-// columns on both sides of its own, which carry its grounded neighbours.
-fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guard_columns: bool, parallel: &[String]) -> Result<Vec<Drop>, String> {
+// With guard columns a shielded strap chooses after the other straps of
+// its length and also takes the columns on both sides of its own, which
+// carry its grounded neighbours. A shielded strap takes the free column
+// that crosses the least met1 of other nets above it (straps in the cell,
+// wired or not, other than ground), then the one nearest its centre.
+fn choose_columns(terminals: &[Terminal], straps: &[Terminal], ground: &str, origin: i64, shielded: &[String], guard_columns: bool, parallel: &[String]) -> Result<Vec<Drop>, String> {
     let is_shielded = |terminal: &Terminal| shielded.contains(&terminal.net);
     let mut order: Vec<usize> = (0..terminals.len()).collect();
-    order.sort_by_key(|&i| (guard_columns && is_shielded(&terminals[i]), columns_on(&terminals[i], origin).len(), terminals[i].rect.x0, terminals[i].rect.y0));
+    order.sort_by_key(|&i| (columns_on(&terminals[i], origin).len(), guard_columns && is_shielded(&terminals[i]), terminals[i].rect.x0, terminals[i].rect.y0));
     let mut taken: std::collections::BTreeSet<i64> = std::collections::BTreeSet::new();
     let mut hops: BTreeMap<i64, String> = BTreeMap::new();
     let mut drops = Vec::new();
@@ -109,8 +117,19 @@ fn choose_columns(terminals: &[Terminal], origin: i64, shielded: &[String], guar
             (true, false) => !taken.contains(c) && sides(*c).iter().all(|k| hops.get(k).is_none_or(|net| *net == terminal.net)),
             (true, true) => !taken.contains(c) && sides(*c).iter().all(|k| !taken.contains(k)),
         };
+        let crossed = |c: i64| -> i64 {
+            straps
+                .iter()
+                .filter(|t| t.net != terminal.net && t.net != ground && t.rect.y0 >= terminal.rect.y1)
+                .filter(|t| t.rect.x0 < c + COLUMN_WIDTH / 2 && t.rect.x1 > c - COLUMN_WIDTH / 2)
+                .map(|t| t.rect.height())
+                .sum()
+        };
         let mut free: Vec<i64> = columns_on(terminal, origin).into_iter().filter(needs).collect();
-        free.sort_by_key(|c| ((c - centre).abs(), *c));
+        match is_shielded(terminal) {
+            true => free.sort_by_key(|c| (crossed(*c), (c - centre).abs(), *c)),
+            false => free.sort_by_key(|c| ((c - centre).abs(), *c)),
+        }
         match free.first() {
             Some(&column) => {
                 taken.insert(column);
@@ -197,10 +216,18 @@ pub fn route(
     area: Rect,
     channel_y0: i64,
     shielded: &[String],
+    ground: &str,
     guard_columns: bool,
     parallel: &[String],
 ) -> Result<Routing, String> {
-    let drops = choose_columns(terminals, area.x0, shielded, guard_columns, parallel)?;
+    // A single strap of a net that is no port needs no wire, so it takes no
+    // column from the straps that do.
+    let wired: Vec<Terminal> = terminals
+        .iter()
+        .filter(|t| ports.contains(&t.net) || terminals.iter().filter(|other| other.net == t.net).count() > 1)
+        .cloned()
+        .collect();
+    let drops = choose_columns(&wired, terminals, ground, area.x0, shielded, guard_columns, parallel)?;
 
     let mut nets: Vec<String> = Vec::new();
     for port in ports {
@@ -279,7 +306,7 @@ pub fn route(
             routing.layout.label(MET2_PIN, net, area.x0 + LINE_WIDTH / 2, y);
             shield.lines.insert(net.clone(), rect);
             for drop in drops.iter().filter(|d| &d.net == net) {
-                column(&mut routing.layout, drop, hop_y);
+                shield.columns.push(column(&mut routing.layout, drop, hop_y));
                 let x = drop.column;
                 let hop = Rect::new(x - TRACK_WIDTH / 2, hop_y - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2);
                 routing.layout.rect(MET3, hop);
@@ -289,7 +316,9 @@ pub fn route(
                 let guard_top = shield.guards[0].y0;
                 let sides = if guard_columns { vec![x - COLUMN_PITCH, x + COLUMN_PITCH] } else { Vec::new() };
                 for side in sides {
-                    routing.layout.rect(MET2, Rect::new(side - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, side + COLUMN_WIDTH / 2, guard_top + LINE_WIDTH / 2));
+                    let rect = Rect::new(side - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, side + COLUMN_WIDTH / 2, guard_top + LINE_WIDTH / 2);
+                    routing.layout.rect(MET2, rect);
+                    shield.sides.push(rect);
                 }
             }
         }
@@ -300,19 +329,19 @@ pub fn route(
         routing.shield = Some(shield);
     }
 
-    // Single straps of nets that are not ports need no wire.
-    routing.drops.retain(|d| nets.contains(&d.net) || shielded.contains(&d.net));
     routing.channel = Rect::new(area.x0, channel_y0, area.x1, top.max(channel_y0 + TRACK_PITCH));
     Ok(routing)
 }
 
 // via1 on the strap, the met2 column up to y, and a via2 there
-fn column(layout: &mut Layout, drop: &Drop, y: i64) {
+fn column(layout: &mut Layout, drop: &Drop, y: i64) -> Rect {
     let (_, strap_y) = drop.strap.centre();
     let x = drop.column;
+    let rect = Rect::new(x - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, x + COLUMN_WIDTH / 2, y + VIA2_SIZE / 2 + VIA2_ENCLOSE);
     layout.rect(VIA1, Rect::centred(x, strap_y, VIA1_SIZE, VIA1_SIZE));
-    layout.rect(MET2, Rect::new(x - COLUMN_WIDTH / 2, strap_y - VIA1_LAND / 2, x + COLUMN_WIDTH / 2, y + VIA2_SIZE / 2 + VIA2_ENCLOSE));
+    layout.rect(MET2, rect);
     layout.rect(VIA2, Rect::centred(x, y, VIA2_SIZE, VIA2_SIZE));
+    rect
 }
 
 // ----------------------------------------------------------------------------
@@ -330,7 +359,7 @@ mod tests {
     #[test]
     fn columns_are_unique_and_inside_straps() {
         let terminals = vec![strap("a", 0, 2000, 0), strap("b", 0, 2000, 1000), strap("a", 500, 1300, 2000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap();
         let mut columns: Vec<i64> = routing.drops.iter().map(|d| d.column).collect();
         for drop in &routing.drops {
             let (low, high) = Terminal { net: drop.net.clone(), rect: drop.strap }.via_span();
@@ -345,7 +374,7 @@ mod tests {
     #[test]
     fn parallel_nets_take_free_columns() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("b", 0, 1000, 1000), strap("b", 0, 1500, 1500), strap("a", 0, 3000, 2000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &["a".to_string()]).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &["a".to_string()]).unwrap();
         let a: Vec<i64> = routing.drops.iter().filter(|d| d.net == "a").map(|d| d.column).collect();
         let b: Vec<i64> = routing.drops.iter().filter(|d| d.net == "b").map(|d| d.column).collect();
         assert_eq!(a, vec![1500, 2000, 2500]);
@@ -355,7 +384,7 @@ mod tests {
     #[test]
     fn another_riser_moves_aside_for_a_parallel_net() {
         let terminals = vec![strap("c", 0, 3000, 0), strap("a", 250, 1750, 1000), strap("a", 500, 1500, 2000), strap("c", 0, 3000, 3000)];
-        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &["a".to_string()]).unwrap();
+        let routing = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &["a".to_string()]).unwrap();
         let a: Vec<i64> = routing.drops.iter().filter(|d| d.net == "a").map(|d| d.column).collect();
         let c: Vec<i64> = routing.drops.iter().filter(|d| d.net == "c").map(|d| d.column).collect();
         assert_eq!(a, vec![500, 1000, 1500]);
@@ -365,21 +394,54 @@ mod tests {
     #[test]
     fn crowded_strap_fails_with_its_net() {
         let terminals = vec![strap("a", 0, 600, 0), strap("b", 0, 600, 1000)];
-        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
+        let ports = ["a".to_string(), "b".to_string()];
+        let error = route(&terminals, &ports, Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap_err();
         assert!(error.contains("no free column"), "{}", error);
+    }
+
+    #[test]
+    fn shielded_columns_cross_the_least_met1_of_other_nets() {
+        // Above the outp strap a strap of b covers its left part and a vss
+        // strap its right part; the column rises under the vss strap.
+        let terminals = vec![strap("outp", 0, 5000, 0), strap("b", 0, 2600, 1000), strap("vss", 2600, 5000, 1000), strap("outp", 0, 5000, 2000)];
+        let ports: Vec<String> = ["outp", "vss"].iter().map(|p| p.to_string()).collect();
+        let routing = route(&terminals, &ports, Rect::new(0, 0, 6000, 8000), 4000, &ports[..1], "vss", true, &[]).unwrap();
+        let low = routing.drops.iter().find(|d| d.net == "outp" && d.strap.y0 == 0).unwrap();
+        assert!(low.column > 2600 + COLUMN_WIDTH / 2, "column {}", low.column);
+    }
+
+    #[test]
+    fn single_straps_of_inner_nets_take_no_column() {
+        let terminals = vec![strap("a", 0, 1000, 0), strap("b", 0, 1000, 1000), strap("c", 0, 3000, 2000), strap("c", 0, 3000, 3000)];
+        let routing = route(&terminals, &["a".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap();
+        assert!(routing.drops.iter().all(|d| d.net != "b"));
+        assert_eq!(routing.drops.len(), 3);
+    }
+
+    #[test]
+    fn shielded_straps_choose_before_longer_straps() {
+        // The long straps would take a column that the short outp strap
+        // needs beside its own if they chose first.
+        let terminals = vec![strap("v", 0, 6000, 0), strap("v", 0, 6000, 500), strap("outp", 1500, 3000, 1000)];
+        let ports: Vec<String> = ["outp", "v"].iter().map(|p| p.to_string()).collect();
+        let routing = route(&terminals, &ports, Rect::new(0, 0, 6000, 8000), 4000, &ports[..1], "vss", true, &[]).unwrap();
+        let v: Vec<i64> = routing.drops.iter().filter(|d| d.net == "v").map(|d| d.column).collect();
+        let outp: Vec<i64> = routing.drops.iter().filter(|d| d.net == "outp").map(|d| d.column).collect();
+        assert_eq!(outp.len(), 1);
+        assert!(v.iter().all(|c| outp.iter().all(|o| (c - o).abs() > COLUMN_PITCH)), "{:?} against {:?}", v, outp);
     }
 
     #[test]
     fn port_without_strap_fails() {
         let terminals = vec![strap("a", 0, 2000, 0)];
-        let error = route(&terminals, &["vdd".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap_err();
+        let error = route(&terminals, &["vdd".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap_err();
         assert!(error.contains("port vdd"), "{}", error);
     }
 
     #[test]
     fn tracks_of_different_nets_keep_spacing() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("a", 0, 3000, 1000), strap("b", 0, 3000, 2000), strap("b", 0, 3000, 3000)];
-        let routing = route(&terminals, &["b".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], false, &[]).unwrap();
+        let routing = route(&terminals, &["b".to_string()], Rect::new(0, 0, 5000, 5000), 4000, &[], "vss", false, &[]).unwrap();
         let a = routing.tracks["a"];
         let b = routing.tracks["b"];
         assert!(a.y0 - b.y1 >= 300 || b.y0 - a.y1 >= 300);
@@ -388,7 +450,7 @@ mod tests {
     fn shielded_routing(guard_columns: bool) -> Routing {
         let terminals = vec![strap("outp", 0, 5000, 0), strap("outn", 0, 5000, 1000), strap("vss", 0, 5000, 2000), strap("vss", 0, 5000, 3000)];
         let ports: Vec<String> = ["outp", "outn", "vss"].iter().map(|p| p.to_string()).collect();
-        route(&terminals, &ports, Rect::new(0, 0, 6000, 6000), 4000, &ports[..2], guard_columns, &[]).unwrap()
+        route(&terminals, &ports, Rect::new(0, 0, 6000, 6000), 4000, &ports[..2], "vss", guard_columns, &[]).unwrap()
     }
 
     #[test]
@@ -434,7 +496,7 @@ mod tests {
     #[test]
     fn shielded_net_must_be_a_port() {
         let terminals = vec![strap("a", 0, 3000, 0), strap("a", 0, 3000, 1000)];
-        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &["a".to_string()], false, &[]).unwrap_err();
+        let error = route(&terminals, &[], Rect::new(0, 0, 5000, 5000), 4000, &["a".to_string()], "vss", false, &[]).unwrap_err();
         assert!(error.contains("not a port"), "{}", error);
     }
 }
