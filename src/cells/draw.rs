@@ -95,7 +95,7 @@ fn draw_row(cell: &Cell, row: &Row, well: Well) -> Result<Block, String> {
                 Well::Nwell => MosKind::Pfet,
             };
             let islands = islands.iter().map(|slots| island_nets(cell, slots)).collect::<Result<Vec<_>, _>>()?;
-            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands, straps_nm: *straps_nm, outermost: cell.shielded.clone() }))
+            Ok(mos_row(&MosRow { kind, w_nm: *w_nm, l_nm: *l_nm, islands, straps_nm: *straps_nm }))
         }
         Row::Res { w_nm, l_nm, segments } => {
             let mut pairs = Vec::new();

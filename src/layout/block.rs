@@ -106,7 +106,7 @@ mod tests {
 
     #[test]
     fn written_gds_reads_back() {
-        let row = MosRow { kind: MosKind::Nfet, w_nm: 2000, l_nm: 500, islands: vec![Island::new(&["s", "d", "s"], &["g", "g"])], straps_nm: 0, outermost: Vec::new() };
+        let row = MosRow { kind: MosKind::Nfet, w_nm: 2000, l_nm: 500, islands: vec![Island::new(&["s", "d", "s"], &["g", "g"])], straps_nm: 0 };
         let block = mos_row(&row).moved(3000, 4000);
         let path = std::env::temp_dir().join(format!("cirquil_block_{}.gds", std::process::id()));
         gds::write(&block.layout, &path).unwrap();

@@ -25,9 +25,7 @@ pub struct Island {
 }
 
 // Straps run the row's width, or straps_nm where that is longer, centred
-// on the row so the router finds more columns on them. The diffusion
-// straps of the outermost nets stand farthest from the row, so a column
-// rising from them crosses no other strap of the row.
+// on the row so the router finds more columns on them.
 #[derive(Clone, Debug, PartialEq)]
 pub struct MosRow {
     pub kind: MosKind,
@@ -35,7 +33,6 @@ pub struct MosRow {
     pub l_nm: i64,
     pub islands: Vec<Island>,
     pub straps_nm: i64,
-    pub outermost: Vec<String>,
 }
 
 impl Island {
@@ -95,8 +92,7 @@ pub fn mos_row(row: &MosRow) -> Block {
     let w = row.w_nm;
 
     // Net order fixes the strap order, nearest the row first
-    let mut diff_order = distinct(row.islands.iter().flat_map(|i| i.diff_nets.clone()));
-    diff_order.sort_by_key(|net| row.outermost.contains(net));
+    let diff_order = distinct(row.islands.iter().flat_map(|i| i.diff_nets.clone()));
     let gate_order = distinct(row.islands.iter().flat_map(|i| i.gate_nets.clone()));
 
     let row_width: i64 = row.islands.iter().map(|i| island_width(row, i)).sum::<i64>()
@@ -203,7 +199,6 @@ mod tests {
                 Island::new(&["s1", "vss", "s1"], &["bias", "bias"]),
             ],
             straps_nm: 0,
-            outermost: Vec::new(),
         }
     }
 
@@ -248,17 +243,6 @@ mod tests {
         assert_eq!(moved.outline, block.outline.moved(1000, -2000));
         assert_eq!(moved.terminals[0].rect, block.terminals[0].rect.moved(1000, -2000));
         assert_eq!(moved.layout.shapes.len(), block.layout.shapes.len());
-    }
-
-    #[test]
-    fn outermost_nets_take_the_farthest_straps() {
-        let mut row = demo_row(MosKind::Nfet);
-        row.outermost = vec!["s1".to_string()];
-        let block = mos_row(&row);
-        let nets: Vec<&str> = block.terminals.iter().map(|t| t.net.as_str()).collect();
-        assert_eq!(nets, vec!["da", "db", "vss", "s1", "vss", "a", "b", "bias"]);
-        let top = block.terminals.iter().take(4).map(|t| t.rect.y1).max().unwrap();
-        assert_eq!(block.terminals[3].rect.y1, top);
     }
 
     #[test]
