@@ -389,12 +389,16 @@ The findings and their coverage are given in the following table.
        KLayout check confirms the shield (section 4).
      - The router (src/layout/route.rs) runs outp and outn of int1_gm, dac1 and bank1 as met2 lines at the top
        of the channel, each between grounded met2 lines over a met1 plane tied to vss, and int1 joins the lines
-       across the parts (datasheet, section 16.2). In int1_gm each column of outp and outn has a grounded met2
-       column on either side. Over the device rows the columns have no grounded met1 below them, and in dac1 and
-       bank1 no grounded neighbours, which the pending row cirquil:step:generator holds open. The route tests
-       (``shielded_nets_run_on_met2_lines_between_guards``, ``guard_columns_stand_beside_every_shielded_column``)
-       and tests/views.rs check the geometry and the pins. The own KLayout shield check is not built yet; it
-       comes with the guard-ring check of the fault no_guard_ring, which is pending.
+       across the parts (datasheet, section 16.2). Every column of outp and outn in every part has a grounded met2
+       column on either side, and grounded met1 below it wherever other nets' met1 leaves room
+       (src/layout/underlay.rs). bank1's MiM array gives the risers of its cross units guards and a vss met1 strip
+       of their own (src/layout/mim.rs). tests/layout_check.py walks every met2 of outp and outn on the built int1
+       and fails any stretch of more than 4 um without vss met1 (or the net's own) below and vss met2 within
+       0.35 um on both sides. At commit 76873e9 the longest is 3.775 um, where a column crosses a stack of seven
+       straps of other nets, which no met1 can avoid. The check's cases include a stretch 5 nm past the limit, a
+       column without a guard and a foreign wire in a guard line. The coupling of outp and outn to every other net
+       fell from 1,183 and 1,211 fF to 1,139 and 1,166 fF (section 16.2), and .ci/run prints it from the cmstep
+       run at tt. The route, underlay and MiM tests check the geometry, and tests/views.rs the pins.
 
 4 Second review of the plan
 ===========================
@@ -459,8 +463,7 @@ The cases of the second review are given in the following table.
 
 The design review of the architecture, section 5, lists the findings of a review of the plan as revised after the
 first drawing of int1 (centring on the extraction, the extracted operating point, the layout check and the CI
-budget). Findings F1, F3 and F4 are given below in the form of the first table. F2 concerns the own layout check of
-the guard rings, which is not built yet, and comes with it.
+budget). Findings F1 to F4 are given below in the form of the first table.
 
 The findings and their coverage are given in the following table.
 
@@ -489,6 +492,22 @@ The findings and their coverage are given in the following table.
        two cores under ``env -i`` with an empty HOME, took 678 s in all, of which ``signoff run`` took 125 s
        (drc, lvs, pex, lef, the op bench at eight corners and the fault). The short hd3 bench comes with the hd3
        bench of int1, not built yet.
+   * - F2
+     - The block's outer ring also encloses the input pair, so a check that some closed guard ring encloses the
+       pair still passes with the pair's own ring removed, and the fault no_guard_ring goes uncaught.
+     - serious
+     - The check finds the innermost closed p-tap ring round the pair and round DAC1's units, and requires it to
+       hold only that group and its dummies within a set distance of the group's diffusion (section 4).
+     - tests/layout_check.py (``make layout-check``, run by ``make test`` on the built int1) finds the innermost
+       closed p-tap ring whose hole holds every gate of the group, and fails when it holds another gate or stands
+       more than 3 um from the group's diffusion (datasheet, section 16.4). Its cases in
+       tests/test_layout_check.py include a layout whose only ring is the block ring, which fails with 14 foreign
+       gates for the pair and 10 for DAC1's units, a cut ring and a ring that also holds a foreign device. The fault
+       no_guard_ring (tests/faults/no_guard_ring.patch) leaves the pair's ring out of int1_gm's drawing, and
+       ``signoff run`` finds the check failing on it: the innermost ring is then int1_gm's outer ring, with 959
+       foreign gates, 241 um from the pair. The drawn int1 passes at commit 76873e9. DAC1's unit row held the
+       reference MR and its copy MK between its halves until then, which this rule refuses, so they stand in a ring
+       of their own.
    * - F3
      - Centring that changes only the fixed units keeps the step at 0.168 pF of C_d per code while C_d at tt falls
        to 6.27 pF, 2.7 % of C_d at tt and 3.3 % at code 5, past the plan's 0.025.

@@ -12,7 +12,8 @@ The project is built and tested with two commands from the repository root.
     make          # builds the tool, sizes int1_gm, DAC1 and the bank and builds every view of the reference design into build/
     make test     # the test command: loop coefficients, their Python check, the loop run, the gm/ID table
                   # regeneration and second calculations, the crate's tests (saturation, swing ends, cascode
-                  # gate window, DAC1 level table and the checks' own cases) and the cases of the Python checks
+                  # gate window, DAC1 level table and the checks' own cases), the cases of the Python checks
+                  # and the own layout check on the built int1
 
 The following tools must be on the machine.
 
@@ -23,7 +24,7 @@ The following tools must be on the machine.
 | Magic, netgen, KLayout | extraction, LVS and DRC, run by the sign-off command |
 | sky130A under $PDK_ROOT | models and technology files; layer numbers and rules are read from it |
 | `signoff` | the project's sign-off command |
-| Python 3.11 or 3.13 with venv | the coefficient check, the gm/ID table check and the noise and HD3 second calculations, with numpy, scipy and sympy from tests/requirements.txt |
+| Python 3.11 or 3.13 with venv | the coefficient check, the gm/ID table check, the noise and HD3 second calculations, the coupling table and the own layout check, with numpy, scipy, sympy and the klayout package (KLayout's standalone Python module) from tests/requirements.txt |
 
 Debian's own python3 is externally managed and refuses pip, so `make test` (through `make python`) makes the venv
 build/venv with the first python3 on the PATH and installs tests/requirements.txt into it, and every Python check
@@ -187,9 +188,12 @@ point with DAC1 at word 0, on the built schematic netlists, with the corners rea
 | `cirquil centring` | .ci/run | the code at tt within two codes of 12 and the step at most 0.025 of C_d (trim_tt at tt), and I_FS/(Gm1 V_FS) within 3 % of a1/b1 at every corner on int1's op runs from signoff run |
 | tests/noise_check.py | .ci/run | the printed input-referred noise against the output noise over 2 Gm1, within 2 % |
 | tests/hd3_check.py | .ci/run | HD3 recomputed with numpy from the gm_hd3 bench's window, within 1 dB |
+| tests/layout_check.py (`make layout-check`) | `make test` | on the built int1's GDS, with the layer numbers read from the kit's sky130A.lyp: the innermost closed p-tap ring round the input pair, and the one round DAC1's units A and B, holds only that group and its dummies and stands within 3 um of its diffusion; the gate areas of M1 and M2, and of A and B, share their centroid within 5 nm, with a dummy at each row end; every met2 of outp and outn has vss or its own met1 below and vss met2 within 0.35 um on both sides, but for stretches of at most 4 um |
+| tests/coupling.py | .ci/run | the coupling of outp and outn to every other net, summed from the capacitance-only extraction of the cmstep run at tt, with the pair outp and np2 read again by an ngspice run of the capacitors alone, within 0.1 % |
 
-The two Python checks have their own cases in tests/test_noise_check.py and tests/test_hd3_check.py, which
-`make test` runs. A failing case of the own tests stays in the suite and is listed in signoff/pending under
+The Python checks have their own cases in tests/test_noise_check.py, tests/test_hd3_check.py,
+tests/test_coupling.py and tests/test_layout_check.py, which `make test` runs. The layout check's cases write
+small GDS files of their own. A failing case of the own tests stays in the suite and is listed in signoff/pending under
 cirquil:miss:NAME with its reason. The suite fails when a listed case passes, so the row is dropped as soon as the
 case is met.
 

@@ -118,7 +118,7 @@ that set each size, at tt, and resistor values are at tt.
 
 | devices | kind | L (um) | fingers or pieces | set by |
 |---|---|---|---|---|
-| M1, M2 | nfet_01v8 | 2 | 29 each | I_D of 95.5 uA at gm/ID 16.5 /V (0.659 uA/um), L of 2 um for flicker and area |
+| M1, M2 | nfet_01v8 | 2 | 29 each (drawn as 30 of 4.835 um, section 16.1) | I_D of 95.5 uA at gm/ID 16.5 /V (0.659 uA/um), L of 2 um for flicker and area |
 | M1c, M2c | nfet_01v8 | 0.5 | 95 each | I_D at gm/ID 23 /V in weak inversion, so the low output needs only 0.1 V across the cascode |
 | M5f | nfet_01v8 | 1 | 48 | 60 % of the tail current of 201.1 uA (2 I_D and the replica's IREF), mirrored from M8 (0.946 of the ratio at the tail node's 0.247 V) |
 | M5c | nfet_01v8 | 0.5 | 12 | Y-to-tail ratio 3 for the steered 87.3 uA, a CMFB conductance of 0.96 mS (44 mV of shift for a 42 uA pull) |
@@ -859,9 +859,13 @@ of its own in the extraction with wire resistance. In a design-study extraction 
 rings with cuts at the least pitch gave vss 122,028 resistors, against 11,928 with a cut every 3 um. Each source and drain reaches its strap on li1 widened over the gates beside it.
 
 The row lengths of int1_gm follow the sizes, and its rows are cut at the side of a square of the estimated area.
-dac1 follows the same rules with its own floorplan. The units A and B stand in one row as halves in the order A B
-MR MK B A, with a dummy finger at each end, and their degeneration pieces are interleaved between two dummy pieces
-tied to vss. The rows dense in nets, which are also the ones that switch, stand side by side on the shelf next to
+The input pair stands alone in its ring as one row of dummy, M1, M2, M2, M1 and dummy. The sizing gives each device
+29 fingers of 5 um, and an odd count can't split into equal halves about the row's centre, so the cell draws each
+device as 30 fingers of 4.835 um (145.05 um against 145 um of gate width), and M1 and M2 then share their gate
+centroid exactly. dac1 follows the same rules with its own floorplan. The units A and B stand alone in their ring as
+one row of dummy, A, B, B, A and dummy, and the reference MR and its copy MK stand in a ring of their own beside
+it, with a dummy finger at each end (MDR, MDK). The units' degeneration pieces are interleaved between two dummy
+pieces tied to vss. The rows dense in nets, which are also the ones that switch, stand side by side on the shelf next to
 the channel. In the design study the same cell with the switching rows on the lowest shelf carried about 108 fF of
 wiring on each switch gate and 67 fF on each unit drain, against 39 fF and 21 fF with them next to the tracks.
 bank1 has its MiM array on the lowest shelf and the switch row above it. bias1 has one row of nfets and one of
@@ -872,12 +876,55 @@ pfets.
 outp and outn have no met3 track. In int1_gm, dac1 and bank1 they run as met2 lines across the top of the channel,
 each between two grounded met2 lines, over a met1 plane tied to vss, and the plane is tied to the outer ring by met1
 on both sides of the cell. The lines are 0.4 um wide at a spacing of 0.3 um, the guards are tied to the plane by a
-via1 every 2 um, and the columns of outp and outn cross the lines below their own on met3. In int1_gm every column
-of outp and outn has a grounded met2 column on each side from its strap up to the shield. In dac1 and bank1 the
-router found no room for such neighbours (the outp strap of dac1's steering row offers 12 columns, and the other
-nets of the row take every one), and over the
-device rows of every cell the columns pass above the other nets' met1 straps with no grounded met1 below them.
-Both are listed in the pending row cirquil:step:generator.
+via1 every 2 um, and the columns of outp and outn cross the lines below their own on met3. Every column of outp and
+outn, in every part, has a grounded met2 column on each side from its strap up to the shield. dac1's steering row
+draws its straps 10.5 um long, past the row's own width, so that the router finds room for these neighbours, and
+single straps of inner nets take no column.
+
+Below each column a band of grounded met1, 1.32 um wide, covers the column and both of its guards wherever other
+nets' met1 leaves room, over the diffusion of the rows, in the gaps between rows, rings and shelves, and in the
+channel. Each piece is tied to vss by via1 into the guard columns or by joining vss met1 (ring sides, vss straps,
+the outer ring). The pieces stop 0.28 um short of the shield's plane, the spacing that Magic asks between two pieces
+attached to one wide plate. In bank1 the bottom plates of the cross units (outp against outn) rise under the MiM
+array on met2. Each of these risers has a grounded met2 line in the slot on either side, lines above and below its
+jog to the plate's via2, and a vss met1 strip under riser, jog and guards, tied to the guards by a via1 every 2 um.
+
+A column can't avoid crossing the straps of the rows above its own strap, and no met1 fits between straps at the
+least pitch, so these crossings stay unshielded from below. The deepest stack that a column crosses is seven straps
+of other nets in int1_gm's pfet rings, 3.775 um with the met1 spacing at both ends. Over the whole of int1 the layout
+check of section 16.4 walked 3,123.7 um of met2 of each net and found 218 stretches over 0.1 um, none longer than
+3.775 um (commit 76873e9). The met3 hops have grounded met2 below but no grounded met3 beside them.
+
+The coupling of outp and outn to the other nets is given in the following table, from int1 extracted with
+capacitance only (`signoff extract` with parasitics "c"), before the finished shield (the GDS that the CI run of
+commit 984061c built) and after it (commit 76873e9), summed by tests/coupling.py. The nets of the parts carry the
+prefixes xgm, xdac and xbank.
+
+| net | outp before (fF) | outn before (fF) | outp after (fF) | outn after (fF) |
+|---|---|---|---|---|
+| vss | 1021.3 | 1017.5 | 1210.1 | 1207.7 |
+| outn or outp | 96.6 | 96.6 | 92.0 | 92.0 |
+| xbank_ntp4 or xbank_ntn4 (own side) | 249.5 | 255.2 | 249.8 | 255.3 |
+| xgm_np1 | 233.8 | 128.8 | 236.2 | 130.2 |
+| xgm_np2 | 128.6 | 234.1 | 130.1 | 234.7 |
+| xbank trim nodes 0 to 3 (own side) | 228.2 | 230.5 | 227.8 | 230.3 |
+| xgm_ngp | 119.2 | 119.0 | 108.4 | 108.7 |
+| xgm_nd1 | 66.4 | 22.0 | 65.1 | 21.0 |
+| xgm_nd2 | 4.5 | 72.4 | 3.6 | 71.3 |
+| vdd | 66.5 | 63.3 | 63.7 | 59.9 |
+| xgm_ncas | 19.0 | 16.7 | 17.0 | 15.0 |
+| xbank trim nodes of the other side | 20.0 | 20.8 | 5.1 | 6.6 |
+| every other net | 47.6 | 47.7 | 31.9 | 33.0 |
+| all but vss, outp and outn | 1183.4 | 1210.7 | 1138.6 | 1165.9 |
+
+The shield moved 189 fF of each output to vss and took 45 fF away from the other nets. Most of the coupling that
+is left lies inside the devices' own wiring, which the shield can't reach. The straps of outp and outn run along
+every load row at the least met1 spacing beside the straps of np1, np2 and ngp, and the met4 lanes and plates of
+each trim unit face its own switched bottom plate (ntp or ntn). The columns' share fell most, to the trim nodes of
+the other side (from about 20 to 5 or 7 fF) and to the remaining nets (48 to 32 or 33 fF). The pair outp and np2 was
+summed to 130.07 fF and an ngspice AC run of the capacitors alone, with outp driven and every other net held, read
+the same value (tests/coupling.py, `--second`). The added 189 fF on each output to vss moves the trim code at tt
+by about one code (section 17.4).
 
 ### 16.3 Top cell int1
 
@@ -885,27 +932,60 @@ int1 places int1_gm, dac1 and bank1 side by side with their tops level, so their
 lines, guards and plane across the 2 um gaps. bias1 stands under dac1. Every port track of a part rises on met4 to
 its net's met3 track in int1's channel above all parts, each riser in a column of its own, and int1's ports are
 labelled on those tracks and on the shield lines. The labels of the parts are left out, since int1_gm and dac1 each
-label their own reference input iref. The sizes and the area by part that `cirquil build` printed at commit 8d56c1a
-(the last pass of the centring) are given in the following table. The parts are the outlines of the transistor rows,
+label their own reference input iref. The sizes and the area by part that `cirquil build` printed at commit 76873e9
+(the finished shield) are given in the following table. The parts are the outlines of the transistor rows,
 the resistor rows and the MiM arrays, each group's ring with its clearance, the routing channels, and the rest (gaps
 between groups and shelves, the outer rings, and the room under dac1 and bank1).
 
 | cell | size (um) | total | transistor rows | resistor rows | MiM arrays | rings | routing | rest |
 |---|---|---|---|---|---|---|---|---|
-| int1_gm | 201.1 x 278.4 | 56,004 | 29,862 | 795 | 0 | 8,373 | 5,270 | 11,704 |
-| dac1 | 150.0 x 132.3 | 19,851 | 3,182 | 7,147 | 0 | 2,982 | 3,210 | 3,330 |
-| bank1 | 175.7 x 216.8 | 38,092 | 658 | 0 | 30,651 | 736 | 3,057 | 2,990 |
+| int1_gm | 201.1 x 278.3 | 55,970 | 29,879 | 795 | 0 | 8,381 | 5,270 | 11,646 |
+| dac1 | 150.0 x 132.3 | 19,851 | 3,178 | 7,147 | 0 | 3,008 | 3,210 | 3,308 |
+| bank1 | 176.7 x 216.8 | 38,298 | 658 | 0 | 30,821 | 738 | 3,074 | 3,008 |
 | bias1 | 66.8 x 28.8 | 1,923 | 592 | 0 | 0 | 179 | 320 | 831 |
-| int1 | 530.9 x 293.5 | 155,833 | 34,294 | 7,943 | 30,651 | 12,270 | 19,078 | 51,597 |
+| int1 | 531.8 x 293.4 | 156,024 | 34,307 | 7,943 | 30,821 | 12,305 | 19,107 | 51,541 |
 
-int1_gm is 6.3 um wider than at commit b570068, because the straps of its degeneration, load-resistor and supply
-nets rise on up to eight parallel columns each (section 17.2), and bank1 is wider and shorter, because its array is
-now 12 by 12 units.
+bank1 is 1 um wider than at commit 8d56c1a, because the strap landings of the cross units' outp and outn risers
+stand one column pitch further from their neighbours to leave room for their guards (section 16.2), and its MiM
+array part grows by the guard slots beside those risers. The input pair's even finger count (section 16.1) and the
+separate ring of DAC1's reference change the other parts by less than 0.1 %.
 
-The stretch row area allows 40,000 um2 for int1, which is 3.9 times smaller. The MiM array alone (30,651 um2, of
-which 15,114 um2 are working plates) and int1_gm's transistor rows (29,862 um2) each take most of it. The bank
+The stretch row area allows 40,000 um2 for int1, which is 3.9 times smaller. The MiM array alone (30,821 um2, of
+which 15,114 um2 are working plates) and int1_gm's transistor rows (29,879 um2) each take most of it. The bank
 stands beside the devices, as the architecture's section 4 allows for the first release, because its bottom plate
 is met3, on which every cell routes its tracks.
+
+### 16.4 Layout check
+
+Extraction and LVS can't see a guard ring, a centroid or a shield, so tests/layout_check.py judges them on int1's
+GDS with KLayout's Python module. It reads the layer numbers from the kit's sky130A.lyp, extracts the nets from the
+conducting layers (the resistor bodies and the MiM dielectric break their layers' nets) and names them by int1's
+port labels. The input pair is the nfets gated by inp (M1) and inn (M2). DAC1's units are the nfets whose drain is
+the source of a steering switch on outp, split by that drain into A and B. A dummy is an nfet gated by vss that
+shares a diffusion with the group. The check fails on a missing or unreadable GDS or layer table, a missing layer,
+an empty or doubled top cell, a short between two port labels and any error. Its limits are given in the
+following table.
+
+| item | requires | limit |
+|---|---|---|
+| ring | the innermost closed p-tap ring round the group holds no gate but the group's and its dummies | none foreign |
+| ring | the ring's hole lies near the group's diffusion on every side | 3 um |
+| centroid | the gate-area centroids of M1 and M2, and of A and B | within 5 nm in x and in y |
+| end dummies | every row of the group begins and ends on a dummy | both ends |
+| shield | every met2 of outp and outn has vss met1 or its own below, and vss met2 on both sides | within 0.35 um |
+| shield | each stretch that misses any of these | at most 4 um |
+
+The ring rule looks for the innermost ring because the block's outer ring also encloses the pair (design review,
+finding F2). The shield's limit of 4 um covers the deepest stack of other nets' straps that a column crosses
+(3.775 um, section 16.2). On the drawn int1 at commit 76873e9 every item passes. The pair's ring holds its 60 gates
+and 2 dummies, 2.395 um from their diffusion at the widest side, and DAC1's ring its 12 gates and 2 dummies, also
+2.395 um from theirs. Both centroid pairs coincide (0.000 um apart). The run takes about 3 s. The check's own cases
+(tests/test_layout_check.py) draw small layouts: a cut ring, a layout whose only ring is the block ring, a ring that
+also holds a foreign device, a ring 5 nm too far from its group, an AABB row, rows without one or both end dummies,
+unequal groups in both orders, a stretch 5 nm past the limit and one at it, a column without its left guard, a
+foreign wire in a guard line, shorted outputs, and missing or garbled files. Each failing case must fail, and the
+small drawn int1 passes.
+
 
 ## 17 int1 extracted with wire resistance
 
@@ -1090,7 +1170,7 @@ run, 0.14 % apart.
 
 The rows of the specification (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield) need their benches on int1, which
 are not built, so the run ends SIGNOFF OPEN. The stretch row idd is met at every corner (507 to 717 uA against
-800 uA, section 6), and the stretch row area is missed (155,833 um2 against 40,000 um2, section 16.3).
+800 uA, section 6), and the stretch row area is missed (156,024 um2 against 40,000 um2, section 16.3).
 signoff/pending lists every open item.
 
 The bank and DAC1's copy ratio are centred on int1 as extracted with wire resistance (section 17.4). The code at tt
@@ -1103,9 +1183,12 @@ DAC1 has one further weak point. The steering moves the current about 0.75 ns af
 which adds to the loop's excess delay. bias1 and the wiring feed DAC1 1.2 % less than its copy ratio sets at tt
 (22.565 against 22.849 uA), which the centring takes into the copy ratio.
 
-The summing node is shielded on its lines and, in int1_gm, between grounded columns. Its columns over the device
-rows have no grounded met1 below them, and in dac1 and bank1 no grounded neighbours (section 16.2, pending row
-cirquil:step:generator). The own KLayout check of the shield and the guard rings is not built.
+The summing node is shielded along its lines and columns in every part (section 16.2), and the own layout check
+judges the shield, the guard rings and the centroids (section 16.4). The shield takes only 45 fF of the 1.18 pF
+that each output couples to other nets. The rest lies beside the straps of the loads' rows and over the trim
+units' own bottom plates, which a shield of the wiring can't reach. The columns still cross stacks of other nets'
+straps, up to 3.775 um long, with no grounded metal between. The met3 hops have no grounded neighbour at their
+sides.
 
 The lower V_FS costs signal-to-noise ratio. Taking the 1 MHz density of section 8 as flat over the 2 MHz band, a
 full-scale sine over the noise of int1_gm alone gives 69.8 dB at ff_hot_1v62 (24.38 nV/rtHz) and 71.3 dB at tt
