@@ -490,8 +490,10 @@ The findings and their coverage are given in the following table.
        where without it the run at ff_hot_1v62 took 91 s and those at ff_cold, sf and fs found no operating point
        in 20 minutes of CPU. .ci/run prints its stage times. The CI run of commit ba5c478 on a clean clone, on
        two cores under ``env -i`` with an empty HOME, took 678 s in all, of which ``signoff run`` took 125 s
-       (drc, lvs, pex, lef, the op bench at eight corners and the fault). The short hd3 bench comes with the hd3
-       bench of int1, not built yet.
+       (drc, lvs, pex, lef, the op bench at eight corners and the fault). The CI run of commit 76873e9 under the
+       same conditions, with the layout check in ``make test``, the coupling stage and the faults no_guard_ring
+       and shorted_cmfb, took 709 s, of which ``signoff run`` took 167 s (its faults 72 s). The short hd3 bench
+       comes with the hd3 bench of int1, not built yet.
    * - F2
      - The block's outer ring also encloses the input pair, so a check that some closed guard ring encloses the
        pair still passes with the pair's own ring removed, and the fault no_guard_ring goes uncaught.

@@ -923,8 +923,7 @@ every load row at the least met1 spacing beside the straps of np1, np2 and ngp, 
 each trim unit face its own switched bottom plate (ntp or ntn). The columns' share fell most, to the trim nodes of
 the other side (from about 20 to 5 or 7 fF) and to the remaining nets (48 to 32 or 33 fF). The pair outp and np2 was
 summed to 130.07 fF and an ngspice AC run of the capacitors alone, with outp driven and every other net held, read
-the same value (tests/coupling.py, `--second`). The added 189 fF on each output to vss moves the trim code at tt
-by about one code (section 17.4).
+the same value (tests/coupling.py, `--second`). The trim code at tt moved from 12.37 to 11.96 (section 17.4).
 
 ### 16.3 Top cell int1
 
@@ -1166,15 +1165,34 @@ the run at code 0. The bank's 15 fixed and 2 floating units give (7.5 + 2) x 0.3
 cell's own 1.4397 pF, taken from the runs of pass 3, brings that to 4.567 pF against the 4.5606 pF of the trim_tt
 run, 0.14 % apart.
 
+The finished shield of section 16.2, the pair's even fingers and DAC1's separate reference ring were drawn on the
+centred bank without a further pass. The figures of the CI run of commit 76873e9 (two cores, trim_tt and op runs)
+are given in the following table, and `cirquil centring` passes on them.
+
+| figure | value |
+|---|---|
+| Gm1 (held outputs) | 147.36 uS |
+| target C_d, Gm1/(2 pi f_u) | 6.5786 pF |
+| C_d at code 0 and code 31 | 4.6167 and 9.7009 pF |
+| code at tt | 11.96 (the bench rounds to 12), against the nominal 12 |
+| C_d and f_u at code 12 | 6.6138 pF, 3.546 MHz |
+| step | 0.16401 pF a code, 0.02493 of the target |
+| I_FS/(Gm1 V_FS) | -2.67 % (ss_cold) to +2.55 % (ff_hot_1v62) of a1/b1 |
+
+C_d at code 0 rose by 56 fF, although the capacitance-only extraction moved 189 fF of each output to vss
+(section 16.2). Most of that capacitance had coupled to nodes of low impedance (the loads' sources, the bank's
+switched plates), which count in C_d much as vss does.
+
 ## 18 Open items
 
 The rows of the specification (ugf, dc_gain, hd3, noise, dac_mismatch, mc_yield) need their benches on int1, which
-are not built, so the run ends SIGNOFF OPEN. The stretch row idd is met at every corner (507 to 717 uA against
-800 uA, section 6), and the stretch row area is missed (156,024 um2 against 40,000 um2, section 16.3).
+are not built, so the run ends SIGNOFF OPEN. The stretch row idd is met at every corner (508 to 720 uA against
+800 uA in the CI run of commit 76873e9, section 6 for the run of commit 8d56c1a), and the stretch row area is missed (156,024 um2 against 40,000 um2, section 16.3).
 signoff/pending lists every open item.
 
-The bank and DAC1's copy ratio are centred on int1 as extracted with wire resistance (section 17.4). The code at tt
-is 12.37 of 31 and the full scale lies within -2.63 to +2.59 % of a1/b1. The full scale keeps only 0.4 % of its 3 %,
+The bank and DAC1's copy ratio are centred on int1 as extracted with wire resistance (section 17.4). With the
+finished shield (CI run of commit 76873e9) the code at tt is 11.96 of 31 and the full scale lies within -2.67 to
++2.55 % of a1/b1. The full scale keeps only 0.3 % of its 3 %,
 because DAC1's copy of IREF falls 4.7 % at ss_cold against tt (section 14.4). The wiring in series with R_deg now
 costs 2.47 % of Gm1, against 6.97 % before (section 17.2), and the load paths differ by 4.9 Ohm, which gives an
 output current of -120 nA at zero input.
