@@ -156,7 +156,9 @@ to 12.
 The rows M5c, M16, M15 and RY are those that `cirquil size` wrote at commit 8d56c1a, where the CMFB steers the tail
 through a Y-to-tail ratio of 3 from a diode of four fingers (section 13). The other rows keep the same sizes at that
 commit, and the currents in their last column move by at most 0.3 uA. The drawing adds a dummy that sizing.toml does
-not hold: MD1 (two fingers at the ends of the pair's row). The bench's I_u of 22.85 uA comes from DAC1's copy ratio of
+not hold: MD1 (two fingers at the ends of the pair's row). It also draws M1 and M2 as 30 fingers of 4.835 um each
+in place of the 29 of 5 um that sizing.toml holds, at 0.03 % more gate width, so that their rows split into equal
+halves (section 16.1). The bench's I_u of 22.85 uA comes from DAC1's copy ratio of
 2.2849 IREF, which the centring sets from int1 as extracted with wire resistance (section 17.4). On the schematic
 netlist the gm bench gives Gm1 = 151.5 uS at tt, for which Gm1 V_FS would be 2.2727 IREF.
 
