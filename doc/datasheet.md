@@ -67,11 +67,14 @@ The LEF pins are the same shapes.
 | inp, inn | input | differential input, common mode 1.25 V |
 | outp, outn | output | integrator outputs, the summing node, common mode 1.10 V |
 | vcm | input | output common-mode reference, 1.10 V |
-| iref | input | bias current into the block, 10 uA |
-| dac_a, dac_ab, dac_b, dac_bb | input | DAC1 unit steering at CMOS levels, complements supplied (level table below) |
+| iref | input | bias current into the block, 10 uA at tt, from a reference that tracks res_high_po as the bench reference of section 6 does |
+| dac_a, dac_ab, dac_b, dac_bb | input | DAC1 unit steering at CMOS levels, complements supplied, with fast edges and no skew between an input and its complement as in section 14.5 (level table below). A flip-flop's Q and Q_N delay the current further and leave a larger part that does not cancel. |
 | trim0 to trim4 | input | capacitor trim code at CMOS levels, trim0 is the LSB, and a bit at VDD switches its capacitors in |
 | vdd | power | 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
+
+DAC1's full scale against Gm1 (section 14.4) and its switching (section 14.5) hold only with such a reference, and a
+fixed current into iref moves the full scale far from a1/b1 at the slow-cold and hot corners.
 
 The ports of int1_gm are given in the following table. Each is labelled on met3 in the cell, and the LEF pins are
 the same met3 tracks.
@@ -81,7 +84,7 @@ the same met3 tracks.
 | inp, inn | input | differential input, common mode 1.25 V |
 | outp, outn | output | output currents into the integrating capacitance, common mode 1.10 V |
 | vcm | input | output common-mode reference, 1.10 V |
-| iref | input | bias current into the block, 10 uA |
+| iref | input | bias current into the block, 10 uA at tt, from a reference that tracks res_high_po as the bench reference of section 6 does |
 | vdd | power | 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
 
@@ -90,9 +93,9 @@ The ports of dac1 are given in the following table, labelled and pinned on met3 
 | port | direction | meaning |
 |---|---|---|
 | outp, outn | output | unit currents sunk from the integrator outputs, which sit at 0.97 to 1.25 V |
-| dac_a, dac_ab | input | steering of unit A and its complement at CMOS levels (dac_a = 1 steers unit A to outn) |
-| dac_b, dac_bb | input | steering of unit B and its complement at CMOS levels (dac_b = 1 steers unit B to outn) |
-| iref | input | bias current into the reference diode, 10 uA |
+| dac_a, dac_ab | input | steering of unit A and its complement at CMOS levels (dac_a = 1 steers unit A to outn), with fast edges and no skew between the input and its complement as in section 14.5. A flip-flop's Q and Q_N delay the current further and leave a larger part that does not cancel. |
+| dac_b, dac_bb | input | steering of unit B and its complement at CMOS levels (dac_b = 1 steers unit B to outn), with fast edges and no skew between the input and its complement as in section 14.5. A flip-flop's Q and Q_N delay the current further and leave a larger part that does not cancel. |
+| iref | input | bias current into the block, 10 uA at tt, from a reference that tracks res_high_po as the bench reference of section 6 does |
 | vdd | power | 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
 
@@ -1179,7 +1182,7 @@ are given in the following table, and `cirquil centring` passes on them.
 | code at tt | 11.96 (the bench rounds to 12), against the nominal 12 |
 | C_d and f_u at code 12 | 6.6138 pF, 3.546 MHz |
 | step | 0.16401 pF a code, 0.02493 of the target |
-| I_FS/(Gm1 V_FS) | -2.67 % (ss_cold) to +2.55 % (ff_hot_1v62) of a1/b1 |
+| I_FS/(Gm1 V_FS) | -2.67 % (ss_cold) to +2.55 % (ff_hot_1v62) of a1/b1 at the eight corners of section 6 |
 
 C_d at code 0 rose by 56 fF, although the capacitance-only extraction moved 189 fF of each output to vss
 (section 16.2). Most of that capacitance had coupled to nodes of low impedance (the loads' sources, the bank's
@@ -1194,13 +1197,15 @@ signoff/pending lists every open item.
 
 The bank and DAC1's copy ratio are centred on int1 as extracted with wire resistance (section 17.4). With the
 finished shield (CI run of commit 76873e9) the code at tt is 11.96 of 31 and the full scale lies within -2.67 to
-+2.55 % of a1/b1. The full scale keeps only 0.3 % of its 3 %,
++2.55 % of a1/b1 at the eight corners of section 6. It lies further from a1/b1 at other crossings of the supply and
+temperature ranges, such as ff at 85 C and 1.98 V. The full scale keeps only 0.3 % of its 3 %,
 because DAC1's copy of IREF falls 4.7 % at ss_cold against tt (section 14.4). The wiring in series with R_deg now
 costs 2.47 % of Gm1, against 6.97 % before (section 17.2), and the load paths differ by 4.9 Ohm, which gives an
 output current of -120 nA at zero input.
 
-DAC1 has one further weak point. The steering moves the current about 0.75 ns after the input edge (section 14.5),
-which adds to the loop's excess delay. bias1 and the wiring feed DAC1 1.2 % less than its copy ratio sets at tt
+DAC1 has one further weak point. With 100 ps complementary edges on its four inputs, the steering moves the current
+0.72 to 0.78 ns after the input edge (dac1_switch bench, CI run of commit ffb0d39, section 14.5), which adds to the
+loop's excess delay. bias1 and the wiring feed DAC1 1.2 % less than its copy ratio sets at tt
 (22.565 against 22.849 uA), which the centring takes into the copy ratio.
 
 The summing node is shielded along its lines and columns in every part (section 16.2), and the own layout check
